@@ -1,0 +1,66 @@
+# =============================================================================
+# rings.py  P-tap and N-well guard rings
+# =============================================================================
+import klayout.db as kdb
+
+from betony import tech
+from betony.primitives.common import (
+    R, Canvas, ParameterError, Primitive, check_kit, check_length, contact_centres, nm,
+)
+
+LEAST_WIDTH = tech.RULES["Cnt.a"] + 2 * tech.RULES["Cnt.c"]
+
+
+def ring_sides(inner, width):
+    outer = inner.enlarged(width, width)
+    return outer, [
+        kdb.Box(outer.left, outer.bottom, outer.right, inner.bottom),
+        kdb.Box(outer.left, inner.top, outer.right, outer.top),
+        kdb.Box(outer.left, inner.bottom, inner.left, inner.top),
+        kdb.Box(inner.right, inner.bottom, outer.right, inner.top),
+    ]
+
+
+def draw_ring(layout, name, inner, width, net, kit):
+    check_kit(kit)
+    check_length("ring width", width, LEAST_WIDTH)
+    if not isinstance(inner, kdb.Box) or inner.empty() or inner.width() <= 0 or inner.height() <= 0:
+        raise ParameterError(f"ring inner box must be a non-empty box in nm, got {inner!r}")
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    size = nm(width)
+    outer, sides = ring_sides(inner, size)
+    for side in sides:
+        canvas.box(tech.ACTIV, side.left, side.bottom, side.right, side.top)
+        canvas.box(tech.METAL1, side.left, side.bottom, side.right, side.top)
+
+    # contacts: full runs on the top and bottom sides, shorter runs between
+    cut = R["Cnt.a"]
+    for side in sides[:2]:
+        y = (side.bottom + side.top) // 2
+        y -= y % 5
+        for x in contact_centres(side.left, side.right, cut, R["Cnt.b"], R["Cnt.c"]):
+            canvas.square(tech.CONT, x, y, cut)
+    for side in sides[2:]:
+        x = (side.left + side.right) // 2
+        x -= x % 5
+        for y in contact_centres(side.bottom, side.top, cut, R["Cnt.b"], R["Cnt.b"]):
+            canvas.square(tech.CONT, x, y, cut)
+    return cell, canvas, outer, sides
+
+
+def ptap_ring(layout, name, inner, width, kit=tech.KIT):
+    """Closed substrate tie around inner (a Box in nm), port vss on Metal1."""
+    cell, canvas, outer, sides = draw_ring(layout, name, inner, width, "vss", kit)
+    grow = R["pSD.c1"]
+    for side in sides:
+        canvas.box(tech.PSD, side.left - grow, side.bottom - grow, side.right + grow, side.top + grow)
+    return Primitive(cell, "", {"vss": (tech.METAL1, sides[0])}, [])
+
+
+def nwell_ring(layout, name, inner, width, kit=tech.KIT):
+    """Closed N-well tie around inner (a Box in nm), port vdd on Metal1."""
+    cell, canvas, outer, sides = draw_ring(layout, name, inner, width, "vdd", kit)
+    well = outer.enlarged(R["NW.e"], R["NW.e"])
+    canvas.box(tech.NWELL, well.left, well.bottom, well.right, well.top)
+    return Primitive(cell, "", {"vdd": (tech.METAL1, sides[0])}, [])

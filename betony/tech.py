@@ -1,0 +1,103 @@
+# =============================================================================
+# tech.py  SG13G2 layers and drawing rules for the generators
+# =============================================================================
+"""Rule values are taken from the SG13G2 Layout Rules, each beside its rule name.
+
+Lengths are in micrometres and lie on the 5 nm drawing grid.
+"""
+
+KIT = "ihp-sg13g2"
+GRID = 0.005
+DBU = 0.001
+
+# ---- layers (GDS number, datatype) -----------------------------------------
+
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+PSD = (14, 0)
+VIA1 = (19, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+VIA2 = (29, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+NWELL = (31, 0)
+MIM = (36, 0)
+VMIM = (129, 0)
+TOPMETAL1 = (126, 0)
+
+# nSD (7/0) is derived by the mask flow as NOT (pSD OR nSD:block) and may be
+# drawn only inside rhigh resistors, so N+ regions are Activ without pSD.
+NSD = (7, 0)
+
+PIN_LAYERS = {METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN}
+
+# ---- rules ------------------------------------------------------------------
+
+RULES = {
+    "Act.a": 0.15,      # Activ width
+    "Act.b": 0.21,      # Activ space
+    "Act.c": 0.23,      # Activ source/drain extension past GatPoly
+    "Gat.a1": 0.13,     # GatPoly width, 1.2 V NFET channel length
+    "Gat.a2": 0.13,     # GatPoly width, 1.2 V PFET channel length
+    "Gat.b": 0.18,      # GatPoly space
+    "Gat.c": 0.18,      # GatPoly end cap over Activ
+    "Gat.d": 0.07,      # GatPoly space to Activ
+    "Cnt.a": 0.16,      # Cont width, exact
+    "Cnt.b": 0.18,      # Cont space
+    "Cnt.c": 0.07,      # Activ enclosure of Cont
+    "Cnt.d": 0.07,      # GatPoly enclosure of Cont
+    "Cnt.e": 0.14,      # Cont on GatPoly space to Activ
+    "Cnt.f": 0.11,      # Cont on Activ space to GatPoly
+    "Cnt.g2": 0.09,     # pSD overlap of Cont on pSD-Activ
+    "M1.a": 0.16,       # Metal1 width
+    "M1.b": 0.18,       # Metal1 space
+    "M1.c1": 0.05,      # Metal1 end cap enclosure of Cont
+    "M1.d": 0.09,       # Metal1 area, um2
+    "V1.a": 0.19,       # Via1 width, exact
+    "V1.b": 0.22,       # Via1 space
+    "V1.c": 0.01,       # Metal1 enclosure of Via1
+    "V1.c1": 0.05,      # Metal1 end cap enclosure of Via1
+    "Mn.a": 0.20,       # Metal2 to Metal5 width
+    "Mn.b": 0.21,       # Metal2 to Metal5 space
+    "Mn.c1": 0.05,      # Metal(n) end cap enclosure of Via(n-1)
+    "Mn.d": 0.144,      # Metal2 to Metal5 area, um2
+    "pSD.a": 0.31,      # pSD width
+    "pSD.c": 0.18,      # pSD enclosure of P+Activ in NWell
+    "pSD.c1": 0.03,     # pSD enclosure of P+Activ in PWell
+    "pSD.d": 0.18,      # pSD space to unrelated N+Activ in PWell
+    "pSD.d1": 0.03,     # pSD space to N+Activ in NWell
+    "pSD.i": 0.30,      # pSD enclosure of PFET gate
+    "pSD.j": 0.30,      # pSD space to NFET gate
+    "NW.a": 0.62,       # NWell width
+    "NW.c": 0.31,       # NWell enclosure of P+Activ
+    "NW.d": 0.31,       # NWell space to external N+Activ
+    "NW.e": 0.24,       # NWell enclosure of NWell tie
+    "NW.f": 0.24,       # NWell space to substrate tie
+    "LU.a": 20.0,       # P+Activ in NWell to NWell tie, maximum
+    "LU.b": 20.0,       # N+Activ in PWell to substrate tie, maximum
+}
+
+DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+
+
+def rule(name):
+    return RULES[name]
+
+
+def on_grid(value):
+    """True when a length lies on the drawing grid."""
+    steps = value / GRID
+    return abs(steps - round(steps)) < 1e-6
+
+
+def snap_up(value):
+    """Rounds a length up to the next grid point."""
+    steps = round(value / GRID, 6)
+    whole = int(steps)
+    if steps > whole:
+        whole += 1
+    return round(whole * GRID, 6)
