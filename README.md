@@ -1,0 +1,48 @@
+<!-- =========================================================================
+     README.md  betony-conveyor set-up, build and test
+     ========================================================================= -->
+# betony-conveyor
+
+betony-conveyor is a micropower differential difference current conveyor (DDCC) in IHP SG13G2 at 1.2 V, used as the current-mode read-out of a 16-row compute-in-memory column. Every transistor, guard ring and capacitor is drawn by the project's own klayout.db generators in `betony/`.
+
+## 1 Tools
+
+The project runs on a machine that has the following tools on its path. The Python packages are listed in `requirements.txt`.
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows |
+| Magic, Netgen, KLayout, ngspice 45 | called by `signoff` |
+| Python 3.11 with the packages of `requirements.txt` | generators and own tests |
+
+The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`.
+
+## 2 Commands
+
+The two commands below do all the set-up.
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout and netlist into `build/` and runs `signoff run` on each configuration |
+| `make test` | runs the own tests (pytest) and then the same sign-off runs |
+
+CI calls `bash .ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`.
+
+## 3 Sign-off
+
+A configuration is signed off only when the last line of `signoff run` reads SIGNOFF PASS. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason, so the work is not signed off yet. The specification tables and corners are the locked copies `signoff/*.limits.toml`, which are never edited.
+
+| Configuration | Cells |
+|---|---|
+| `signoff/primitives.toml` | transistor and pair cases in their guard rings (`tests/cases/primitives/`) |
+
+## 4 Layout
+
+| Path | Contents |
+|---|---|
+| `betony/tech.py` | SG13G2 layers and the drawing rules, by rule name |
+| `betony/primitives/` | `mos`, `pair`, `ptap_ring`, `nwell_ring` and the case builder |
+| `benches/primitives/` | ngspice benches held by the primitive rows |
+| `signoff/` | configurations, locked limits and the pending list |
+| `doc/` | design review table and CI budget |
+| `tests/` | pytest tests, with case inputs in `tests/cases/` |
