@@ -53,6 +53,7 @@ def test_build_writes_files(tmp_path):
     (GOOD.format(name="c") + "colour = 1\n", "unknown keys"),
     (GOOD.format(name="c").replace('"pair"', '"diode"'), "unknown primitive"),
     (GOOD.format(name="other"), "differs from the file name"),
+    (GOOD.format(name="c").replace('"pair"', '"mos"') + "dummies = 1\n", "unknown keys"),
 ])
 def test_garbled_case_fails(tmp_path, text, match):
     path = write(tmp_path, "c", text)

@@ -30,8 +30,10 @@ def pair_gates(cell):
     for shape in region(cell, tech.GATPOLY).each():
         found = list((kdb.Region(shape) & channel).each())
         groups.append((shape.bbox(), found))
-    dummies = [p for box, found in groups if len(found) == 1 for p in found]
-    devices = [(box, found) for box, found in groups if len(found) > 1]
+    main = max(region(cell, tech.ACTIV).each(), key=lambda island: island.area()).bbox()
+    inside = [main.left < box.center().x < main.right for box, _ in groups]
+    dummies = [p for (box, found), keep in zip(groups, inside) if not keep for p in found]
+    devices = [group for group, keep in zip(groups, inside) if keep]
     top = max(devices, key=lambda group: group[0].top)
     bottom = min(devices, key=lambda group: group[0].bottom)
     return top[1], bottom[1], dummies
@@ -97,6 +99,14 @@ def test_pair_dummies_at_both_ends(layout):
     ends = sorted(g.bbox().center().x for g in dummies)
     assert ends[0] < min(real) and ends[1] > max(real)
     assert len(device.ties) == 2
+
+
+def test_pair_two_dummies_each_end(layout):
+    device = pair(layout, "p", "nmos", 1.0, 0.5, [2, 2], dummies=2)
+    channel = region(device.cell, tech.ACTIV)
+    assert len(list(channel.each())) == 3
+    assert gates(device.cell).count() == 8
+    assert len(pair_subckt("p", "nmos", 1.0, 0.5, [2, 2], dummies=2).split("XD")) == 5
 
 
 def test_pair_common_source_between_devices():
@@ -173,6 +183,11 @@ def test_bad_finger_counts_fail(layout, fingers):
 def test_bad_pair_fingers_fail(layout, fingers, match):
     with pytest.raises(ValueError, match=match):
         pair(layout, "p", "nmos", 1.0, 0.5, fingers)
+
+
+def test_bad_dummy_count_fails(layout):
+    with pytest.raises(ParameterError, match="dummies"):
+        pair(layout, "p", "nmos", 1.0, 0.5, [2, 2], dummies=0)
 
 
 def test_ring_too_narrow_fails(layout):

@@ -17,6 +17,7 @@ from betony.primitives.rings import nwell_ring, ptap_ring
 CLEARANCE = 500
 PORTS = {"mos": ["d", "g", "s"], "pair": ["da", "db", "ga", "gb", "s"]}
 KEYS = {"name", "primitive", "kind", "w", "l", "fingers", "ring", "kit"}
+OPTIONAL = {"pair": {"dummies"}, "mos": set()}
 
 
 def read_case(path):
@@ -25,12 +26,12 @@ def read_case(path):
             case = tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
         raise ParameterError(f"{path}: not valid TOML ({error})") from error
+    if case.get("primitive") not in PORTS:
+        raise ParameterError(f"{path}: unknown primitive '{case.get('primitive')}'")
     missing = KEYS - set(case)
-    unknown = set(case) - KEYS
+    unknown = set(case) - KEYS - OPTIONAL[case["primitive"]]
     if missing or unknown:
         raise ParameterError(f"{path}: missing keys {sorted(missing)}, unknown keys {sorted(unknown)}")
-    if case["primitive"] not in PORTS:
-        raise ParameterError(f"{path}: unknown primitive '{case['primitive']}'")
     if case["name"] != Path(path).stem:
         raise ParameterError(f"{path}: name '{case['name']}' differs from the file name")
     return case
@@ -42,9 +43,11 @@ def build_case(case):
     layout.dbu = tech.DBU
     name = case["name"]
     top = layout.create_cell(name)
-    draw = mos if case["primitive"] == "mos" else pair
-    device = draw(layout, f"{name}_dev", case["kind"], case["w"], case["l"], case["fingers"],
-                  case["kit"])
+    sizes = (case["kind"], case["w"], case["l"], case["fingers"])
+    if case["primitive"] == "mos":
+        device = mos(layout, f"{name}_dev", *sizes, kit=case["kit"])
+    else:
+        device = pair(layout, f"{name}_dev", *sizes, dummies=case.get("dummies", 1), kit=case["kit"])
     top.insert(kdb.CellInstArray(device.cell.cell_index(), kdb.Trans()))
 
     inner = device.cell.bbox().enlarged(CLEARANCE, CLEARANCE)

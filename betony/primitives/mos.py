@@ -35,13 +35,14 @@ def device_line(name, drain, gate, source, bulk, kind, w, l):
             f"w={format_um(w)} l={format_um(l)} ng=1")
 
 
-def draw_row(canvas, kind, w, l, gates, strips, sides, dummies=False):
+def draw_row(canvas, kind, w, l, gates, strips, sides, dummies=0):
     """Draws one diffusion row of fingers and returns ports, ties and outline.
 
     gates lists the gate net of every finger from left to right, strips the
     net of every source/drain strip (one more than gates), and sides gives
     the top or bottom gate strap of each gate net. Strip nets are joined on
-    Metal2 bars over the row, gate nets on a poly and Metal1 strap.
+    Metal2 bars over the row, gate nets on a poly and Metal1 strap. dummies
+    fingers stand on an island of their own at each end.
     """
     fingers = len(gates)
     gate_left = [END_STRIP + i * (l + INNER_STRIP) for i in range(fingers)]
@@ -112,25 +113,26 @@ def draw_row(canvas, kind, w, l, gates, strips, sides, dummies=False):
         else:
             canvas.box(tech.GATPOLY, x, bottom, x + l, w + R["Gat.c"])
 
-    # dummy fingers on islands of their own, Metal1 over all three terminals
+    # dummy fingers on islands of their own, Metal1 over all their terminals
     ties = []
     if dummies:
-        island = END_STRIP + l + END_STRIP
+        island = 2 * END_STRIP + dummies * l + (dummies - 1) * INNER_STRIP
         for island_left in (-R["Act.b"] - island, length + R["Act.b"]):
             canvas.box(tech.ACTIV, island_left, 0, island_left + island, w)
-            gate_x = island_left + END_STRIP
-            canvas.box(tech.GATPOLY, gate_x, -R["Gat.c"], gate_x + l, top)
+            lefts = [island_left + END_STRIP + i * (l + INNER_STRIP) for i in range(dummies)]
             pad = max(GATE_BAR // 2, l // 2)
             pad += pad % 5
-            centre = gate_x + l // 2
-            canvas.box(tech.GATPOLY, centre - pad, top, centre + pad, top + GATE_BAR)
-            canvas.square(tech.CONT, centre, top + GATE_BAR // 2, R["Cnt.a"])
-            ends = (island_left + 150, island_left + island - 150)
+            canvas.box(tech.GATPOLY, lefts[0] + l // 2 - pad, top, lefts[-1] + l // 2 + pad,
+                       top + GATE_BAR)
+            for x in lefts:
+                canvas.box(tech.GATPOLY, x, -R["Gat.c"], x + l, top)
+                canvas.square(tech.CONT, x + l // 2, top + GATE_BAR // 2, R["Cnt.a"])
+            ends = [lefts[0] - 190] + [x + l + 190 for x in lefts]
             for x in ends:
                 for y in cuts:
                     canvas.square(tech.CONT, x, y, R["Cnt.a"])
             ties.append(canvas.box(tech.METAL1, ends[0] - STRIP_METAL // 2, low,
-                                   ends[1] + STRIP_METAL // 2, top + GATE_BAR))
+                                   ends[-1] + STRIP_METAL // 2, top + GATE_BAR))
 
     # implant and well for the p-channel row
     outline = canvas.cell.bbox()

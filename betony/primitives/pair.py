@@ -32,37 +32,38 @@ def pair_strips(order):
     return strips
 
 
-def check_pair(kind, w, l, fingers, kit):
+def check_pair(kind, w, l, fingers, dummies, kit):
     check_device(kind, w, l, kit)
+    check_count("dummies at each end", dummies)
     if not isinstance(fingers, (list, tuple)) or len(fingers) != 2:
         raise ValueError(f"fingers must list the counts of A and B, got {fingers!r}")
     check_count("fingers of A", fingers[0], even=True)
     check_count("fingers of B", fingers[1], even=True)
 
 
-def pair_subckt(name, kind, w, l, fingers, kit=tech.KIT):
+def pair_subckt(name, kind, w, l, fingers, dummies=1, kit=tech.KIT):
     """SPICE subcircuit of a pair cell, written from its parameters alone."""
-    check_pair(kind, w, l, fingers, kit)
+    check_pair(kind, w, l, fingers, dummies, kit)
     lines = [f".subckt {name} da db ga gb s b"]
     lines += [device_line(f"A{i + 1}", "da", "ga", "s", "b", kind, w, l) for i in range(fingers[0])]
     lines += [device_line(f"B{i + 1}", "db", "gb", "s", "b", kind, w, l) for i in range(fingers[1])]
-    lines += [device_line(f"D{i + 1}", "b", "b", "b", "b", kind, w, l) for i in range(2)]
+    lines += [device_line(f"D{i + 1}", "b", "b", "b", "b", kind, w, l) for i in range(2 * dummies)]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
-def pair(layout, name, kind, w, l, fingers, kit=tech.KIT):
+def pair(layout, name, kind, w, l, fingers, dummies=1, kit=tech.KIT):
     """Draws devices A and B interdigitated ABBA on one diffusion.
 
     fingers gives the even unit-finger count of A and of B. Ports: da, db
-    and s on Metal2, ga on the top Metal1 strap, gb on the bottom one. One
-    dummy finger stands at each end, its Metal1 returned as a tie to the
-    bulk rail.
+    and s on Metal2, ga on the top Metal1 strap, gb on the bottom one. The
+    dummy fingers at each end (one by default) are returned as Metal1 ties
+    to the bulk rail.
     """
-    check_pair(kind, w, l, fingers, kit)
+    check_pair(kind, w, l, fingers, dummies, kit)
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     order = pair_order(*fingers)
     ports, ties, _ = draw_row(canvas, kind, nm(w), nm(l), order, pair_strips(order),
-                              {"ga": "top", "gb": "bottom"}, dummies=True)
-    return Primitive(cell, pair_subckt(name, kind, w, l, fingers, kit), ports, ties)
+                              {"ga": "top", "gb": "bottom"}, dummies=dummies)
+    return Primitive(cell, pair_subckt(name, kind, w, l, fingers, dummies, kit), ports, ties)
