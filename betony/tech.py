@@ -81,6 +81,8 @@ RULES = {
     "LU.b": 20.0,       # N+Activ in PWell to substrate tie, maximum
 }
 
+AREA_RULES = {"M1.d", "Mn.d"}
+
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 
 

@@ -9,12 +9,13 @@ from pathlib import Path
 import klayout.db as kdb
 
 from betony import tech
-from betony.primitives.common import R, Canvas, ParameterError, nm
+from betony.primitives.common import Canvas, ParameterError, grid_down, nm
 from betony.primitives.mos import mos
 from betony.primitives.pair import pair
 from betony.primitives.rings import nwell_ring, ptap_ring
 
 CLEARANCE = 500
+STRAP = 300
 PORTS = {"mos": ["d", "g", "s"], "pair": ["da", "db", "ga", "gb", "s"]}
 KEYS = {"name", "primitive", "kind", "w", "l", "fingers", "ring", "kit"}
 OPTIONAL = {"pair": {"dummies"}, "mos": set()}
@@ -57,15 +58,13 @@ def build_case(case):
 
     # dummies to the ring
     canvas = Canvas(layout, top)
-    half = nm(case["ring"]) // 2
-    half -= half % 5
+    half = grid_down(nm(case["ring"]) // 2)
     for tie in device.ties:
-        y = (tie.bottom + tie.top) // 2
-        y -= y % 5
+        y = grid_down((tie.bottom + tie.top) // 2)
         if tie.center().x < inner.center().x:
-            canvas.box(tech.METAL1, inner.left - half, y - 150, tie.left, y + 150)
+            canvas.box(tech.METAL1, inner.left - half, y - STRAP // 2, tie.left, y + STRAP // 2)
         else:
-            canvas.box(tech.METAL1, tie.right, y - 150, inner.right + half, y + 150)
+            canvas.box(tech.METAL1, tie.right, y - STRAP // 2, inner.right + half, y + STRAP // 2)
 
     for port in PORTS[case["primitive"]]:
         layer, box = device.ports[port]

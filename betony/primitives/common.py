@@ -25,12 +25,16 @@ def nm(value):
     return int(round(value / tech.DBU))
 
 
-def um(value):
-    return value * tech.DBU
-
-
-R = {name: nm(value) for name, value in tech.RULES.items()}
+R = {name: nm(value) for name, value in tech.RULES.items() if name not in tech.AREA_RULES}
 GRID_NM = nm(tech.GRID)
+
+
+def grid_down(value):
+    return value - value % GRID_NM
+
+
+def grid_up(value):
+    return value + (-value) % GRID_NM
 
 
 def check_kit(kit):
@@ -103,5 +107,5 @@ def contact_centres(low, high, size, space, margin):
     count = (room - size) // (size + space) + 1
     used = count * size + (count - 1) * space
     start = low + margin + (room - used) // 2
-    start -= start % GRID_NM
+    start = grid_down(start)
     return [start + size // 2 + i * (size + space) for i in range(count)]

@@ -5,20 +5,23 @@ import klayout.db as kdb
 
 from betony import tech
 from betony.primitives.common import (
-    R, Canvas, ParameterError, Primitive, check_count, check_kit, check_length,
-    check_type, contact_centres, format_um, nm,
+    R, Canvas, Primitive, check_count, check_kit, check_length,
+    check_type, contact_centres, format_um, grid_down, grid_up, nm,
 )
 
 # ---- derived sizes (nm) -------------------------------------------------------
 
 END_STRIP = R["Cnt.f"] + R["Cnt.a"] + R["Cnt.c"]
 INNER_STRIP = 2 * R["Cnt.f"] + R["Cnt.a"]
+CUT = R["Cnt.a"] // 2
+VIA = R["V1.a"] // 2
+CUT_TO_GATE = R["Cnt.f"] + CUT
 STRIP_METAL = R["V1.a"] + 2 * R["V1.c"]
 BAR_METAL = 240
 BAR_PITCH = BAR_METAL + R["Mn.b"]
-BAR_LEAST = 600
+BAR_LEAST = grid_up(int(tech.RULES["Mn.d"] / tech.DBU ** 2 / BAR_METAL + 0.999))
 GATE_BAR = R["Cnt.a"] + 2 * R["Cnt.d"]
-GATE_REACH = 250
+GATE_REACH = 250                    # strap past the outer gate contacts, keeps M1.d
 LEAST_W = tech.RULES["Cnt.a"] + 2 * tech.RULES["Cnt.c"]
 LEAST_L = tech.RULES["Gat.a1"]
 
@@ -47,8 +50,8 @@ def draw_row(canvas, kind, w, l, gates, strips, sides, dummies=0):
     fingers = len(gates)
     gate_left = [END_STRIP + i * (l + INNER_STRIP) for i in range(fingers)]
     gate_centre = [x + l // 2 for x in gate_left]
-    strip_centre = [gate_left[0] - 190] + [x + l + 190 for x in gate_left]
-    length = strip_centre[-1] + 80 + R["Cnt.c"]
+    strip_centre = [gate_left[0] - CUT_TO_GATE] + [x + l + CUT_TO_GATE for x in gate_left]
+    length = strip_centre[-1] + CUT + R["Cnt.c"]
 
     # diffusion and gates
     canvas.box(tech.ACTIV, 0, 0, length, w)
@@ -58,12 +61,12 @@ def draw_row(canvas, kind, w, l, gates, strips, sides, dummies=0):
     for net in strips:
         if net not in nets:
             nets.append(net)
-    middle = (w // 2) - (w // 2) % 5
+    middle = grid_down(w // 2)
     rows = {net: middle + int((i - (len(nets) - 1) / 2) * BAR_PITCH)
             for i, net in enumerate(nets)}
 
-    low = min(min(cuts) - 80 - R["M1.c1"], min(rows.values()) - 95 - R["V1.c1"])
-    high = max(max(cuts) + 80 + R["M1.c1"], max(rows.values()) + 95 + R["V1.c1"])
+    low = min(min(cuts) - CUT - R["M1.c1"], min(rows.values()) - VIA - R["V1.c1"])
+    high = max(max(cuts) + CUT + R["M1.c1"], max(rows.values()) + VIA + R["V1.c1"])
 
     for x, net in zip(strip_centre, strips):
         canvas.box(tech.METAL1, x - STRIP_METAL // 2, low, x + STRIP_METAL // 2, high)
@@ -74,9 +77,9 @@ def draw_row(canvas, kind, w, l, gates, strips, sides, dummies=0):
     ports = {}
     for net in nets:
         xs = [x for x, n in zip(strip_centre, strips) if n == net]
-        left, right = min(xs) - 95 - R["Mn.c1"], max(xs) + 95 + R["Mn.c1"]
+        left, right = min(xs) - VIA - R["Mn.c1"], max(xs) + VIA + R["Mn.c1"]
         if right - left < BAR_LEAST:
-            grow = (BAR_LEAST - (right - left) + 9) // 10 * 5
+            grow = grid_up((BAR_LEAST - (right - left) + 1) // 2)
             left, right = left - grow, right + grow
         y = rows[net]
         ports[net] = (tech.METAL2, canvas.box(tech.METAL2, left, y - BAR_METAL // 2,
@@ -94,9 +97,7 @@ def draw_row(canvas, kind, w, l, gates, strips, sides, dummies=0):
     for net in dict.fromkeys(gates):
         xs = [c for c, g in zip(gate_centre, gates) if g == net]
         reach = max(GATE_REACH, l // 2)
-        left, right = min(xs) - reach, max(xs) + reach
-        left -= left % 5
-        right += (-right) % 5
+        left, right = grid_down(min(xs) - reach), grid_up(max(xs) + reach)
         if sides[net] == "top":
             y0, y1 = top, top + GATE_BAR
         else:
@@ -120,14 +121,13 @@ def draw_row(canvas, kind, w, l, gates, strips, sides, dummies=0):
         for island_left in (-R["Act.b"] - island, length + R["Act.b"]):
             canvas.box(tech.ACTIV, island_left, 0, island_left + island, w)
             lefts = [island_left + END_STRIP + i * (l + INNER_STRIP) for i in range(dummies)]
-            pad = max(GATE_BAR // 2, l // 2)
-            pad += pad % 5
+            pad = grid_up(max(GATE_BAR // 2, l // 2))
             canvas.box(tech.GATPOLY, lefts[0] + l // 2 - pad, top, lefts[-1] + l // 2 + pad,
                        top + GATE_BAR)
             for x in lefts:
                 canvas.box(tech.GATPOLY, x, -R["Gat.c"], x + l, top)
                 canvas.square(tech.CONT, x + l // 2, top + GATE_BAR // 2, R["Cnt.a"])
-            ends = [lefts[0] - 190] + [x + l + 190 for x in lefts]
+            ends = [lefts[0] - CUT_TO_GATE] + [x + l + CUT_TO_GATE for x in lefts]
             for x in ends:
                 for y in cuts:
                     canvas.square(tech.CONT, x, y, R["Cnt.a"])

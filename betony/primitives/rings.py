@@ -5,7 +5,7 @@ import klayout.db as kdb
 
 from betony import tech
 from betony.primitives.common import (
-    R, Canvas, ParameterError, Primitive, check_kit, check_length, contact_centres, nm,
+    R, Canvas, ParameterError, Primitive, check_kit, check_length, contact_centres, grid_down, nm,
 )
 
 LEAST_WIDTH = tech.RULES["Cnt.a"] + 2 * tech.RULES["Cnt.c"]
@@ -21,7 +21,7 @@ def ring_sides(inner, width):
     ]
 
 
-def draw_ring(layout, name, inner, width, net, kit):
+def draw_ring(layout, name, inner, width, kit):
     check_kit(kit)
     check_length("ring width", width, LEAST_WIDTH)
     if not isinstance(inner, kdb.Box) or inner.empty() or inner.width() <= 0 or inner.height() <= 0:
@@ -37,13 +37,11 @@ def draw_ring(layout, name, inner, width, net, kit):
     # contacts: full runs on the top and bottom sides, shorter runs between
     cut = R["Cnt.a"]
     for side in sides[:2]:
-        y = (side.bottom + side.top) // 2
-        y -= y % 5
+        y = grid_down((side.bottom + side.top) // 2)
         for x in contact_centres(side.left, side.right, cut, R["Cnt.b"], R["Cnt.c"]):
             canvas.square(tech.CONT, x, y, cut)
     for side in sides[2:]:
-        x = (side.left + side.right) // 2
-        x -= x % 5
+        x = grid_down((side.left + side.right) // 2)
         for y in contact_centres(side.bottom, side.top, cut, R["Cnt.b"], R["Cnt.b"]):
             canvas.square(tech.CONT, x, y, cut)
     return cell, canvas, outer, sides
@@ -51,7 +49,7 @@ def draw_ring(layout, name, inner, width, net, kit):
 
 def ptap_ring(layout, name, inner, width, kit=tech.KIT):
     """Closed substrate tie around inner (a Box in nm), port vss on Metal1."""
-    cell, canvas, outer, sides = draw_ring(layout, name, inner, width, "vss", kit)
+    cell, canvas, outer, sides = draw_ring(layout, name, inner, width, kit)
     grow = R["pSD.c1"]
     for side in sides:
         canvas.box(tech.PSD, side.left - grow, side.bottom - grow, side.right + grow, side.top + grow)
@@ -60,7 +58,7 @@ def ptap_ring(layout, name, inner, width, kit=tech.KIT):
 
 def nwell_ring(layout, name, inner, width, kit=tech.KIT):
     """Closed N-well tie around inner (a Box in nm), port vdd on Metal1."""
-    cell, canvas, outer, sides = draw_ring(layout, name, inner, width, "vdd", kit)
+    cell, canvas, outer, sides = draw_ring(layout, name, inner, width, kit)
     well = outer.enlarged(R["NW.e"], R["NW.e"])
     canvas.box(tech.NWELL, well.left, well.bottom, well.right, well.top)
     return Primitive(cell, "", {"vdd": (tech.METAL1, sides[0])}, [])
