@@ -94,12 +94,3 @@ def on_grid(value):
     """True when a length lies on the drawing grid."""
     steps = value / GRID
     return abs(steps - round(steps)) < 1e-6
-
-
-def snap_up(value):
-    """Rounds a length up to the next grid point."""
-    steps = round(value / GRID, 6)
-    whole = int(steps)
-    if steps > whole:
-        whole += 1
-    return round(whole * GRID, 6)
