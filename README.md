@@ -44,5 +44,5 @@ A configuration is signed off only when the last line of `signoff run` reads SIG
 | `betony/primitives/` | `mos`, `pair`, `ptap_ring`, `nwell_ring` and the case builder |
 | `benches/primitives/` | ngspice benches held by the primitive rows |
 | `signoff/` | configurations, locked limits and the pending list |
-| `doc/` | design review table and CI budget |
+| `doc/` | primitive note, design review table and CI budget |
 | `tests/` | pytest tests, with case inputs in `tests/cases/` |
