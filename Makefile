@@ -5,9 +5,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 
 CASES   := $(sort $(wildcard tests/cases/primitives/*.toml))
-CONFIGS := signoff/primitives.toml
+CONFIGS := signoff/primitives.toml signoff/ddcc.toml
 
-.PHONY: all layouts signoff pytest test clean
+.PHONY: all layouts schematics signoff pytest test characterise clean
 
 all: signoff
 
@@ -18,8 +18,14 @@ build/.primitives: $(CASES) $(wildcard betony/*.py betony/primitives/*.py)
 	$(PYTHON) -m betony.primitives.cases $(CASES) --gds build/gds --spice build/cells
 	@touch $@
 
+# ---- DDCC schematic from its sizing file --------------------------------------
+schematics: cells/ddcc.spice
+
+cells/ddcc.spice: design/ddcc.toml betony/ddcc/schematic.py betony/ddcc/ddcc.spice.j2
+	$(PYTHON) -m betony.ddcc.schematic design/ddcc.toml -o $@
+
 # ---- sign-off ------------------------------------------------------------------
-signoff: layouts
+signoff: layouts schematics
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -30,6 +36,10 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 test: pytest signoff
+
+# ---- characterisation outside CI -----------------------------------------------
+characterise: schematics
+	$(PYTHON) -m betony.ddcc.report cells/ddcc.spice --corner tt --corner ss_hot
 
 clean:
 	rm -rf build

@@ -1,0 +1,219 @@
+# =============================================================================
+# report.py  DDCC operating point and noise contributions per device
+# =============================================================================
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from betony.ddcc.schematic import TEMPLATE
+
+CORNERS = {"tt": ("mos_tt", "cap_typ", 27), "ss_hot": ("mos_ss", "cap_wcs", 125),
+           "ff_cold": ("mos_ff", "cap_bcs", -40), "sf": ("mos_sf", "cap_typ", 27),
+           "fs": ("mos_fs", "cap_typ", 27)}
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+VALUE = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+FINGER = re.compile(r"^X(\w+?)_(\d+) (.+?) (sg13_lv_[np]mos) ", re.M)
+
+BENCH = """* ddcc report
+.lib {kit}/models/cornerMOSlv.lib {mos}
+.lib {kit}/models/cornerCAP.lib {cap}
+.temp {temp}
+.include {cells}
+vsup   vdd 0 1.2
+ibias  vdd ibias 1u
+vy1    y1 0 dc 0.6 ac 1
+vy2    y2 0 0.6
+vy3    y3 0 0.6
+vz     z 0 0.6
+cx     x 0 2p
+xdut   y1 y2 y3 x z ibias vdd 0 ddcc
+.control
+op
+print all
+{probes}
+noise v(x) vy1 lin 1 1meg 1meg 1
+setplot noise1
+print all
+.endc
+.end
+"""
+
+
+TRACK = """* ddcc tracking report
+.option reltol=1e-5
+.lib {kit}/models/cornerMOSlv.lib {mos}
+.lib {kit}/models/cornerCAP.lib {cap}
+.temp {temp}
+.include {cells}
+vsup   vdd 0 1.2
+ibias  vdd ibias 1u
+vy1    y1 0 0.6
+vy2    y2 0 0.6
+vy3    y3 0 0.6
+vz     z 0 0.6
+cx     x 0 2p
+xdut   y1 y2 y3 x z ibias vdd 0 ddcc
+.control
+{sweeps}
+.endc
+.end
+"""
+TRACK_POINTS = (0.5, 0.55, 0.6, 0.65, 0.7)
+
+
+class ReportError(Exception):
+    pass
+
+
+def fingers(schematic):
+    """Transistor fingers of the schematic as (device, instance, nets, model)."""
+    found = [(device, f"x{device.lower()}_{index}", nets.split(), model)
+             for device, index, nets, model in FINGER.findall(schematic)]
+    if not found:
+        raise ReportError("the schematic has no transistor fingers")
+    return found
+
+
+def probes(found):
+    lines = []
+    for _, instance, _, model in found:
+        for quantity in ("ids", "gm", "gds"):
+            lines.append(f"print @n.xdut.{instance}.n{model}[{quantity}]")
+    return "\n".join(lines)
+
+
+def parse(output):
+    values = {}
+    for line in output.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def tables(found, values):
+    """Per-device operating point and input-referred noise at 1 MHz."""
+    def node(net):
+        if net in ("vss", "0"):
+            return 0.0
+        for key in (f"v({net})", f"{net}", f"v(xdut.{net})", f"xdut.{net}"):
+            if key in values:
+                return values[key]
+        raise ReportError(f"no voltage for net {net}")
+
+    for key in ("onoise_spectrum", "inoise_spectrum"):
+        if key not in values:
+            raise ReportError(f"the noise run printed no {key}")
+    gain = values["onoise_spectrum"] / values["inoise_spectrum"]
+    devices = {}
+    for device, instance, nets, model in found:
+        drain, gate, source, _ = nets
+        keys = [f"@n.xdut.{instance}.n{model}[{q}]" for q in ("ids", "gm", "gds")]
+        noise_key = f"onoise_n.xdut.{instance}.n{model}"
+        for key in keys + [noise_key]:
+            if key not in values:
+                raise ReportError(f"the run printed no {key}")
+        entry = devices.setdefault(device, {"fingers": 0, "id": 0.0, "gm": 0.0, "gds": 0.0, "noise2": 0.0,
+                                            "vgs": node(gate) - node(source),
+                                            "vds": node(drain) - node(source)})
+        entry["fingers"] += 1
+        entry["id"] += abs(values[keys[0]])
+        entry["gm"] += values[keys[1]]
+        entry["gds"] += values[keys[2]]
+        entry["noise2"] += (values[noise_key] / gain) ** 2
+    for entry in devices.values():
+        entry["noise_nv"] = 1e9 * math.sqrt(entry["noise2"])
+    if "vsup#branch" not in values:
+        raise ReportError("the run printed no supply current")
+    return devices, 1e9 * values["inoise_spectrum"], -1e6 * values["vsup#branch"]
+
+
+def simulate(template, corner, folder, **fields):
+    if corner not in CORNERS:
+        raise ReportError(f"unknown corner {corner}")
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    if not (kit / "models" / "cornerMOSlv.lib").exists():
+        raise ReportError(f"the kit's ngspice models are missing under {kit}")
+    mos, cap, temp = CORNERS[corner]
+    folder = Path(folder)
+    (folder / "report.sp").write_text(template.format(kit=kit, mos=mos, cap=cap, temp=temp, **fields))
+    (folder / ".spiceinit").write_text("".join(f"osdi '{kit}/osdi/{name}'\n" for name in OSDI))
+    result = subprocess.run(["ngspice", "-b", "report.sp"], cwd=folder, capture_output=True, text=True,
+                            timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+        raise ReportError(f"ngspice failed at {corner}, see {folder}/report.sp")
+    return parse(result.stdout)
+
+
+def run(schematic_path, corner, folder):
+    found = fingers(Path(schematic_path).read_text())
+    values = simulate(BENCH, corner, folder, cells=Path(schematic_path).resolve(), probes=probes(found))
+    return tables(found, values)
+
+
+def track_ends(schematic_path, corner, folder):
+    """Tracking error in mV at the sweep points of every Y input."""
+    Path(schematic_path).read_text()
+    sweeps = []
+    for source in ("vy1", "vy2", "vy3"):
+        sweeps.append(f"dc {source} 0.5 0.7 0.05")
+        sweeps.append("let error = 1e3 * (v(x) - (v(y1) - v(y2) + v(y3)))")
+        sweeps += [f"let {source}_{index} = error[{index}]" for index in range(len(TRACK_POINTS))]
+        sweeps += [f"print {source}_{index}" for index in range(len(TRACK_POINTS))]
+    values = simulate(TRACK, corner, folder, cells=Path(schematic_path).resolve(), sweeps="\n".join(sweeps))
+    table = {}
+    for source in ("vy1", "vy2", "vy3"):
+        keys = [f"{source}_{index}" for index in range(len(TRACK_POINTS))]
+        if any(key not in values for key in keys):
+            raise ReportError(f"the tracking run printed no errors for {source}")
+        table[source] = [values[key] for key in keys]
+    return table
+
+
+def track_markdown(table, corner):
+    lines = [f"Corner {corner}: VX - (VY1 - VY2 + VY3) in mV, one Y input swept, the others at 0.6 V.", "",
+             "| Swept input | " + " | ".join(f"{point:.2f} V" for point in TRACK_POINTS) + " |",
+             "|---|" + "---|" * len(TRACK_POINTS)]
+    for source, errors in table.items():
+        lines.append(f"| {source[1:].upper()} | " + " | ".join(f"{error:.2f}" for error in errors) + " |")
+    return "\n".join(lines) + "\n"
+
+
+def markdown(devices, total, idd, corner):
+    lines = [f"Corner {corner}: total {total:.1f} nV/sqrt(Hz) at Y1, idd {idd:.2f} uA.", "",
+             "| Device | Fingers | ID (uA) | VGS (V) | VDS (V) | gm (uS) | gm/ID (1/V) | gds (nS) | Noise (nV/sqrt(Hz)) |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for name, entry in devices.items():
+        gm_id = entry["gm"] / entry["id"] if entry["id"] > 1e-12 else float("nan")
+        lines.append(f"| {name} | {entry['fingers']} | {1e6 * entry['id']:.3f} | {entry['vgs']:.3f} | "
+                     f"{entry['vds']:.3f} | {1e6 * entry['gm']:.2f} | {gm_id:.1f} | {1e9 * entry['gds']:.1f} | "
+                     f"{entry['noise_nv']:.2f} |")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="DDCC operating point and noise per device")
+    parser.add_argument("schematic", nargs="?", default="cells/ddcc.spice")
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
+    parser.add_argument("--track", action="store_true", help="tracking error at the sweep points instead")
+    args = parser.parse_args(argv)
+    try:
+        for corner in args.corner or ["tt", "ss_hot"]:
+            with tempfile.TemporaryDirectory() as folder:
+                if args.track:
+                    print(track_markdown(track_ends(args.schematic, corner, folder), corner))
+                else:
+                    print(markdown(*run(args.schematic, corner, folder), corner))
+    except (ReportError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
