@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from betony.ddcc.report import ReportError, fingers, main, tables, track_ends
+from betony.ddcc.report import ReportError, fingers, main, markdown, response, tables, track_ends
 
 SCHEMATIC = """.subckt ddcc y1 y2 y3 x z ibias vdd vss
 XM1_1 cg y1 s1 vss sg13_lv_nmos w=7.5u l=2u ng=1
@@ -93,3 +93,16 @@ def test_track_ends_without_cell_fails(tmp_path):
     cells.write_text("* nothing\n")
     with pytest.raises(ReportError):
         track_ends(cells, "tt", tmp_path)
+
+
+def test_response_needs_both_figures():
+    assert response({"gain_1meg_db": -1.0, "phase_1meg_deg": -40.0}) == (-1.0, -40.0)
+    with pytest.raises(ReportError):
+        response({"gain_1meg_db": -1.0})
+
+
+def test_markdown_names_corner_and_devices():
+    devices, total, idd = tables(fingers(SCHEMATIC), values())
+    text = markdown(devices, total, idd, "ss_hot", (-1.0, -40.0))
+    assert text.startswith("Corner ss_hot: total 5.0 nV/sqrt(Hz) at Y1, idd 12.00 uA, VX/VY1 at 1 MHz -1.00 dB")
+    assert "| M1 | 2 | 2.200 |" in text and "| M7 | 1 | 2.000 |" in text

@@ -36,6 +36,10 @@ xdut   y1 y2 y3 x z ibias vdd 0 ddcc
 op
 print all
 {probes}
+ac lin 1 1meg 1meg
+let phase_1meg_deg = 180 / pi * cph(v(x))
+let gain_1meg_db = db(v(x))
+print phase_1meg_deg gain_1meg_db
 noise v(x) vy1 lin 1 1meg 1meg 1
 setplot noise1
 print all
@@ -153,7 +157,7 @@ def simulate(template, corner, folder, **fields):
 def run(schematic_path, corner, folder):
     found = fingers(Path(schematic_path).read_text())
     values = simulate(BENCH, corner, folder, cells=Path(schematic_path).resolve(), probes=probes(found))
-    return tables(found, values)
+    return (*tables(found, values), corner, response(values))
 
 
 def track_ends(schematic_path, corner, folder):
@@ -184,8 +188,19 @@ def track_markdown(table, corner):
     return "\n".join(lines) + "\n"
 
 
-def markdown(devices, total, idd, corner):
-    lines = [f"Corner {corner}: total {total:.1f} nV/sqrt(Hz) at Y1, idd {idd:.2f} uA.", "",
+def response(values):
+    """Gain in dB and phase in degrees of VX/VY1 at 1 MHz."""
+    for key in ("gain_1meg_db", "phase_1meg_deg"):
+        if key not in values:
+            raise ReportError(f"the run printed no {key}")
+    return values["gain_1meg_db"], values["phase_1meg_deg"]
+
+
+def markdown(devices, total, idd, corner, gain=None):
+    head = f"Corner {corner}: total {total:.1f} nV/sqrt(Hz) at Y1, idd {idd:.2f} uA"
+    if gain is not None:
+        head += f", VX/VY1 at 1 MHz {gain[0]:.2f} dB and {gain[1]:.1f} degrees"
+    lines = [head + ".", "",
              "| Device | Fingers | ID (uA) | VGS (V) | VDS (V) | gm (uS) | gm/ID (1/V) | gds (nS) | Noise (nV/sqrt(Hz)) |",
              "|---|---|---|---|---|---|---|---|---|"]
     for name, entry in devices.items():
@@ -208,7 +223,7 @@ def main(argv=None):
                 if args.track:
                     print(track_markdown(track_ends(args.schematic, corner, folder), corner))
                 else:
-                    print(markdown(*run(args.schematic, corner, folder), corner))
+                    print(markdown(*run(args.schematic, corner, folder)))
     except (ReportError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
