@@ -95,14 +95,28 @@ def test_track_ends_without_cell_fails(tmp_path):
         track_ends(cells, "tt", tmp_path)
 
 
-def test_response_needs_both_figures():
-    assert response({"gain_1meg_db": -1.0, "phase_1meg_deg": -40.0}) == (-1.0, -40.0)
+def response_values():
+    return {"phase_1meg_deg": -40.0, "gain_10": -1.0, "gain_13": -2.0, "gain_14": -2.5, "gain_15": -3.0,
+            "gain_16": -3.5}
+
+
+def test_response_names_frequencies():
+    phase, points = response(response_values())
+    assert phase == -40.0
+    assert points == {"1.0": -1.0, "2.0": -2.0, "2.5": -2.5, "3.2": -3.0, "4.0": -3.5}
+
+
+@pytest.mark.parametrize("key", ["phase_1meg_deg", "gain_16"])
+def test_response_missing_point_fails(key):
+    broken = response_values()
+    del broken[key]
     with pytest.raises(ReportError):
-        response({"gain_1meg_db": -1.0})
+        response(broken)
 
 
 def test_markdown_names_corner_and_devices():
     devices, total, idd = tables(fingers(SCHEMATIC), values())
-    text = markdown(devices, total, idd, "ss_hot", (-1.0, -40.0))
-    assert text.startswith("Corner ss_hot: total 5.0 nV/sqrt(Hz) at Y1, idd 12.00 uA, VX/VY1 at 1 MHz -1.00 dB")
+    text = markdown(devices, total, idd, "ss_hot", response(response_values()))
+    assert text.startswith("Corner ss_hot: total 5.0 nV/sqrt(Hz) at Y1, idd 12.00 uA, VX/VY1 phase -40.0 degrees")
+    assert "-3.50 dB at 4.0 MHz" in text
     assert "| M1 | 2 | 2.200 |" in text and "| M7 | 1 | 2.000 |" in text

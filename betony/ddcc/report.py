@@ -36,10 +36,12 @@ xdut   y1 y2 y3 x z ibias vdd 0 ddcc
 op
 print all
 {probes}
-ac lin 1 1meg 1meg
-let phase_1meg_deg = 180 / pi * cph(v(x))
-let gain_1meg_db = db(v(x))
-print phase_1meg_deg gain_1meg_db
+ac dec 10 100k 10meg
+let phase = 180 / pi * cph(v(x))
+let gain = db(v(x))
+let phase_1meg_deg = phase[10]
+print phase_1meg_deg
+{gains}
 noise v(x) vy1 lin 1 1meg 1meg 1
 setplot noise1
 print all
@@ -68,6 +70,7 @@ xdut   y1 y2 y3 x z ibias vdd 0 ddcc
 .end
 """
 TRACK_POINTS = (0.5, 0.55, 0.6, 0.65, 0.7)
+RESPONSE_POINTS = {10: "1.0", 13: "2.0", 14: "2.5", 15: "3.2", 16: "4.0"}   # MHz, 10 points a decade from 100 kHz
 
 
 class ReportError(Exception):
@@ -156,7 +159,7 @@ def simulate(template, corner, folder, **fields):
 
 def run(schematic_path, corner, folder):
     found = fingers(Path(schematic_path).read_text())
-    values = simulate(BENCH, corner, folder, cells=Path(schematic_path).resolve(), probes=probes(found))
+    values = simulate(BENCH, corner, folder, cells=Path(schematic_path).resolve(), probes=probes(found), gains=gains())
     return (*tables(found, values), corner, response(values))
 
 
@@ -188,18 +191,28 @@ def track_markdown(table, corner):
     return "\n".join(lines) + "\n"
 
 
+def gains():
+    lines = []
+    for index in RESPONSE_POINTS:
+        lines += [f"let gain_{index} = gain[{index}]", f"print gain_{index}"]
+    return "\n".join(lines)
+
+
 def response(values):
-    """Gain in dB and phase in degrees of VX/VY1 at 1 MHz."""
-    for key in ("gain_1meg_db", "phase_1meg_deg"):
+    """Phase at 1 MHz in degrees and gain in dB of VX/VY1 at the response points."""
+    keys = ["phase_1meg_deg"] + [f"gain_{index}" for index in RESPONSE_POINTS]
+    for key in keys:
         if key not in values:
             raise ReportError(f"the run printed no {key}")
-    return values["gain_1meg_db"], values["phase_1meg_deg"]
+    return values["phase_1meg_deg"], {RESPONSE_POINTS[index]: values[f"gain_{index}"] for index in RESPONSE_POINTS}
 
 
 def markdown(devices, total, idd, corner, gain=None):
     head = f"Corner {corner}: total {total:.1f} nV/sqrt(Hz) at Y1, idd {idd:.2f} uA"
     if gain is not None:
-        head += f", VX/VY1 at 1 MHz {gain[0]:.2f} dB and {gain[1]:.1f} degrees"
+        phase, points = gain
+        head += f", VX/VY1 phase {phase:.1f} degrees at 1 MHz and gain " + ", ".join(
+            f"{value:.2f} dB at {frequency} MHz" for frequency, value in points.items())
     lines = [head + ".", "",
              "| Device | Fingers | ID (uA) | VGS (V) | VDS (V) | gm (uS) | gm/ID (1/V) | gds (nS) | Noise (nV/sqrt(Hz)) |",
              "|---|---|---|---|---|---|---|---|---|"]
