@@ -39,7 +39,8 @@ test: pytest signoff
 
 # ---- characterisation outside CI -----------------------------------------------
 characterise: schematics
-	$(PYTHON) -m betony.ddcc.report cells/ddcc.spice --corner tt --corner ss_hot
+	$(PYTHON) -m betony.ddcc.report cells/ddcc.spice --corner tt --corner ss_hot --corner ff_cold
+	$(PYTHON) -m betony.ddcc.report cells/ddcc.spice --track --corner ff_cold --corner tt
 
 clean:
 	rm -rf build

@@ -125,7 +125,12 @@ architecture. The findings and their status are given in the following table.
        ``tracking_wide``. The limit remains 15 mV (architecture, Section 3.3).
      - Track bench at ff_cold on the schematic, the ``tracking`` row over 40
        samples at tt, and ``tracking_wide`` printed at every corner.
-     - Open, step 2 (DDCC schematic) and step 4 (after extraction).
+     - Mended on the schematic in step 2, open after extraction (step 4).
+       The tails are 8 um long and the input pairs cascoded. ``signoff run
+       signoff/ddcc.toml`` at commit a9b3c68 reads 0.18 mV at ff_cold and
+       5.21 mV mean plus 3 sigma over 40 samples at tt, and the report of
+       the DDCC design note puts the largest error at the ends of the VY2
+       sweep.
    * - R7 Load noise budgeted 2.5 times too low
      - high
      - A 2 um / 2 um PMOS load at 2 uA contributes about 26 nV/sqrt(Hz)
@@ -140,7 +145,12 @@ architecture. The findings and their status are given in the following table.
        (architecture, Section 3.3).
      - Noise bench at ss_hot, with the per-device table in the report of the
        step.
-     - Open, step 2 (DDCC schematic) and step 4 (after extraction).
+     - Met on the schematic in step 2, open after extraction (step 4). The
+       tails carry 2.5 uA. At commit a9b3c68 the noise bench reads
+       71.7 nV/sqrt(Hz) at ss_hot, under the 80 nV/sqrt(Hz) limit but above
+       the 64 nV/sqrt(Hz) of the plan. The per-device table of the DDCC
+       design note puts the loads at 44.6 nV/sqrt(Hz) against their budget
+       of 35, because the 1.2 V stack leaves them no room for a larger VSG.
    * - R8 Phase margin with 2 pF on X
      - high
      - With M9 at the current density of M7, gm9 is close to gm3 (26 uS), and
@@ -157,7 +167,11 @@ architecture. The findings and their status are given in the following table.
        2 pF at every corner (architecture, Section 3.3).
      - Peaking row of the ac bench at the five corners, on the schematic and
        after extraction.
-     - Open, step 2 (DDCC schematic) and step 4 (after extraction).
+     - Mended on the schematic in step 2, open after extraction (step 4).
+       The compensation became a current buffer: CC of 4.07 pF feeds X back
+       into the source of the cascode MC1, and MR is not placed. The ac bench
+       at commit a9b3c68 reads at most 0.52 dB of peaking over both loads
+       and IX of -2, 0 and +2 uA at the five corners.
    * - R9 CI runs past 60 minutes on 2 cores
      - high
      - The plan's 36 minutes assumed 8 cores. On 2 cores the five
@@ -178,10 +192,10 @@ architecture. The findings and their status are given in the following table.
 2 Findings of the second review
 ---------------------------------
 
-The second review of the plan found two cases that the plan, as it stands,
-does not catch. Both follow from the figures of the plan and have not been
-simulated, and neither part is built yet. They are given in the following
-table.
+The second review of the plan found two cases that the plan did not catch.
+Both were read from the figures of the plan. S1 was simulated with the DDCC
+schematic in step 2, and the column of S2 is not built yet. They are given in
+the following table.
 
 .. list-table:: Second review findings
    :header-rows: 1
@@ -205,9 +219,11 @@ table.
        and 2 pF) at every corner and prints ``peaking_db`` for each, so the
        ``peaking`` row holds the largest of them to 3 dB.
      - Peaking over IX and X load on the ac bench at the five corners.
-     - Not built yet (DDCC schematic and benches, step 2). The rule stands in
-       the reasons of the pending rows ``ddcc:spec:peaking`` and
-       ``unbuilt:ddcc:schematic``.
+     - Fixed on the schematic in step 2. The ac bench prints the six cases,
+       and the current-buffer compensation of R8 keeps the second pole on the
+       gate capacitance of ng rather than on gm9 and a resistor. The worst
+       case is 0.52 dB at ff_cold with 2 pF and IX = +2 uA, at commit
+       a9b3c68. The row stays pending for the extracted netlist.
    * - S2 Dot-product rows ignore read-port mismatch
      - high
      - Mismatch of the read ports is the main random error of the column, but

@@ -26,7 +26,7 @@ The two commands below do all the set-up.
 | `make` | builds every layout and netlist into `build/` and runs `signoff run` on each configuration |
 | `make test` | runs the own tests (pytest) and then the same sign-off runs |
 
-CI calls `bash .ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`.
+CI calls `bash .ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`. `make characterise` prints the DDCC operating point and noise tables of the design note, outside CI.
 
 ## 3 Sign-off
 
@@ -35,6 +35,7 @@ A configuration is signed off only when the last line of `signoff run` reads SIG
 | Configuration | Cells |
 |---|---|
 | `signoff/primitives.toml` | transistor and pair cases in their guard rings (`tests/cases/primitives/`) |
+| `signoff/ddcc.toml` | the DDCC, held on its schematic until the layout is drawn |
 
 ## 4 Layout
 
@@ -42,7 +43,10 @@ A configuration is signed off only when the last line of `signoff run` reads SIG
 |---|---|
 | `betony/tech.py` | SG13G2 layers and the drawing rules, by rule name |
 | `betony/primitives/` | `mos`, `pair`, `ptap_ring`, `nwell_ring` and the case builder |
-| `benches/primitives/` | ngspice benches held by the primitive rows |
+| `betony/ddcc/` | DDCC schematic renderer and its operating-point and noise report |
+| `design/ddcc.toml` | DDCC device sizes in unit fingers |
+| `cells/ddcc.spice` | DDCC schematic, generated from the sizing file |
+| `benches/primitives/`, `benches/ddcc/` | ngspice benches held by the specification rows |
 | `signoff/` | configurations, locked limits and the pending list |
-| `doc/` | primitive note, design review table and CI budget |
+| `doc/` | primitive note, DDCC design note, design review table and CI budget |
 | `tests/` | pytest tests, with case inputs in `tests/cases/` |
