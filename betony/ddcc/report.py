@@ -19,11 +19,12 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 VALUE = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 FINGER = re.compile(r"^X(\w+?)_(\d+) (.+?) (sg13_lv_[np]mos) ", re.M)
 
-BENCH = """* ddcc report
-.lib {kit}/models/cornerMOSlv.lib {mos}
-.lib {kit}/models/cornerCAP.lib {cap}
-.temp {temp}
-.include {cells}
+FIXTURE = """* ddcc {title}
+.option reltol=1e-5
+.lib {{kit}}/models/cornerMOSlv.lib {{mos}}
+.lib {{kit}}/models/cornerCAP.lib {{cap}}
+.temp {{temp}}
+.include {{cells}}
 vsup   vdd 0 1.2
 ibias  vdd ibias 1u
 vy1    y1 0 dc 0.6 ac 1
@@ -33,7 +34,11 @@ vz     z 0 0.6
 cx     x 0 2p
 xdut   y1 y2 y3 x z ibias vdd 0 ddcc
 .control
-op
+{control}
+.endc
+.end
+"""
+BENCH = FIXTURE.format(title="report", control="""op
 print all
 {probes}
 ac dec 10 100k 10meg
@@ -44,31 +49,8 @@ print phase_1meg_deg
 {gains}
 noise v(x) vy1 lin 1 1meg 1meg 1
 setplot noise1
-print all
-.endc
-.end
-"""
-
-
-TRACK = """* ddcc tracking report
-.option reltol=1e-5
-.lib {kit}/models/cornerMOSlv.lib {mos}
-.lib {kit}/models/cornerCAP.lib {cap}
-.temp {temp}
-.include {cells}
-vsup   vdd 0 1.2
-ibias  vdd ibias 1u
-vy1    y1 0 0.6
-vy2    y2 0 0.6
-vy3    y3 0 0.6
-vz     z 0 0.6
-cx     x 0 2p
-xdut   y1 y2 y3 x z ibias vdd 0 ddcc
-.control
-{sweeps}
-.endc
-.end
-"""
+print all""")
+TRACK = FIXTURE.format(title="tracking report", control="{sweeps}")
 TRACK_POINTS = (0.5, 0.55, 0.6, 0.65, 0.7)
 RESPONSE_POINTS = {10: "1.0", 13: "2.0", 14: "2.5", 15: "3.2", 16: "4.0"}   # MHz, 10 points a decade from 100 kHz
 
