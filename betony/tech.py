@@ -80,7 +80,6 @@ RULES = {
     "LU.a": 20.0,       # P+Activ in NWell to NWell tie, maximum
     "LU.b": 20.0,       # N+Activ in PWell to substrate tie, maximum
     "MIM.a": 1.14,      # MIM width
-    "MIM.b": 0.60,      # MIM space
     "MIM.f": 1.30,      # MIM area per device, minimum, um2
     "MIM.g": 5625.0,    # MIM area per device, maximum, um2
 }

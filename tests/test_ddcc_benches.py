@@ -56,7 +56,7 @@ def test_op_counts_bias_current(root, tmp_path):
     assert figures["idd_ua"] == [pytest.approx(11.0, rel=1e-4)]
 
 
-@pytest.mark.parametrize("alpha", [0.97, 1.04])
+@pytest.mark.parametrize("alpha", [0.97, 1.04, -1.0])
 def test_dc_alpha_at_six_currents(root, tmp_path, alpha):
     code, figures, output = run_bench(root, tmp_path, "dc", stand_in(alpha=alpha))
     assert code == 0, output

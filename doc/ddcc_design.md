@@ -54,7 +54,7 @@ The operating point at tt with the Y inputs and Z at 0.6 V and IX = 0 is given i
 | MF1 | 2 | 0 | 0.795 | 0 | | | | 1.73 |
 | MF2 | 1 | 0 | -0.905 | 0 | | | | 0.70 |
 
-The input devices run in weak inversion (gm/ID of 27 per volt) with only 117 mV across them, which the cascode bias sets. The loads and output sources share one current density, so ng and nd sit within 6 mV of each other.
+The report's totals of 50.5 nV/sqrt(Hz) and 12.59 uA agree with the noise and op benches of the sign-off run of Section 3. The input devices run in weak inversion (gm/ID of 27 per volt) with only 117 mV across them, which the cascode bias sets. The loads and output sources share one current density, so ng and nd sit within 6 mV of each other.
 
 ## 3 Figures on the schematic
 
@@ -136,7 +136,7 @@ The tracking error at the sweep points of each Y input is given in the following
 | tt | Y2 | -3.59 | -0.47 | -0.04 | -0.45 | -4.04 |
 | tt | Y3 | -0.03 | -0.04 | -0.04 | -0.08 | -0.28 |
 
-The largest error lies at the ends of the VY2 sweep, as finding R6 predicted, because only that sweep puts the two pairs at common modes 100 mV apart at the wide ends. The tails are 8 um long, so the error at ff_cold stays at 0.18 mV over 50 mV either side.
+The largest errors over 50 mV either side, 0.18 mV at ff_cold and 0.47 mV at tt, agree with the tracking_corners figures of Section 3. The largest error lies at the ends of the VY2 sweep, as finding R6 predicted, because only that sweep puts the two pairs at common modes 100 mV apart at the wide ends. The tails are 8 um long, so the error at ff_cold stays at 0.18 mV over 50 mV either side.
 
 ## 7 Hand calculations
 
