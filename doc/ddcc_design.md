@@ -76,6 +76,18 @@ The figures of every binding row at the five corners are given in the following 
 
 The tracking row over 40 mismatch samples at tt reads 5.21 mV as mean plus 3 sigma in the same run, against 15 mV. The area row waits for the layout, and the model rows wait for the Verilog-A model.
 
+Only the tracking row is judged over mismatch. The dc and ac benches were also run over 300 mismatch samples at tt with `signoff sim signoff/ddcc.toml dc --corner tt --schematic --samples 300` (and the same for ac) at commit 63d96ee, with the results in the following table.
+
+| Figure | Least | Greatest | Sigma |
+|---|---|---|---|
+| alpha | 0.9890 | 1.0109 | 0.0032 |
+| rx (kOhm) | 0.257 | 0.293 | 0.006 |
+| iz_offset (nA) | 0.02 | 125.6 | 19.3 |
+| bw_x (MHz) | 2.50 | 2.99 | 0.09 |
+| peaking (dB) | 0 | 0 | 0 |
+
+The Z offset current follows the mismatch of M10 to M9 and of M12 to M11 at 3 uA, so the stretch bound of 20 nA holds at the corners but not over mismatch.
+
 ## 4 Budgets
 
 ### 4.1 Current
@@ -161,6 +173,7 @@ The points below are not closed by the schematic runs.
 
 - The input devices see 81 mV at ff_cold and the cascode MC1 99 mV at ss_hot. Both rows still pass, but little headroom is left for the layout.
 - rz is 1.05 MOhm at ff_cold against the stretch bound of 1 MOhm, set by the 8 um bias devices M11 and M12.
+- The Z offset current reaches 126 nA over mismatch (Section 3), against the stretch bound of 20 nA, which is judged at the corners only.
 - CC takes 2,700 um2 of MIM, more than the stretch area of 1,500 um2 for the whole block.
 - The crossings of the architecture (Section 2) were not run, and the bias tolerance crossing at 1.2 uA is estimated at 14.4 uA by hand only.
 - Every row is held on the schematic. The figures after extraction come with the layout in step 4.
