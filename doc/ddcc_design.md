@@ -13,7 +13,7 @@ Three changes to the plan of the architecture (Section 3.1) were made while sizi
 2. The compensation is a current buffer and not a nulling resistor. CC runs from X to the source of MC1 (net cg), so its current enters ng through the cascode. The second pole is then set by the small capacitance of ng and not by the 2 pF on X, and nothing depends on a resistor that changes with the corner or with IX (findings R8 and S1). MR is not placed.
 3. The tails run at 2.5 uA and the output branches at 3 uA, from unit counts of 2:5:5:6:6 for MB, M5, M6, M11 and M12. The extra tail current lowers the input-referred noise of the pairs and loads (finding R7). The total is 12 uA by hand, so a bias current 20 % high would draw 14.4 uA by hand.
 
-MBC is stacked on MB and biases the cascode gates at the ibias pin, about 0.8 V. MF1 and MF2 are MOS capacitors of 200 um2 and 100 um2 that filter the ibias and vb nodes, because noise on the cascode gates reaches X through CC. Their gate leakage is the reason MB carries 0.994 uA of the 1 uA bias current in the operating point of Section 2.
+MBC is stacked on MB and biases the cascode gates at the ibias pin, about 0.8 V. MF1 and MF2 are MOS capacitors of 200 um2 and 100 um2 that filter the ibias and vb nodes, because noise on the cascode gates reaches X through CC. MB carries 0.994 uA of the 1 uA bias current in the operating point of Section 2, because the gates on the ibias node leak a few nA, and MF1 has the largest gate area there.
 
 The devices are given in the following table. Every device is made of unit fingers of its group, and the schematic holds one instance per finger.
 
