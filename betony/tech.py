@@ -1,10 +1,13 @@
 # =============================================================================
-# tech.py  SG13G2 layers and drawing rules for the generators
+# tech.py  SG13G2 layers, drawing rules and kit simulation set-up
 # =============================================================================
 """Rule values are taken from the SG13G2 Layout Rules, each beside its rule name.
 
 Lengths are in micrometres and lie on the 5 nm drawing grid.
 """
+
+import os
+from pathlib import Path
 
 KIT = "ihp-sg13g2"
 GRID = 0.005
@@ -87,6 +90,21 @@ RULES = {
 AREA_RULES = {"M1.d", "Mn.d", "MIM.f", "MIM.g"}
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
+LEAST_LENGTH = {"nmos": "Gat.a1", "pmos": "Gat.a2"}
+
+# ---- simulation ---------------------------------------------------------------
+
+OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+
+
+def ngspice_dir():
+    """The kit's ngspice folder under PDK_ROOT, which may be missing."""
+    return Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech" / "ngspice"
+
+
+def spiceinit(folder):
+    """The .spiceinit lines that load the kit's compiled models."""
+    return "".join(f"osdi '{folder}/osdi/{name}'\n" for name in OSDI)
 
 
 def rule(name):

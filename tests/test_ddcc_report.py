@@ -5,7 +5,8 @@ import math
 
 import pytest
 
-from betony.ddcc.report import ReportError, fingers, main, markdown, response, tables, track_ends
+from betony.ddcc.report import (ReportError, fingers, main, markdown, read_corners, response, tables,
+                                track_ends)
 
 SCHEMATIC = """.subckt ddcc y1 y2 y3 x z ibias vdd vss
 XM1_1 cg y1 s1 vss sg13_lv_nmos w=7.5u l=2u ng=1
@@ -120,3 +121,29 @@ def test_markdown_names_corner_and_devices():
     assert text.startswith("Corner ss_hot: total 5.0 nV/sqrt(Hz) at Y1, idd 12.00 uA, VX/VY1 phase -40.0 degrees")
     assert "-3.50 dB at 4.0 MHz" in text
     assert "| M1 | 2 | 2.200 |" in text and "| M7 | 1 | 2.000 |" in text
+
+
+def test_corners_follow_the_locked_limits(root):
+    corners = read_corners(root / "signoff/ddcc.limits.toml")
+    assert set(corners) == {"tt", "ss_hot", "ff_cold", "sf", "fs"}
+    assert corners["ss_hot"] == ("mos_ss", "cap_wcs", 125)
+    assert corners["ff_cold"] == ("mos_ff", "cap_bcs", -40)
+    assert corners["sf"] == ("mos_sf", "cap_typ", 27)
+
+
+@pytest.mark.parametrize("text", ["", "[[corner]]\nname = \"tt\"\n", "kind = [\n"])
+def test_garbled_corners_fail(tmp_path, text):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(ReportError):
+        read_corners(path)
+
+
+def test_missing_limits_fail(tmp_path):
+    with pytest.raises(ReportError):
+        read_corners(tmp_path / "absent.toml")
+
+
+def test_track_ends_missing_schematic_fails(tmp_path):
+    with pytest.raises(ReportError, match="not found"):
+        track_ends(tmp_path / "absent.spice", "tt", tmp_path)

@@ -7,9 +7,9 @@ import subprocess
 
 import pytest
 
+from betony import tech
 from betony.primitives.cases import build_case, read_case
 
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 FIGURE = re.compile(r"^mismatch_pct\s*=\s*(\S+)", re.M)
 
 
@@ -32,15 +32,15 @@ def schematics(root, scale_b=1.0, scale_a=1.0, drop=None):
 
 
 def run_bench(root, folder, cells):
-    kit = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "ngspice")
-    if not os.path.isdir(kit):
+    kit = tech.ngspice_dir()
+    if not kit.is_dir():
         pytest.fail(f"the kit's ngspice models are missing under PDK_ROOT ({kit})")
     body = (root / "benches/primitives/pair.sp").read_text().split("\n", 1)[1]
     deck = (f"* pair bench test\n.lib {kit}/models/cornerMOSlv.lib mos_tt\n.temp 27\n"
             f".param vdd=1.2\n.include cells.spice\n{body}")
     (folder / "cells.spice").write_text(cells)
     (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("".join(f"osdi '{kit}/osdi/{name}'\n" for name in OSDI))
+    (folder / ".spiceinit").write_text(tech.spiceinit(kit))
     env = dict(os.environ, OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
                             capture_output=True, text=True, timeout=120)

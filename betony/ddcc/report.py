@@ -8,14 +8,13 @@ import re
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
-from betony.ddcc.schematic import TEMPLATE
+from betony import tech
+from betony.ddcc.schematic import ROOT
 
-CORNERS = {"tt": ("mos_tt", "cap_typ", 27), "ss_hot": ("mos_ss", "cap_wcs", 125),
-           "ff_cold": ("mos_ff", "cap_bcs", -40), "sf": ("mos_sf", "cap_typ", 27),
-           "fs": ("mos_fs", "cap_typ", 27)}
-OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
+LIMITS = ROOT / "signoff" / "ddcc.limits.toml"
 VALUE = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 FINGER = re.compile(r"^X(\w+?)_(\d+) (.+?) (sg13_lv_[np]mos) ", re.M)
 
@@ -57,6 +56,28 @@ RESPONSE_POINTS = {10: "1.0", 13: "2.0", 14: "2.5", 15: "3.2", 16: "4.0"}   # MH
 
 class ReportError(Exception):
     pass
+
+
+def read_corners(path=LIMITS):
+    """Model and capacitor libraries and temperature of each locked corner."""
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ReportError(f"{path}: corners not readable ({error})") from error
+    corners = {}
+    for corner in limits.get("corner", []):
+        try:
+            corners[corner["name"]] = (f"mos_{corner['process']}", f"cap_{corner.get('cap', 'typ')}",
+                                       corner["temp"])
+        except KeyError as error:
+            raise ReportError(f"{path}: corner without {error}") from error
+    if not corners:
+        raise ReportError(f"{path}: no corner")
+    return corners
+
+
+CORNERS = read_corners()
 
 
 def fingers(schematic):
@@ -125,13 +146,13 @@ def tables(found, values):
 def simulate(template, corner, folder, **fields):
     if corner not in CORNERS:
         raise ReportError(f"unknown corner {corner}")
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    kit = tech.ngspice_dir()
     if not (kit / "models" / "cornerMOSlv.lib").exists():
         raise ReportError(f"the kit's ngspice models are missing under {kit}")
     mos, cap, temp = CORNERS[corner]
     folder = Path(folder)
     (folder / "report.sp").write_text(template.format(kit=kit, mos=mos, cap=cap, temp=temp, **fields))
-    (folder / ".spiceinit").write_text("".join(f"osdi '{kit}/osdi/{name}'\n" for name in OSDI))
+    (folder / ".spiceinit").write_text(tech.spiceinit(kit))
     result = subprocess.run(["ngspice", "-b", "report.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
     if result.returncode != 0 or "Error" in result.stdout + result.stderr:
@@ -147,7 +168,8 @@ def run(schematic_path, corner, folder):
 
 def track_ends(schematic_path, corner, folder):
     """Tracking error in mV at the sweep points of every Y input."""
-    Path(schematic_path).read_text()
+    if not Path(schematic_path).is_file():
+        raise ReportError(f"{schematic_path}: schematic not found")
     sweeps = []
     for source in ("vy1", "vy2", "vy3"):
         sweeps.append(f"dc {source} 0.5 0.7 0.05")

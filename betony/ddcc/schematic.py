@@ -55,7 +55,7 @@ def check_group(name, group):
             raise ParameterError(f"group {name}: unit area {area:g} um2 lies outside MIM.f and MIM.g")
     else:
         check_length(f"group {name} w", group["w"], tech.rule("Act.a"))
-        check_length(f"group {name} l", group["l"], tech.rule("Gat.a1"))
+        check_length(f"group {name} l", group["l"], tech.rule(tech.LEAST_LENGTH[group["kind"]]))
     if not isinstance(group["devices"], dict) or not group["devices"]:
         raise ParameterError(f"group {name}: devices must be a table of finger counts")
     for device, fingers in group["devices"].items():

@@ -23,14 +23,13 @@ BAR_LEAST = grid_up(int(tech.RULES["Mn.d"] / tech.DBU ** 2 / BAR_METAL + 0.999))
 GATE_BAR = R["Cnt.a"] + 2 * R["Cnt.d"]
 GATE_REACH = 250                    # strap past the outer gate contacts, keeps M1.d
 LEAST_W = tech.RULES["Cnt.a"] + 2 * tech.RULES["Cnt.c"]
-LEAST_L = tech.RULES["Gat.a1"]
 
 
 def check_device(kind, w, l, kit):
     check_kit(kit)
     check_type(kind)
     check_length("w", w, LEAST_W)
-    check_length("l", l, LEAST_L)
+    check_length("l", l, tech.rule(tech.LEAST_LENGTH[kind]))
 
 
 def device_line(name, drain, gate, source, bulk, kind, w, l):
