@@ -7,16 +7,23 @@ SIGNOFF ?= signoff
 CASES   := $(sort $(wildcard tests/cases/primitives/*.toml))
 CONFIGS := signoff/primitives.toml signoff/ddcc.toml
 
-.PHONY: all layouts schematics signoff pytest test characterise clean
+.PHONY: all grid layouts check-rings schematics signoff pytest test characterise crossings clean
 
-all: signoff
+all: check-rings signoff
+
+# ---- primitive grid, its benches and sign-off list -----------------------------
+grid:
+	$(PYTHON) -m betony.primitives.grid
 
 # ---- layouts and schematics ---------------------------------------------------
 layouts: build/.primitives
 
 build/.primitives: $(CASES) $(wildcard betony/*.py betony/primitives/*.py)
-	$(PYTHON) -m betony.primitives.cases $(CASES) --gds build/gds --spice build/cells
+	$(PYTHON) -m betony.primitives.cases $(CASES) --gds build/gds
 	@touch $@
+
+check-rings: layouts
+	$(PYTHON) -m betony.checks.ring build/gds/*.gds
 
 # ---- DDCC schematic from its sizing file --------------------------------------
 schematics: cells/ddcc.spice
@@ -35,12 +42,15 @@ signoff: layouts schematics
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-test: pytest signoff
+test: pytest check-rings signoff
 
 # ---- characterisation outside CI -----------------------------------------------
 characterise: schematics
 	$(PYTHON) -m betony.ddcc.report cells/ddcc.spice --corner tt --corner ss_hot --corner ff_cold
 	$(PYTHON) -m betony.ddcc.report cells/ddcc.spice --track --corner ff_cold --corner tt
+
+crossings: layouts
+	$(SIGNOFF) run signoff/primitives_crossings.toml --only spec
 
 clean:
 	rm -rf build

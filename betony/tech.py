@@ -28,15 +28,21 @@ VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 NWELL = (31, 0)
+METAL5 = (67, 0)
+METAL5_PIN = (67, 2)
 MIM = (36, 0)
 VMIM = (129, 0)
 TOPMETAL1 = (126, 0)
+TOPMETAL1_PIN = (126, 2)
 
 # nSD (7/0) is derived by the mask flow as NOT (pSD OR nSD:block) and may be
 # drawn only inside rhigh resistors, so N+ regions are Activ without pSD.
 NSD = (7, 0)
 
-PIN_LAYERS = {METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN}
+PIN_LAYERS = {
+    METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN,
+    METAL5: METAL5_PIN, TOPMETAL1: TOPMETAL1_PIN,
+}
 
 # ---- rules ------------------------------------------------------------------
 
@@ -82,7 +88,16 @@ RULES = {
     "NW.f": 0.24,       # NWell space to substrate tie
     "LU.a": 20.0,       # P+Activ in NWell to NWell tie, maximum
     "LU.b": 20.0,       # N+Activ in PWell to substrate tie, maximum
+    "TV1.a": 0.42,      # TopVia1 and Vmim width, exact
+    "TV1.b": 0.42,      # TopVia1 and Vmim space
+    "TV1.d": 0.42,      # TopMetal1 enclosure of TopVia1 and Vmim
+    "TM1.a": 1.64,      # TopMetal1 width
+    "TM1.b": 1.64,      # TopMetal1 space
     "MIM.a": 1.14,      # MIM width
+    "MIM.b": 0.60,      # MIM space
+    "MIM.c": 0.60,      # Metal5 enclosure of MIM
+    "MIM.d": 0.36,      # MIM enclosure of TopVia1 and Vmim
+    "MIM.e": 0.60,      # TopMetal1 space to MIM
     "MIM.f": 1.30,      # MIM area per device, minimum, um2
     "MIM.g": 5625.0,    # MIM area per device, maximum, um2
 }

@@ -1,6 +1,9 @@
 # =============================================================================
 # conftest.py  shared fixtures for the own tests
 # =============================================================================
+import os
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -25,3 +28,63 @@ def layout():
 @pytest.fixture
 def root():
     return ROOT
+
+
+# ---- ngspice on a bench with the kit's models ----------------------------------
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+
+
+def run_kit_deck(root, folder, bench, cells, corner="tt"):
+    """Runs a bench under benches/ on the given cells at a kit corner.
+
+    Returns the exit code, the printed figures (name -> list of values) and
+    the whole output.
+    """
+    kit = tech.ngspice_dir()
+    if not kit.is_dir():
+        pytest.fail(f"the kit's ngspice models are missing under PDK_ROOT ({kit})")
+    body = (root / bench).read_text().split("\n", 1)[1]
+    deck = (f"* {bench} test\n"
+            f".lib {kit}/models/cornerMOSlv.lib mos_{corner}\n"
+            f".lib {kit}/models/cornerCAP.lib cap_typ\n"
+            f".temp 27\n.param vdd=1.2\n.include cells.spice\n{body}")
+    (folder / "cells.spice").write_text(cells)
+    (folder / "run.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(tech.spiceinit(kit))
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=120)
+    figures = {}
+    for name, value in FIGURE.findall(result.stdout):
+        figures.setdefault(name, []).append(float(value))
+    return result.returncode, figures, result.stdout + result.stderr
+
+
+@pytest.fixture
+def kit_deck(root):
+    return lambda folder, bench, cells: run_kit_deck(root, folder, bench, cells)
+
+
+@pytest.fixture
+def case_schematics(root):
+    """Committed case schematics, with some device widths scaled or lines dropped.
+
+    scale maps (case, line prefix) to a width factor, drop names one
+    (case, device) line to leave out.
+    """
+    def build(names, scale=None, drop=None):
+        text = []
+        for name in names:
+            lines = []
+            for line in (root / f"tests/cases/primitives/{name}.spice").read_text().splitlines():
+                if drop and (name, line.split(" ")[0]) == drop:
+                    continue
+                for (case, prefix), factor in (scale or {}).items():
+                    if case == name and line.startswith(prefix):
+                        w = float(re.search(r" w=(\S+)u", line).group(1))
+                        line = re.sub(r" w=\S+u", f" w={w * factor:.6g}u", line)
+                lines.append(line)
+            text.append("\n".join(lines))
+        return "\n".join(text) + "\n"
+    return build

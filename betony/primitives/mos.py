@@ -37,23 +37,39 @@ def device_line(name, drain, gate, source, bulk, kind, w, l):
             f"w={format_um(w)} l={format_um(l)} ng=1")
 
 
-def draw_row(canvas, kind, w, l, gates, strips, sides, dummies=0):
-    """Draws one diffusion row of fingers and returns ports, ties and outline.
+def draw_row(canvas, kind, w, l, islands, sides, dummies=0, joins=None):
+    """Draws a row of fingers on one or more diffusion islands.
 
-    gates lists the gate net of every finger from left to right, strips the
-    net of every source/drain strip (one more than gates), and sides gives
-    the top or bottom gate strap of each gate net. Strip nets are joined on
-    Metal2 bars over the row, gate nets on a poly and Metal1 strap. dummies
-    fingers stand on an island of their own at each end.
+    islands lists (gates, strips) from left to right: gates holds the gate
+    net of every finger of the island, strips the net of every source/drain
+    strip (one more than gates). sides gives the top or bottom gate strap of
+    each gate net. Strip nets are joined on Metal2 bars over the row, gate
+    nets on a poly and Metal1 strap. joins maps a strip net to a gate net
+    whose strap its Metal1 strips reach, as for a diode. dummies fingers
+    stand on an island of their own at each end. Returns ports, ties and
+    the outline.
     """
-    fingers = len(gates)
-    gate_left = [END_STRIP + i * (l + INNER_STRIP) for i in range(fingers)]
+    joins = joins or {}
+    gates, strips, gate_left, strip_centre, spans = [], [], [], [], []
+    left = 0
+    for island_gates, island_strips in islands:
+        if len(island_strips) != len(island_gates) + 1 or not island_gates:
+            raise AssertionError("an island needs one more strip than fingers")
+        if spans:
+            left = spans[-1][1] + R["Act.b"]
+        lefts = [left + END_STRIP + i * (l + INNER_STRIP) for i in range(len(island_gates))]
+        centres = [lefts[0] - CUT_TO_GATE] + [x + l + CUT_TO_GATE for x in lefts]
+        spans.append((left, centres[-1] + CUT + R["Cnt.c"]))
+        gates += island_gates
+        strips += island_strips
+        gate_left += lefts
+        strip_centre += centres
     gate_centre = [x + l // 2 for x in gate_left]
-    strip_centre = [gate_left[0] - CUT_TO_GATE] + [x + l + CUT_TO_GATE for x in gate_left]
-    length = strip_centre[-1] + CUT + R["Cnt.c"]
+    length = spans[-1][1]
 
     # diffusion and gates
-    canvas.box(tech.ACTIV, 0, 0, length, w)
+    for island_left, island_right in spans:
+        canvas.box(tech.ACTIV, island_left, 0, island_right, w)
     cuts = contact_centres(0, w, R["Cnt.a"], R["Cnt.b"], R["Cnt.c"])
 
     nets = []
@@ -106,6 +122,14 @@ def draw_row(canvas, kind, w, l, gates, strips, sides, dummies=0):
         for x in xs:
             canvas.square(tech.CONT, x, (y0 + y1) // 2, R["Cnt.a"])
         ports[net] = (tech.METAL1, gate_metal)
+
+    # diode strips run up or down into their gate strap
+    for x, net in zip(strip_centre, strips):
+        if net in joins:
+            if sides[joins[net]] == "top":
+                canvas.box(tech.METAL1, x - STRIP_METAL // 2, high, x + STRIP_METAL // 2, top)
+            else:
+                canvas.box(tech.METAL1, x - STRIP_METAL // 2, bottom, x + STRIP_METAL // 2, low)
 
     for x, net in zip(gate_left, gates):
         if sides[net] == "top":
@@ -166,6 +190,6 @@ def mos(layout, name, kind, w, l, fingers, kit=tech.KIT):
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     strips = ["s" if i % 2 == 0 else "d" for i in range(fingers + 1)]
-    ports, ties, _ = draw_row(canvas, kind, nm(w), nm(l), ["g"] * fingers, strips,
+    ports, ties, _ = draw_row(canvas, kind, nm(w), nm(l), [(["g"] * fingers, strips)],
                               {"g": "top"})
     return Primitive(cell, mos_subckt(name, kind, w, l, fingers, kit), ports, ties)

@@ -64,6 +64,6 @@ def pair(layout, name, kind, w, l, fingers, dummies=1, kit=tech.KIT):
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     order = pair_order(*fingers)
-    ports, ties, _ = draw_row(canvas, kind, nm(w), nm(l), order, pair_strips(order),
+    ports, ties, _ = draw_row(canvas, kind, nm(w), nm(l), [(order, pair_strips(order))],
                               {"ga": "top", "gb": "bottom"}, dummies=dummies)
     return Primitive(cell, pair_subckt(name, kind, w, l, fingers, dummies, kit), ports, ties)

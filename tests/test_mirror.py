@@ -1,0 +1,145 @@
+# =============================================================================
+# test_mirror.py  mirror finger order, islands and drawing
+# =============================================================================
+from collections import Counter
+
+import klayout.db as kdb
+import pytest
+
+from betony import tech
+from betony.primitives import ParameterError
+from betony.primitives.mirror import mirror, mirror_islands, mirror_order, mirror_row, mirror_subckt
+
+GROUPS = [
+    ([("MB", 2), ("M5", 5), ("M6", 5), ("M11", 6), ("M12", 6)], "MB"),
+    ([("a", 1), ("b", 2), ("c", 2), ("d", 3), ("e", 3)], "a"),
+    ([("M9", 6), ("M10", 6)], ""),
+    ([("M9", 6), ("M10", 3)], ""),
+    ([("M7", 5), ("M8", 5)], "M7"),
+    ([("a", 2), ("b", 4)], "a"),
+    ([("a", 1), ("b", 1)], ""),
+]
+
+
+def region(cell, spec):
+    return kdb.Region(cell.begin_shapes_rec(cell.layout().layer(*spec))).merged()
+
+
+def centroids(order, positions):
+    sums = {}
+    for name, x in zip(order, positions):
+        sums.setdefault(name, []).append(x)
+    return {name: sum(xs) / len(xs) for name, xs in sums.items()}
+
+
+def check_islands(islands):
+    for gates, strips in islands:
+        assert len(strips) == len(gates) + 1
+        for index, name in enumerate(gates):
+            sides = (strips[index], strips[index + 1])
+            assert sorted(sides) == sorted(["s", f"d{name}"]), (gates, strips)
+
+
+@pytest.mark.parametrize("devices,diode", GROUPS)
+def test_islands_are_legal(devices, diode):
+    order = mirror_order(devices, diode)
+    assert Counter(order) == Counter(dict(devices))
+    check_islands(mirror_islands(order))
+    check_islands(mirror_islands(order, lead="s"))
+    row = mirror_row(devices, diode)
+    check_islands(row)
+    assert Counter(name for gates, _ in row for name in gates) == Counter(dict(devices))
+    fingers = []
+    for gates, strips in mirror_islands(order):
+        assert len(strips) == len(gates) + 1
+        for index, name in enumerate(gates):
+            sides = (strips[index], strips[index + 1])
+            assert sorted(sides) == sorted(["s", f"d{name}"]), (gates, strips)
+        fingers += gates
+    assert fingers == order
+
+
+@pytest.mark.parametrize("devices,diode", GROUPS)
+def test_order_is_symmetric_where_counts_allow(devices, diode):
+    order = mirror_order(devices, diode)
+    middle = (len(order) - 1) / 2
+    found = centroids(order, [index - middle for index in range(len(order))])
+    odd = [name for name, fingers in devices if fingers % 2]
+    for name, fingers in devices:
+        if fingers % 2 == 0 or len(odd) == 1:
+            assert found[name] == pytest.approx(0, abs=1e-9), name
+        else:
+            assert abs(found[name]) <= len(odd) / 2
+
+
+def test_diode_finger_in_the_middle():
+    order = mirror_order([("a", 1), ("b", 2), ("c", 2), ("d", 3), ("e", 3)], "a")
+    assert order[len(order) // 2] == "a"
+
+
+@pytest.mark.parametrize("devices,diode", GROUPS[:5])
+def test_drawn_gates_follow_the_order(layout, devices, diode):
+    device = mirror(layout, "m", "nmos", 1.0, 1.0, devices, diode)
+    gates = sorted((gate.bbox().center().x for gate in
+                    (region(device.cell, tech.GATPOLY) & region(device.cell, tech.ACTIV)).each()))
+    dummies, real = gates[:1] + gates[-1:], gates[1:-1]
+    order = mirror_order(devices, diode)
+    assert len(real) == len(order)
+    found = centroids(order, real)
+    middle = (real[0] + real[-1]) / 2
+    for name, fingers in devices:
+        if fingers % 2 == 0:
+            assert abs(found[name] - middle) <= tech.GRID / tech.DBU, name
+    assert dummies[0] < real[0] and dummies[1] > real[-1]
+    islands = len(mirror_row(devices, diode)) + 2
+    assert region(device.cell, tech.ACTIV).count() == islands
+
+
+def test_ports_and_diode_strap(layout):
+    device = mirror(layout, "m", "pmos", 1.4, 1.0, [("M7", 5), ("M8", 5)], "M7")
+    assert list(device.ports) == ["s", "dM8", "g"]
+    metal = region(device.cell, tech.METAL1)
+    strap = [poly for poly in metal.each() if poly.bbox().contains(device.ports["g"][1].center())]
+    cuts = region(device.cell, tech.CONT) & region(device.cell, tech.ACTIV)
+    assert (kdb.Region(strap[0]) & cuts).count() > 0
+    assert region(device.cell, tech.NWELL).count() == 1
+
+    plain = mirror(layout, "n", "pmos", 1.26, 1.0, [("M9", 6), ("M10", 6)])
+    metal = region(plain.cell, tech.METAL1)
+    strap = [poly for poly in metal.each() if poly.bbox().contains(plain.ports["g"][1].center())]
+    cuts = region(plain.cell, tech.CONT) & region(plain.cell, tech.ACTIV)
+    assert (kdb.Region(strap[0]) & cuts).count() == 0
+    assert list(plain.ports) == ["s", "dM9", "dM10", "g"]
+
+
+def test_subckt_repeats_every_finger():
+    text = mirror_subckt("m", "nmos", 2.0, 8.0, [("MB", 2), ("M5", 5)], "MB")
+    lines = text.splitlines()
+    assert lines[0] == ".subckt m g s dM5 b"
+    devices = [line for line in lines if line.startswith("X")]
+    assert [line.split()[1] for line in devices] == ["g"] * 2 + ["dM5"] * 5 + ["b"] * 2
+    assert all(" m=" not in line and "l=8u" in line for line in devices)
+
+
+@pytest.mark.parametrize("devices,diode,match", [
+    ([], "", "devices must list"),
+    ([("a", 2)], "", "at least two"),
+    ([("a", 2), ("a", 2)], "", "twice"),
+    ([("a", 2), ("b", 0)], "", "whole number"),
+    ([("a", 2), ("b", 2.0)], "", "whole number"),
+    ([("a", 2), ("b", 2)], "c", "diode device 'c'"),
+    ([("a", 2), ("b c", 2)], "", "identifier"),
+    ([("a", 2, 1), ("b", 2)], "", "pair"),
+])
+def test_bad_devices_fail(layout, devices, diode, match):
+    with pytest.raises(ParameterError, match=match):
+        mirror(layout, "m", "nmos", 1.0, 1.0, devices, diode)
+
+
+def test_bad_kit_and_dummies_fail(layout):
+    with pytest.raises(ParameterError, match="unknown kit 'nokit'"):
+        mirror(layout, "m", "nmos", 1.0, 1.0, [("a", 2), ("b", 2)], kit="nokit")
+    with pytest.raises(ParameterError, match="dummies"):
+        mirror(layout, "m", "nmos", 1.0, 1.0, [("a", 2), ("b", 2)], dummies=0)
+    with pytest.raises(ParameterError, match="below the least"):
+        mirror(layout, "m", "nmos", 0.295, 1.0, [("a", 2), ("b", 2)])
