@@ -60,8 +60,9 @@ architecture. The findings and their status are given in the following table.
      - Closed in step 1. The configuration carries the three locked rows and
        runs its spec group from step 1. ``pair_match`` is held by the pair
        bench (``benches/primitives/pair.sp``) on the extracted pair cases at
-       five corners. ``mirror_ratio`` and ``cmim_value`` stay on
-       ``signoff/pending`` until their benches exist in step 3.
+       five corners. ``mirror_ratio`` and ``cmim_value`` are held by the
+       mirror and cap benches from step 3, and ``signoff run
+       signoff/primitives.toml`` at commit b7b3d96 ends SIGNOFF PASS.
    * - R3 VIN collapses when the inputs switch
      - high
      - VIN came from a single diode-connected replica at IU = 100 nA. Sixteen
@@ -90,8 +91,14 @@ architecture. The findings and their status are given in the following table.
        ``build = "make"`` (architecture, Sections 4.2 and 5).
      - Faults check of ``signoff`` showing ``m10_half_width`` failing
        ``spec:alpha`` while ``lvs`` passes on the patched copy.
-     - Open, step 3 (mirror primitive with per-device unit-finger counts) and
-       step 4 (fault).
+     - Mended in the primitive library in step 3, open for the fault (step 4).
+       ``mirror`` takes a finger count per device, several outputs and an
+       optional diode. The grid case ``mirror_n3`` draws the bias group of
+       the DDCC sizing file (2:5:5:6:6 with MB as diode) and ``mirror_p2`` a
+       6:6 group without a diode, and both pass DRC, LVS and the mirror
+       bench in ``signoff run signoff/primitives.toml`` at commit b7b3d96.
+       ``tests/test_mirror.py`` draws the 6:3 group that the halved M10
+       gives.
    * - R5 Dropped noise term escapes, and equation (3) fails the clean design
      - medium
      - With the budgeted contributors (input 40, loads 15, output

@@ -26,7 +26,7 @@ The two commands below do all the set-up.
 | `make` | builds every layout and netlist into `build/` and runs `signoff run` on each configuration |
 | `make test` | runs the own tests (pytest) and then the same sign-off runs |
 
-CI calls `bash .ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`. `make characterise` prints the DDCC operating point and noise tables of the design note, outside CI.
+CI calls `bash .ci/run`, which installs the Python packages, runs `make test` (pytest, the ring check on every built layout and the sign-off runs) and prints `signoff/pending`. Outside CI, `make characterise` prints the DDCC operating point and noise tables of the design note, `make crossings` measures the primitive rows between the sign-off corners, and `make grid` rewrites the primitive cases, their benches and `signoff/primitives.toml` from `betony/primitives/grid.py`.
 
 ## 3 Sign-off
 
@@ -34,19 +34,21 @@ A configuration is signed off only when the last line of `signoff run` reads SIG
 
 | Configuration | Cells |
 |---|---|
-| `signoff/primitives.toml` | transistor and pair cases in their guard rings (`tests/cases/primitives/`) |
+| `signoff/primitives.toml` | transistor, pair, mirror and cap_cmim array cases in their guard rings (`tests/cases/primitives/`), generated with the grid |
 | `signoff/ddcc.toml` | the DDCC, held on its schematic until the layout is drawn |
+| `signoff/primitives_crossings.toml` | the primitive rows at the crossings of the operating conditions, run outside CI |
 
 ## 4 Layout
 
 | Path | Contents |
 |---|---|
 | `betony/tech.py` | SG13G2 layers and the drawing rules, by rule name |
-| `betony/primitives/` | `mos`, `pair`, `ptap_ring`, `nwell_ring` and the case builder |
+| `betony/primitives/` | `mos`, `pair`, `mirror`, `ptap_ring`, `nwell_ring`, `cmim_array`, the case builder and the parameter grid |
+| `betony/checks/` | guard ring enclosure check |
 | `betony/ddcc/` | DDCC schematic renderer and its operating-point and noise report |
 | `design/ddcc.toml` | DDCC device sizes in unit fingers |
 | `cells/ddcc.spice` | DDCC schematic, generated from the sizing file |
 | `benches/primitives/`, `benches/ddcc/` | ngspice benches held by the specification rows |
 | `signoff/` | configurations, locked limits and the pending list |
 | `doc/` | primitive note, DDCC design note, design review table and CI budget |
-| `tests/` | pytest tests, with case inputs in `tests/cases/` |
+| `tests/` | pytest tests, with case inputs in `tests/cases/` and planted faults in `tests/faults/` |

@@ -5,7 +5,24 @@
 
 CI must end within 60 minutes on a 2-core machine, and the plan holds it to 50. Every step is timed on a fresh clone under `taskset -c 0,1`, so that an 8-core development machine shows what a 2-core CI machine will take.
 
-## 1 Step 2 figures
+## 1 Step 3 figures
+
+The figures below were measured on a fresh clone of commit b7b3d96 (mirror, cap array, parameter grid and ring check), with the locked files beside it, in the same way as the earlier steps. The primitive sign-off now holds 13 cases, the mirror and cap benches and the planted ring fault.
+
+| Step | Command | Target | Measured |
+|---|---|---|---|
+| pip install | `python3 -m pip install -r requirements.txt` | 2 min | 14 s |
+| make (layouts and netlists) | `make layouts schematics` | 3 min | 0.4 s |
+| pytest | `python3 -m pytest -q tests` (243 tests) | 5 min | 6.6 s |
+| ring check | `make check-rings` (13 cases) | | 0.3 s |
+| signoff primitives | `signoff run signoff/primitives.toml` (13 cases, three benches at 5 corners, one fault) | 5 min | 21 s |
+| signoff ddcc | `signoff run signoff/ddcc.toml` (on the schematic) | 15 min | 42 s |
+| signoff column | not built yet | 20 min | not run |
+| Total | | 50 min | 84 s |
+
+The whole of `bash .ci/run` on the same clone, with an empty HOME and the packages already installed, took 73 s under `taskset -c 0,1` and ended with exit status 0. The crossings of the primitives (`make crossings`) run outside CI and took 12 s.
+
+## 2 Step 2 figures
 
 The figures below were measured on a fresh clone of commit 085d0cb (DDCC schematic, benches and schematic sign-off), on an AMD EPYC machine restricted to cores 0 and 1. The Python packages were installed into a new virtual environment without the pip cache, so that the pip figure includes the downloads that a new machine needs.
 
@@ -21,7 +38,7 @@ The figures below were measured on a fresh clone of commit 085d0cb (DDCC schemat
 
 The whole of `bash .ci/run` on the same clone, with an empty HOME and the packages already installed, took 57 s under `taskset -c 0,1` and ended with exit status 0.
 
-## 2 Step 1 figures
+## 3 Step 1 figures
 
 The step 1 figures were measured in the same way on a fresh clone of commit 15f9c03.
 
@@ -33,6 +50,6 @@ The step 1 figures were measured in the same way on a fresh clone of commit 15f9
 | signoff primitives | 24 s |
 | whole `bash .ci/run` | 32 s |
 
-## 3 Method
+## 4 Method
 
-Each step was run alone with `/usr/bin/time -f "%e s" taskset -c 0,1 COMMAND` from the root of the clone. The sign-off runs include every check of the configuration, with DRC, LVS with Magic and Netgen, RC extraction and the pair bench for the primitives, and the DDCC benches on its schematic. Later steps add a row for each bench or configuration that they bring.
+Each step was run alone with `/usr/bin/time -f "%e s" taskset -c 0,1 COMMAND` from the root of the clone. The sign-off runs include every check of the configuration, with DRC, LVS with Magic and Netgen, extraction, the primitive benches and the planted ring fault for the primitives, and the DDCC benches on its schematic. Later steps add a row for each bench or configuration that they bring.

@@ -1,13 +1,13 @@
 <!-- =========================================================================
-     primitives.md  transistor, pair and guard ring generators
+     primitives.md  transistor, pair, mirror, ring and MIM generators
      ========================================================================= -->
 # Primitive library
 
-The primitives are drawn by klayout.db code in `betony/primitives/` on the SG13G2 layers and rules of `betony/tech.py`. Each generator returns a cell and writes its SPICE subcircuit from the parameters alone, so LVS compares two independent descriptions. Every device is made of unit fingers of one w and l.
+The primitives are drawn by klayout.db code in `betony/primitives/` on the SG13G2 layers and rules of `betony/tech.py`. Each generator returns a cell and writes its SPICE subcircuit from the parameters alone, so LVS compares two independent descriptions. Every transistor is made of unit fingers of one w and l, so a ratio or a changed size is a change of finger count.
 
 ## 1 Drawing
 
-A transistor row places the gate fingers on one Activ with shared source and drain strips. Every strip carries a column of contacts and a Metal1 strip, and the strips of one net are joined by a Metal2 bar over the row through Via1. The gates of one device are joined by a GatPoly strap with contacts under a Metal1 strap. The derived sizes are given in the following table.
+A transistor row places the gate fingers on one or more Activ islands with shared source and drain strips. Every strip carries a column of contacts and a Metal1 strip, and the strips of one net are joined by a Metal2 bar over the row through Via1. The gates of one device are joined by a GatPoly strap with contacts under a Metal1 strap. Neighbouring islands are placed at the Activ space (Act.b). The derived sizes are given in the following table.
 
 | Item | Size | Rules |
 |---|---|---|
@@ -18,6 +18,7 @@ A transistor row places the gate fingers on one Activ with shared source and dra
 | Metal1 strip | 0.21 um | V1.a + 2 V1.c |
 | Metal2 bar, pitch | 0.24 um, 0.45 um | Mn.a, Mn.b, Mn.d |
 | gate strap | 0.30 um | Cnt.a + 2 Cnt.d |
+| island gap | 0.21 um | Act.b |
 
 The primitives are listed in the following table.
 
@@ -25,16 +26,40 @@ The primitives are listed in the following table.
 |---|---|---|
 | `mos` | d, s on Metal2, g on Metal1 | fingers with the gate strap at the top |
 | `pair` | da, db, s on Metal2, ga and gb on Metal1 | A and B interdigitated A..A B..B A..A with even finger counts, a source strip at every change of device, ga strapped at the top and gb at the bottom, and dummy fingers on an island of their own at each end |
+| `mirror` | g on Metal1, s and one drain d<name> for every device but the diode on Metal2 | devices that share gate and source, each with its own finger count, placed as in Section 2, with dummy fingers on an island of their own at each end |
 | `ptap_ring` | vss on Metal1 | closed Activ ring under pSD with contacts and Metal1 |
 | `nwell_ring` | vdd on Metal1 | closed Activ ring without pSD (N+), inside an NWell that covers the ring and its contents |
+| `cmim_array` | t on TopMetal1, b on Metal5 | rows and columns of cap_cmim units in parallel, as in Section 3 |
 
 A dummy has its gate, source and drain under one Metal1 plate, which the case joins to its ring. A PMOS row draws its own pSD (pSD.i) and NWell (NW.c). nSD is never drawn, because the mask flow derives it.
 
-## 2 Cases
+## 2 Mirror placement
 
-The cases in `tests/cases/primitives/` are built into `build/gds/` and `build/cells/` by `make` and listed in `signoff/primitives.toml`. Each is drawn inside its ring at 0.5 um clearance, so it meets LU.a and LU.b alone. The cases are given in the following table.
+A mirror takes a list of devices with their finger counts and names at most one of them as the diode. Its fingers are placed in drain-sharing pairs. Half of each device's pairs are spread evenly over the left half of the row and mirrored into the right half. A device with an odd number of pairs puts one single finger on each side next to the middle, and the single fingers of odd counts sit in the middle itself, the diode's first.
 
-| Case | Primitive | Type | w / l (um) | Fingers | Ring width (um) |
+A source strip may sit between any two fingers, but a drain strip only between two fingers of one device. The row is therefore split into Activ islands wherever a drain would be shared by two devices. The islands of the left half are computed once and mirrored for the right half, so the breaks sit in mirrored places and every device of even count keeps an exact common centroid. The drain strips of the diode run up on Metal1 into the gate strap.
+
+The mirror cases of the grid are given in the following table. The order lists the fingers from left to right, and the offset is the distance of a device's centroid from the middle of the row in the drawn cell.
+
+| Case | Counts | Finger order | Islands | Largest centroid offset |
+|---|---|---|---|---|
+| mirror_n1 | a 2 (diode), b 4 | b b a a b b | 1 | 0 |
+| mirror_n2 | a 1 (diode), b 2, c 2, d 3, e 3 | b c d e d a e e d c b | 5 | 0.63 um (e), 0.51 um (a) |
+| mirror_n3 | MB 2 (diode), M5 5, M6 5, M11 6, M12 6 | M5 M5 M6 M6 M11 M11 M12 M12 MB M11 M12 M6 M5 M12 M11 MB M12 M12 M11 M11 M6 M6 M5 M5 | 5 | 0.84 um (M5, M6) of a 221 um row |
+| mirror_p1 | a 5 (diode), b 5 | a a b b b a b b a a | 2 | 0.19 um |
+| mirror_p2 | a 6, b 6, no diode | a a b b a b b a b b a a | 3 | 0 |
+
+In these cases only the devices of odd finger count are off the middle. mirror_n3 is the bias group of the DDCC sizing file at its own unit finger (2 um by 8 um), drawn as one row.
+
+## 3 Cap array
+
+Each cap_cmim unit is a MIM rectangle of w along x and l along y, at MIM.b from its neighbours. Vmim cuts of TV1.a fill each unit at TV1.b spacing and MIM.d inside its edge. The layout rules give the via over MIM the TopVia1 rules, so Vmim takes TV1.a, TV1.b and TV1.d. One Metal5 sheet reaching MIM.c past the units is the shared bottom plate, and one TopMetal1 sheet over every cut, at least TM1.a wide, joins the top plates. Port b is the Metal5 band below the units.
+
+## 4 Cases
+
+The parameter grid is written by `betony/primitives/grid.py` (`make grid`). It writes a TOML file of parameters and a SPICE schematic for every case into `tests/cases/primitives/`, the three benches under `benches/primitives/` and the sign-off configuration `signoff/primitives.toml`, and each file says that it is generated. A test fails when a committed file differs from what the grid writes. `make` draws every case into `build/gds/` inside its ring at 0.5 um clearance, so that each cell alone meets LU.a and LU.b. The NMOS cases and the cap arrays sit in a P-tap ring and the PMOS cases in an N-well ring. The cases are given in the following table.
+
+| Case | Primitive | Type | w / l (um) | Fingers or units | Ring width (um) |
 |---|---|---|---|---|---|
 | mos_n1 | mos | nmos | 2.0 / 1.0 | 4 | 0.5 |
 | mos_n2 | mos | nmos | 0.3 / 0.13 | 1 | 0.3 |
@@ -42,14 +67,53 @@ The cases in `tests/cases/primitives/` are built into `build/gds/` and `build/ce
 | mos_p2 | mos | pmos | 0.3 / 0.13 | 1 | 0.3 |
 | pair_n1 | pair | nmos | 2.5 / 2.0 | 2 + 2 | 0.5 |
 | pair_p1 | pair | pmos | 2.0 / 1.0 | 4 + 4 | 0.5 |
+| mirror_n1 | mirror | nmos | 2.0 / 2.0 | 2 : 4 | 0.5 |
+| mirror_n2 | mirror | nmos | 1.0 / 1.0 | 1 : 2 : 2 : 3 : 3 | 0.5 |
+| mirror_n3 | mirror | nmos | 2.0 / 8.0 | 2 : 5 : 5 : 6 : 6 | 0.5 |
+| mirror_p1 | mirror | pmos | 1.4 / 1.0 | 5 : 5 | 0.5 |
+| mirror_p2 | mirror | pmos | 1.26 / 1.0 | 6 : 6, no diode | 0.5 |
+| cmim_1 | cmim_array | | 26 / 26 | 2 x 2 | 0.5 |
+| cmim_2 | cmim_array | | 6 / 8 | 1 x 3 | 0.5 |
 
-## 3 Pair match
+The cap arrays are extracted with parasitics "c", because Magic's resistance extraction needs a MOS in the cell. Every other case is extracted with "rc".
 
-The pair bench (`benches/primitives/pair.sp`) holds both gates of a pair at one bias (VGS or VSG of 0.5 V) and both drains at 0.6 V, and prints the drain-current difference over the mean current in percent. It runs on the RC-extracted netlists, because the wiring resistance of the source and drain strips is what the drawing can unbalance. The following figures come from `signoff run signoff/primitives.toml` on a fresh clone of commit 15f9c03, against the pair_match limit of 0.2 %.
+## 5 Benches and figures
 
-| Case | tt | ss_hot | ff_cold | sf | fs |
-|---|---|---|---|---|---|
-| pair_n1 | 0.0029 % | 0.0020 % | 0.0043 % | 0.0026 % | 0.0032 % |
-| pair_p1 | 0.0117 % | 0.0094 % | 0.0170 % | 0.0138 % | 0.0098 % |
+Three benches measure the extracted cases. The pair bench holds both gates of a pair at one bias (VGS or VSG of 0.5 V) and both drains at 0.6 V, and prints the drain-current difference over the mean current. The mirror bench feeds a diode 0.5 uA per finger, or holds the gate of a mirror without a diode at a VGS or VSG of 0.5 V, and holds every drain at the gate voltage through a controlled source. It prints the error of each output's current per finger against the reference device's. The cap bench drives each array and an ideal capacitor of units times w times l times cap_carea, the area coefficient of the corner's own library, from equal AC sources at 1 MHz with the top plate at 0.6 V, and prints the difference of the two currents. Comparing against the corner's coefficient keeps the ±10 % of the kit's cap corners out of a figure that judges the drawing.
 
-The bench arithmetic is tested by `tests/test_pair_bench.py` on the schematics at tt. Balanced pairs read zero, and a half drawn 1 % wider reads 1.09 % (NMOS) and 0.92 % (PMOS), where the narrow-width effect of the models accounts for the difference from 1 %.
+The figures below are the worst value of each case at each corner, from `signoff run signoff/primitives.toml` on a fresh clone of commit b7b3d96, which ended SIGNOFF PASS. The limits are 0.2 % for pair_match, 1 % for mirror_ratio and 10 % for cmim_value.
+
+| Case | Figure | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| pair_n1 | mismatch_pct | 0.0029 | 0.0020 | 0.0043 | 0.0026 | 0.0032 |
+| pair_p1 | mismatch_pct | 0.0117 | 0.0094 | 0.0170 | 0.0138 | 0.0098 |
+| mirror_n1 | ratio_error_pct | 0.0055 | 0.0041 | 0.0068 | 0.0056 | 0.0054 |
+| mirror_n2 | ratio_error_pct | 0.0089 | 0.0068 | 0.0111 | 0.0088 | 0.0091 |
+| mirror_n3 | ratio_error_pct | 0.0483 | 0.0342 | 0.0656 | 0.0447 | 0.0542 |
+| mirror_p1 | ratio_error_pct | 0.0041 | 0.0033 | 0.0050 | 0.0043 | 0.0040 |
+| mirror_p2 | ratio_error_pct | 0.0030 | 0.0024 | 0.0045 | 0.0036 | 0.0025 |
+| cmim_1 | cap_error_pct | 0.76 | 0.72 | 0.82 | 0.76 | 0.76 |
+| cmim_2 | cap_error_pct | 3.11 | 2.86 | 3.43 | 3.11 | 3.11 |
+
+The cap figure was compared with a hand calculation. A cap_cmim unit of the kit is 1.5 fF/um2 of area plus 0.04 fF/um of edge at tt, so cmim_1 is 4 x (676 x 1.5 + 104 x 0.04) fF = 4.0726 pF and cmim_2 is 3 x (48 x 1.5 + 28 x 0.04) fF = 219.4 fF. The cap bench on the schematics reads both within 0.2 % (`tests/test_primitive_benches.py`), and the extracted cells of the run above read 4.0867 pF and 222.7 fF at tt. The remainder of 14 fF and 3.4 fF is wiring between the plates and from the top plate to the substrate. The edge term is the whole figure on the schematic, 0.41 % for cmim_1 and 1.56 % for cmim_2.
+
+The bench arithmetic is tested on the schematics at tt. Balanced pairs and mirrors read under 0.02 %. A half or an output drawn 1 % wider reads between 0.75 % and 1.35 %, where the narrow-width effect of the models accounts for the difference from 1 %. A diode drawn 1 % wider moves every output of its mirror. A removed cap unit reads 24.7 % (one of four) and 32.3 % (one of three), and units drawn 10 % wider read 10.43 %, just past the limit.
+
+## 6 Crossings
+
+The three rows were also measured between the sign-off corners, with `make crossings` (`signoff/primitives_crossings.toml`, which adds four corners to the configuration). The bias tolerance crossing does not apply, because the primitives have no bias input. The worst value of each row at each crossing, from that command on a fresh clone of commit b7b3d96, is given in the following table. No crossing misses a row, so no crossing row is kept.
+
+| Crossing | pair_match (%) | mirror_ratio (%) | cmim_value (%) |
+|---|---|---|---|
+| mos_ss at -40 C | 0.0074 | 0.0510 | 2.80 |
+| mos_ff at 125 C, 1.08 V | 0.0159 | 0.0692 | 3.49 |
+| mos_ss at 125 C with cap bcs | 0.0094 | 0.0342 | 3.49 |
+| mos_ff at -40 C with cap wcs | 0.0170 | 0.0656 | 2.80 |
+
+## 7 Ring check
+
+`python3 -m betony.checks.ring FILE.gds ...` (`make check-rings` on every built case) confirms for every top cell that its guard ring is closed and encloses every gate. It prints one line per cell and exits with 1 when a cell fails and with 2 when a file is missing, empty, unreadable or has no top cell.
+
+A ring is the merged tie diffusion with a hole: Activ and pSD outside NWell for a P-tap ring, Activ in NWell without pSD for an N-well ring. Pieces that touch only at a corner are not joined. A gate (Activ and GatPoly) under pSD is p-channel and must lie inside the hole of a closed N-well ring, and any other gate inside that of a closed P-tap ring. The channel type is read from pSD, because the N-well ring draws NWell over its whole inside. A cell without gates, such as a cap array, passes when it has a closed ring.
+
+The planted fault `tests/faults/ring_side_removed.patch` drops the right side of every ring. It is a `[[fault]]` of `signoff/primitives.toml`, whose copy is rebuilt with `make -B layouts` and must make `make check-rings` fail and print "open". The tests in `tests/test_ring_check.py` draw a gap of one grid step, a gate one grid step past the inner edge of the ring, a gate in a ring of the wrong type, and good and bad cells in both orders, and feed the check a missing, an empty, a truncated and a garbled GDS.
