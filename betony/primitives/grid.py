@@ -69,7 +69,11 @@ def banner(comment, name, about):
 
 def deck_banner(name, about):
     """A deck's first line is its title, so the rule goes below it."""
-    return f"* {name}  {about}\n* " + "=" * 77 + "\n"
+    return f"* {name}  {about}\n* " + "=" * 77 + "\n" + generated("*")
+
+
+def deck_control(analysis, lines):
+    return f"\n.control\n{analysis}\n" + "\n".join(lines) + "\n.endc\n.end\n"
 
 
 def generated(comment):
@@ -102,7 +106,6 @@ def section(title):
 
 def pair_bench(pairs):
     text = deck_banner("pair.sp", "drain-current match of the two halves of every pair case")
-    text += generated("*")
     text += ("* Both gates of a pair share one bias and both drains one voltage, so any\n"
              "* difference comes from the drawing and its extraction.\n\n"
              f".param vgs = {PAIR_VGS}\n.param vdrain = 0.6\n\nvsup  vdd 0 {{vdd}}\n")
@@ -124,12 +127,11 @@ def pair_bench(pairs):
             f"print {name}_id_ua",
             "print mismatch_pct",
         ]
-    return text + "\n.control\nop\n" + "\n".join(control) + "\n.endc\n.end\n"
+    return text + deck_control("op", control)
 
 
 def mirror_bench(mirrors):
     text = deck_banner("mirror.sp", "ratio error of every output of every mirror case")
-    text += generated("*")
     text += ("* A diode-connected device is fed its unit current times its finger count,\n"
              "* and a mirror without a diode has its gate held at a fixed bias. Every\n"
              "* drain is held at the gate voltage, so the ratio error comes from the\n"
@@ -175,12 +177,11 @@ def mirror_bench(mirrors):
                 f"print {name}_{device}_ua",
                 "print ratio_error_pct",
             ]
-    return text + "\n.control\nop\n" + "\n".join(control) + "\n.endc\n.end\n"
+    return text + deck_control("op", control)
 
 
 def cmim_bench(caps):
     text = deck_banner("cmim.sp", "capacitance of every cap_cmim array case")
-    text += generated("*")
     text += ("* Each array and an ideal capacitor of units times w times l times the\n"
              "* kit's area coefficient (cap_carea of the corner's library) are driven\n"
              "* by equal AC sources, and the two currents are compared. The top plate\n"
@@ -204,8 +205,7 @@ def cmim_bench(caps):
             f"print {name}_hand_pf",
             "print cap_error_pct",
         ]
-    return (text + f"\n.control\nac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}\n"
-            + "\n".join(control) + "\n.endc\n.end\n")
+    return text + deck_control(f"ac lin 1 {CAP_FREQUENCY} {CAP_FREQUENCY}", control)
 
 
 # ---- sign-off configuration ------------------------------------------------------------
