@@ -30,8 +30,11 @@ def stand_in(isup=10e-6, error="0", rnoise=1.0, rx=1e3, alpha=1.0, ioff=0.0, rz=
     return "\n".join(lines) + "\n"
 
 
-def run_bench(root, folder, bench, cells):
+def run_bench(root, folder, bench, cells, after=""):
     body = (root / f"benches/ddcc/{bench}.sp").read_text().split("\n", 1)[1]
+    if after:
+        # a parameter set after the deck, as signoff's --at writes it
+        body = body.replace("\n.end\n", f"\n{after}\n.end\n")
     deck = f"* {bench} bench test\n.option reltol=1e-5\n.temp 27\n.param vdd=1.2\n.include cells.spice\n{body}"
     (folder / "cells.spice").write_text(cells)
     (folder / "run.sp").write_text(deck)
@@ -47,13 +50,21 @@ def test_every_bench_has_title_and_supply(root):
     for bench in BENCHES:
         text = (root / f"benches/ddcc/{bench}.sp").read_text()
         assert text.startswith(f"* {bench}.sp"), bench
-        assert "{vdd}" in text and "ibias  vdd ibias 1u" in text and "vz     z 0 0.6" in text
+        assert "{vdd}" in text and "vz     z 0 0.6" in text
+        assert ".param ibias = 1u" in text and "ibias  vdd ibias {ibias}" in text
 
 
 def test_op_counts_bias_current(root, tmp_path):
     code, figures, output = run_bench(root, tmp_path, "op", stand_in(isup=10e-6))
     assert code == 0, output
     assert figures["idd_ua"] == [pytest.approx(11.0, rel=1e-4)]
+
+
+@pytest.mark.parametrize("ibias,idd", [("0.8u", 10.8), ("1.2u", 11.2)])
+def test_op_bias_current_is_a_parameter(root, tmp_path, ibias, idd):
+    code, figures, output = run_bench(root, tmp_path, "op", stand_in(isup=10e-6), after=f".param ibias={ibias}")
+    assert code == 0, output
+    assert figures["idd_ua"] == [pytest.approx(idd, rel=1e-4)]
 
 
 @pytest.mark.parametrize("alpha", [0.97, 1.04, -1.0])

@@ -5,8 +5,8 @@ import math
 
 import pytest
 
-from betony.ddcc.report import (ReportError, fingers, main, markdown, read_corners, response, tables,
-                                track_ends)
+from betony.ddcc.report import (ReportError, condition, fingers, label, main, markdown, read_corners, response,
+                                tables, track_ends)
 
 SCHEMATIC = """.subckt ddcc y1 y2 y3 x z ibias vdd vss
 XM1_1 cg y1 s1 vss sg13_lv_nmos w=7.5u l=2u ng=1
@@ -26,6 +26,7 @@ def values(noise=(3e-9, 4e-9, 1e-9), gain=2.0):
         result[f"@n.xdut.{instance}.n{model}[ids]"] = current
         result[f"@n.xdut.{instance}.n{model}[gm]"] = gm
         result[f"@n.xdut.{instance}.n{model}[gds]"] = gm / 100
+        result[f"@n.xdut.{instance}.n{model}[vdss]"] = 0.1 if model.endswith("nmos") else 0.2
         result[f"onoise_n.xdut.{instance}.n{model}"] = out
     return result
 
@@ -41,12 +42,14 @@ def test_fingers_sum_and_noise_adds_in_power():
     assert m1["id"] == pytest.approx(2.2e-6) and m1["gm"] == pytest.approx(57e-6)
     assert m1["noise_nv"] == pytest.approx(math.hypot(3, 4) / 2)
     assert m1["vgs"] == pytest.approx(0.25) and m1["vds"] == pytest.approx(0.15)
+    assert m1["vdsat"] == pytest.approx(0.1) and devices["M7"]["vdsat"] == pytest.approx(0.2)
     assert devices["M7"]["id"] == pytest.approx(2e-6)
     assert total == pytest.approx(5.0) and idd == pytest.approx(12.0)
 
 
 @pytest.mark.parametrize("key", ["inoise_spectrum", "vsup#branch",
                                  "@n.xdut.xm1_2.nsg13_lv_nmos[gm]", "onoise_n.xdut.xm7_1.nsg13_lv_pmos",
+                                 "@n.xdut.xm1_1.nsg13_lv_nmos[vdss]",
                                  "v(xdut.s1)"])
 def test_missing_value_fails(key):
     broken = values()
@@ -121,6 +124,35 @@ def test_markdown_names_corner_and_devices():
     assert text.startswith("Corner ss_hot: total 5.0 nV/sqrt(Hz) at Y1, idd 12.00 uA, VX/VY1 phase -40.0 degrees")
     assert "-3.50 dB at 4.0 MHz" in text
     assert "| M1 | 2 | 2.200 |" in text and "| M7 | 1 | 2.000 |" in text
+    assert "| VDSsat (V) |" in text and "| 0.150 | 0.100 |" in text
+
+
+def test_condition_overrides_and_label():
+    point = condition("ff_cold", temp=125, vdd=1.08)
+    assert (point["mos"], point["cap"], point["temp"], point["vdd"], point["ibias_ua"]) == \
+        ("mos_ff", "cap_bcs", 125, 1.08, 1.0)
+    assert label(point) == "ff_cold at 125 C, 1.08 V"
+    assert label(condition("tt", ibias_ua=1.2)) == "tt at IBIAS 1.2 uA"
+    assert label(condition("ss_hot", temp=125)) == "ss_hot"
+
+
+@pytest.mark.parametrize("fields", [{"vdd": 0.4}, {"vdd": 1.6}, {"ibias_ua": 0}, {"ibias_ua": 11}, {"temp": -61},
+                                    {"temp": 176}])
+def test_condition_out_of_range_fails(fields):
+    with pytest.raises(ReportError, match="out of range"):
+        condition("tt", **fields)
+
+
+def test_condition_unknown_corner_fails():
+    with pytest.raises(ReportError, match="unknown corner"):
+        condition("nokit_corner")
+
+
+def test_track_ends_at_low_supply(tmp_path):
+    cells = tmp_path / "stand_in.spice"
+    cells.write_text(STAND_IN.format(error="0.01*(1.2-v(vdd))"))
+    table = track_ends(cells, condition("tt", vdd=1.08), tmp_path)
+    assert table["vy1"] == pytest.approx([1.2] * 5, abs=1e-3)
 
 
 def test_corners_follow_the_locked_limits(root):

@@ -56,7 +56,21 @@ def test_bias_group_ratio(root):
     counts = instances(render(root / SIZING))
     unit = counts["MB"] / 2
     assert [counts[name] / unit for name in ("M5", "M6", "M11", "M12")] == [5, 5, 6, 6]
-    assert counts["M7"] == counts["M8"] and counts["M9"] == counts["M10"]
+    assert counts["M9"] == counts["M10"]
+
+
+def test_mirror_input_matches_output(root):
+    # MP's current returns into nd, so M7 and MP together are the mirror input for M8
+    counts = instances(render(root / SIZING))
+    assert counts["M7"] + counts["MP"] == counts["M8"]
+
+
+def test_replica_cascode_nets(root):
+    lines = {line.split()[0]: line.split()[1:5] for line in render(root / SIZING).splitlines()
+             if line.startswith(("XMCR_", "XMC1_", "XMP_", "XMF1_"))}
+    assert lines["XMCR_1"] == ["vc", "vc", "nd", "vss"]
+    assert lines["XMC1_1"] == ["ng", "vc", "cg", "vss"] and lines["XMP_1"] == ["vc", "nd", "vdd", "vdd"]
+    assert lines["XMF1_1"] == ["s1", "vc", "s1", "vss"]
 
 
 def test_halved_m10_changes_schematic(root, tmp_path):
@@ -75,9 +89,9 @@ def test_compensation_cap_plates(root):
     ("w       = 7.5", "w       = 7.503", "grid"),
     ('kind    = "pmos"', 'kind    = "bjt"', "unknown device type"),
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', "unknown kit"),
-    ("M1 = 2,", "M1 = 0,", "whole number"),
-    ("MC1 = 2,", "MX = 2,", "no such device"),
-    ("{ MBC = 1 }", "{ MBC = 1, M1 = 2 }", "more than one group"),
+    ("M1 = 4,", "M1 = 0,", "whole number"),
+    ("{ MC1 = 2 }", "{ MX = 2 }", "no such device"),
+    ("{ MCR = 1 }", "{ MCR = 1, M1 = 2 }", "more than one group"),
     ("{ MF2 = 1 }", "{ }", "devices must be"),
     ("w       = 26.0", "w       = 1.0", "below the least"),
     ("l       = 26.0", "l       = 250.0", "MIM.f and MIM.g"),

@@ -3,8 +3,11 @@
 * X is driven by an ideal current source, positive into the pin, and Z is
 * held at 0.6 V, so IZ = -i(vz).
 
+* The bias current is a parameter, so that a run can set it with --at ibias=...
+.param ibias = 1u
+
 vsup   vdd 0 {vdd}
-ibias  vdd ibias 1u
+ibias  vdd ibias {ibias}
 vy1    y1 0 0.6
 vy2    y2 0 0.6
 vy3    y3 0 0.6

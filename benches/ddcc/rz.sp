@@ -1,8 +1,11 @@
 * rz.sp  DDCC output resistance at Z
 * =============================================================================
 
+* The bias current is a parameter, so that a run can set it with --at ibias=...
+.param ibias = 1u
+
 vsup   vdd 0 {vdd}
-ibias  vdd ibias 1u
+ibias  vdd ibias {ibias}
 vy1    y1 0 0.6
 vy2    y2 0 0.6
 vy3    y3 0 0.6

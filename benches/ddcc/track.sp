@@ -3,8 +3,11 @@
 * Each Y input is swept 0.5 V to 0.7 V in 5 mV steps with the other two at
 * 0.6 V. Points 10 to 30 of each sweep span 0.55 V to 0.65 V.
 
+* The bias current is a parameter, so that a run can set it with --at ibias=...
+.param ibias = 1u
+
 vsup   vdd 0 {vdd}
-ibias  vdd ibias 1u
+ibias  vdd ibias {ibias}
 vy1    y1 0 0.6
 vy2    y2 0 0.6
 vy3    y3 0 0.6

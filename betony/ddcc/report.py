@@ -24,8 +24,8 @@ FIXTURE = """* ddcc {title}
 .lib {{kit}}/models/cornerCAP.lib {{cap}}
 .temp {{temp}}
 .include {{cells}}
-vsup   vdd 0 1.2
-ibias  vdd ibias 1u
+vsup   vdd 0 {{vdd}}
+ibias  vdd ibias {{ibias}}
 vy1    y1 0 dc 0.6 ac 1
 vy2    y2 0 0.6
 vy3    y3 0 0.6
@@ -51,6 +51,8 @@ setplot noise1
 print all""")
 TRACK = FIXTURE.format(title="tracking report", control="{sweeps}")
 TRACK_POINTS = (0.5, 0.55, 0.6, 0.65, 0.7)
+VDD = 1.2         # V, the sign-off supply of architecture Section 2
+IBIAS_UA = 1.0    # uA into the ibias pin
 RESPONSE_POINTS = {10: "1.0", 13: "2.0", 14: "2.5", 15: "3.2", 16: "4.0"}   # MHz, 10 points a decade from 100 kHz
 
 
@@ -92,7 +94,7 @@ def fingers(schematic):
 def probes(found):
     lines = []
     for _, instance, _, model in found:
-        for quantity in ("ids", "gm", "gds"):
+        for quantity in ("ids", "gm", "gds", "vdss"):
             lines.append(f"print @n.xdut.{instance}.n{model}[{quantity}]")
     return "\n".join(lines)
 
@@ -123,14 +125,15 @@ def tables(found, values):
     devices = {}
     for device, instance, nets, model in found:
         drain, gate, source, _ = nets
-        keys = [f"@n.xdut.{instance}.n{model}[{q}]" for q in ("ids", "gm", "gds")]
+        keys = [f"@n.xdut.{instance}.n{model}[{q}]" for q in ("ids", "gm", "gds", "vdss")]
         noise_key = f"onoise_n.xdut.{instance}.n{model}"
         for key in keys + [noise_key]:
             if key not in values:
                 raise ReportError(f"the run printed no {key}")
         entry = devices.setdefault(device, {"fingers": 0, "id": 0.0, "gm": 0.0, "gds": 0.0, "noise2": 0.0,
                                             "vgs": node(gate) - node(source),
-                                            "vds": node(drain) - node(source)})
+                                            "vds": node(drain) - node(source),
+                                            "vdsat": values[keys[3]]})
         entry["fingers"] += 1
         entry["id"] += abs(values[keys[0]])
         entry["gm"] += values[keys[1]]
@@ -143,15 +146,40 @@ def tables(found, values):
     return devices, 1e9 * values["inoise_spectrum"], -1e6 * values["vsup#branch"]
 
 
-def simulate(template, corner, folder, **fields):
+def condition(corner, temp=None, vdd=None, ibias_ua=None):
+    """The corner's models and temperature, with the supply and bias current, any of them overridden."""
     if corner not in CORNERS:
         raise ReportError(f"unknown corner {corner}")
+    mos, cap, corner_temp = CORNERS[corner]
+    result = {"corner": corner, "mos": mos, "cap": cap, "temp": corner_temp if temp is None else temp,
+              "vdd": VDD if vdd is None else vdd, "ibias_ua": IBIAS_UA if ibias_ua is None else ibias_ua}
+    if not 0.5 <= result["vdd"] <= 1.5 or not 0 < result["ibias_ua"] <= 10 or not -60 <= result["temp"] <= 175:
+        raise ReportError(f"condition out of range: {result['temp']} C, {result['vdd']} V, {result['ibias_ua']} uA")
+    return result
+
+
+def label(point):
+    """A corner's name, with the conditions that differ from the corner's own."""
+    changes = []
+    if point["temp"] != CORNERS[point["corner"]][2]:
+        changes.append(f"{point['temp']:g} C")
+    if point["vdd"] != VDD:
+        changes.append(f"{point['vdd']:g} V")
+    if point["ibias_ua"] != IBIAS_UA:
+        changes.append(f"IBIAS {point['ibias_ua']:g} uA")
+    return point["corner"] + (" at " + ", ".join(changes) if changes else "")
+
+
+def simulate(template, point, folder, **fields):
+    if isinstance(point, str):
+        point = condition(point)
     kit = tech.ngspice_dir()
     if not (kit / "models" / "cornerMOSlv.lib").exists():
         raise ReportError(f"the kit's ngspice models are missing under {kit}")
-    mos, cap, temp = CORNERS[corner]
+    corner = label(point)
     folder = Path(folder)
-    (folder / "report.sp").write_text(template.format(kit=kit, mos=mos, cap=cap, temp=temp, **fields))
+    (folder / "report.sp").write_text(template.format(kit=kit, mos=point["mos"], cap=point["cap"], temp=point["temp"],
+                                                      vdd=point["vdd"], ibias=f"{point['ibias_ua']:g}u", **fields))
     (folder / ".spiceinit").write_text(tech.spiceinit(kit))
     result = subprocess.run(["ngspice", "-b", "report.sp"], cwd=folder, capture_output=True, text=True,
                             timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
@@ -160,13 +188,15 @@ def simulate(template, corner, folder, **fields):
     return parse(result.stdout)
 
 
-def run(schematic_path, corner, folder):
+def run(schematic_path, point, folder):
+    if isinstance(point, str):
+        point = condition(point)
     found = fingers(Path(schematic_path).read_text())
-    values = simulate(BENCH, corner, folder, cells=Path(schematic_path).resolve(), probes=probes(found), gains=gains())
-    return (*tables(found, values), corner, response(values))
+    values = simulate(BENCH, point, folder, cells=Path(schematic_path).resolve(), probes=probes(found), gains=gains())
+    return (*tables(found, values), label(point), response(values))
 
 
-def track_ends(schematic_path, corner, folder):
+def track_ends(schematic_path, point, folder):
     """Tracking error in mV at the sweep points of every Y input."""
     if not Path(schematic_path).is_file():
         raise ReportError(f"{schematic_path}: schematic not found")
@@ -176,7 +206,7 @@ def track_ends(schematic_path, corner, folder):
         sweeps.append("let error = 1e3 * (v(x) - (v(y1) - v(y2) + v(y3)))")
         sweeps += [f"let {source}_{index} = error[{index}]" for index in range(len(TRACK_POINTS))]
         sweeps += [f"print {source}_{index}" for index in range(len(TRACK_POINTS))]
-    values = simulate(TRACK, corner, folder, cells=Path(schematic_path).resolve(), sweeps="\n".join(sweeps))
+    values = simulate(TRACK, point, folder, cells=Path(schematic_path).resolve(), sweeps="\n".join(sweeps))
     table = {}
     for source in ("vy1", "vy2", "vy3"):
         keys = [f"{source}_{index}" for index in range(len(TRACK_POINTS))]
@@ -218,12 +248,13 @@ def markdown(devices, total, idd, corner, gain=None):
         head += f", VX/VY1 phase {phase:.1f} degrees at 1 MHz and gain " + ", ".join(
             f"{value:.2f} dB at {frequency} MHz" for frequency, value in points.items())
     lines = [head + ".", "",
-             "| Device | Fingers | ID (uA) | VGS (V) | VDS (V) | gm (uS) | gm/ID (1/V) | gds (nS) | Noise (nV/sqrt(Hz)) |",
-             "|---|---|---|---|---|---|---|---|---|"]
+             "| Device | Fingers | ID (uA) | VGS (V) | VDS (V) | VDSsat (V) | gm (uS) | gm/ID (1/V) | gds (nS) "
+             "| Noise (nV/sqrt(Hz)) |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for name, entry in devices.items():
         gm_id = entry["gm"] / entry["id"] if entry["id"] > 1e-12 else float("nan")
         lines.append(f"| {name} | {entry['fingers']} | {1e6 * entry['id']:.3f} | {entry['vgs']:.3f} | "
-                     f"{entry['vds']:.3f} | {1e6 * entry['gm']:.2f} | {gm_id:.1f} | {1e9 * entry['gds']:.1f} | "
+                     f"{entry['vds']:.3f} | {entry['vdsat']:.3f} | {1e6 * entry['gm']:.2f} | {gm_id:.1f} | {1e9 * entry['gds']:.1f} | "
                      f"{entry['noise_nv']:.2f} |")
     return "\n".join(lines) + "\n"
 
@@ -233,14 +264,18 @@ def main(argv=None):
     parser.add_argument("schematic", nargs="?", default="cells/ddcc.spice")
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS))
     parser.add_argument("--track", action="store_true", help="tracking error at the sweep points instead")
+    parser.add_argument("--temp", type=float, help="temperature in C instead of the corner's")
+    parser.add_argument("--vdd", type=float, help=f"supply in V instead of {VDD}")
+    parser.add_argument("--ibias", type=float, help=f"bias current in uA instead of {IBIAS_UA}")
     args = parser.parse_args(argv)
     try:
         for corner in args.corner or ["tt", "ss_hot"]:
+            point = condition(corner, args.temp, args.vdd, args.ibias)
             with tempfile.TemporaryDirectory() as folder:
                 if args.track:
-                    print(track_markdown(track_ends(args.schematic, corner, folder), corner))
+                    print(track_markdown(track_ends(args.schematic, point, folder), label(point)))
                 else:
-                    print(markdown(*run(args.schematic, corner, folder)))
+                    print(markdown(*run(args.schematic, point, folder)))
     except (ReportError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
