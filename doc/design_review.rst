@@ -8,8 +8,8 @@ betony-conveyor design review
 
 The betony-conveyor DDCC and its 16-row compute-in-memory column read-out were
 planned in the architecture before any design work. The tables below hold the
-findings of the plan review (R1 to R9) and of a second review of the plan
-(S1 and S2). Each finding names the case that fails, its severity, the change
+findings of the plan review (R1 to R9), of a second review of the plan
+(S1 and S2) and of a review of the replica cascode bias (V1 to V5). Each finding names the case that fails, its severity, the change
 made to the plan, and the run that closes it. A finding is closed when the run
 named in its row passes. Step numbers refer to the order of work in the
 architecture, Section 11.
@@ -133,9 +133,10 @@ architecture. The findings and their status are given in the following table.
      - Track bench at ff_cold on the schematic, the ``tracking`` row over 40
        samples at tt, and ``tracking_wide`` printed at every corner.
      - Mended on the schematic in step 2, open after extraction (step 4).
-       The tails are 8 um long and the input pairs cascoded. ``signoff run
-       signoff/ddcc.toml`` at commit a9b3c68 reads 0.18 mV at ff_cold and
-       5.21 mV mean plus 3 sigma over 40 samples at tt, and the report of
+       The tails are 16 um long, and M1 and M4 see the drain voltage of M2
+       and M3 within 11 mV through the replica cascode bias. ``signoff run
+       signoff/ddcc.toml`` at commit 52118a6 reads 1.72 mV at ff_cold and
+       3.83 mV mean plus 3 sigma over 40 samples at tt, and the report of
        the DDCC design note puts the largest error at the ends of the VY2
        sweep.
    * - R7 Load noise budgeted 2.5 times too low
@@ -153,11 +154,13 @@ architecture. The findings and their status are given in the following table.
      - Noise bench at ss_hot, with the per-device table in the report of the
        step.
      - Met on the schematic in step 2, open after extraction (step 4). The
-       tails carry 2.5 uA. At commit a9b3c68 the noise bench reads
-       71.7 nV/sqrt(Hz) at ss_hot, under the 80 nV/sqrt(Hz) limit but above
+       tails carry 2.5 uA. At commit 52118a6 the noise bench reads
+       66.1 nV/sqrt(Hz) at ss_hot and 68.2 nV/sqrt(Hz) at the worst crossing
+       (mos_ss, 125 C, 1.08 V), under the 80 nV/sqrt(Hz) limit but above
        the 64 nV/sqrt(Hz) of the plan. The per-device table of the DDCC
-       design note puts the loads at 44.6 nV/sqrt(Hz) against their budget
-       of 35, because the 1.2 V stack leaves them no room for a larger VSG.
+       design note puts the loads (M7, MP and M8) at 45.1 nV/sqrt(Hz) against
+       their budget of 35, because the 1.2 V stack leaves them no room for a
+       larger VSG.
    * - R8 Phase margin with 2 pF on X
      - high
      - With M9 at the current density of M7, gm9 is close to gm3 (26 uS), and
@@ -175,10 +178,10 @@ architecture. The findings and their status are given in the following table.
      - Peaking row of the ac bench at the five corners, on the schematic and
        after extraction.
      - Mended on the schematic in step 2, open after extraction (step 4).
-       The compensation became a current buffer: CC of 4.07 pF feeds X back
+       The compensation became a current buffer: CC of 3.05 pF feeds X back
        into the source of the cascode MC1, and MR is not placed. The ac bench
-       at commit a9b3c68 reads at most 0.52 dB of peaking over both loads
-       and IX of -2, 0 and +2 uA at the five corners.
+       at commit 52118a6 reads at most 0.09 dB of peaking over both loads
+       and IX of -2, 0 and +2 uA at the five corners and the crossings.
    * - R9 CI runs past 60 minutes on 2 cores
      - high
      - The plan's 36 minutes assumed 8 cores. On 2 cores the five
@@ -229,8 +232,8 @@ the following table.
      - Fixed on the schematic in step 2. The ac bench prints the six cases,
        and the current-buffer compensation of R8 keeps the second pole on the
        gate capacitance of ng rather than on gm9 and a resistor. The worst
-       case is 0.52 dB at ff_cold with 2 pF and IX = +2 uA, at commit
-       a9b3c68. The row stays pending for the extracted netlist.
+       case is 0.09 dB at ff_cold, at commit 52118a6. The row stays pending
+       for the extracted netlist.
    * - S2 Dot-product rows ignore read-port mismatch
      - high
      - Mismatch of the read ports is the main random error of the column, but
@@ -248,3 +251,92 @@ the following table.
      - Not built yet (cim_readout and dot bench, step 8). The rule stands in
        the reasons of the pending rows ``column:spec:dot_error`` and
        ``unbuilt:column:readout``.
+
+---------------------------------------------
+3 Findings of the cascode bias review
+---------------------------------------------
+
+The cascode bias of the first schematic was referred to vss and left the
+input devices with 38 mV at mos_ff and 125 C. The replica bias that replaced
+it (DDCC design note, Sections 1 and 2) changes the architecture, so a
+reviewer given only the specification table, the design note and the
+schematic of commit 52118a6 searched it for faults. The review covered
+start-up, headroom at the fast-hot low-supply end, bias noise reaching X
+through CC, and the range of IX. Its runs are ngspice decks outside the
+repository, so each figure below is the reviewer's and names its condition.
+IX is positive into X, and the column sinks current from X, so its IX is
+negative. The findings are given in the following table.
+
+.. list-table:: Cascode bias review findings
+   :header-rows: 1
+   :widths: 12 7 30 27 20 16
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix or reason
+     - Covered by
+     - Status
+   * - V1 M8 leaves saturation at the fast-hot end with IX = +2 uA
+     - low
+     - The gain node moves by 88 mV over IX of -2 to +2 uA at mos_ff and
+       125 C, while the saturation margins of M8 and MC1 at IX = 0 add up to
+       57 mV. At IX = +2 uA, M8 is 26 mV into the triode region at 1.2 V and
+       at 1.08 V, and the incremental rx rises from 0.50 kOhm to 3.95 kOhm
+       (4.07 kOhm at 1.08 V). Alpha stays at 0.9996.
+     - Stands. The sum of the two margins is VSG7 less the saturation
+       voltages of M8 and MC1, which a resize of M9 only moves between them,
+       and more load VSG costs noise. The rx row is defined at IX = 0, where
+       it reads 0.51 kOhm. The column drives IX negative, away from this case.
+     - Listed as ``miss:ddcc:headroom_ix`` in signoff/pending with the
+       figures of V1 and V2.
+     - Open, weakness
+   * - V2 MC1 leaves saturation with IX = -2 uA
+     - low
+     - At IX = -2 uA the margin of MC1 falls to -3.2 mV at mos_ff and 125 C
+       (-5.1 mV at 1.08 V) and to -9.4 mV at ss_hot with 0.8 uA of bias
+       current. Alpha (0.9998 or more), peaking (0 dB) and noise
+       (63.8 nV/sqrt(Hz) at mos_ff, 125 C, 1.08 V) hold, and rx falls there.
+     - Stands, for the reason of V1. The loop gain covers the lost cascode
+       gain at the column's full scale of -1.6 uA. The margin table of the
+       design note is at IX = 0 and says so.
+     - As V1.
+     - Open, weakness
+   * - V3 Output branch margin at 0.8 uA of bias current
+     - low
+     - At 0.8 uA of bias current M11 sinks 2.46 uA, so IX = +2.5 uA cuts M9
+       off. Alpha reads 0.991 at tt and 0.981 at ss_hot, and peaking at
+       ff_cold reaches 12.0 dB with 2 pF. At +2 uA every row holds (alpha
+       0.9999, peaking 0.27 dB, rx 2.15 kOhm at ss_hot).
+     - Stands. The specification holds IX within 2 uA, and a seventh unit in
+       M11 and M12 would take idd at 1.2 uA of bias current (14.52 uA) over
+       15 uA.
+     - The ac and dc benches at IX = +-2 uA and the crossing corners
+       tt_ibias_low and tt_ibias_high of signoff/ddcc_crossings.toml.
+     - Closed within the specified range
+   * - V4 MP in the triode region at the ff corners
+     - low
+     - MP is 7.0 mV into the triode region at ff_cold and 6.3 mV at mos_ff and
+       125 C, beside the 44.5 mV at sf that the design note gave. MCR still
+       carries 0.395 uA to 0.412 uA.
+     - Stands. A wider MCR would give MP more VSD but move cg further below
+       nd. The design note now lists the ff cases.
+     - Report runs of the design note, Section 3.
+     - Closed in the note
+   * - V5 Input devices in the triode region at mos_ss, 125 C, 1.08 V
+     - low
+     - M1 to M4 are 20 mV to 26 mV into the triode region. The DC gain of
+       VX/VY1 is -0.07 dB, the bandwidth 1.79 MHz or more and the noise
+       69.0 nV/sqrt(Hz) or less over IX of -2 to +2 uA.
+     - Stands, as the design note gives it (Section 2).
+     - Crossing rows crossing_noise_y1_ss_hot_low and crossing_peaking_low.
+     - Closed within the specification
+
+The review found no start-up fault. Ramps of vdd from 0 to 1.2 V in 10 us at
+tt and at the slow and fast ends of temperature, and forced states with vc at
+0, vc and nd at vdd, and X at vdd, all settled to the operating point within
+10 us. It also noted that MP, booked with the loads in the design note, is the
+largest contributor of the cascode bias path (9.5 nV/sqrt(Hz) at tt), because
+its current noise enters nd like that of a load unit. Mismatch of the MC1, M8
+and MP margins, tracking with IX not zero, and AC at sf and fs were not
+covered by the review.

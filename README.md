@@ -26,7 +26,7 @@ The two commands below do all the set-up.
 | `make` | builds every layout and netlist into `build/` and runs `signoff run` on each configuration |
 | `make test` | runs the own tests (pytest) and then the same sign-off runs |
 
-CI calls `bash .ci/run`, which installs the Python packages, runs `make test` (pytest, the ring check on every built layout and the sign-off runs) and prints `signoff/pending`. Outside CI, `make characterise` prints the DDCC operating point and noise tables of the design note, `make crossings` measures the primitive rows between the sign-off corners, and `make grid` rewrites the primitive cases, their benches and `signoff/primitives.toml` from `betony/primitives/grid.py`.
+CI calls `bash .ci/run`, which installs the Python packages, runs `make test` (pytest, the ring check on every built layout and the sign-off runs) and prints `signoff/pending`. Outside CI, `make characterise` prints the DDCC operating point and noise tables of the design note, `make crossings` measures the primitive and DDCC rows between the sign-off corners (the crossings of architecture Section 2), and `make grid` rewrites the primitive cases, their benches and `signoff/primitives.toml` from `betony/primitives/grid.py`.
 
 ## 3 Sign-off
 
@@ -37,6 +37,7 @@ A configuration is signed off only when the last line of `signoff run` reads SIG
 | `signoff/primitives.toml` | transistor, pair, mirror and cap_cmim array cases in their guard rings (`tests/cases/primitives/`), generated with the grid |
 | `signoff/ddcc.toml` | the DDCC, held on its schematic until the layout is drawn |
 | `signoff/primitives_crossings.toml` | the primitive rows at the crossings of the operating conditions, run outside CI |
+| `signoff/ddcc_crossings.toml` | the DDCC rows at the same crossings and at 0.8 uA and 1.2 uA of bias current, run outside CI |
 
 ## 4 Layout
 

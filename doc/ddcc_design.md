@@ -3,177 +3,254 @@
      ========================================================================= -->
 # DDCC design note
 
-The DDCC realises VX = VY1 - VY2 + VY3 and IZ = IX from a 1.2 V supply and a 1 uA bias current. It keeps the topology of the reference paper (Noise Minimization in CMOS Current Mode Circuits That Employ Differential Input Stage, Section III, Fig. 2): two NMOS pairs with crossed drains, a PMOS mirror load, and matched PMOS sources for X and Z. The sizes live in `design/ddcc.toml`, and `cells/ddcc.spice` is rendered from it by `python3 -m betony.ddcc.schematic`. Every figure below was measured on the schematic, because the layout follows in step 4.
+The DDCC realises VX = VY1 - VY2 + VY3 and IZ = IX from a 1.2 V supply and a 1 uA bias current. It keeps the topology of the reference paper (Noise Minimization in CMOS Current Mode Circuits That Employ Differential Input Stage, Section III, Fig. 2): two NMOS pairs with crossed drains, a PMOS mirror load, and matched PMOS sources for X and Z. The sizes live in `design/ddcc.toml`, and `cells/ddcc.spice` is rendered from it by `python3 -m betony.ddcc.schematic`. Every figure below was measured on the schematic of commit 52118a6, because the layout follows in step 4.
 
 ## 1 Design
 
-Three changes to the plan of the architecture (Section 3.1) were made while sizing, and each is held by a row of the specification.
+The design departs from the plan of the architecture (Section 3.1) in the ways listed below, and each is held by a row of the specification.
 
-1. The drains of M1 and M4 reach the gain node ng through the NMOS cascode MC1, and those of M2 and M3 reach the diode node nd through MC2. The input devices then see equal drain voltages whatever the gain node does, so M9 no longer has to match the current density of M7 to hold the tracking error.
-2. The compensation is a current buffer and not a nulling resistor. CC runs from X to the source of MC1 (net cg), so its current enters ng through the cascode. The second pole is then set by the small capacitance of ng and not by the 2 pF on X, and nothing depends on a resistor that changes with the corner or with IX (findings R8 and S1). MR is not placed.
-3. The tails run at 2.5 uA and the output branches at 3 uA, from unit counts of 2:5:5:6:6 for MB, M5, M6, M11 and M12. The extra tail current lowers the input-referred noise of the pairs and loads (finding R7). The total is 12 uA by hand, so a bias current 20 % high would draw 14.4 uA by hand.
-
-MBC is stacked on MB and biases the cascode gates at the ibias pin, about 0.8 V. MF1 and MF2 are MOS capacitors of 200 um2 and 100 um2 that filter the ibias and vb nodes, because noise on the cascode gates reaches X through CC. MB carries 0.994 uA of the 1 uA bias current in the operating point of Section 2, because the gates on the ibias node leak a few nA, and MF1 has the largest gate area there.
+1. The drains of M1 and M4 reach the gain node ng through the NMOS cascode MC1. M2 and M3 drain straight into the diode node nd, with no cascode, because the stack from a Y input to vdd has room for only one saturated device above the input pair on the nd side at 125 C (Section 2).
+2. The gate of MC1 (net vc) is set by MCR, a diode-connected replica of MC1 between vc and nd. MCR runs at 74 % of the current density of MC1, so the source of MC1 (net cg) sits 5 mV to 11 mV below nd at every corner and temperature. M1 and M4 therefore see nearly the VDS of M2 and M3, which holds the systematic tracking error under 2 mV.
+3. MCR is fed by MP, a sixth unit of the mirror input. The current of MP returns into nd through MCR, so M7 and MP together carry the drains of M2 and M3, and M8 has six units to match them. The cascode bias costs no supply current and has no state without current, because nd conducts whenever the tails do.
+4. The compensation is a current buffer. CC (3 units, 3.05 pF) runs from X to cg, so its current enters ng through MC1, and MR is not placed.
+5. MF1, a MOS capacitor of 200 um2, filters vc against the tail node s1 and not against vss. With its channel at vss, its gate tunnelling current at 125 C was drawn from the 0.4 uA of MCR, which moved cg away from nd and unbalanced the mirror. Against s1 it holds about 0.6 V instead of 0.9 V, and the tunnelling current, which grows steeply with the oxide voltage, no longer matters. The tail node follows the common mode of pair 1, so vc also follows VY1/2 at high frequency, which adds a feedforward path through CC (Section 7).
+6. M9 and M10 run in weak inversion (4.5 um / 1.5 um units) so that ng sits about 0.37 V below vdd and MC1 keeps 25 mV or more of saturation margin. The input devices are 7.5 um / 4 um units, four per device, because a long channel keeps the current change that a drain difference between M1 and M2 causes small.
+7. The bias group is made of 1 um / 16 um units. The long units hold the sinks M11 and M12 within 3 % of their share although they sit at 0.6 V while MB sits at 0.41 V, which keeps the supply current at 14.5 uA with 1.2 uA of bias current, and they set rz at 1.6 MOhm or more.
 
 The devices are given in the following table. Every device is made of unit fingers of its group, and the schematic holds one instance per finger.
 
 | Group | Type | Unit w / l (um) | Devices and fingers | Role |
 |---|---|---|---|---|
-| input | nmos | 7.5 / 2.0 | M1, M2, M3, M4: 2 each | the two pairs, 30 um2 of gate each |
-| cascode | nmos | 4.0 / 0.5 | MC1, MC2: 2 each | drain cascodes of the pairs |
-| bias | nmos | 2.0 / 8.0 | MB 2, M5 5, M6 5, M11 6, M12 6 | bias diode, tails and sinks |
-| stack | nmos | 0.7 / 8.0 | MBC 1 | cascode bias diode |
-| load | pmos | 1.4 / 5.0 | M7, M8: 5 each | mirror load, 35 um2 of gate each |
-| output | pmos | 1.26 / 4.5 | M9, M10: 6 each | X and Z sources |
-| filter_n | nmos | 10 / 10 | MF1 2 | ibias filter |
-| filter_p | pmos | 10 / 10 | MF2 1 | vb filter |
-| compensation | cap_cmim | 26 / 26 | CC 4 | 4.07 pF from cg (top plate) to X |
+| input | nmos | 7.5 / 4.0 | M1, M2, M3, M4: 4 each | the two pairs, 120 um2 of gate each |
+| cascode | nmos | 4.0 / 0.5 | MC1 2 | gain-node cascode of M1 and M4 |
+| replica | nmos | 1.75 / 0.5 | MCR 1 | cascode bias diode from vc to nd |
+| bias | nmos | 1.0 / 16.0 | MB 2, M5 5, M6 5, M11 6, M12 6 | bias diode, tails and sinks |
+| load | pmos | 1.4 / 5.0 | M7 5, MP 1, M8 6 | mirror input, cascode bias feed, mirror output |
+| output | pmos | 4.5 / 1.5 | M9, M10: 6 each | X and Z sources |
+| filter_n | nmos | 10 / 10 | MF1 2 | vc filter against s1 |
+| filter_p | pmos | 10 / 10 | MF2 1 | ibias filter |
+| compensation | cap_cmim | 26 / 26 | CC 3 | 3.05 pF from cg (top plate) to X |
 
-## 2 Operating point
+## 2 Headroom and the cascode bias
 
-The operating point at tt with the Y inputs and Z at 0.6 V and IX = 0 is given in the following table. It was printed by `python3 -m betony.ddcc.report --corner tt --corner ss_hot --corner ff_cold` at commit bde85be, and the noise column is each device's share of the input-referred noise at 1 MHz from the same .noise run. VGS and VDS are signed, so the PMOS rows are negative.
+The first schematic stacked a diode MBC on MB and took the cascode gate from the ibias pin. Its input devices then had VDS(M1) = VGS(MB) + VGS(MBC) - VGS(MC1) + VGS(M1) - 0.6 V, two gate voltages more than it subtracted, so VDS fell by about two threshold shifts from the slow-cold to the fast-hot end. The report run on the schematic of commit 9711273 gives 0.202 V at mos_ss and -40 C and 0.038 V at mos_ff and 125 C, where the PSP model's saturation voltage is 0.152 V.
 
-| Device | Fingers | ID (uA) | VGS (V) | VDS (V) | gm (uS) | gm/ID (1/V) | gds (nS) | Noise (nV/sqrt(Hz)) |
-|---|---|---|---|---|---|---|---|---|
-| M1 | 2 | 1.272 | 0.232 | 0.117 | 34.60 | 27.2 | 1716 | 17.59 |
-| M2 | 2 | 1.273 | 0.232 | 0.117 | 34.62 | 27.2 | 1710 | 17.55 |
-| M3 | 2 | 1.272 | 0.232 | 0.117 | 34.60 | 27.2 | 1708 | 17.57 |
-| M4 | 2 | 1.273 | 0.232 | 0.117 | 34.62 | 27.2 | 1717 | 17.58 |
-| MC1 | 2 | 2.545 | 0.310 | 0.173 | 67.51 | 26.5 | 4637 | 8.83 |
-| MC2 | 2 | 2.545 | 0.310 | 0.179 | 67.52 | 26.5 | 4612 | 1.19 |
-| MB | 2 | 0.994 | 0.295 | 0.295 | 14.64 | 14.7 | 336 | 5.00 |
-| M5 | 5 | 2.545 | 0.295 | 0.368 | 37.19 | 14.6 | 778 | 1.59 |
-| M6 | 5 | 2.545 | 0.295 | 0.368 | 37.19 | 14.6 | 778 | 1.59 |
-| M11 | 6 | 3.248 | 0.295 | 0.600 | 46.51 | 14.3 | 752 | 3.97 |
-| M12 | 6 | 3.248 | 0.295 | 0.600 | 46.51 | 14.3 | 752 | 0.31 |
-| MBC | 1 | 0.992 | 0.500 | 0.500 | 7.33 | 7.4 | 138 | 11.80 |
-| M7 | 5 | 2.545 | -0.536 | -0.536 | 23.30 | 9.2 | 68.5 | 22.49 |
-| M8 | 5 | 2.545 | -0.536 | -0.542 | 23.30 | 9.2 | 67.5 | 22.90 |
-| M9 | 6 | 3.248 | -0.542 | -0.600 | 29.09 | 9.0 | 80.0 | 4.16 |
-| M10 | 6 | 3.248 | -0.542 | -0.600 | 29.09 | 9.0 | 80.0 | 0.66 |
-| MF1 | 2 | 0 | 0.795 | 0 | | | | 1.73 |
-| MF2 | 1 | 0 | -0.905 | 0 | | | | 0.70 |
+In this design every voltage of the input stage is referred to the diode node. With VSG7 the gate voltage of the mirror input and VGS1 that of an input device, the drain-source voltages are the following:
 
-The report's totals of 50.5 nV/sqrt(Hz) and 12.59 uA agree with the noise and op benches of the sign-off run of Section 3. The input devices run in weak inversion (gm/ID of 27 per volt) with only 117 mV across them, which the cascode bias sets. The loads and output sources share one current density, so ng and nd sit within 6 mV of each other.
+- VDS(M2) = VDD - VSG7 - 0.6 V + VGS1
+- VDS(M1) = VDS(M2) + VGS(MCR) - VGS(MC1)
+- VDS(MC1) = VSG7 - VSG9 - (VGS(MCR) - VGS(MC1))
+- VSD(M8) = VSG9
 
-## 3 Figures on the schematic
+The VTs cancel in each line but the first, where an NMOS and a PMOS threshold meet. Their shifts with temperature largely cancel, and the shifts between process corners move both the same way at ss and ff. In weak inversion VGS(MCR) - VGS(MC1) = n UT ln(0.74), which is -10 mV at 27 C with n = 1.3.
 
-The figures of every binding row at the five corners are given in the following table. They come from `signoff run signoff/ddcc.toml` at commit a9b3c68, and each value is the worst that its bench printed at that corner. The ac bench prints peaking for 0.5 pF and 2 pF on X at IX of -2, 0 and +2 uA, and the dc bench prints alpha at six currents.
+The hand calculation takes VSG7 and VGS1 from single-device operating points, five load units at 2.09 uA and four input units at 1.25 uA with the gate at 0.6 V, and adds the weak-inversion difference of the cascode and its replica. It is compared with the report runs (`python3 -m betony.ddcc.report --corner ss_hot --temp -40` and `--corner ff_cold --temp 125`) in the following table.
+
+| End | VSG7 (V) | VGS1 (V) | n UT ln(0.74) (mV) | VDS(M1) by hand (V) | VDS(M1) simulated (V) | VDSsat of M1 (V) |
+|---|---|---|---|---|---|---|
+| mos_ss, -40 C, 1.2 V | 0.576 | 0.283 | -7.9 | 0.299 | 0.305 | 0.088 |
+| mos_ff, 125 C, 1.2 V | 0.423 | 0.103 | -13.4 | 0.266 | 0.276 | 0.146 |
+
+The saturation margin, VDS less the PSP saturation voltage, at the corners and crossings is given in the following table, at IX = 0. It was read from the report runs at commit 52118a6, one for each row. The margin of M1 to M4 is the least of the four.
+
+| Condition | M1 to M4 (mV) | MC1 (mV) | M8 (mV) |
+|---|---|---|---|
+| tt | 176 | 32 | 190 |
+| ss_hot | 89 | 37 | 125 |
+| ff_cold | 251 | 30 | 205 |
+| sf | 216 | 34 | 167 |
+| fs | 137 | 33 | 213 |
+| mos_ss, -40 C | 217 | 35 | 300 |
+| mos_ff, 125 C | 130 | 26 | 31 |
+| mos_ff, 125 C, 1.08 V | 15 | 25 | 31 |
+| tt, 1.08 V | 59 | 31 | 191 |
+| mos_ss, 125 C, 1.08 V | -26 | 34 | 125 |
+| tt, 125 C, 1.08 V | -8 | 29 | 79 |
+| fs, 125 C, 1.08 V | -45 | 29 | 102 |
+| tt, IBIAS 0.8 uA | 189 | 23 | 192 |
+| tt, IBIAS 1.2 uA | 163 | 41 | 188 |
+
+Every input device and the cascode are saturated over the whole range at 1.2 V with IX = 0. The X current moves the gain node by up to 88 mV (mos_ff, 125 C), which the margins of MC1 and M8 together cannot absorb at the fast-hot end, so one of them leaves saturation at IX = +2 uA or -2 uA (design review, findings V1 and V2). No row misses there. At 1.08 V and 125 C the input devices lose 8 mV at tt, 26 mV at mos_ss and 45 mV at fs, where VSG7 is large and VGS1 small, and nothing short of a lower VSG7 (larger and noisier loads) would recover it. The noise and bandwidth rows still hold there (Section 5), with 68.2 nV/sqrt(Hz) at fs and at mos_ss.
+
+## 3 Operating point
+
+The operating point at tt with the Y inputs and Z at 0.6 V and IX = 0 is given in the following table. It was printed by `python3 -m betony.ddcc.report --corner tt --corner ss_hot --corner ff_cold` at commit 52118a6, and the noise column is each device's share of the input-referred noise at 1 MHz from the same .noise run. VGS and VDS are signed, so the PMOS rows are negative.
+
+| Device | Fingers | ID (uA) | VGS (V) | VDS (V) | VDSsat (V) | gm (uS) | gm/ID (1/V) | gds (nS) | Noise (nV/sqrt(Hz)) |
+|---|---|---|---|---|---|---|---|---|---|
+| M1 | 4 | 1.242 | 0.211 | 0.287 | 0.111 | 34.30 | 27.6 | 1016 | 17.57 |
+| M2 | 4 | 1.251 | 0.211 | 0.296 | 0.111 | 34.51 | 27.6 | 1013 | 16.83 |
+| M3 | 4 | 1.243 | 0.211 | 0.296 | 0.111 | 34.32 | 27.6 | 1007 | 16.91 |
+| M4 | 4 | 1.252 | 0.211 | 0.288 | 0.112 | 34.54 | 27.6 | 1023 | 16.88 |
+| MC1 | 2 | 2.494 | 0.331 | 0.147 | 0.115 | 66.58 | 26.7 | 4992 | 6.82 |
+| MCR | 1 | 0.404 | 0.323 | 0.323 | 0.113 | 11.27 | 27.9 | 676 | 1.44 |
+| MB | 2 | 1.001 | 0.409 | 0.409 | 0.214 | 8.64 | 8.6 | 146 | 3.04 |
+| M5 | 5 | 2.495 | 0.409 | 0.389 | 0.214 | 21.56 | 8.6 | 377 | 3.63 |
+| M6 | 5 | 2.495 | 0.409 | 0.389 | 0.214 | 21.56 | 8.6 | 377 | 0.87 |
+| M11 | 6 | 3.078 | 0.409 | 0.599 | 0.214 | 26.35 | 8.6 | 350 | 1.07 |
+| M12 | 6 | 3.078 | 0.409 | 0.600 | 0.214 | 26.35 | 8.6 | 350 | 0.43 |
+| M7 | 5 | 2.089 | -0.515 | -0.515 | 0.186 | 20.80 | 10.0 | 60 | 19.81 |
+| MP | 1 | 0.407 | -0.515 | -0.193 | 0.186 | 3.96 | 9.7 | 181 | 9.46 |
+| M8 | 6 | 2.494 | -0.515 | -0.376 | 0.186 | 24.84 | 10.0 | 112 | 22.96 |
+| M9 | 6 | 3.078 | -0.376 | -0.601 | 0.119 | 64.29 | 20.9 | 159 | 2.29 |
+| M10 | 6 | 3.078 | -0.376 | -0.600 | 0.119 | 64.29 | 20.9 | 159 | 0.27 |
+| MF1 | 2 | 0 | 0.618 | 0 | | | | | 1.16 |
+| MF2 | 1 | 0 | -0.791 | 0 | | | | | 0.56 |
+
+The report's totals of 47.5 nV/sqrt(Hz) and 12.15 uA agree with the noise and op benches of the sign-off run of Section 4. MP sits at the edge of saturation (7 mV), it is 6 mV to 8 mV into the triode region at ff_cold and at mos_ff and 125 C, and 44 mV at sf. Its current then falls, and the mirror output M8 delivers that much more than the input pairs draw, which is the largest part of the offset of -1.21 mV at sf (`python3 -m betony.ddcc.report --track --corner sf` at commit 52118a6).
+
+The operating point at the worst crossing, mos_ss at 125 C and 1.08 V, is given in the following table from `python3 -m betony.ddcc.report --corner ss_hot --vdd 1.08` at commit 52118a6. It has the largest noise of all crossings and the only input devices out of saturation.
+
+| Device | Fingers | ID (uA) | VGS (V) | VDS (V) | VDSsat (V) | gm (uS) | gm/ID (1/V) | gds (nS) | Noise (nV/sqrt(Hz)) |
+|---|---|---|---|---|---|---|---|---|---|
+| M1 | 4 | 1.242 | 0.176 | 0.121 | 0.147 | 25.51 | 20.5 | 2268 | 24.35 |
+| M2 | 4 | 1.254 | 0.176 | 0.127 | 0.147 | 25.77 | 20.6 | 2046 | 22.81 |
+| M3 | 4 | 1.245 | 0.176 | 0.127 | 0.147 | 25.62 | 20.6 | 2021 | 22.81 |
+| M4 | 4 | 1.250 | 0.177 | 0.121 | 0.147 | 25.66 | 20.5 | 2271 | 22.86 |
+| MC1 | 2 | 2.492 | 0.286 | 0.181 | 0.147 | 51.37 | 20.6 | 4658 | 12.84 |
+| MCR | 1 | 0.410 | 0.281 | 0.281 | 0.144 | 8.79 | 21.4 | 683 | 5.26 |
+| MB | 2 | 1.000 | 0.439 | 0.439 | 0.283 | 6.37 | 6.4 | 119 | 4.69 |
+| M5 | 5 | 2.495 | 0.439 | 0.424 | 0.283 | 15.91 | 6.4 | 306 | 6.93 |
+| M6 | 5 | 2.495 | 0.439 | 0.423 | 0.283 | 15.91 | 6.4 | 306 | 1.96 |
+| M11 | 6 | 3.052 | 0.439 | 0.599 | 0.283 | 19.34 | 6.3 | 290 | 1.89 |
+| M12 | 6 | 3.052 | 0.439 | 0.600 | 0.283 | 19.34 | 6.3 | 290 | 0.86 |
+| M7 | 5 | 2.088 | -0.530 | -0.530 | 0.229 | 17.11 | 8.2 | 50 | 28.27 |
+| MP | 1 | 0.410 | -0.530 | -0.249 | 0.229 | 3.31 | 8.1 | 104 | 17.06 |
+| M8 | 6 | 2.491 | -0.530 | -0.354 | 0.229 | 20.39 | 8.2 | 130 | 33.22 |
+| M9 | 6 | 3.050 | -0.354 | -0.481 | 0.153 | 50.15 | 16.4 | 150 | 4.21 |
+| M10 | 6 | 3.050 | -0.354 | -0.480 | 0.153 | 50.15 | 16.4 | 150 | 0.41 |
+| MF1 | 2 | 0 | 0.407 | 0 | | | | | 2.65 |
+| MF2 | 1 | 0 | -0.641 | 0 | | | | | 1.19 |
+
+The input devices lose gain in the triode region, and their gds doubles, but the total of 68.2 nV/sqrt(Hz) is only 2.0 nV/sqrt(Hz) above that of ss_hot at 1.2 V.
+
+## 4 Figures on the schematic
+
+The figures of every row at the five corners are given in the following table. They come from `signoff run signoff/ddcc.toml` at commit 52118a6, and each value is the worst that its bench printed at that corner. The ac bench prints peaking for 0.5 pF and 2 pF on X at IX of -2, 0 and +2 uA, and the dc bench prints alpha at six currents.
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
-| idd (uA) | at most 15 | 12.59 | 12.59 | 12.66 | 12.55 | 12.62 |
-| noise_y1 (nV/sqrt(Hz)) | at most 80 | 50.5 | 71.7 | 38.5 | 50.5 | 52.4 |
-| noise_x (pA/sqrt(Hz)) | at most 10 | 2.08 | 2.27 | 1.89 | 2.07 | 2.11 |
-| alpha, lowest | 0.95 to 1.05 | 0.9997 | 0.9988 | 0.9998 | 0.9998 | 0.9995 |
-| bw_x (MHz) | at least 1 | 2.73 | 1.52 | 6.18 | 2.74 | 2.49 |
-| peaking (dB) | at most 3 | 0 | 0.04 | 0.52 | 0 | 0 |
-| tracking_corners (mV) | at most 15 | 0.47 | 0.28 | 0.18 | 0.80 | 0.71 |
-| rx (kOhm), stretch | at most 2 | 0.27 | 0.95 | 0.21 | 0.24 | 0.48 |
-| rz (MOhm), stretch | at least 1 | 1.20 | 1.42 | 1.05 | 1.20 | 1.21 |
-| tracking_wide (mV), stretch | at most 15 | 4.04 | 1.06 | 1.79 | 7.55 | 3.76 |
-| iz_offset (nA), stretch | at most 20 | 0.035 | 0.070 | 0.033 | 0.034 | 0.058 |
+| idd (uA) | at most 15 | 12.15 | 12.10 | 12.23 | 12.12 | 12.18 |
+| noise_y1 (nV/sqrt(Hz)) | at most 80 | 47.5 | 66.1 | 35.7 | 47.9 | 47.1 |
+| noise_x (pA/sqrt(Hz)) | at most 10 | 2.23 | 2.41 | 2.07 | 2.23 | 2.23 |
+| alpha, lowest | 0.95 to 1.05 | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9999 |
+| bw_x (MHz) | at least 1 | 9.31 | 1.89 | 11.39 | 3.97 | 9.42 |
+| peaking (dB) | at most 3 | 0.001 | 0 | 0.088 | 0 | 0.002 |
+| tracking_corners (mV) | at most 15 | 1.02 | 0.62 | 1.72 | 1.96 | 0.84 |
+| rx (kOhm), stretch | at most 2 | 0.11 | 0.23 | 0.07 | 0.12 | 0.11 |
+| rz (MOhm), stretch | at least 1 | 1.96 | 2.45 | 1.62 | 1.97 | 1.96 |
+| tracking_wide (mV), stretch | at most 15 | 4.48 | 2.09 | 12.45 | 7.89 | 4.00 |
+| iz_offset (nA), stretch | at most 20 | 0.26 | 0.12 | 0.42 | 0.61 | 0.19 |
 
-The tracking row over 40 mismatch samples at tt reads 5.21 mV as mean plus 3 sigma in the same run, against 15 mV. The area row waits for the layout, and the model rows wait for the Verilog-A model.
+The tracking row over 40 mismatch samples at tt reads 3.83 mV as mean plus 3 sigma in the same run, against 15 mV. The area row waits for the layout, and the model rows wait for the Verilog-A model.
 
-Only the tracking row is judged over mismatch. The dc and ac benches were also run over 300 mismatch samples at tt with `signoff sim signoff/ddcc.toml dc --corner tt --schematic --samples 300` (and the same for ac) at commit 63d96ee, with the results in the following table.
+Only the tracking row is judged over mismatch. The dc and ac benches were also run over 300 mismatch samples at tt with `signoff sim signoff/ddcc.toml dc --corner tt --schematic --samples 300` (and the same for ac) at commit 52118a6, with the results in the following table.
 
 | Figure | Least | Greatest | Sigma |
 |---|---|---|---|
-| alpha | 0.9890 | 1.0109 | 0.0032 |
-| rx (kOhm) | 0.257 | 0.293 | 0.006 |
-| iz_offset (nA) | 0.02 | 125.6 | 19.3 |
-| bw_x (MHz) | 2.50 | 2.99 | 0.09 |
-| peaking (dB) | 0 | 0 | 0 |
+| alpha | 0.9790 | 1.0275 | 0.0073 |
+| rx (kOhm) | 0.110 | 0.114 | 0.001 |
+| iz_offset (nA) | 0.06 | 109.3 | 20.6 |
+| bw_x (MHz) | 3.73 | 9.47 | 1.58 |
+| peaking (dB) | 0 | 0.003 | 0.0004 |
 
-The Z offset current follows the mismatch of M10 to M9 and of M12 to M11 at 3 uA, so the stretch bound of 20 nA holds at the corners but not over mismatch.
+The spread of alpha has doubled from the first schematic (sigma 0.0032 over 300 samples at commit 63d96ee), because M9 and M10 now run in weak inversion, where a threshold mismatch gives a larger current mismatch. Three sigma is still 2.2 %, inside the 5 % of the row. The Z offset current follows the same mismatch, so the stretch bound of 20 nA holds at the corners but not over mismatch.
 
-## 4 Budgets
+## 5 Crossings
 
-### 4.1 Current
+The crossings of the architecture (Section 2) are the extra corners of `signoff/ddcc_crossings.toml`, run with `make crossings`. The binding figures at each crossing are given in the following table, each cell holding first the figure of the first schematic (commit 9711273) and then that of this design (commit 52118a6), both from `signoff run signoff/ddcc_crossings.toml --only spec` with the benches of commit 52118a6. Misses are in bold.
 
-The branch currents against the budget of the architecture (Section 3.3) are given in the following table, at tt from the operating point of Section 2.
+| Row | mos_ss, -40 C | mos_ff, 125 C | mos_ff, 125 C, 1.08 V | tt, 1.08 V | mos_ss, 125 C, 1.08 V | mos_ss, cap bcs | mos_ff, cap wcs | IBIAS 0.8 uA | IBIAS 1.2 uA |
+|---|---|---|---|---|---|---|---|---|---|
+| idd (uA) | 12.32 / 12.01 | 12.82 / 12.31 | 12.74 / 12.27 | 12.58 / 12.14 | 12.58 / 12.09 | 12.59 / 12.10 | 12.66 / 12.23 | 10.18 / 9.77 | 14.98 / 14.52 |
+| noise_y1 (nV/sqrt(Hz)) | 39.4 / 37.3 | **126.9** / 63.4 | **142.4** / 64.1 | 51.1 / 47.7 | **84.4** / 68.2 | 69.8 / 64.5 | 39.1 / 36.4 | 59.2 / 52.6 | 45.9 / 43.7 |
+| noise_x (pA/sqrt(Hz)) | 1.92 / 2.09 | 3.31 / 2.42 | 3.54 / 2.42 | 2.05 / 2.23 | 2.23 / 2.43 | 2.25 / 2.40 | 1.94 / 2.10 | 2.04 / 2.12 | 2.13 / 2.32 |
+| alpha, lowest | 0.9998 / 0.9999 | 0.9957 / 0.9996 | 0.9923 / 0.9996 | 0.9985 / 0.9999 | 0.9863 / 0.9998 | 0.9988 / 0.9999 | 0.9998 / 0.9999 | 0.9995 / 0.9999 | 0.9998 / 0.9999 |
+| bw_x (MHz) | 2.62 / 4.01 | 1.18 / 3.66 | **0.99** / 3.58 | 2.99 / 9.20 | 1.96 / 1.93 | 2.35 / 3.45 | 3.01 / 11.73 | 1.78 / 2.95 | 4.15 / 10.27 |
+| tracking_corners (mV) | 1.22 / 1.26 | 8.91 / 0.45 | 9.68 / 0.71 | 0.40 / 0.84 | 2.45 / 1.38 | 0.28 / 0.62 | 0.18 / 1.72 | 0.50 / 1.17 | 0.70 / 0.91 |
+| peaking (dB) | 0 / 0 | 0 / 0 | 0 / 0 | **3.07** / 0 | **3.21** / 0 | 0.54 / 0.02 | 0 / 0 | 0.06 / 0.06 | 0 / 0 |
+
+The first schematic also missed the stretch rows rx (5.3, 8.3 and 9.5 kOhm at 125 C) and tracking_wide (29.2 mV at mos_ss and -40 C, 50.8 and 56.0 mV at mos_ff and 125 C). This design meets every row at every crossing, the stretch rows included, with tracking_wide at 13.6 mV at mos_ss and -40 C as the closest.
+
+Every case that missed is kept as a crossing_... row of `signoff/ddcc.toml`, so CI measures it: crossing_noise_y1_ff_hot, crossing_bw_x_ff_hot_low, crossing_noise_y1_ss_hot_low and crossing_peaking_low are binding, and crossing_rx_hot and crossing_tracking_wide are stretch rows. The binding ones stand in signoff/pending until the extracted netlist meets them.
+
+## 6 Budgets
+
+### 6.1 Current
+
+The branch currents against the budget of the architecture (Section 3.3) are given in the following table, at tt from the operating point of Section 3.
 
 | Branch | Budget | This design, by hand | Simulated at tt |
 |---|---|---|---|
-| MB (bias input) | 1 uA | 1 uA | 0.994 uA |
-| M5 tail | 2 uA | 2.5 uA | 2.545 uA |
-| M6 tail | 2 uA | 2.5 uA | 2.545 uA |
-| M9, M11 output branch | 3 uA | 3 uA | 3.248 uA |
-| M10, M12 output branch | 3 uA | 3 uA | 3.248 uA |
-| Total | 11 uA | 12 uA | 12.59 uA |
+| MB (bias input) | 1 uA | 1 uA | 1.001 uA |
+| M5 tail | 2 uA | 2.5 uA | 2.495 uA |
+| M6 tail | 2 uA | 2.5 uA | 2.495 uA |
+| M9, M11 output branch | 3 uA | 3 uA | 3.078 uA |
+| M10, M12 output branch | 3 uA | 3 uA | 3.078 uA |
+| Total | 11 uA | 12 uA | 12.15 uA |
 
-The sinks M11 and M12 carry 8 % more than their share because they sit at 0.6 V while MB sits at 0.295 V. The total stays within 0.12 uA over the five corners of Section 3, because every current is referred to the bias input.
+MP adds no branch, because its current is part of the tails. The total stays within 0.2 uA over the corners and crossings at 1 uA of bias current, and it scales with the bias current to 14.52 uA at 1.2 uA.
 
-### 4.2 Noise
+### 6.2 Noise
 
-The input-referred noise at 1 MHz is grouped by contributor in the following table, from the per-device .noise output of the same report run (root sum of squares within each group). The budget column is that of the architecture, held at ss_hot.
+The input-referred noise at 1 MHz is grouped by contributor in the following table, from the per-device .noise output of the report runs of Sections 2 and 3 (root sum of squares within each group). The budget column is that of the architecture, held at ss_hot.
 
-| Contributor | Budget at ss_hot | tt | ss_hot |
-|---|---|---|---|
-| M1 to M4 | 50 | 35.2 | 47.1 |
-| M7, M8 | 35 | 32.1 | 44.6 |
-| M9 to M12 | 20 | 5.8 | 13.3 |
-| MB, MBC, MC1, MC2, M5, M6, MF1, MF2 | none | 15.9 | 27.5 |
-| Total | 64 | 50.5 | 71.7 |
+| Contributor | Budget at ss_hot | tt | ss_hot | mos_ss, 125 C, 1.08 V |
+|---|---|---|---|---|
+| M1 to M4 | 50 | 34.1 | 45.5 | 46.4 |
+| M7, MP, M8 | 35 | 31.8 | 45.1 | 46.8 |
+| M9 to M12 | 20 | 2.6 | 4.6 | 4.7 |
+| MC1, MCR, MB, M5, M6, MF1, MF2 | none | 8.6 | 15.6 | 16.6 |
+| Total | 64 | 47.5 | 66.1 | 68.2 |
 
-The row limit of 80 nV/sqrt(Hz) is met with 8.3 nV/sqrt(Hz) to spare, but the total lies 7.7 nV/sqrt(Hz) above the budget of the plan. The load share is the cause. At 1.2 V the stack from a Y input to vdd holds the tail, the input device, the cascode and the load, and the same report leaves the cascode MC1 with 99 mV at ss_hot and the input devices with 81 mV at ff_cold. The loads therefore cannot take a larger VSG, which would lower their gm over current. The cascode bias (MBC) and the cascode MC1 add 27.5 nV/sqrt(Hz) at ss_hot through CC, which the MOS filters hold down.
+MP is booked with the loads, because its current noise enters nd like that of a load unit, although it belongs to the cascode bias. The row limit of 80 nV/sqrt(Hz) is met with 11.8 nV/sqrt(Hz) to spare at the worst crossing. The load share lies 10 nV/sqrt(Hz) above the plan's, because at 1.2 V the loads cannot take a larger VSG (Section 2). The bias and cascode share fell from 27.5 to 15.6 nV/sqrt(Hz) at ss_hot against the first schematic, because the stacked diode MBC is gone and vc is filtered against s1. The first figure is that of the report run of commit bde85be.
 
-## 5 Compensation and peaking
+## 7 Compensation and peaking
 
-The loop is a two-stage amplifier in unity feedback with 2 pF on X. CC feeds the current of X into ng through MC1, so the unity-gain frequency of the loop is gm3/(2 pi CC), and the second pole is set by the capacitance at ng (mostly the twelve gates of M9 and M10) and not by the load. The X current moves M9 between 1 uA and 5 uA, and the second pole moves with gm9, but it stays well above the unity-gain frequency.
+The loop is a two-stage amplifier in unity feedback with 2 pF on X. CC feeds the current of X into ng through MC1, so the unity-gain frequency of the loop is gm3/(2 pi CC), and the second pole is set by the capacitance at ng and not by the load. The X current moves M9 between 1.1 uA and 5.1 uA, and the second pole moves with gm9, but it stays well above the unity-gain frequency. The peaking row is met at every corner and crossing with 0.09 dB or less (Sections 4 and 5).
 
-The peaking at every corner, load and X current is given in the following table, in dB. The values were printed by the ac bench in the sign-off run of Section 3. A value of 0 means that the response never rose above its 1 kHz value.
+The closed-loop response is not a single pole. At high frequency vc follows the tail node s1 through MF1, and so VY1/2, and CC couples that into X. This feedforward lifts the response between 1 MHz and 10 MHz. The report of Section 3 puts VX/VY1 at tt 0.65 dB down at 1 MHz and 1.87 dB down at 2 MHz, and then between 2.34 dB and 2.95 dB down from 2.5 MHz to 4 MHz, so the -3 dB crossing of the ac bench (9.31 MHz) lies on a shelf and moves by several MHz with small changes. At ss_hot the same report reads 1.51 dB down at 1 MHz and 3.13 dB at 2 MHz, and the crossing lies at 1.89 MHz. The bandwidth row is therefore held with margin by the gain at 1 MHz, which is at most 1.52 dB down at every corner and crossing that the report was run at.
 
-| Corner | 0.5 pF, -2 uA | 0.5 pF, 0 | 0.5 pF, +2 uA | 2 pF, -2 uA | 2 pF, 0 | 2 pF, +2 uA |
-|---|---|---|---|---|---|---|
-| tt | 0 | 0 | 0 | 0 | 0 | 0 |
-| ss_hot | 0 | 0 | 0 | 0.038 | 0 | 0 |
-| ff_cold | 0 | 0 | 0 | 0 | 0 | 0.522 |
-| sf | 0 | 0 | 0 | 0 | 0 | 0 |
-| fs | 0 | 0 | 0 | 0 | 0 | 0 |
+## 8 Tracking
 
-The closed-loop response is not a single pole. The report of Section 2 puts VX/VY1 at tt 0.98 dB down at 1 MHz and 2.40 dB down at 2 MHz, and then between 2.87 dB and 3.40 dB down from 2.5 MHz to 4 MHz, where the non-dominant pole pair lifts it. The bandwidth figure of 2.73 MHz at tt is the first crossing of that shelf. At ss_hot the same report reads 1.72 dB down at 1 MHz and 4.01 dB at 2 MHz, and the crossing lies at 1.52 MHz.
-
-## 6 Tracking
-
-The tracking error at the sweep points of each Y input is given in the following table, in mV, at ff_cold and tt. It was printed by `python3 -m betony.ddcc.report --track --corner ff_cold --corner tt` at commit a9b3c68.
+The tracking error at the sweep points of each Y input is given in the following table, in mV, at ff_cold and tt. It was printed by `python3 -m betony.ddcc.report --track --corner ff_cold --corner tt` at commit 52118a6.
 
 | Corner | Swept input | 0.50 V | 0.55 V | 0.60 V | 0.65 V | 0.70 V |
 |---|---|---|---|---|---|---|
-| ff_cold | Y1 | -0.07 | -0.03 | -0.04 | -0.11 | -0.62 |
-| ff_cold | Y2 | -1.78 | 0.14 | -0.04 | 0.18 | -1.79 |
-| ff_cold | Y3 | -0.02 | -0.03 | -0.04 | -0.12 | -0.68 |
-| tt | Y1 | -0.05 | -0.04 | -0.04 | -0.08 | -0.27 |
-| tt | Y2 | -3.59 | -0.47 | -0.04 | -0.45 | -4.04 |
-| tt | Y3 | -0.03 | -0.04 | -0.04 | -0.08 | -0.28 |
+| ff_cold | Y1 | -1.66 | -0.72 | -0.68 | -1.04 | -3.12 |
+| ff_cold | Y2 | -10.47 | -1.72 | -0.68 | -1.26 | -12.45 |
+| ff_cold | Y3 | -0.66 | -0.67 | -0.68 | -0.69 | -0.71 |
+| tt | Y1 | -0.36 | -0.48 | -0.53 | -0.58 | -0.67 |
+| tt | Y2 | -4.43 | -1.02 | -0.52 | -0.90 | -4.48 |
+| tt | Y3 | -0.50 | -0.51 | -0.53 | -0.54 | -0.55 |
 
-The largest errors over 50 mV either side, 0.18 mV at ff_cold and 0.47 mV at tt, agree with the tracking_corners figures of Section 3. The largest error lies at the ends of the VY2 sweep, as finding R6 predicted, because only that sweep puts the two pairs at common modes 100 mV apart at the wide ends. The tails are 8 um long, so the error at ff_cold stays at 0.18 mV over 50 mV either side.
+The offset of about -0.5 mV at 0.6 V comes from cg sitting 8 mV below nd. The largest errors lie at the ends of the VY2 sweep, as finding R6 predicted, because only that sweep puts the two pairs at common modes 100 mV apart. There the tails see drain voltages 100 mV apart, and the weak-inversion pairs are near their limit, which magnifies any difference of the tail currents. The 16 um bias units keep that difference small, which holds the error at 12.45 mV at ff_cold.
 
-## 7 Hand calculations
+## 9 Hand calculations
 
-One hand calculation for each kind of bench figure is given in the following table. The simulated values are those of the sign-off run of Section 3 and the report run of Section 2, all at tt.
+One hand calculation for each kind of bench figure is given in the following table. The simulated values are those of the sign-off run of Section 4 and the report run of Section 3, all at tt.
 
 | Figure | Hand calculation | Hand | Simulated |
 |---|---|---|---|
-| idd | 1 uA + 2 x 2.5 uA + 2 x 3 uA from the finger counts, plus gds x (VDS - VGS of MB) for M5, M6, M11 and M12 | 12.57 uA | 12.59 uA |
-| alpha | 6/6 fingers of M10 over M9, less the current that X loses into its own output conductance, 1 - rx (gds9 + gds11) with the simulated rx | 0.99977 | 0.9997 to 0.9998 |
-| rx | 1 / (gm9 gm3 Rng), with Rng = 1 / (gds8 + gds(MC1) / (1 + gm(MC1) / (gds1 + gds4))) = 3.43 MOhm | 290 Ohm | 271 Ohm |
-| rz | 1 / (gds10 + gds12) | 1.20 MOhm | 1.20 MOhm |
-| bandwidth | unity-gain frequency gm3 / (2 pi CC) = 34.6 uS / (2 pi x 4.07 pF) = 1.35 MHz, which gives a phase of -atan(1 / 1.35) at 1 MHz for a single pole | -36.5 degrees | -40.2 degrees |
-| noise_y1 | shot noise of the four input devices, sqrt(2 q ID) / gm each, and 4kT (2/3) n gm of each load with n = 1.3, referred through gm3 | 43.9 nV/sqrt(Hz) | 50.5 nV/sqrt(Hz) |
-| noise_x | 4kT (2/3) n gm of M9, M10, M11 and M12 with n = 1.3 | 1.47 pA/sqrt(Hz) | 2.08 pA/sqrt(Hz) |
-| tracking | offset sigma of sqrt(4 x (3.9 mV / sqrt(30))^2 + (9.2 x 2.2 mV x sqrt(2/35) x 2.545 uA / 34.6 uS)^2) = 1.47 mV, and mean plus 3 sigma of its magnitude, 0.80 sigma + 3 x 0.60 sigma | 3.8 mV | 5.21 mV |
+| idd | 1 uA + 2 x 2.5 uA + 2 x 3 uA from the finger counts, plus gds x (VDS - VGS of MB) for M5, M6, M11 and M12 | 12.12 uA | 12.15 uA |
+| alpha | 6/6 fingers of M10 over M9, less the current that X loses into its own output conductance, 1 - rx (gds9 + gds11) with the simulated rx | 0.99994 | 0.99990 to 0.99991 |
+| rx | 1 / (gm9 gm3 Rng), with Rng = 1 / (gds8 + gds(MC1) / (1 + gm(MC1) / (gds1 + gds4))) = 3.84 MOhm | 118 Ohm | 112 Ohm |
+| rz | 1 / (gds10 + gds12) | 1.96 MOhm | 1.96 MOhm |
+| bandwidth | unity-gain frequency gm3 / (2 pi CC) = 34.3 uS / (2 pi x 3.05 pF) = 1.79 MHz, which gives a phase of -atan(1 / 1.79) at 1 MHz for a single pole | -29.2 degrees | -19.7 degrees, and -30.8 degrees with MF1 against vss |
+| noise_y1 | shot noise of the four input devices, sqrt(2 q ID) / gm each, and 4kT (2/3) n gm of M7, MP and M8 with n = 1.3, referred through gm3 | 44.3 nV/sqrt(Hz) | 47.5 nV/sqrt(Hz) |
+| noise_x | shot noise sqrt(2 q ID) of M9 and M10, which run in weak inversion, and 4kT (2/3) n gm of M11 and M12 | 1.65 pA/sqrt(Hz) | 2.23 pA/sqrt(Hz) |
+| tracking | offset sigma of sqrt(4 x (3.9 mV / sqrt(120))^2 + (10.0 x 2.2 mV x sqrt(2/42) x 2.494 uA / 34.3 uS)^2) = 0.79 mV, and mean plus 3 sigma with the systematic error of 1.4 mV at the worst sweep point of Section 8 | 3.8 mV | 3.83 mV |
 
-The noise hand figures leave out the induced gate noise and the flicker noise of the model, and the bias and cascode devices, which account for the difference. The tracking hand figure holds the offset alone, while the bench takes the largest error over the sweeps, which adds the terms of Section 6. The -3 dB figure of the ac bench is not the unity-gain frequency, as Section 5 explains, so the phase at 1 MHz is compared instead.
+The phase at 1 MHz is 10 degrees less than the single-pole figure because of the feedforward of Section 7. A second report run with MF1's channel tied to vss, which removes it, gives -30.8 degrees. The noise hand figures leave out the induced gate noise and the flicker noise of the model, and the bias and cascode devices, which account for the difference.
 
-## 8 Open points
+## 10 Open points
 
 The points below are not closed by the schematic runs.
 
-- The input devices see 81 mV at ff_cold and the cascode MC1 99 mV at ss_hot. Both rows still pass, but little headroom is left for the layout.
-- rz is 1.05 MOhm at ff_cold against the stretch bound of 1 MOhm, set by the 8 um bias devices M11 and M12.
-- The Z offset current reaches 126 nA over mismatch (Section 3), against the stretch bound of 20 nA, which is judged at the corners only.
-- CC takes 2,700 um2 of MIM, more than the stretch area of 1,500 um2 for the whole block.
-- The crossings of the architecture (Section 2) were not run, and the bias tolerance crossing at 1.2 uA is estimated at 14.4 uA by hand only.
+- At 1.08 V and 125 C, the input devices leave saturation at tt, mos_ss and fs (by 8 mV, 26 mV and 45 mV), although every row still holds there.
+- MP is at the edge of saturation at every corner, and 44 mV into the triode region at sf. This costs 1.2 mV of offset at sf but no row.
+- MC1 or M8 leaves saturation at the fast-hot end when IX reaches -2 uA or +2 uA, and rx rises to 3.95 kOhm at mos_ff, 125 C and IX = +2 uA (design review, findings V1 and V2).
+- The Z offset current reaches 109 nA over 300 mismatch samples (Section 4), against the stretch bound of 20 nA, which is judged at the corners only. The alpha spread over mismatch has doubled from the first schematic.
+- CC takes 2,030 um2 of MIM, more than the stretch area of 1,500 um2 for the whole block. The input group (480 um2 of gate) and the bias group (384 um2) have grown, which the layout of step 4 must place.
+- The bandwidth figure lies on a shelf of the response and moves by several MHz between close designs (Section 7).
 - Every row is held on the schematic. The figures after extraction come with the layout in step 4.
