@@ -42,7 +42,7 @@ In this design every voltage of the input stage is referred to the diode node. W
 - VDS(MC1) = VSG7 - VSG9 - (VGS(MCR) - VGS(MC1))
 - VSD(M8) = VSG9
 
-The VTs cancel in each line but the first, where an NMOS and a PMOS threshold meet. Their shifts with temperature largely cancel, and the shifts between process corners move both the same way at ss and ff. In weak inversion VGS(MCR) - VGS(MC1) = n UT ln(0.74), which is -10 mV at 27 C with n = 1.3.
+The thresholds cancel in the second and third lines. In the first an NMOS and a PMOS threshold meet, whose shifts with temperature largely cancel and whose shifts between the ss and ff corners go the same way. M8 needs only its own saturation voltage, which VSG9 of the weak-inversion output sources leaves it. In weak inversion VGS(MCR) - VGS(MC1) = n UT ln(0.74), which is -10 mV at 27 C with n = 1.3.
 
 The hand calculation takes VSG7 and VGS1 from single-device operating points, five load units at 2.09 uA and four input units at 1.25 uA with the gate at 0.6 V, and adds the weak-inversion difference of the cascode and its replica. It is compared with the report runs (`python3 -m betony.ddcc.report --corner ss_hot --temp -40` and `--corner ff_cold --temp 125`) in the following table.
 

@@ -49,7 +49,7 @@ The mirror cases of the grid are given in the following table. The order lists t
 | mirror_p1 | a 5 (diode), b 5 | a a b b b a b b a a | 2 | 0.19 um |
 | mirror_p2 | a 6, b 6, no diode | a a b b a b b a b b a a | 3 | 0 |
 
-In these cases only the devices of odd finger count are off the middle. mirror_n3 is the bias group of the DDCC sizing file at its own unit finger (2 um by 8 um), drawn as one row.
+In these cases only the devices of odd finger count are off the middle. mirror_n3 is the bias group of the first DDCC sizing at its unit finger (2 um by 8 um), drawn as one row. The DDCC now builds that group from 1 um by 16 um units with the same counts (DDCC design note, Section 1), which the layout of step 4 draws.
 
 ## 3 Cap array
 
