@@ -7,9 +7,18 @@ SIGNOFF ?= signoff
 CASES   := $(sort $(wildcard tests/cases/primitives/*.toml))
 CONFIGS := signoff/primitives.toml signoff/ddcc.toml
 
-.PHONY: all grid layouts check-rings schematics signoff pytest test characterise crossings clean
+.PHONY: all requirements grid layouts check-rings schematics ddcc signoff pytest test characterise crossings clean
 
-all: check-rings signoff
+# The main job builds every layout and netlist and checks the rings; the
+# sign-off runs belong to make test, since a fault's copy runs make itself.
+all: requirements check-rings
+
+# ---- Python packages that the project imports ----------------------------------
+requirements: build/.requirements
+
+build/.requirements: requirements.txt
+	PIP_ROOT_USER_ACTION=ignore PIP_DISABLE_PIP_VERSION_CHECK=1 $(PYTHON) -m pip install --quiet --no-input -r requirements.txt
+	@mkdir -p build && touch $@
 
 # ---- primitive grid, its benches and sign-off list -----------------------------
 grid:
@@ -18,28 +27,34 @@ grid:
 # ---- layouts and schematics ---------------------------------------------------
 layouts: build/.primitives
 
-build/.primitives: $(CASES) $(wildcard betony/*.py betony/primitives/*.py)
+build/.primitives: build/.requirements $(CASES) $(wildcard betony/*.py betony/primitives/*.py)
 	$(PYTHON) -m betony.primitives.cases $(CASES) --gds build/gds
 	@touch $@
 
-check-rings: layouts
+check-rings: layouts ddcc
 	$(PYTHON) -m betony.checks.ring build/gds/*.gds
 
 # ---- DDCC schematic from its sizing file --------------------------------------
 schematics: cells/ddcc.spice
 
-cells/ddcc.spice: design/ddcc.toml betony/ddcc/schematic.py betony/ddcc/ddcc.spice.j2
+cells/ddcc.spice: build/.requirements design/ddcc.toml betony/ddcc/schematic.py betony/ddcc/ddcc.spice.j2
 	$(PYTHON) -m betony.ddcc.schematic design/ddcc.toml -o $@
 
+# ---- DDCC layout from the same sizing file --------------------------------------
+ddcc: build/gds/ddcc.gds
+
+build/gds/ddcc.gds: build/.requirements design/ddcc.toml $(wildcard betony/*.py betony/ddcc/*.py betony/ddcc/*.j2 betony/primitives/*.py)
+	$(PYTHON) -m betony.ddcc.layout design/ddcc.toml -o $@
+
 # ---- sign-off ------------------------------------------------------------------
-signoff: layouts schematics
+signoff: layouts schematics ddcc
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
 	done
 
 # ---- own tests -------------------------------------------------------------------
-pytest:
+pytest: requirements
 	$(PYTHON) -m pytest -q tests
 
 test: pytest check-rings signoff
@@ -49,7 +64,7 @@ characterise: schematics
 	$(PYTHON) -m betony.ddcc.report cells/ddcc.spice --corner tt --corner ss_hot --corner ff_cold
 	$(PYTHON) -m betony.ddcc.report cells/ddcc.spice --track --corner ff_cold --corner tt
 
-crossings: layouts schematics
+crossings: layouts schematics ddcc
 	$(SIGNOFF) run signoff/primitives_crossings.toml --only spec
 	$(SIGNOFF) run signoff/ddcc_crossings.toml --only spec
 

@@ -27,11 +27,16 @@ METAL2_PIN = (10, 2)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+VIA4 = (66, 0)
 NWELL = (31, 0)
 METAL5 = (67, 0)
 METAL5_PIN = (67, 2)
 MIM = (36, 0)
 VMIM = (129, 0)
+TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 TOPMETAL1_PIN = (126, 2)
 
@@ -40,7 +45,7 @@ TOPMETAL1_PIN = (126, 2)
 NSD = (7, 0)
 
 PIN_LAYERS = {
-    METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN,
+    METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN, METAL4: METAL4_PIN,
     METAL5: METAL5_PIN, TOPMETAL1: TOPMETAL1_PIN,
 }
 
@@ -66,14 +71,20 @@ RULES = {
     "M1.b": 0.18,       # Metal1 space
     "M1.c1": 0.05,      # Metal1 end cap enclosure of Cont
     "M1.d": 0.09,       # Metal1 area, um2
+    "M1.e": 0.22,       # Metal1 space beside a line wider than 0.3 um
     "V1.a": 0.19,       # Via1 width, exact
     "V1.b": 0.22,       # Via1 space
     "V1.c": 0.01,       # Metal1 enclosure of Via1
     "V1.c1": 0.05,      # Metal1 end cap enclosure of Via1
+    "Vn.a": 0.19,       # Via2 to Via4 width, exact
+    "Vn.b": 0.22,       # Via2 to Via4 space
+    "Vn.c": 0.005,      # Metal(n) enclosure of Via(n)
+    "Vn.c1": 0.05,      # Metal(n) end cap enclosure of Via(n)
     "Mn.a": 0.20,       # Metal2 to Metal5 width
     "Mn.b": 0.21,       # Metal2 to Metal5 space
     "Mn.c1": 0.05,      # Metal(n) end cap enclosure of Via(n-1)
     "Mn.d": 0.144,      # Metal2 to Metal5 area, um2
+    "Mn.e": 0.24,       # Metal2 to Metal5 space beside a line wider than 0.39 um
     "pSD.a": 0.31,      # pSD width
     "pSD.c": 0.18,      # pSD enclosure of P+Activ in NWell
     "pSD.c1": 0.03,     # pSD enclosure of P+Activ in PWell
@@ -90,6 +101,7 @@ RULES = {
     "LU.b": 20.0,       # N+Activ in PWell to substrate tie, maximum
     "TV1.a": 0.42,      # TopVia1 and Vmim width, exact
     "TV1.b": 0.42,      # TopVia1 and Vmim space
+    "TV1.c": 0.10,      # Metal5 enclosure of TopVia1
     "TV1.d": 0.42,      # TopMetal1 enclosure of TopVia1 and Vmim
     "TM1.a": 1.64,      # TopMetal1 width
     "TM1.b": 1.64,      # TopMetal1 space

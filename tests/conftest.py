@@ -30,6 +30,18 @@ def root():
     return ROOT
 
 
+@pytest.fixture
+def edited(tmp_path):
+    """Writes the DDCC sizing file with its first old replaced by new, and returns its path."""
+    def edit(old, new):
+        text = (ROOT / "design/ddcc.toml").read_text()
+        assert old in text, old
+        path = tmp_path / "ddcc.toml"
+        path.write_text(text.replace(old, new, 1))
+        return path
+    return edit
+
+
 # ---- ngspice on a bench with the kit's models ----------------------------------
 
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)

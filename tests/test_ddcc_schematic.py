@@ -19,14 +19,6 @@ def instances(text):
     return counts
 
 
-def edited(root, tmp_path, old, new):
-    text = (root / SIZING).read_text()
-    assert old in text, old
-    path = tmp_path / "ddcc.toml"
-    path.write_text(text.replace(old, new, 1))
-    return path
-
-
 def test_committed_schematic_is_current(root):
     assert (root / "cells/ddcc.spice").read_text() == render(root / SIZING)
 
@@ -73,8 +65,8 @@ def test_replica_cascode_nets(root):
     assert lines["XMF1_1"] == ["s1", "vc", "s1", "vss"]
 
 
-def test_halved_m10_changes_schematic(root, tmp_path):
-    path = edited(root, tmp_path, "M9 = 6, M10 = 6", "M9 = 6, M10 = 3")
+def test_halved_m10_changes_schematic(root, tmp_path, edited):
+    path = edited("M9 = 6, M10 = 6", "M9 = 6, M10 = 3")
     counts = instances(render(path))
     assert counts["M10"] == 3 and counts["M9"] == 6
 
@@ -96,13 +88,13 @@ def test_compensation_cap_plates(root):
     ("w       = 26.0", "w       = 1.0", "below the least"),
     ("l       = 26.0", "l       = 250.0", "MIM.f and MIM.g"),
 ])
-def test_garbled_sizing_fails(root, tmp_path, old, new, message):
+def test_garbled_sizing_fails(root, tmp_path, edited, old, new, message):
     with pytest.raises(ParameterError, match=message):
-        render(edited(root, tmp_path, old, new))
+        render(edited(old, new))
 
 
-def test_device_without_size_fails(root, tmp_path):
-    path = edited(root, tmp_path, "devices = { MF2 = 1 }", "devices = { MF2 = 1 }\n[unused]")
+def test_device_without_size_fails(root, tmp_path, edited):
+    path = edited("devices = { MF2 = 1 }", "devices = { MF2 = 1 }\n[unused]")
     with pytest.raises(ParameterError):
         render(path)
     text = (root / SIZING).read_text()

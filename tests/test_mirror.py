@@ -8,7 +8,8 @@ import pytest
 
 from betony import tech
 from betony.primitives import ParameterError
-from betony.primitives.mirror import mirror, mirror_islands, mirror_order, mirror_row, mirror_subckt
+from betony.primitives.mirror import (fold, folded_rows, mirror, mirror_islands, mirror_order, mirror_row,
+                                      mirror_subckt)
 
 GROUPS = [
     ([("MB", 2), ("M5", 5), ("M6", 5), ("M11", 6), ("M12", 6)], "MB"),
@@ -143,3 +144,87 @@ def test_bad_kit_and_dummies_fail(layout):
         mirror(layout, "m", "nmos", 1.0, 1.0, [("a", 2), ("b", 2)], dummies=0)
     with pytest.raises(ParameterError, match="below the least"):
         mirror(layout, "m", "nmos", 0.295, 1.0, [("a", 2), ("b", 2)])
+
+
+# ---- mirrors folded into rows ----------------------------------------------------
+
+BIAS = [("MB", 2), ("M5", 5), ("M6", 5), ("M11", 6), ("M12", 6)]
+
+
+def row_positions(row):
+    """x of every gate of a row in finger pitches, an island gap one pitch, centred."""
+    names, xs, x = [], [], 0
+    for gates, _ in row:
+        for name in gates:
+            names.append(name)
+            xs.append(x)
+            x += 1
+        x += 1
+    middle = (xs[0] + xs[-1]) / 2
+    return names, [value - middle for value in xs]
+
+
+def test_fold_cuts_symmetrically():
+    assert fold(list(range(10)), 3) == [[0, 1, 2], [3, 4, 5, 6], [7, 8, 9]]
+    assert fold(list(range(7)), 2) == [[0, 1, 2, 3], [4, 5, 6]]
+    assert fold(list(range(4)), 1) == [[0, 1, 2, 3]]
+
+
+UNEVEN = pytest.mark.xfail(strict=True, reason="listed miss miss:primitives:mirror_fold_even_rows: with an even "
+                           "row count the halves of the bias order are not mirror images, and MB and M12 sit "
+                           "off the axis")
+
+
+@pytest.mark.parametrize("rows", [1, pytest.param(2, marks=UNEVEN), 3, pytest.param(4, marks=UNEVEN), 5])
+def test_folded_rows_keep_every_finger_and_centroid(rows):
+    result = folded_rows(BIAS, "MB", rows)
+    assert len(result) == rows
+    fingers = Counter()
+    sums = {}
+    for row in result:
+        check_islands(row)
+        names, xs = row_positions(row)
+        fingers.update(names)
+        for name, x in zip(names, xs):
+            sums[name] = sums.get(name, 0) + x
+    assert fingers == Counter(dict(BIAS))
+    for name, count in BIAS:
+        if count % 2 == 0:
+            assert sums[name] == pytest.approx(0), (name, rows)
+
+
+def test_folded_mirror_draws_its_rows(layout):
+    device = mirror(layout, "m", "nmos", 1.0, 16.0, BIAS, "MB", rows=3)
+    rows = sorted(layout.cell(index).name for index in device.cell.each_child_cell())
+    assert rows == ["m_row1", "m_row2", "m_row3"]
+    assert region(device.cell, tech.ACTIV).count() >= 3
+    lines = [line for line in device.subckt.splitlines() if line.startswith("X")]
+    assert len(lines) == 24 + 2 * 3
+    gates = region(device.cell, tech.GATPOLY) & region(device.cell, tech.ACTIV)
+    assert gates.count() == 24 + 2 * 3
+    assert {name for name, _, _ in device.pins} == {"g", "s", "dM5", "dM6", "dM11", "dM12"}
+    assert len(device.ties) == 2 * 3
+
+
+def test_diode_strap_reaches_diode_strips_in_every_row(layout):
+    """The gate strap of each row that holds diode fingers contacts their drain strips."""
+    device = mirror(layout, "m", "nmos", 1.0, 16.0, BIAS, "MB", rows=3)
+    metal = region(device.cell, tech.METAL1)
+    cuts = region(device.cell, tech.CONT) & region(device.cell, tech.ACTIV)
+    straps = sorted((box for name, _, box in device.pins if name == "g"), key=lambda box: box.center().y)
+    holds = [any("MB" in gates for gates, _ in row) for row in folded_rows(BIAS, "MB", 3)]
+    assert len(straps) == 3 and holds == [False, True, False]
+    for strap_box, diode in zip(straps, holds):
+        strap = [poly for poly in metal.each() if poly.bbox().contains(strap_box.center())]
+        assert ((kdb.Region(strap[0]) & cuts).count() > 0) == diode
+
+
+@pytest.mark.parametrize("rows,match", [(0, "rows"), (13, "fewer than two fingers"), (1.5, "rows")])
+def test_bad_row_count_fails(layout, rows, match):
+    with pytest.raises(ParameterError, match=match):
+        mirror(layout, "m", "nmos", 1.0, 16.0, BIAS, "MB", rows=rows)
+
+
+def test_twelve_rows_are_the_most_for_twenty_four_fingers(layout):
+    device = mirror(layout, "m", "nmos", 1.0, 1.0, BIAS, "MB", rows=12)
+    assert len(device.ties) == 2 * 12

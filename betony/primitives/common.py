@@ -18,6 +18,11 @@ class Primitive:
     subckt: str
     ports: dict = field(default_factory=dict)   # name -> (layer, Box in nm)
     ties: list = field(default_factory=list)    # Metal1 boxes on the bulk rail
+    pins: list = field(default_factory=list)    # every (name, layer, Box) of a port
+
+    def __post_init__(self):
+        if not self.pins:
+            self.pins = [(name, layer, box) for name, (layer, box) in self.ports.items()]
 
 
 def nm(value):

@@ -1,14 +1,20 @@
 # =============================================================================
 # mirror.py  ratioed current mirror of unit fingers
 # =============================================================================
+import klayout.db as kdb
+
 from betony import tech
-from betony.primitives.common import Canvas, ParameterError, Primitive, check_count, nm
+from betony.primitives.common import Canvas, ParameterError, Primitive, check_count, grid_down, nm
 from betony.primitives.mos import check_device, device_line, draw_row
 
 
-def check_mirror(kind, w, l, devices, diode, dummies, kit):
+ROW_GAP = 600
+
+
+def check_mirror(kind, w, l, devices, diode, dummies, kit, rows=1):
     check_device(kind, w, l, kit)
     check_count("dummies at each end", dummies)
+    check_count("rows", rows)
     if not isinstance(devices, (list, tuple)) or not devices:
         raise ParameterError(f"devices must list (name, fingers) pairs, got {devices!r}")
     names = []
@@ -26,6 +32,8 @@ def check_mirror(kind, w, l, devices, diode, dummies, kit):
         raise ParameterError("a mirror needs at least two devices")
     if diode and diode not in names:
         raise ParameterError(f"diode device '{diode}' is not one of {names}")
+    if rows > sum(fingers for _, fingers in devices) // 2:
+        raise ParameterError(f"{rows} rows leave fewer than two fingers in a row")
 
 
 def spread(counts):
@@ -129,24 +137,57 @@ def mirror_row(devices, diode=""):
     return min(rows, key=len)
 
 
+def fold(order, rows):
+    """Cuts a finger order into rows, the cuts placed symmetrically."""
+    count = len(order)
+    cuts = [0] * (rows + 1)
+    cuts[rows] = count
+    for index in range(1, rows // 2 + 1):
+        cuts[index] = index * count // rows
+        cuts[rows - index] = count - cuts[index]
+    return [order[cuts[index]:cuts[index + 1]] for index in range(rows)]
+
+
+def folded_rows(devices, diode="", rows=1):
+    """Islands of each row of a mirror folded into rows, bottom row first.
+
+    The symmetric finger order is cut into rows of nearly equal length, and
+    row k and row rows-1-k hold mirrored halves of it. Stacked with every
+    row centred on one axis, each device of even count then keeps its
+    centroid in the middle of the block in both directions.
+    """
+    if rows == 1:
+        return [mirror_row(devices, diode)]
+    segments = fold(mirror_order(devices, diode), rows)
+    result = [None] * rows
+    for index, segment in enumerate(segments):
+        partner = rows - 1 - index
+        if partner < index and segments[partner] == segment[::-1]:
+            result[index] = [(gates[::-1], strips[::-1]) for gates, strips in reversed(result[partner])]
+        else:
+            result[index] = min((joined(mirror_islands(segment, lead)) for lead in ("d", "s")), key=len)
+    return result
+
+
 def mirror_ports(devices, diode=""):
     return ["g", "s"] + [f"d{name}" for name, _ in devices if name != diode]
 
 
-def mirror_subckt(name, kind, w, l, devices, diode="", dummies=1, kit=tech.KIT):
+def mirror_subckt(name, kind, w, l, devices, diode="", dummies=1, kit=tech.KIT, rows=1):
     """SPICE subcircuit of a mirror cell, written from its parameters alone."""
-    check_mirror(kind, w, l, devices, diode, dummies, kit)
+    check_mirror(kind, w, l, devices, diode, dummies, kit, rows)
     lines = [f".subckt {name} {' '.join(mirror_ports(devices, diode))} b"]
     for device, fingers in devices:
         drain = "g" if device == diode else f"d{device}"
         lines += [device_line(f"{device}_{i + 1}", drain, "g", "s", "b", kind, w, l)
                   for i in range(fingers)]
-    lines += [device_line(f"dummy{i + 1}", "b", "b", "b", "b", kind, w, l) for i in range(2 * dummies)]
+    lines += [device_line(f"dummy{i + 1}", "b", "b", "b", "b", kind, w, l)
+              for i in range(2 * dummies * rows)]
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 
-def mirror(layout, name, kind, w, l, devices, diode="", dummies=1, kit=tech.KIT):
+def mirror(layout, name, kind, w, l, devices, diode="", dummies=1, kit=tech.KIT, rows=1):
     """Draws devices that share gate and source from unit fingers.
 
     devices lists (name, fingers) in order, and diode names the device whose
@@ -154,13 +195,36 @@ def mirror(layout, name, kind, w, l, devices, diode="", dummies=1, kit=tech.KIT)
     and one drain d<name> for every other device on Metal2. The dummy
     fingers at each end are returned as Metal1 ties to the bulk rail.
     """
-    check_mirror(kind, w, l, devices, diode, dummies, kit)
-    cell = layout.create_cell(name)
-    canvas = Canvas(layout, cell)
-    islands = [(["g"] * len(gates), strips) for gates, strips in mirror_row(devices, diode)]
+    check_mirror(kind, w, l, devices, diode, dummies, kit, rows)
+    subckt = mirror_subckt(name, kind, w, l, devices, diode, dummies, kit, rows)
     joins = {f"d{diode}": "g"} if diode else {}
-    ports, ties, _ = draw_row(canvas, kind, nm(w), nm(l), islands, {"g": "top"},
-                              dummies=dummies, joins=joins)
-    if diode:
-        ports.pop(f"d{diode}")
-    return Primitive(cell, mirror_subckt(name, kind, w, l, devices, diode, dummies, kit), ports, ties)
+    if rows == 1:
+        cell = layout.create_cell(name)
+        canvas = Canvas(layout, cell)
+        islands = [(["g"] * len(gates), strips) for gates, strips in mirror_row(devices, diode)]
+        ports, ties, _ = draw_row(canvas, kind, nm(w), nm(l), islands, {"g": "top"},
+                                  dummies=dummies, joins=joins)
+        if diode:
+            ports.pop(f"d{diode}")
+        return Primitive(cell, subckt, ports, ties)
+
+    # rows stacked upward, each centred on the cell's axis
+    cell = layout.create_cell(name)
+    ports, ties, pins = {}, [], []
+    bottom = 0
+    for index, row in enumerate(folded_rows(devices, diode, rows)):
+        row_cell = layout.create_cell(f"{name}_row{index + 1}")
+        islands = [(["g"] * len(gates), strips) for gates, strips in row]
+        row_joins = {net: gate for net, gate in joins.items() if any(net in strips for _, strips in row)}
+        row_ports, row_ties, outline = draw_row(Canvas(layout, row_cell), kind, nm(w), nm(l), islands,
+                                                {"g": "top"}, dummies=dummies, joins=row_joins)
+        shift = kdb.Vector(grid_down(-outline.center().x), bottom - outline.bottom)
+        cell.insert(kdb.CellInstArray(row_cell.cell_index(), kdb.Trans(shift)))
+        for net, (layer, box) in row_ports.items():
+            if net == f"d{diode}":
+                continue
+            pins.append((net, layer, box.moved(shift)))
+            ports.setdefault(net, (layer, box.moved(shift)))
+        ties += [tie.moved(shift) for tie in row_ties]
+        bottom += outline.height() + ROW_GAP
+    return Primitive(cell, subckt, ports, ties, pins)

@@ -118,7 +118,12 @@ def draw_row(canvas, kind, w, l, islands, sides, dummies=0, joins=None):
         else:
             y0, y1 = bottom - GATE_BAR, bottom
         canvas.box(tech.GATPOLY, left, y0, right, y1)
-        gate_metal = canvas.box(tech.METAL1, left, y0, right, y1)
+
+        # the Metal1 strap also covers diode strips past the outer gates
+        joined = [x for x, strip in zip(strip_centre, strips) if joins.get(strip) == net]
+        metal_left = min([left] + [x - STRIP_METAL // 2 for x in joined])
+        metal_right = max([right] + [x + STRIP_METAL // 2 for x in joined])
+        gate_metal = canvas.box(tech.METAL1, metal_left, y0, metal_right, y1)
         for x in xs:
             canvas.square(tech.CONT, x, (y0 + y1) // 2, R["Cnt.a"])
         ports[net] = (tech.METAL1, gate_metal)

@@ -23,10 +23,10 @@ The two commands below do all the set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | builds every layout and netlist into `build/` and runs `signoff run` on each configuration |
-| `make test` | runs the own tests (pytest) and then the same sign-off runs |
+| `make` | installs the Python packages of `requirements.txt` (once, behind the stamp `build/.requirements`), builds every primitive layout, the DDCC schematic and the DDCC layout into `build/`, and runs the ring check on every built layout |
+| `make test` | does the same set-up, runs the own tests (pytest) and the ring check, and then `signoff run` on each configuration |
 
-CI calls `bash .ci/run`, which installs the Python packages, runs `make test` (pytest, the ring check on every built layout and the sign-off runs) and prints `signoff/pending`. Outside CI, `make characterise` prints the DDCC operating point and noise tables of the design note, `make crossings` measures the primitive and DDCC rows between the sign-off corners (the crossings of architecture Section 2), and `make grid` rewrites the primitive cases, their benches and `signoff/primitives.toml` from `betony/primitives/grid.py`.
+`make` leaves the sign-off runs to `make test`, because a planted fault of `signoff/ddcc.toml` builds its patched copy with `make`. CI calls `bash .ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`. Outside CI, `make characterise` prints the DDCC operating point and noise tables of the design note, `make crossings` measures the primitive and DDCC rows between the sign-off corners (the crossings of architecture Section 2), and `make grid` rewrites the primitive cases, their benches and `signoff/primitives.toml` from `betony/primitives/grid.py`.
 
 ## 3 Sign-off
 
@@ -35,7 +35,7 @@ A configuration is signed off only when the last line of `signoff run` reads SIG
 | Configuration | Cells |
 |---|---|
 | `signoff/primitives.toml` | transistor, pair, mirror and cap_cmim array cases in their guard rings (`tests/cases/primitives/`), generated with the grid |
-| `signoff/ddcc.toml` | the DDCC, held on its schematic until the layout is drawn |
+| `signoff/ddcc.toml` | the DDCC layout (`build/gds/ddcc.gds`): DRC, LVS, extraction with resistors and capacitors, every specification row on the extracted netlist, and three planted faults |
 | `signoff/primitives_crossings.toml` | the primitive rows at the crossings of the operating conditions, run outside CI |
 | `signoff/ddcc_crossings.toml` | the DDCC rows at the same crossings and at 0.8 uA and 1.2 uA of bias current, run outside CI |
 
@@ -46,8 +46,8 @@ A configuration is signed off only when the last line of `signoff run` reads SIG
 | `betony/tech.py` | SG13G2 layers and the drawing rules, by rule name |
 | `betony/primitives/` | `mos`, `pair`, `mirror`, `ptap_ring`, `nwell_ring`, `cmim_array`, the case builder and the parameter grid |
 | `betony/checks/` | guard ring enclosure check |
-| `betony/ddcc/` | DDCC schematic renderer and its operating-point and noise report |
-| `design/ddcc.toml` | DDCC device sizes in unit fingers |
+| `betony/ddcc/` | DDCC schematic renderer, layout generator (`layout.py`) and its operating-point and noise report |
+| `design/ddcc.toml` | DDCC device sizes in unit fingers, read by both the schematic renderer and the layout generator |
 | `cells/ddcc.spice` | DDCC schematic, generated from the sizing file |
 | `benches/primitives/`, `benches/ddcc/` | ngspice benches held by the specification rows |
 | `signoff/` | configurations, locked limits and the pending list |
