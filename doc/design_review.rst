@@ -91,11 +91,13 @@ architecture. The findings and their status are given in the following table.
        ``build = "make"`` (architecture, Sections 4.2 and 5).
      - Faults check of ``signoff`` showing ``m10_half_width`` failing
        ``spec:alpha`` while ``lvs`` passes on the patched copy.
-     - Mended in the primitive library in step 3, open for the fault (step 4).
-       ``mirror`` takes a finger count per device, several outputs and an
+     - Closed in step 4. ``signoff run signoff/ddcc.toml`` at commit dcc0789
+       catches ``m10_half_width`` on ``spec:alpha`` (0.49996 at ss_hot), and
+       ``signoff run signoff/ddcc.toml --only lvs,drc`` on the patched and
+       rebuilt copy passed both. In step 3, ``mirror`` took a finger count per device, several outputs and an
        optional diode. The grid case ``mirror_n3`` draws the bias group of
        the DDCC sizing file (2:5:5:6:6 with MB as diode) and ``mirror_p2`` a
-       6:6 group without a diode, and both pass DRC, LVS and the mirror
+       6:6 group without a diode, and both passed DRC, LVS and the mirror
        bench in ``signoff run signoff/primitives.toml`` at commit b7b3d96.
        ``tests/test_mirror.py`` draws the 6:3 group that the halved M10
        gives.
@@ -132,8 +134,11 @@ architecture. The findings and their status are given in the following table.
        ``tracking_wide``. The limit remains 15 mV (architecture, Section 3.3).
      - Track bench at ff_cold on the schematic, the ``tracking`` row over 40
        samples at tt, and ``tracking_wide`` printed at every corner.
-     - Mended on the schematic in step 2, open after extraction (step 4).
-       The tails are 16 um long, and M1 and M4 see the drain voltage of M2
+     - Closed in step 4. The extracted netlist of ``signoff run
+       signoff/ddcc.toml`` at commit dcc0789 reads 3.48 mV mean plus 3 sigma
+       over 40 samples at tt, 1.96 mV at sf for ``tracking_corners`` and
+       12.37 mV for ``tracking_wide`` at ff_cold. On the schematic of step 2
+       the tails are 16 um long, and M1 and M4 see the drain voltage of M2
        and M3 within 11 mV through the replica cascode bias. ``signoff run
        signoff/ddcc.toml`` at commit 52118a6 reads 1.72 mV at ff_cold and
        3.83 mV mean plus 3 sigma over 40 samples at tt, and the report of
@@ -177,8 +182,10 @@ architecture. The findings and their status are given in the following table.
        2 pF at every corner (architecture, Section 3.3).
      - Peaking row of the ac bench at the five corners, on the schematic and
        after extraction.
-     - Mended on the schematic in step 2, open after extraction (step 4).
-       The compensation became a current buffer: CC of 3.05 pF feeds X back
+     - Closed in step 4. The extracted netlist of ``signoff run
+       signoff/ddcc.toml`` at commit dcc0789 reads at most 0.17 dB of
+       peaking at the five corners (ff_cold) and 0.008 dB at 1.08 V. In
+       step 2 the compensation became a current buffer: CC of 3.05 pF feeds X back
        into the source of the cascode MC1, and MR is not placed. The ac bench
        at commit 52118a6 reads at most 0.09 dB of peaking over both loads
        and IX of -2, 0 and +2 uA at the five corners and the crossings.
@@ -232,8 +239,8 @@ the following table.
      - Fixed on the schematic in step 2. The ac bench prints the six cases,
        and the current-buffer compensation of R8 keeps the second pole on the
        gate capacitance of ng rather than on gm9 and a resistor. The worst
-       case is 0.09 dB at ff_cold, at commit 52118a6. The row stays pending
-       for the extracted netlist.
+       case is 0.09 dB at ff_cold, at commit 52118a6, and 0.17 dB after
+       extraction at commit dcc0789 (DDCC design note, Section 10).
    * - S2 Dot-product rows ignore read-port mismatch
      - high
      - Mismatch of the read ports is the main random error of the column, but

@@ -1,9 +1,9 @@
 <!-- =========================================================================
-     ddcc_design.md  DDCC schematic design note
+     ddcc_design.md  DDCC design note, schematic and layout
      ========================================================================= -->
 # DDCC design note
 
-The DDCC realises VX = VY1 - VY2 + VY3 and IZ = IX from a 1.2 V supply and a 1 uA bias current. It keeps the topology of the reference paper (Noise Minimization in CMOS Current Mode Circuits That Employ Differential Input Stage, Section III, Fig. 2): two NMOS pairs with crossed drains, a PMOS mirror load, and matched PMOS sources for X and Z. The sizes live in `design/ddcc.toml`, and `cells/ddcc.spice` is rendered from it by `python3 -m betony.ddcc.schematic`. Every figure below was measured on the schematic of commit 52118a6, because the layout follows in step 4.
+The DDCC realises VX = VY1 - VY2 + VY3 and IZ = IX from a 1.2 V supply and a 1 uA bias current. It keeps the topology of the reference paper (Noise Minimization in CMOS Current Mode Circuits That Employ Differential Input Stage, Section III, Fig. 2): two NMOS pairs with crossed drains, a PMOS mirror load, and matched PMOS sources for X and Z. The sizes live in `design/ddcc.toml`, and `cells/ddcc.spice` is rendered from it by `python3 -m betony.ddcc.schematic`. The figures of Sections 2 to 9 were measured on the schematic of commit 52118a6, and Section 10 gives the layout and the figures after extraction.
 
 ## 1 Design
 
@@ -142,7 +142,7 @@ The figures of every row at the five corners are given in the following table. T
 | tracking_wide (mV), stretch | at most 15 | 4.48 | 2.09 | 12.45 | 7.89 | 4.00 |
 | iz_offset (nA), stretch | at most 20 | 0.26 | 0.12 | 0.42 | 0.61 | 0.19 |
 
-The tracking row over 40 mismatch samples at tt reads 3.83 mV as mean plus 3 sigma in the same run, against 15 mV. The area row waits for the layout, and the model rows wait for the Verilog-A model.
+The tracking row over 40 mismatch samples at tt reads 3.83 mV as mean plus 3 sigma in the same run, against 15 mV. The area row is measured on the layout (Section 10), and the model rows wait for the Verilog-A model.
 
 Only the tracking row is judged over mismatch. The dc and ac benches were also run over 300 mismatch samples at tt with `signoff sim signoff/ddcc.toml dc --corner tt --schematic --samples 300` (and the same for ac) at commit 52118a6, with the results in the following table.
 
@@ -172,7 +172,7 @@ The crossings of the architecture (Section 2) are the extra corners of `signoff/
 
 The first schematic also missed the stretch rows rx (5.3, 8.3 and 9.5 kOhm at 125 C) and tracking_wide (29.2 mV at mos_ss and -40 C, 50.8 and 56.0 mV at mos_ff and 125 C). This design meets every row at every crossing, the stretch rows included, with tracking_wide at 13.6 mV at mos_ss and -40 C as the closest.
 
-Every case that missed is kept as a crossing_... row of `signoff/ddcc.toml`, so CI measures it: crossing_noise_y1_ff_hot, crossing_bw_x_ff_hot_low, crossing_noise_y1_ss_hot_low and crossing_peaking_low are binding, and crossing_rx_hot and crossing_tracking_wide are stretch rows. The binding ones stand in signoff/pending until the extracted netlist meets them.
+Every case that missed is kept as a crossing_... row of `signoff/ddcc.toml`, so CI measures it: crossing_noise_y1_ff_hot, crossing_bw_x_ff_hot_low, crossing_noise_y1_ss_hot_low and crossing_peaking_low are binding, and crossing_rx_hot and crossing_tracking_wide are stretch rows. The binding ones are met on the extracted netlist (Section 10) and have left signoff/pending.
 
 ## 6 Budgets
 
@@ -243,14 +243,56 @@ One hand calculation for each kind of bench figure is given in the following tab
 
 The phase at 1 MHz is 10 degrees less than the single-pole figure because of the feedforward of Section 7. A second report run with MF1's channel tied to vss, which removes it, gives -30.8 degrees. The noise hand figures leave out the induced gate noise and the flicker noise of the model, and the bias and cascode devices, which account for the difference.
 
-## 10 Open points
+## 10 Layout
 
-The points below are not closed by the schematic runs.
+`python3 -m betony.ddcc.layout design/ddcc.toml -o build/gds/ddcc.gds` (`make ddcc`) draws the DDCC with klayout.db from the sizing file and the primitives of the library, so a changed finger count redraws the schematic and the layout together. Each group of the sizing file becomes one part, and every finger is one unit-finger gate of the group's w and l.
+
+| Part | Primitive | Drawn as |
+|---|---|---|
+| M1_M2, M3_M4 | `pair`, one dummy finger at each end | the two input pairs, each on its own source (s1, s2), 45.1 um by 8.8 um |
+| bias (MB, M5, M6, M11, M12) | `mirror` in 3 rows, MB the diode | 24 fingers of 1 um by 16 um and 6 dummies, 166.7 um by 9.4 um; a mirror longer than 140 um is folded into rows (Primitive library note, Section 2) |
+| load (M7, MP, M8) | `mirror`, M7 the diode | 12 fingers of 1.4 um by 5 um |
+| output (M9, M10) | `mirror`, no diode | 12 fingers of 4.5 um by 1.5 um |
+| MC1, MCR, MF1, MF2 | `mos` | 2, 1, 2 and 1 fingers |
+| CC | `cmim_array` | 3 units of 26 um by 26 um, 2028 um2 of MIM |
+
+The floorplan has three bands. The folded bias mirror lies at the bottom, and the other NMOS parts (the two pairs, MC1, MCR and MF1) form one row 2 um above it, all inside one P-tap ring. The PMOS parts (load, output and MF2) form one row inside an N-well ring 2.5 um above the P-tap ring. CC lies over the NMOS rows on Metal5 and the MIM layer, centred on the block. Each net has a Metal4 track above the NMOS rows, on a 0.6 um pitch, with X and Z lowest, under the bottom plate of CC, which six Via4 cuts join to the X track. The top plate reaches the cg track through TopMetal1, a TopVia1 and a Metal5 island 1 um clear of the bottom plate. Every pin joins its net's track through a Metal3 stub; a pin that can reach only the side below the rows joins a second track there, and Metal3 risers at the right edge join the two tracks of such a net. The eight ports are Metal3 pads at the left edge, each on its net's track, labelled on the Metal3 pin layer in the order of `cells/ddcc.spice` (y1, y2, y3, x, z, ibias, vdd, vss).
+
+The block is 176.6 um by 44.3 um, and `signoff run signoff/ddcc.toml` reports ddcc.area_um2 = 7819.8 um2 against the stretch row of 1500 um2, which is missed (listed as miss:ddcc:area_stretch). CC alone takes 2028 um2 of MIM, and the folded bias mirror sets the width of the block.
+
+`signoff run signoff/ddcc.toml` at commit dcc0789 ran DRC and LVS clean, extracted the layout with resistors and capacitors (Magic), and measured every row on the extracted netlist. The schematic figures come from the same configuration and benches with the layout and parasitics keys removed, run with `--only spec` on the same tree. The following table gives each binding row at the corner where the extracted netlist is worst, with the schematic's worst at that corner in the same run.
+
+| Row | Limit | Worst corner | Schematic | Extracted | Difference |
+|---|---|---|---|---|---|
+| idd (uA) | at most 15 | ff_cold | 12.234 | 12.236 | +0.002 |
+| noise_y1 (nV/sqrt(Hz)) | at most 80 | ss_hot | 66.14 | 66.05 | -0.09 |
+| noise_x (pA/sqrt(Hz)) | at most 10 | ss_hot | 2.414 | 2.461 | +0.047 |
+| alpha, lowest | 0.95 to 1.05 | sf | 0.99986 | 0.99986 | 0.00000 |
+| bw_x (MHz) | at least 1 | ss_hot | 1.887 | 2.137 | +0.250 |
+| tracking (mV), 3 sigma of 40 samples | at most 15 | tt | 3.833 | 3.483 | -0.350 |
+| tracking_corners (mV) | at most 15 | sf | 1.956 | 1.960 | +0.004 |
+| peaking (dB) | at most 3 | ff_cold | 0.088 | 0.166 | +0.078 |
+| crossing_noise_y1_ff_hot (nV/sqrt(Hz)) | at most 80 | mos_ff, 125 C, 1.08 V | 64.08 | 64.08 | -0.01 |
+| crossing_bw_x_ff_hot_low (MHz) | at least 1 | mos_ff, 125 C, 1.08 V | 3.578 | 5.904 | +2.326 |
+| crossing_noise_y1_ss_hot_low (nV/sqrt(Hz)) | at most 80 | mos_ss, 125 C, 1.08 V | 68.17 | 68.06 | -0.11 |
+| crossing_peaking_low (dB) | at most 3 | tt, 1.08 V | 0 | 0.008 | +0.008 |
+
+Every binding row is met after extraction, and the run ends OPEN only on the two model rows, which wait for the Verilog-A model. The stretch rows read rx 0.259 kOhm (0.231 on the schematic), rz 1.613 MOhm (1.615), tracking_wide 12.37 mV (12.45), iz_offset 0.57 nA (0.61), crossing_rx_hot 0.563 kOhm (0.533) and crossing_tracking_wide 13.53 mV (13.60).
+
+The crossings of the architecture (Section 2) were run on the extracted netlist as well, with `signoff run signoff/ddcc_crossings.toml --only spec` on the tree of commit dcc0789, which adds the nine crossing corners of Section 5 to the five. Every binding row holds at all 14 corners: the worst figures are idd 14.52 uA at 1.2 uA of bias current, noise_y1 68.06 nV/sqrt(Hz) and noise_x 2.48 pA/sqrt(Hz) at mos_ss, 125 C and 1.08 V, alpha 0.99955 at mos_ff, 125 C and 1.08 V, bw_x 2.14 MHz at ss_hot, tracking_corners 1.96 mV at sf and peaking 0.28 dB at 0.8 uA of bias current. The stretch rows read rx 0.563 kOhm at mos_ff, 125 C and 1.08 V and tracking_wide 13.53 mV at mos_ss and -40 C, both met. No crossing case misses, so no crossing row is added.
+
+The two bandwidth rows move most, and upwards. The response lies on the shelf of Section 7 near -3 dB: the ac bench at mos_ff, 125 C and 1.08 V, rerun with the magnitude printed, reads -2.93 dB on the schematic and -2.49 dB extracted at 3.16 MHz, and -10.6 dB and -12.3 dB at 10 MHz. A change of under 0.5 dB near the shelf moves the crossing from 3.58 MHz to 5.90 MHz. Peaking stays under 0.2 dB. The tracking row over 40 samples falls by 0.35 mV. The extracted netlist names and orders its devices differently, which likely gives each device other mismatch draws from the same seed; the corner figure tracking_corners moves by 4 uV.
+
+The three planted faults of `signoff/ddcc.toml` are caught in the same run: m10_half_width (M10 at 3 fingers in the sizing file) reads alpha 0.49996 at ss_hot, while `signoff run signoff/ddcc.toml --only lvs,drc` on the patched and rebuilt copy passed both; x_z_short (a Metal4 bar from the X track to the Z track) fails LVS with X and Z shorted; and diffusion_space_cut (the upper NMOS parts moved left until two Activ areas stand 5 nm under Act.b) fails the kit's DRC on Act.b.
+
+## 11 Open points
+
+The points below are not closed by the schematic and extracted runs.
 
 - At 1.08 V and 125 C, the input devices leave saturation at tt, mos_ss and fs (by 8 mV, 26 mV and 45 mV), although every row still holds there.
 - MP is at the edge of saturation at every corner, and 44 mV into the triode region at sf. This costs 1.2 mV of offset at sf but no row.
 - MC1 or M8 leaves saturation at the fast-hot end when IX reaches -2 uA or +2 uA, and rx rises to 3.95 kOhm at mos_ff, 125 C and IX = +2 uA (design review, findings V1 and V2).
 - The Z offset current reaches 109 nA over 300 mismatch samples (Section 4), against the stretch bound of 20 nA, which is judged at the corners only. The alpha spread over mismatch has doubled from the first schematic.
-- CC takes 2,030 um2 of MIM, more than the stretch area of 1,500 um2 for the whole block. The input group (480 um2 of gate) and the bias group (384 um2) have grown, which the layout of step 4 must place.
+- CC takes 2,028 um2 of MIM, more than the stretch area of 1,500 um2 for the whole block, which is 7,819.8 um2 as drawn (Section 10).
 - The bandwidth figure lies on a shelf of the response and moves by several MHz between close designs (Section 7).
-- Every row is held on the schematic. The figures after extraction come with the layout in step 4.
+- The bias mirror in 2 or 4 rows would put MB and M12 off its axis (miss:primitives:mirror_fold_even_rows); the layout uses 3 rows.
