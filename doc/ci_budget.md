@@ -7,7 +7,7 @@ CI must end within 60 minutes on a 2-core machine, and the plan holds it to 50. 
 
 ## 1 Extracted DDCC
 
-The figures below come from one run of `bash .ci/run` on a fresh clone of commit dcc0789 (DDCC layout, extracted sign-off and three planted faults), with an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. The clone had no ../shared beside it, so the lock check of both configurations read N/A in this run; CI runs it with the locked files beside it. The DDCC sign-off now runs DRC, LVS and extraction with resistors and capacitors on the layout, every bench on the extracted netlist, and the three planted faults, each on a patched copy that is rebuilt with `make` or `make ddcc`.
+The figures below come from one run of `bash .ci/run` on a fresh clone of commit dcc0789 (DDCC layout, extracted sign-off and three planted faults), with an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. The clone had no copy of the locked files beside it, so the lock check of both configurations read N/A in this run; CI runs it with them in place. The DDCC sign-off now runs DRC, LVS and extraction with resistors and capacitors on the layout, every bench on the extracted netlist, and the three planted faults, each on a patched copy that is rebuilt with `make` or `make ddcc`.
 
 | Step | Command | Target | Measured |
 |---|---|---|---|
