@@ -226,9 +226,9 @@ class Router:
         return [(x, y) for y in ys for x in xs]
 
     def track(self, net, band):
+        """The track's height, taken for net if it is new."""
         if (net, band) not in self.tracks:
-            used = [y for (_, other), y in self.tracks.items() if other == "lower"]
-            self.tracks[(net, band)] = min(used) - PITCH if used else self.lower
+            self.tracks[(net, band)] = self.free_track(net, band)
             self.reach[(net, band)] = []
         return self.tracks[(net, band)]
 
