@@ -4,10 +4,12 @@
 PYTHON  ?= python3
 SIGNOFF ?= signoff
 
-CASES   := $(sort $(wildcard tests/cases/primitives/*.toml))
-CONFIGS := signoff/primitives.toml signoff/ddcc.toml
+CASES      := $(sort $(wildcard tests/cases/primitives/*.toml))
+RULE_CASES := $(sort $(wildcard tests/cases/rules/*.toml))
+KIT_DECK   := tests/fixtures/rules/kit_deck.toml
+CONFIGS    := signoff/primitives.toml signoff/ddcc.toml
 
-.PHONY: all requirements grid layouts check-rings schematics ddcc signoff pytest test characterise crossings clean
+.PHONY: all requirements grid layouts check-rings layout-rules check-layout-rules rules-compare schematics ddcc signoff pytest test characterise crossings clean
 
 # The main job builds every layout and netlist and checks the rings; the
 # sign-off runs belong to make test, since a fault's copy runs make itself.
@@ -34,6 +36,22 @@ build/.primitives: build/.requirements $(CASES) $(wildcard betony/*.py betony/pr
 check-rings: layouts ddcc
 	$(PYTHON) -m betony.checks.ring build/gds/*.gds
 
+# ---- own LU.b and wide-metal measurements ------------------------------------------
+# make test fails when doc/layout_rules.md differs from the layouts just built;
+# make layout-rules writes it again.
+layout-rules: layouts ddcc
+	$(PYTHON) -m betony.checks.rules --report doc/layout_rules.md --kit-deck $(KIT_DECK) build/gds/*.gds
+
+check-layout-rules: layouts ddcc
+	$(PYTHON) -m betony.checks.rules --report doc/layout_rules.md --kit-deck $(KIT_DECK) --check build/gds/*.gds
+
+# The kit's deck on the rule cases, outside CI. The cases break rules on
+# purpose, so the sign-off run ends FAIL and only its report is read.
+rules-compare: requirements
+	$(PYTHON) -m betony.checks.cases $(RULE_CASES) --gds build/rules/gds --config build/rules/rule_cases.toml
+	-$(SIGNOFF) run build/rules/rule_cases.toml --only drc
+	$(PYTHON) -m betony.checks.kit_deck build/signoff/rule_cases/report.json --cases $(RULE_CASES) -o $(KIT_DECK)
+
 # ---- DDCC schematic from its sizing file --------------------------------------
 schematics: cells/ddcc.spice
 
@@ -57,7 +75,7 @@ signoff: layouts schematics ddcc
 pytest: requirements
 	$(PYTHON) -m pytest -q tests
 
-test: pytest check-rings signoff
+test: pytest check-rings check-layout-rules signoff
 
 # ---- characterisation outside CI -----------------------------------------------
 characterise: schematics

@@ -72,6 +72,7 @@ RULES = {
     "M1.c1": 0.05,      # Metal1 end cap enclosure of Cont
     "M1.d": 0.09,       # Metal1 area, um2
     "M1.e": 0.22,       # Metal1 space beside a line wider than 0.3 um
+    "M1.f": 0.60,       # Metal1 space beside a line wider than 10 um
     "V1.a": 0.19,       # Via1 width, exact
     "V1.b": 0.22,       # Via1 space
     "V1.c": 0.01,       # Metal1 enclosure of Via1
@@ -85,6 +86,7 @@ RULES = {
     "Mn.c1": 0.05,      # Metal(n) end cap enclosure of Via(n-1)
     "Mn.d": 0.144,      # Metal2 to Metal5 area, um2
     "Mn.e": 0.24,       # Metal2 to Metal5 space beside a line wider than 0.39 um
+    "Mn.f": 0.60,       # Metal2 to Metal5 space beside a line wider than 10 um
     "pSD.a": 0.31,      # pSD width
     "pSD.c": 0.18,      # pSD enclosure of P+Activ in NWell
     "pSD.c1": 0.03,     # pSD enclosure of P+Activ in PWell
@@ -105,6 +107,7 @@ RULES = {
     "TV1.d": 0.42,      # TopMetal1 enclosure of TopVia1 and Vmim
     "TM1.a": 1.64,      # TopMetal1 width
     "TM1.b": 1.64,      # TopMetal1 space
+    "TM2.bR": 5.0,      # TopMetal2 space beside a line wider than 5 um, recommended
     "MIM.a": 1.14,      # MIM width
     "MIM.b": 0.60,      # MIM space
     "MIM.c": 0.60,      # Metal5 enclosure of MIM
@@ -115,6 +118,16 @@ RULES = {
 }
 
 AREA_RULES = {"M1.d", "Mn.d", "MIM.f", "MIM.g"}
+
+# wide-line spacing rules: the line is wider than the first value and the
+# parallel run longer than the second, both in um
+WIDE_LINES = {
+    "M1.e": (0.30, 1.0),
+    "M1.f": (10.0, 10.0),
+    "Mn.e": (0.39, 1.0),
+    "Mn.f": (10.0, 10.0),
+    "TM2.bR": (5.0, 50.0),
+}
 
 DEVICES = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos"}
 LEAST_LENGTH = {"nmos": "Gat.a1", "pmos": "Gat.a2"}
@@ -127,6 +140,11 @@ OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 def ngspice_dir():
     """The kit's ngspice folder under PDK_ROOT, which may be missing."""
     return Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech" / "ngspice"
+
+
+def layer_table():
+    """The kit's KLayout layer properties file, which names every GDS layer."""
+    return Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 
 def spiceinit(folder):

@@ -18,29 +18,12 @@ from pathlib import Path
 import klayout.db as kdb
 
 from betony import tech
+from betony.checks.layout import CheckError, flat, pieces, read_layout, um
 
 RINGS = {"nmos": "ptap", "pmos": "nwell"}
 
 
-class CheckError(Exception):
-    pass
-
-
 # ---- geometry -------------------------------------------------------------------
-
-def flat(layout, cell, spec):
-    index = layout.find_layer(kdb.LayerInfo(*spec))
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(cell.begin_shapes_rec(index)).merged()
-
-
-def pieces(region):
-    """Merged polygons, where a touch at one corner does not join two pieces."""
-    result = region.dup()
-    result.min_coherence = True
-    return result.merged()
-
 
 def tie_diffusion(layout, cell):
     activ = flat(layout, cell, tech.ACTIV)
@@ -56,12 +39,6 @@ def gates_by_type(layout, cell):
     gates = pieces(flat(layout, cell, tech.ACTIV) & flat(layout, cell, tech.GATPOLY))
     implant = flat(layout, cell, tech.PSD)
     return {"nmos": gates.not_inside(implant), "pmos": gates.inside(implant)}
-
-
-def um(layout, point):
-    def text(value):
-        return f"{value * layout.dbu:.3f}".rstrip("0").rstrip(".")
-    return f"({text(point.x)}, {text(point.y)})"
 
 
 # ---- one cell -------------------------------------------------------------------
@@ -117,22 +94,6 @@ def check_cell(layout, cell):
 
 
 # ---- files ----------------------------------------------------------------------
-
-def read_layout(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError(f"{path}: no such file")
-    if path.stat().st_size == 0:
-        raise CheckError(f"{path}: empty file")
-    layout = kdb.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"{path}: not a readable GDS ({error})") from error
-    if not layout.top_cells():
-        raise CheckError(f"{path}: no top cell")
-    return layout
-
 
 def check_file(path):
     """Returns (name, passed, text) for every top cell of one GDS."""

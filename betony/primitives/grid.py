@@ -233,7 +233,13 @@ def configuration(all_cases):
              'patch   = "tests/faults/ring_side_removed.patch"\n'
              'build   = "make -B layouts"\n'
              'command = "make check-rings"\n'
-             'says    = "open"\n')
+             'says    = "open"\n'
+             "\n[[fault]]\n"
+             'name    = "tie_beyond_lu_b"\n'
+             'patch   = "tests/faults/tie_beyond_lu_b.patch"\n'
+             'build   = "make -B layouts"\n'
+             'command = "make check-layout-rules"\n'
+             'says    = "mos_n1  LU.b  FAIL"\n')
     return text
 
 

@@ -24,9 +24,9 @@ The two commands below do all the set-up.
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages of `requirements.txt` (once, behind the stamp `build/.requirements`), builds every primitive layout, the DDCC schematic and the DDCC layout into `build/`, and runs the ring check on every built layout |
-| `make test` | does the same set-up, runs the own tests (pytest) and the ring check, and then `signoff run` on each configuration |
+| `make test` | does the same set-up, runs the own tests (pytest), the ring check and the own LU.b and wide-metal measurements on every built layout, and then `signoff run` on each configuration |
 
-`make` leaves the sign-off runs to `make test`, because a planted fault of `signoff/ddcc.toml` builds its patched copy with `make`. CI calls `bash .ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`. Outside CI, `make characterise` prints the DDCC operating point and noise tables of the design note, `make crossings` measures the primitive and DDCC rows between the sign-off corners (the crossings of architecture Section 2), and `make grid` rewrites the primitive cases, their benches and `signoff/primitives.toml` from `betony/primitives/grid.py`.
+`make` leaves the sign-off runs to `make test`, because a planted fault of `signoff/ddcc.toml` builds its patched copy with `make`. CI calls `bash .ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`. The own measurements fail `make test` when a layout breaks LU.b or a wide-metal spacing rule, and when the committed report `doc/layout_rules.md` differs from the layouts just built, which `make layout-rules` writes again. Outside CI, `make rules-compare` runs the kit's DRC deck on the rule cases of `tests/cases/rules/` and records what it reports in `tests/fixtures/rules/kit_deck.toml`, `make characterise` prints the DDCC operating point and noise tables of the design note, `make crossings` measures the primitive and DDCC rows between the sign-off corners (the crossings of architecture Section 2), and `make grid` rewrites the primitive cases, their benches and `signoff/primitives.toml` from `betony/primitives/grid.py`.
 
 ## 3 Sign-off
 
@@ -34,7 +34,7 @@ A configuration is signed off only when the last line of `signoff run` reads SIG
 
 | Configuration | Cells |
 |---|---|
-| `signoff/primitives.toml` | transistor, pair, mirror and cap_cmim array cases in their guard rings (`tests/cases/primitives/`), generated with the grid |
+| `signoff/primitives.toml` | transistor, pair, mirror and cap_cmim array cases in their guard rings (`tests/cases/primitives/`), generated with the grid, and the planted ring and substrate-tie faults |
 | `signoff/ddcc.toml` | the DDCC layout (`build/gds/ddcc.gds`): DRC, LVS, extraction with resistors and capacitors, every specification row on the extracted netlist, and three planted faults |
 | `signoff/primitives_crossings.toml` | the primitive rows at the crossings of the operating conditions, run outside CI |
 | `signoff/ddcc_crossings.toml` | the DDCC rows at the same crossings and at 0.8 uA and 1.2 uA of bias current, run outside CI |
@@ -45,11 +45,11 @@ A configuration is signed off only when the last line of `signoff run` reads SIG
 |---|---|
 | `betony/tech.py` | SG13G2 layers and the drawing rules, by rule name |
 | `betony/primitives/` | `mos`, `pair`, `mirror`, `ptap_ring`, `nwell_ring`, `cmim_array`, the case builder and the parameter grid |
-| `betony/checks/` | guard ring enclosure check |
+| `betony/checks/` | guard ring enclosure check, the own LU.b and wide-metal measurements, and the drawing of their rule cases |
 | `betony/ddcc/` | DDCC schematic renderer, layout generator (`layout.py`) and its operating-point and noise report |
 | `design/ddcc.toml` | DDCC device sizes in unit fingers, read by both the schematic renderer and the layout generator |
 | `cells/ddcc.spice` | DDCC schematic, generated from the sizing file |
 | `benches/primitives/`, `benches/ddcc/` | ngspice benches held by the specification rows |
 | `signoff/` | configurations, locked limits and the pending list |
-| `doc/` | primitive note, DDCC design note, design review table and CI budget |
-| `tests/` | pytest tests, with case inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | primitive note, DDCC design note, generated layout rule report, design review table and CI budget |
+| `tests/` | pytest tests, with case inputs in `tests/cases/`, the kit deck's record in `tests/fixtures/` and planted faults in `tests/faults/` |

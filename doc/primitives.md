@@ -119,3 +119,53 @@ The three rows were also measured between the sign-off corners, with `make cross
 A ring is the merged tie diffusion with a hole: Activ and pSD outside NWell for a P-tap ring, Activ in NWell without pSD for an N-well ring. Pieces that touch only at a corner are not joined. A gate (Activ and GatPoly) under pSD is p-channel and must lie inside the hole of a closed N-well ring, and any other gate inside that of a closed P-tap ring. The channel type is read from pSD, because the N-well ring draws NWell over its whole inside. A cell without gates, such as a cap array, passes when it has a closed ring.
 
 The planted fault `tests/faults/ring_side_removed.patch` drops the right side of every ring. It is a `[[fault]]` of `signoff/primitives.toml`, whose copy is rebuilt with `make -B layouts` and must make `make check-rings` fail and print "open". The tests in `tests/test_ring_check.py` draw a gap of one grid step, a gate one grid step past the inner edge of the ring, a gate in a ring of the wrong type, and good and bad cells in both orders, and feed the check a missing, an empty, a truncated and a garbled GDS.
+
+## 8 Own rule measurements
+
+Two rules of the kit are measured again by the project's own scripts on every layout that `make` draws, and each is reported as a figure, not only as a verdict. `python3 -m betony.checks.rules` (`make check-layout-rules`, run by `make test`) flattens every top cell of each GDS and prints one line for LU.b and one for each metal layer that the cell draws. It exits with 1 when a cell breaks a rule or when the committed report of the figures (Own layout rule figures) differs from the layouts just built, and with 2 when a GDS or the kit's layer table cannot be read. The layers are taken by name from the kit's layer table (`sg13g2.lyp` under PDK_ROOT), not from `betony/tech.py`, so a wrong layer number in the generators cannot hide from the measurement.
+
+The measured rules are given in the following table.
+
+| Rule | Figure | Limit |
+|---|---|---|
+| LU.b | largest distance from any part of N+ Activ outside NWell to a substrate tie (Activ under pSD outside NWell) | at most 20 um |
+| M1.e | least space beside a Metal1 line wider than 0.3 um, over a parallel run above 1 um | at least 0.22 um |
+| M1.f | least space beside a Metal1 line wider than 10 um, over a parallel run above 10 um | at least 0.6 um |
+| Mn.e | least space beside a Metal2 to Metal5 line wider than 0.39 um, over a parallel run above 1 um | at least 0.24 um |
+| Mn.f | least space beside a Metal2 to Metal5 line wider than 10 um, over a parallel run above 10 um | at least 0.6 um |
+| TM2.bR | least space beside a TopMetal2 line wider than 5 um, over a parallel run above 50 um | at least 5 um |
+
+### 8.1 Method
+
+The LU.b distance is found by bisection, to 1 nm, on the radius of the ties' reach. The reach is the ties together with every tie edge swept by a disc, and the disc is drawn as an inscribed polygon of 256 corners. It falls short of the true disc by at most 1.5 nm at 20 um, so a figure may read up to about 2.5 nm high and never reads low. The verdict is taken from the reach at exactly 20 um. The place printed is the part of N+ Activ that lies outside the reach one step short of the figure, the leftmost where several parts are equally far.
+
+A metal line is wide where it survives a shrink and a regrowth by half the width threshold, so a line exactly at the threshold is not wide. The spacing is the Euclidean separation from the wide part of a line to every other metal shape that faces it, kept only where the projection of one edge on the other is longer than the run threshold. The place printed is the middle of that parallel run. Each rule is searched out to four times its limit, and a spacing beyond that prints as none. Two parts of one merged shape (a notch) are not measured against each other. The kit's deck does not measure them under these rules either, and the plain space rules (M1.b, Mn.b) cover them.
+
+### 8.2 Tests
+
+The rule cases in `tests/cases/rules/` describe small layouts as boxes on named layers, together with the hand-calculated figure, its place and the verdict. `tests/test_layout_rules.py` draws each case, measures it and compares. The cases are listed in the following table.
+
+| Rule | Cases |
+|---|---|
+| LU.b | a tie 19.9 um and 20.1 um from the far edge, straight and corner to corner (11.94 um by 15.92 um, 12.06 um by 16.08 um); N+ Activ in the middle of rings with holes of 39.8 um and 40.2 um; a strip that starts 1 um from its tie and ends 26 um from it; two islands 22 um and 23 um from one tie with the worse on either side; a tie alone; N+ Activ inside NWell; N+ Activ without a tie; P+ Activ inside NWell, which is no substrate tie |
+| M1.e, Mn.e | spacings 5 nm under and over the limit; widths 5 nm under and over the threshold; runs of 0.995 um and 1.005 um; two violations of 0.2 um and 0.21 um with the worse on either side; a notch |
+| M1.f, Mn.f | spacings of 0.595 um and 0.605 um; widths of 9.995 um and 10.005 um; runs of 9.995 um and 10.005 um |
+| TM2.bR | spacings of 4.995 um and 5.005 um; widths of 4.995 um and 5.005 um; runs of 49.995 um and 50.005 um |
+
+Every case reads its hand figure within 3 nm and its place within 2 nm. The tests also feed the script a missing, an empty, a garbled and a truncated GDS, one without a top cell, and a missing, garbled or incomplete layer table, each of which must end with exit status 2, and two cells in one file in both orders.
+
+### 8.3 Comparison with the kit's deck
+
+`make rules-compare` draws the rule cases, runs the kit's KLayout deck on them through `signoff run --only drc` on a throw-away configuration under `build/`, and records the compared rules that the deck reports for each case in `tests/fixtures/rules/kit_deck.toml`, which names its run. It runs outside CI. A test compares the own verdicts with that record on every `make test`, and the report of the figures prints both.
+
+The two agree on every wide-metal case. The deck fails the same 14 cases (the spacings under the limit, the widths and runs over the threshold, and both two-violation cases), and neither fails the notch.
+
+For LU.b, the deck fails 3 of the 8 cases that the own script fails (the N+ Activ without a tie and both two-island cases), and passes the other 5 (the tie at 20.1 um straight and corner to corner, the ring with the 40.2 um hole, the strip and the P+ Activ in NWell). The deck grows the ties by 20 um and flags an N+ region only when no part of it touches that zone, so a region passes as soon as its nearest part lies within 20 um. The own script measures the farthest part, as the rule's text asks (any portion of N+ Activ), and is the stricter of the two. On the built layouts both pass, because every N+ Activ lies within 10.9 um of a tie.
+
+### 8.4 Figures of the built layouts
+
+The largest LU.b distance is 10.870 um, in the DDCC, and every primitive case lies under 2.5 um. The least wide-metal spacing is 0.300 um on Metal1, beside lines wider than 0.3 um in the DDCC and in most cases, against 0.22 um. No cell draws a line wider than 0.39 um on Metal2 to Metal4, and the wide Metal5 sheets of the cap arrays and of the DDCC have no neighbour within 0.96 um. These figures come from `make check-layout-rules`, and the report Own layout rule figures lists them for every cell.
+
+### 8.5 Planted fault
+
+The planted fault `tests/faults/tie_beyond_lu_b.patch` draws the ring of mos_n1 21 um further out on every side. It is a `[[fault]]` of `signoff/primitives.toml`, whose copy is rebuilt with `make -B layouts` and must make `make check-layout-rules` fail and print "mos_n1  LU.b  FAIL". The patched case reads 22.820 um, which is its clean figure of 1.820 um plus the 21 um shift (`tests/test_layout_rules.py`).
