@@ -48,7 +48,7 @@ The other 52 rules of the metal layers drawn in each cell find no wide line, or 
 
 ## 3 Comparison with the kit's deck
 
-The rule cases of `tests/cases/rules/` were drawn and measured by the kit's KLayout deck through `signoff run --only drc` on a throw-away configuration (`make rules-compare`, outside CI), in the run 'signoff 1.6c drc on the rule cases at commit cdf3bb1-dirty'. The own scripts measure the same cases again with every `make test`. Both fail the same rule in 17 places and differ in 5.
+The rule cases of `tests/cases/rules/` were drawn and measured by the kit's KLayout deck through `signoff run --only drc` on a throw-away configuration (`make rules-compare`, outside CI), in the run 'signoff 1.6c drc on the rule cases at commit baac6e8'. The own scripts measure the same cases again with every `make test`. Both fail the same rule in 17 places and differ in 5. The primitive library note, Section 8, gives the reason for each difference.
 
 The places where the two differ are given in the following table.
 
