@@ -56,6 +56,8 @@ def largest_distance(nplus, ties):
     """Returns (distance in nm, the place farthest from every tie)."""
     box = nplus.bbox() + ties.bbox()
     low, high = 0, int(math.ceil(math.hypot(box.width(), box.height()))) + 1
+    while not beyond(nplus, ties, high).is_empty():
+        high *= 2
     remainder = beyond(nplus, ties, low)
     while high - low > RESOLUTION_NM:
         middle = (low + high) // 2

@@ -4,10 +4,10 @@
 """Measures LU.b and the wide-line metal spacing on every top cell of each GDS.
 
 Layers are taken by name from the kit's layer table, not from tech.py, so a
-wrong layer number in the generators cannot hide from the check. One line is
-printed per cell and rule. The exit status is 1 when a cell breaks a rule or
-the committed report is stale, and 2 when a file or the layer table cannot be
-read.
+wrong layer number in the generators cannot hide from the check. Each cell
+gets one line for LU.b and one for each metal layer that it draws. The exit
+status is 1 when a cell breaks a rule or the committed report is stale, and 2
+when a file, the layer table or the kit deck's record cannot be read.
 """
 
 import argparse
