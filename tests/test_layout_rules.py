@@ -2,6 +2,7 @@
 # test_layout_rules.py  own LU.b and wide-metal measurements
 # =============================================================================
 import json
+import math
 import random
 import shutil
 import subprocess
@@ -11,7 +12,7 @@ import klayout.db as kdb
 import pytest
 
 from betony import tech
-from betony.checks import kit_deck
+from betony.checks import kit_deck, latchup
 from betony.checks.cases import configuration, draw_case, read_cases
 from betony.checks.layout import CheckError, drawing_layers, read_layer_table
 from betony.checks.measure import LAYERS, measure_file
@@ -248,7 +249,7 @@ def test_command_line(root, tmp_path):
     broken = subprocess.run(command + [str(drawn(case_named("corner_at_20_1"), tmp_path))],
                             cwd=root, capture_output=True, text=True)
     assert broken.returncode == 1
-    assert "corner_at_20_1  LU.b  FAIL  largest 20.101 um at (0.001, 0) um, limit 20 um" in broken.stdout
+    assert "corner_at_20_1  LU.b  FAIL  largest 20.101 um at (0.001, 0.001) um, limit 20 um" in broken.stdout
     missing = subprocess.run(command + [str(tmp_path / "absent.gds")], cwd=root,
                              capture_output=True, text=True)
     assert missing.returncode == 2
@@ -366,3 +367,13 @@ def test_fault_fails_only_its_case(root, tmp_path):
     assert measured.returncode == 1
     assert "mos_n1  LU.b  FAIL  largest 22.820 um" in measured.stdout
     assert "mos_n2  LU.b  pass" in measured.stdout
+
+
+def test_far_tie_beyond_first_bracket():
+    """A 1 nm tie 1.41 mm away lies past the first bracket, whose disc falls short by 0.1 um there."""
+    nplus = kdb.Region(kdb.Box(0, 0, 1000, 1000))
+    ties = kdb.Region(kdb.Box(999000, 999000, 999001, 999001))
+    distance, point = latchup.largest_distance(nplus, ties)
+    exact = math.hypot(999000, 999000)
+    assert exact <= distance <= exact + 120
+    assert max(abs(point.x), abs(point.y)) <= 2

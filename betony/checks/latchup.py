@@ -6,8 +6,8 @@
 N+ Activ is Activ without pSD outside NWell, and a substrate tie is Activ
 under pSD outside NWell. The distance is found by bisection on the reach of
 the ties, which is the ties grown by a disc drawn as an inscribed polygon of
-SIDES corners. The polygon falls short of the disc by at most 1.5 nm at
-20 um, so a figure is never read low.
+SIDES corners on the 1 nm grid. The polygon falls short of the disc by at
+most 3 nm at 20 um, so a figure may read that much high and never reads low.
 """
 
 import math
@@ -25,9 +25,13 @@ RESOLUTION_NM = 1
 
 
 def disc(radius):
-    """A disc of the given radius in nm, drawn inside the true circle."""
-    corners = [kdb.Point(round(radius * math.cos(2 * math.pi * k / SIDES)),
-                         round(radius * math.sin(2 * math.pi * k / SIDES)))
+    """A disc of the given radius in nm, drawn inside the true circle.
+
+    The corners are cut towards the centre onto the 1 nm grid, because a
+    corner rounded outwards would let a tie reach a little too far.
+    """
+    corners = [kdb.Point(int(radius * math.cos(2 * math.pi * k / SIDES)),
+                         int(radius * math.sin(2 * math.pi * k / SIDES)))
                for k in range(SIDES)]
     return kdb.Region(kdb.Polygon(corners))
 

@@ -137,7 +137,7 @@ The measured rules are given in the following table.
 
 ### 8.1 Method
 
-The LU.b distance is found by bisection, to 1 nm, on the radius of the ties' reach. The reach is the ties together with every tie edge swept by a disc, and the disc is drawn as an inscribed polygon of 256 corners. It falls short of the true disc by at most 1.5 nm at 20 um, so a figure may read up to about 2.5 nm high and never reads low. The verdict is taken from the reach at exactly 20 um. The place printed is the part of N+ Activ that lies outside the reach one step short of the figure, the leftmost where several parts are equally far.
+The LU.b distance is found by bisection, to 1 nm, on the radius of the ties' reach. The reach is the ties together with every tie edge swept by a disc, and the disc is drawn as an inscribed polygon of 256 corners, cut towards the centre onto the 1 nm grid. It falls short of the true disc by at most 3 nm at 20 um, so a figure may read up to 4 nm high and never reads low. The verdict is taken from the reach at exactly 20 um. The place printed is the part of N+ Activ that lies outside the reach one step short of the figure, the leftmost where several parts are equally far.
 
 A metal line is wide where it survives a shrink and a regrowth by half the width threshold, so a line exactly at the threshold is not wide. The spacing is the Euclidean separation from the wide part of a line to every other metal shape that faces it, kept only where the projection of one edge on the other is longer than the run threshold. The place printed is the middle of that parallel run. Each rule is searched out to four times its limit, and a spacing beyond that prints as none. Two parts of one merged shape (a notch) are not measured against each other. The kit's deck does not measure them under these rules either, and the plain space rules (M1.b, Mn.b) cover them.
 
@@ -152,7 +152,7 @@ The rule cases in `tests/cases/rules/` describe small layouts as boxes on named 
 | M1.f, Mn.f | spacings of 0.595 um and 0.605 um; widths of 9.995 um and 10.005 um; runs of 9.995 um and 10.005 um |
 | TM2.bR | spacings of 4.995 um and 5.005 um; widths of 4.995 um and 5.005 um; runs of 49.995 um and 50.005 um |
 
-Every case reads its hand figure within 3 nm and its place within 2 nm. The tests also feed the script a missing, an empty, a garbled and a truncated GDS, one without a top cell, and a missing, garbled or incomplete layer table, each of which must end with exit status 2, and two cells in one file in both orders.
+Every case reads its hand figure within 3 nm, never below it, and its place within 2 nm. A tie of 1 nm square 1.41 mm away, past the first bracket of the bisection, reads within 0.12 um above its distance. The tests also feed the script a missing, an empty, a garbled and a truncated GDS, one without a top cell, and a missing, garbled or incomplete layer table, each of which must end with exit status 2, and two cells in one file in both orders.
 
 ### 8.3 Comparison with the kit's deck
 
