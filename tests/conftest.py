@@ -2,6 +2,7 @@
 # conftest.py  shared fixtures for the own tests
 # =============================================================================
 import os
+import random
 import re
 import subprocess
 import sys
@@ -40,6 +41,25 @@ def edited(tmp_path):
         path.write_text(text.replace(old, new, 1))
         return path
     return edit
+
+
+# ---- layouts that cannot be read --------------------------------------------------
+
+def unreadable_gds(folder, kind, good):
+    """A GDS file of the given kind that no check can read, next to a good one."""
+    path = folder / f"{kind}.gds"
+    if kind == "empty":
+        path.write_bytes(b"")
+    elif kind == "garbled":
+        path.write_bytes(random.Random(7).randbytes(4096))
+    elif kind == "truncated":
+        data = good.read_bytes()
+        path.write_bytes(data[: len(data) // 2])
+    elif kind == "no_top":
+        empty = kdb.Layout()
+        empty.dbu = tech.DBU
+        empty.write(str(path))
+    return path
 
 
 # ---- ngspice on a bench with the kit's models ----------------------------------

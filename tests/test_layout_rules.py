@@ -3,7 +3,6 @@
 # =============================================================================
 import json
 import math
-import random
 import shutil
 import subprocess
 import sys
@@ -17,7 +16,7 @@ from betony.checks.cases import configuration, draw_case, read_cases
 from betony.checks.layout import CheckError, drawing_layers, read_layer_table
 from betony.checks.measure import LAYERS, measure_file
 from betony.checks.rules import main, report
-from conftest import ROOT
+from conftest import ROOT, unreadable_gds
 
 CASE_FILES = sorted((ROOT / "tests/cases/rules").glob("*.toml"))
 RECORD = ROOT / "tests/fixtures/rules/kit_deck.toml"
@@ -160,22 +159,6 @@ def test_committed_report_names_its_command():
 
 # ---- inputs that cannot be measured -------------------------------------------------------
 
-def unreadable(tmp_path, kind, good):
-    path = tmp_path / f"{kind}.gds"
-    if kind == "empty":
-        path.write_bytes(b"")
-    elif kind == "garbled":
-        path.write_bytes(random.Random(11).randbytes(4096))
-    elif kind == "truncated":
-        data = good.read_bytes()
-        path.write_bytes(data[: len(data) // 2])
-    elif kind == "no_top":
-        empty = kdb.Layout()
-        empty.dbu = tech.DBU
-        empty.write(str(path))
-    return path
-
-
 @pytest.mark.parametrize("kind,message", [
     ("missing", "no such file"),
     ("empty", "empty file"),
@@ -185,7 +168,7 @@ def unreadable(tmp_path, kind, good):
 ])
 def test_unreadable_gds_fails(tmp_path, capsys, kind, message):
     good = drawn(case_named("tie_at_19_9"), tmp_path)
-    path = unreadable(tmp_path, kind, good)
+    path = unreadable_gds(tmp_path, kind, good)
     target = tmp_path / "rules.md"
     assert main(["--report", str(target), str(good), str(path)]) == 2
     captured = capsys.readouterr()

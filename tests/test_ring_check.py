@@ -1,7 +1,6 @@
 # =============================================================================
 # test_ring_check.py  guard ring closure and gate enclosure check
 # =============================================================================
-import random
 import shutil
 import subprocess
 import sys
@@ -14,6 +13,7 @@ from betony.checks.ring import check_file, main
 from betony.primitives import mos, nwell_ring, ptap_ring
 from betony.primitives import rings
 from betony.primitives.cases import build_case, read_case
+from conftest import unreadable_gds
 
 CLEARANCE = 500
 STEP = 5
@@ -225,22 +225,6 @@ def test_two_top_cells_in_one_file(layout, tmp_path, capsys, order):
 
 # ---- inputs that cannot be checked ----------------------------------------------
 
-def unreadable(tmp_path, kind, good_file):
-    path = tmp_path / f"{kind}.gds"
-    if kind == "empty":
-        path.write_bytes(b"")
-    elif kind == "garbled":
-        path.write_bytes(random.Random(7).randbytes(4096))
-    elif kind == "truncated":
-        data = good_file.read_bytes()
-        path.write_bytes(data[: len(data) // 2])
-    elif kind == "no_top":
-        empty = kdb.Layout()
-        empty.dbu = tech.DBU
-        empty.write(str(path))
-    return path
-
-
 @pytest.mark.parametrize("kind,message", [
     ("missing", "no such file"),
     ("empty", "empty file"),
@@ -251,7 +235,7 @@ def unreadable(tmp_path, kind, good_file):
 def test_unreadable_input_fails(layout, tmp_path, capsys, kind, message):
     ringed(layout, "good", "nmos")
     good = write(layout, tmp_path / "good.gds")
-    path = unreadable(tmp_path, kind, good)
+    path = unreadable_gds(tmp_path, kind, good)
     assert main([str(good), str(path)]) == 2
     captured = capsys.readouterr()
     assert captured.out.splitlines() == ["good  pass  ptap ring closed, 2 of 2 gates inside"]

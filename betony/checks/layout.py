@@ -1,6 +1,7 @@
 # =============================================================================
 # layout.py  GDS and kit layer table reading for the own checks
 # =============================================================================
+import sys
 import xml.etree.ElementTree as ElementTree
 from dataclasses import dataclass
 from pathlib import Path
@@ -40,6 +41,20 @@ def read_layout(path):
     if not layout.top_cells():
         raise CheckError(f"{path}: no top cell")
     return layout
+
+
+def measured_files(paths, measure):
+    """Yields measure(path) for each file, or None after printing why it could not be measured."""
+    for path in paths:
+        try:
+            yield measure(path)
+        except CheckError as error:
+            print(f"error: {error}", file=sys.stderr)
+            yield None
+        except Exception as error:
+            # a crash in the check fails the file, never passes it
+            print(f"error: {path}: check could not run ({type(error).__name__}: {error})", file=sys.stderr)
+            yield None
 
 
 def flat(layout, cell, spec):

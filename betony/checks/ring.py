@@ -18,7 +18,7 @@ from pathlib import Path
 import klayout.db as kdb
 
 from betony import tech
-from betony.checks.layout import CheckError, flat, pieces, read_layout, um
+from betony.checks.layout import flat, measured_files, pieces, read_layout, um
 
 RINGS = {"nmos": "ptap", "pmos": "nwell"}
 
@@ -114,16 +114,8 @@ def main(argv=None):
         return 2
 
     status = 0
-    for path in args.files:
-        try:
-            results = check_file(path)
-        except CheckError as error:
-            print(f"error: {error}", file=sys.stderr)
-            status = 2
-            continue
-        except Exception as error:
-            # a crash in the check is reported as a failure of the file, never a pass
-            print(f"error: {path}: check could not run ({type(error).__name__}: {error})", file=sys.stderr)
+    for results in measured_files(args.files, check_file):
+        if results is None:
             status = 2
             continue
         for name, passed, text in results:

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from betony import tech
 from betony.checks import kit_deck, latchup, wide_metal
-from betony.checks.layout import CheckError, drawing_layers, place
+from betony.checks.layout import CheckError, drawing_layers, measured_files, place
 from betony.checks.measure import LAYERS, measure_file
 
 COMMAND = ("python3 -m betony.checks.rules --report doc/layout_rules.md "
@@ -160,16 +160,8 @@ def main(argv=None):
 
     status = 0
     results = []
-    for path in args.files:
-        try:
-            measured = measure_file(path, layers)
-        except CheckError as error:
-            print(f"error: {error}", file=sys.stderr)
-            status = 2
-            continue
-        except Exception as error:
-            # a crash in the measurement fails the file, never passes it
-            print(f"error: {path}: check could not run ({type(error).__name__}: {error})", file=sys.stderr)
+    for measured in measured_files(args.files, lambda path: measure_file(path, layers)):
+        if measured is None:
             status = 2
             continue
         for cell, findings in measured:
