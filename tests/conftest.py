@@ -45,6 +45,15 @@ def edited(tmp_path):
 
 # ---- layouts that cannot be read --------------------------------------------------
 
+UNREADABLE = [
+    ("missing", "no such file"),
+    ("empty", "empty file"),
+    ("garbled", "not a readable GDS"),
+    ("truncated", "not a readable GDS"),
+    ("no_top", "no top cell"),
+]
+
+
 def unreadable_gds(folder, kind, good):
     """A GDS file of the given kind that no check can read, next to a good one."""
     path = folder / f"{kind}.gds"

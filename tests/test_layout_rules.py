@@ -16,7 +16,7 @@ from betony.checks.cases import configuration, draw_case, read_cases
 from betony.checks.layout import CheckError, drawing_layers, read_layer_table
 from betony.checks.measure import LAYERS, measure_file
 from betony.checks.rules import main, report
-from conftest import ROOT, unreadable_gds
+from conftest import ROOT, UNREADABLE, unreadable_gds
 
 CASE_FILES = sorted((ROOT / "tests/cases/rules").glob("*.toml"))
 RECORD = ROOT / "tests/fixtures/rules/kit_deck.toml"
@@ -159,13 +159,7 @@ def test_committed_report_names_its_command():
 
 # ---- inputs that cannot be measured -------------------------------------------------------
 
-@pytest.mark.parametrize("kind,message", [
-    ("missing", "no such file"),
-    ("empty", "empty file"),
-    ("garbled", "not a readable GDS"),
-    ("truncated", "not a readable GDS"),
-    ("no_top", "no top cell"),
-])
+@pytest.mark.parametrize("kind,message", UNREADABLE)
 def test_unreadable_gds_fails(tmp_path, capsys, kind, message):
     good = drawn(case_named("tie_at_19_9"), tmp_path)
     path = unreadable_gds(tmp_path, kind, good)

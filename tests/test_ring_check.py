@@ -13,7 +13,7 @@ from betony.checks.ring import check_file, main
 from betony.primitives import mos, nwell_ring, ptap_ring
 from betony.primitives import rings
 from betony.primitives.cases import build_case, read_case
-from conftest import unreadable_gds
+from conftest import UNREADABLE, unreadable_gds
 
 CLEARANCE = 500
 STEP = 5
@@ -225,13 +225,7 @@ def test_two_top_cells_in_one_file(layout, tmp_path, capsys, order):
 
 # ---- inputs that cannot be checked ----------------------------------------------
 
-@pytest.mark.parametrize("kind,message", [
-    ("missing", "no such file"),
-    ("empty", "empty file"),
-    ("garbled", "not a readable GDS"),
-    ("truncated", "not a readable GDS"),
-    ("no_top", "no top cell"),
-])
+@pytest.mark.parametrize("kind,message", UNREADABLE)
 def test_unreadable_input_fails(layout, tmp_path, capsys, kind, message):
     ringed(layout, "good", "nmos")
     good = write(layout, tmp_path / "good.gds")
