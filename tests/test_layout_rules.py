@@ -250,10 +250,12 @@ def test_bad_case_file_fails(tmp_path, text, message):
         read_cases(path)
 
 
-def test_case_with_unknown_layer_fails():
+def test_case_with_unknown_layer_fails(layers):
     case = dict(case_named("tie_at_19_9"), boxes=[["Metal9", 0, 0, 1, 1]])
     with pytest.raises(CheckError, match="no drawing layer for Metal9"):
         draw_case(case)
+    with pytest.raises(CheckError, match="case tie_at_19_9: no drawing layer for Metal9"):
+        draw_case(case, layers)
 
 
 def test_throw_away_configuration(tmp_path):
@@ -287,7 +289,7 @@ def test_read_kit_report(tmp_path):
         {"name": "c/M3.e", "status": "fail", "text": ""},
         {"name": "c/M1.e", "status": "pass", "text": ""},
     ])
-    assert kit_deck.read_report(path) == {"a": ["LU.b"], "b": [], "c": ["M3.e"]}
+    assert kit_deck.read_report(path) == ("x", {"a": ["LU.b"], "b": [], "c": ["M3.e"]})
 
 
 @pytest.mark.parametrize("content,message", [

@@ -44,10 +44,13 @@ def read_cases(path):
     return cases
 
 
-def draw_case(case, layer_table=None):
-    """One top cell named after the case, on a new layout."""
+def draw_case(case, layers=None):
+    """One top cell named after the case, on a new layout, with layers by name from the kit's table."""
     names = sorted({box[0] for box in case["boxes"]})
-    layers = drawing_layers(names, layer_table)
+    layers = layers or drawing_layers(names)
+    missing = [name for name in names if name not in layers]
+    if missing:
+        raise CheckError(f"case {case['name']}: no drawing layer for {', '.join(missing)}")
     layout = kdb.Layout()
     layout.dbu = tech.DBU
     cell = layout.create_cell(case["name"])
@@ -76,14 +79,15 @@ def main(argv=None):
     args = parser.parse_args(argv)
     args.gds.mkdir(parents=True, exist_ok=True)
     names = []
-    for path in args.files:
-        try:
-            for case in read_cases(path):
-                draw_case(case).write(str(args.gds / f"{case['name']}.gds"))
-                names.append(case["name"])
-        except CheckError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
+    try:
+        cases = [case for path in args.files for case in read_cases(path)]
+        layers = drawing_layers(sorted({box[0] for case in cases for box in case["boxes"]}))
+        for case in cases:
+            draw_case(case, layers).write(str(args.gds / f"{case['name']}.gds"))
+            names.append(case["name"])
+    except CheckError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     if args.config:
         args.config.write_text(configuration(names, args.gds))
     print(f"drew {len(names)} cases into {args.gds}")

@@ -32,9 +32,10 @@ def kit_name(finding):
 # ---- both sides ---------------------------------------------------------------------
 
 def read_report(path):
-    """Case name -> sorted compared rules that the deck reported, from a sign-off report."""
+    """Returns signoff's version and, by case name, the sorted compared rules that the deck reported."""
     try:
-        items = json.loads(Path(path).read_text())["checks"]["drc"]["items"]
+        report = json.loads(Path(path).read_text())
+        items = report["checks"]["drc"]["items"]
     except (OSError, ValueError, KeyError, TypeError) as error:
         raise CheckError(f"{path}: no drc items in a sign-off report ({error})") from error
     flagged = {}
@@ -51,7 +52,7 @@ def read_report(path):
             rules.add(rule)
     if not flagged:
         raise CheckError(f"{path}: the drc check has no items")
-    return {case: sorted(rules) for case, rules in sorted(flagged.items())}
+    return report.get("version", "?"), {case: sorted(rules) for case, rules in sorted(flagged.items())}
 
 
 def own_flags(case_files, layer_table=None):
@@ -60,7 +61,7 @@ def own_flags(case_files, layer_table=None):
     flagged = {}
     for path in case_files:
         for case in read_cases(path):
-            [(name, findings)] = measure_layout(draw_case(case, layer_table), layers)
+            [(name, findings)] = measure_layout(draw_case(case, layers), layers)
             flagged[name] = sorted(kit_name(finding) for finding in findings if not finding.passed)
     return flagged
 
@@ -115,15 +116,14 @@ def main(argv=None):
     parser.add_argument("-o", "--output", type=Path, required=True, help="record to write")
     args = parser.parse_args(argv)
     try:
-        flagged = read_report(args.report)
+        version, flagged = read_report(args.report)
         compare(own_flags(args.cases), flagged)
     except CheckError as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
-    report = json.loads(args.report.read_text())
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], capture_output=True,
                             text=True).stdout.strip() or "unknown"
-    run = f"signoff {report.get('version', '?')} drc on the rule cases at commit {commit}"
+    run = f"signoff {version} drc on the rule cases at commit {commit}"
     args.output.parent.mkdir(parents=True, exist_ok=True)
     args.output.write_text(record_text(flagged, run, args.cases))
     print(f"wrote {args.output}")

@@ -15,7 +15,7 @@ import math
 import klayout.db as kdb
 
 from betony import tech
-from betony.checks.layout import Finding, flat, micrometres, place
+from betony.checks.layout import Finding, dbu_count, flat, micrometres, place
 
 LAYERS = ["Activ", "pSD", "NWell"]
 RULE = "LU.b"
@@ -90,7 +90,7 @@ def measure(layout, cell, layers):
     distance, point = largest_distance(nplus, ties)
     figure = distance * layout.dbu
     at = micrometres(layout, point)
-    limit = int(round(LIMIT_UM / layout.dbu))
+    limit = dbu_count(LIMIT_UM, layout.dbu)
     passed = beyond(nplus, ties, limit).is_empty()
     text = f"largest {figure:.3f} um at {place(at)} um, limit {LIMIT_UM:g} um"
     return Finding(RULE, "Activ", passed, text, figure, at)

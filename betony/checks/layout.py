@@ -71,6 +71,11 @@ def pieces(region):
     return result.merged()
 
 
+def dbu_count(value, dbu):
+    """Micrometres to whole database units of a layout."""
+    return int(round(value / dbu))
+
+
 def um(layout, point):
     return place(micrometres(layout, point))
 

@@ -17,7 +17,7 @@ prints as none.
 import klayout.db as kdb
 
 from betony import tech
-from betony.checks.layout import Finding, flat, micrometres, place
+from betony.checks.layout import Finding, dbu_count, flat, micrometres, place
 
 WINDOW = 4
 RULES = {
@@ -29,10 +29,6 @@ RULES = {
     "TopMetal2": ["TM2.bR"],
 }
 LAYERS = list(RULES)
-
-
-def nm(value, dbu):
-    return int(round(value / dbu))
 
 
 def wide_part(metal, width):
@@ -66,11 +62,11 @@ def measure_rule(layout, metal, layer, rule):
     width_um, run_um = tech.WIDE_LINES[rule]
     limit_um = tech.rule(rule)
     window_um = WINDOW * limit_um
-    wide = wide_part(metal, nm(width_um, dbu))
+    wide = wide_part(metal, dbu_count(width_um, dbu))
     if wide.is_empty():
         return Finding(rule, layer, True, f"no line wider than {width_um:g} um")
-    pairs = metal.separation_check(wide, nm(window_um, dbu), False, kdb.Metrics.Euclidian,
-                                   None, nm(run_um, dbu) + 1, None)
+    pairs = metal.separation_check(wide, dbu_count(window_um, dbu), False, kdb.Metrics.Euclidian,
+                                   None, dbu_count(run_um, dbu) + 1, None)
     if pairs.is_empty():
         return Finding(rule, layer, True,
                        f"none under {window_um:g} um beside a line wider than {width_um:g} um "
@@ -79,7 +75,7 @@ def measure_rule(layout, metal, layer, rule):
     pair = closest(pairs)
     figure = pair.distance() * dbu
     at = micrometres(layout, run_middle(pair))
-    passed = pair.distance() >= nm(limit_um, dbu)
+    passed = pair.distance() >= dbu_count(limit_um, dbu)
     text = f"least {figure:.3f} um at {place(at)} um, limit {limit_um:g} um"
     return Finding(rule, layer, passed, text, figure, at)
 
