@@ -9,7 +9,7 @@ RULE_CASES := $(sort $(wildcard tests/cases/rules/*.toml))
 KIT_DECK   := tests/fixtures/rules/kit_deck.toml
 CONFIGS    := signoff/primitives.toml signoff/ddcc.toml
 
-.PHONY: all requirements grid layouts check-rings layout-rules check-layout-rules rules-compare schematics ddcc signoff pytest test characterise crossings clean
+.PHONY: all requirements grid layouts check-rings layout-rules check-layout-rules rules-compare schematics ddcc check-noise table1 signoff pytest test characterise crossings clean
 
 # The main job builds every layout and netlist and checks the rings; the
 # sign-off runs belong to make test, since a fault's copy runs make itself.
@@ -64,6 +64,15 @@ ddcc: build/gds/ddcc.gds
 build/gds/ddcc.gds: build/.requirements design/ddcc.toml $(wildcard betony/*.py betony/ddcc/*.py betony/ddcc/*.j2 betony/primitives/*.py)
 	$(PYTHON) -m betony.ddcc.layout design/ddcc.toml -o $@
 
+# ---- noise model and width study ---------------------------------------------------
+# Equations (3) and (5) against the schematic's .noise at tt, in make test.
+check-noise: schematics
+	$(PYTHON) -m betony.analysis.noise_model cells/ddcc.spice --folder build/noise_model
+
+# The Table 1 width sweeps, outside CI.
+table1: schematics
+	$(PYTHON) -m betony.analysis.table1 cells/ddcc.spice --folder build/table1
+
 # ---- sign-off ------------------------------------------------------------------
 signoff: layouts schematics ddcc
 	@for config in $(CONFIGS); do \
@@ -75,7 +84,7 @@ signoff: layouts schematics ddcc
 pytest: requirements
 	$(PYTHON) -m pytest -q tests
 
-test: pytest check-rings check-layout-rules signoff
+test: pytest check-rings check-layout-rules check-noise signoff
 
 # ---- characterisation outside CI -----------------------------------------------
 characterise: schematics

@@ -1,10 +1,7 @@
 # =============================================================================
 # conftest.py  shared fixtures for the own tests
 # =============================================================================
-import os
 import random
-import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -16,7 +13,7 @@ if str(ROOT) not in sys.path:
 
 import klayout.db as kdb  # noqa: E402
 
-from betony import tech  # noqa: E402
+from betony import spice, tech  # noqa: E402
 
 
 @pytest.fixture
@@ -73,33 +70,19 @@ def unreadable_gds(folder, kind, good):
 
 # ---- ngspice on a bench with the kit's models ----------------------------------
 
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
-
-
 def run_kit_deck(root, folder, bench, cells, corner="tt"):
     """Runs a bench under benches/ on the given cells at a kit corner.
 
     Returns the exit code, the printed figures (name -> list of values) and
     the whole output.
     """
-    kit = tech.ngspice_dir()
-    if not kit.is_dir():
-        pytest.fail(f"the kit's ngspice models are missing under PDK_ROOT ({kit})")
-    body = (root / bench).read_text().split("\n", 1)[1]
-    deck = (f"* {bench} test\n"
-            f".lib {kit}/models/cornerMOSlv.lib mos_{corner}\n"
-            f".lib {kit}/models/cornerCAP.lib cap_typ\n"
-            f".temp 27\n.param vdd=1.2\n.include cells.spice\n{body}")
+    try:
+        deck = spice.bench_deck(root / bench, "cells.spice", mos=f"mos_{corner}", options="")
+    except spice.SpiceError as error:
+        pytest.fail(str(error))
     (folder / "cells.spice").write_text(cells)
-    (folder / "run.sp").write_text(deck)
-    (folder / ".spiceinit").write_text(tech.spiceinit(kit))
-    env = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=120)
-    figures = {}
-    for name, value in FIGURE.findall(result.stdout):
-        figures.setdefault(name, []).append(float(value))
-    return result.returncode, figures, result.stdout + result.stderr
+    result = spice.ngspice(deck, folder, timeout=120)
+    return result.returncode, spice.figures(result.stdout), result.stdout + result.stderr
 
 
 @pytest.fixture
@@ -123,8 +106,7 @@ def case_schematics(root):
                     continue
                 for (case, prefix), factor in (scale or {}).items():
                     if case == name and line.startswith(prefix):
-                        w = float(re.search(r" w=(\S+)u", line).group(1))
-                        line = re.sub(r" w=\S+u", f" w={w * factor:.6g}u", line)
+                        line = spice.scale_width(line, factor)
                 lines.append(line)
             text.append("\n".join(lines))
         return "\n".join(text) + "\n"

@@ -2,13 +2,12 @@
 # test_ddcc_benches.py  DDCC bench arithmetic on ideal stand-in cells
 # =============================================================================
 import math
-import re
-import subprocess
 
 import pytest
 
-BENCHES = ("op", "dc", "ac", "noise", "track", "rz")
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
+from betony import spice
+
+BENCHES = ("op", "dc", "ac", "noise", "track", "rz", "bw_z")
 KT4 = 4 * 1.380649e-23 * 300.15
 
 
@@ -31,19 +30,14 @@ def stand_in(isup=10e-6, error="0", rnoise=1.0, rx=1e3, alpha=1.0, ioff=0.0, rz=
 
 
 def run_bench(root, folder, bench, cells, after=""):
-    body = (root / f"benches/ddcc/{bench}.sp").read_text().split("\n", 1)[1]
+    body = spice.bench_body(root / f"benches/ddcc/{bench}.sp")
     if after:
         # a parameter set after the deck, as signoff's --at writes it
         body = body.replace("\n.end\n", f"\n{after}\n.end\n")
     deck = f"* {bench} bench test\n.option reltol=1e-5\n.temp 27\n.param vdd=1.2\n.include cells.spice\n{body}"
     (folder / "cells.spice").write_text(cells)
-    (folder / "run.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=120, env={"PATH": "/usr/bin:/bin:/usr/local/bin", "OMP_NUM_THREADS": "1"})
-    figures = {}
-    for name, value in FIGURE.findall(result.stdout):
-        figures.setdefault(name, []).append(float(value))
-    return result.returncode, figures, result.stdout + result.stderr
+    result = spice.ngspice(deck, folder, timeout=120, kit=False, env={"PATH": "/usr/bin:/bin:/usr/local/bin"})
+    return result.returncode, spice.figures(result.stdout), result.stdout + result.stderr
 
 
 def test_every_bench_has_title_and_supply(root):
@@ -146,6 +140,19 @@ def test_rz_slope(root, tmp_path):
     code, figures, output = run_bench(root, tmp_path, "rz", stand_in(rz=2e6))
     assert code == 0, output
     assert figures["rz_mohm"] == [pytest.approx(2.0, rel=1e-3)]
+
+
+@pytest.mark.parametrize("alpha", [1.0, 0.5])
+def test_bw_z_pole_of_rx_and_load(root, tmp_path, alpha):
+    # IX divides between the 2 pF load and RX, so IZ/IX falls 3 dB at 1 / (2 pi RX 2 pF)
+    code, figures, output = run_bench(root, tmp_path, "bw_z", stand_in(rx=10e3, alpha=alpha))
+    assert code == 0, output
+    assert figures["bw_z_mhz"] == [pytest.approx(1e-6 / (2 * math.pi * 10e3 * 2e-12), rel=0.02)]
+
+
+def test_bw_z_beyond_the_sweep_gives_no_figure(root, tmp_path):
+    code, figures, output = run_bench(root, tmp_path, "bw_z", stand_in(rx=1.0))
+    assert "bw_z_mhz" not in figures
 
 
 @pytest.mark.parametrize("bench", BENCHES)

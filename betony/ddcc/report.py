@@ -3,19 +3,16 @@
 # =============================================================================
 import argparse
 import math
-import os
 import re
-import subprocess
 import sys
 import tempfile
 import tomllib
 from pathlib import Path
 
-from betony import tech
+from betony import spice
 from betony.ddcc.schematic import ROOT
 
 LIMITS = ROOT / "signoff" / "ddcc.limits.toml"
-VALUE = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 FINGER = re.compile(r"^X(\w+?)_(\d+) (.+?) (sg13_lv_[np]mos) ", re.M)
 
 FIXTURE = """* ddcc {title}
@@ -56,7 +53,7 @@ IBIAS_UA = 1.0    # uA into the ibias pin
 RESPONSE_POINTS = {10: "1.0", 13: "2.0", 14: "2.5", 15: "3.2", 16: "4.0"}   # MHz, 10 points a decade from 100 kHz
 
 
-class ReportError(Exception):
+class ReportError(spice.SpiceError):
     pass
 
 
@@ -99,24 +96,20 @@ def probes(found):
     return "\n".join(lines)
 
 
-def parse(output):
-    values = {}
-    for line in output.splitlines():
-        match = VALUE.match(line.strip())
-        if match:
-            values[match.group(1).lower()] = float(match.group(2))
-    return values
+def node_voltage(values, net):
+    """The printed operating-point voltage of a net of the bench or of the DDCC inside it."""
+    if net in ("vss", "0"):
+        return 0.0
+    for key in (f"v({net})", f"{net}", f"v(xdut.{net})", f"xdut.{net}"):
+        if key in values:
+            return values[key]
+    raise ReportError(f"no voltage for net {net}")
 
 
 def tables(found, values):
     """Per-device operating point and input-referred noise at 1 MHz."""
     def node(net):
-        if net in ("vss", "0"):
-            return 0.0
-        for key in (f"v({net})", f"{net}", f"v(xdut.{net})", f"xdut.{net}"):
-            if key in values:
-                return values[key]
-        raise ReportError(f"no voltage for net {net}")
+        return node_voltage(values, net)
 
     for key in ("onoise_spectrum", "inoise_spectrum"):
         if key not in values:
@@ -173,19 +166,12 @@ def label(point):
 def simulate(template, point, folder, **fields):
     if isinstance(point, str):
         point = condition(point)
-    kit = tech.ngspice_dir()
-    if not (kit / "models" / "cornerMOSlv.lib").exists():
-        raise ReportError(f"the kit's ngspice models are missing under {kit}")
-    corner = label(point)
-    folder = Path(folder)
-    (folder / "report.sp").write_text(template.format(kit=kit, mos=point["mos"], cap=point["cap"], temp=point["temp"],
-                                                      vdd=point["vdd"], ibias=f"{point['ibias_ua']:g}u", **fields))
-    (folder / ".spiceinit").write_text(tech.spiceinit(kit))
-    result = subprocess.run(["ngspice", "-b", "report.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=300, env=dict(os.environ, OMP_NUM_THREADS="1"))
-    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
-        raise ReportError(f"ngspice failed at {corner}, see {folder}/report.sp")
-    return parse(result.stdout)
+    try:
+        deck = template.format(kit=spice.kit_folder(), mos=point["mos"], cap=point["cap"], temp=point["temp"],
+                               vdd=point["vdd"], ibias=f"{point['ibias_ua']:g}u", **fields)
+        return spice.values(spice.run(deck, folder, "report.sp"))
+    except spice.SpiceError as error:
+        raise ReportError(f"{error}, at {label(point)}") from error
 
 
 def run(schematic_path, point, folder):
@@ -276,7 +262,7 @@ def main(argv=None):
                     print(track_markdown(track_ends(args.schematic, point, folder), label(point)))
                 else:
                     print(markdown(*run(args.schematic, point, folder)))
-    except (ReportError, OSError) as error:
+    except (spice.SpiceError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

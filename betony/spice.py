@@ -1,0 +1,103 @@
+# =============================================================================
+# spice.py  ngspice runs with the kit's models
+# =============================================================================
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from betony import tech
+
+VALUE = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+WIDTH = re.compile(r" w=([0-9.eE+-]+)u")
+
+
+class SpiceError(Exception):
+    pass
+
+
+def kit_folder():
+    """The kit's ngspice folder, which must hold the MOS corner library."""
+    kit = tech.ngspice_dir()
+    if not (kit / "models" / "cornerMOSlv.lib").exists():
+        raise SpiceError(f"the kit's ngspice models are missing under {kit}")
+    return kit
+
+
+def library_lines(mos, cap="cap_typ"):
+    kit = kit_folder()
+    return f".lib {kit}/models/cornerMOSlv.lib {mos}\n.lib {kit}/models/cornerCAP.lib {cap}\n"
+
+
+def bench_body(path):
+    """A deck under benches/ without its title line."""
+    text = Path(path).read_text()
+    if "\n" not in text or not text.startswith("*"):
+        raise SpiceError(f"{path}: no title line")
+    return text.split("\n", 1)[1]
+
+
+def bench_circuit(path):
+    """The lines of a bench deck after its title and ahead of its .control block."""
+    body = bench_body(path)
+    head, found, _ = body.partition("\n.control\n")
+    if not found:
+        raise SpiceError(f"{path}: no .control block")
+    return head + "\n"
+
+
+def bench_deck(bench, cells, mos="mos_tt", cap="cap_typ", temp=27, vdd=1.2, options="reltol=1e-5"):
+    """A bench under benches/ on the given cells at a kit corner, as sign-off runs it."""
+    option = f".option {options}\n" if options else ""
+    return (f"* {Path(bench).name} on {Path(cells).name}\n{option}{library_lines(mos, cap)}.temp {temp}\n"
+            f".param vdd={vdd}\n.include {cells}\n{bench_body(bench)}")
+
+
+def ngspice(deck, folder, name="run.sp", timeout=300, kit=True, env=None):
+    """Runs one deck in batch mode in its own folder on one thread."""
+    folder = Path(folder)
+    (folder / name).write_text(deck)
+    if kit:
+        (folder / ".spiceinit").write_text(tech.spiceinit(kit_folder()))
+    environment = dict(os.environ if env is None else env, OMP_NUM_THREADS="1")
+    try:
+        return subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout, env=environment)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"ngspice ran past {timeout} s on {folder / name}") from error
+
+
+def run(deck, folder, name="run.sp", timeout=300):
+    """The printed output of a deck that must run without an error."""
+    result = ngspice(deck, folder, name, timeout)
+    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+        raise SpiceError(f"ngspice failed on {Path(folder) / name}")
+    return result.stdout
+
+
+def values(output):
+    """Every printed 'name = value' line, the last one of a name kept, names in lower case."""
+    found = {}
+    for line in output.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def figures(output):
+    """Every printed 'name = value' line, each name with its values in order."""
+    found = {}
+    for line in output.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            found.setdefault(match.group(1), []).append(float(match.group(2)))
+    return found
+
+
+def scale_width(line, factor):
+    """An instance line with its w= in um multiplied by factor."""
+    match = WIDTH.search(line)
+    if not match:
+        raise SpiceError(f"no width in um on the line '{line}'")
+    return WIDTH.sub(f" w={float(match.group(1)) * factor:.6g}u", line, count=1)
