@@ -117,7 +117,15 @@ architecture. The findings and their status are given in the following table.
        listed with the reason (architecture, Section 8.1).
      - Noise-model test at the design point, and the ``noise_term_dropped``
        ``[[fault]]``.
-     - Open, step 5 (noise model).
+     - Closed in step 5. ``make check-noise`` at commit 5ef510e compares
+       every term and total at tt on the schematic. The corrected equation
+       (3) reads +0.4 %, its input-pair term +5.5 % and its load term
+       -1.7 %, the four terms of equation (5) agree within 7 %, and equation
+       (3) as written reads -15.7 %, inside the bar on this design, so no
+       miss is listed. With the load term dropped the total still reads
+       -24.2 % and the load term -100 %, so ``signoff run
+       signoff/ddcc.toml`` catches ``noise_term_dropped`` (DDCC noise
+       study, Section 2).
    * - R6 Tracking error at the ends of the input range
      - high
      - At VY2 of 0.5 V or 0.7 V the two pairs sit 100 mV apart in common mode
