@@ -135,6 +135,17 @@ def test_garbled_noise_output_fails(tmp_path):
         run_ddcc(schematic, point, tmp_path)
 
 
+@pytest.mark.parametrize("printed", ["", "inoise_spectrum = garbled\nonoise_spectrum = 1e-8\n",
+                                     "onoise_spectrum = 1e-8\ninoise_spectrum = 1e-8\nvsup#branch = -1e-5\n"])
+def test_missing_or_garbled_ddcc_run_fails(root, tmp_path, monkeypatch, printed):
+    # the kit stays out of it: ngspice's output is replaced by what a broken run prints
+    monkeypatch.setattr(spice, "library_lines", lambda *args: "")
+    monkeypatch.setattr(spice, "run", lambda *args, **kwargs: printed)
+    point = {"mos": "mos_tt", "cap": "cap_typ", "temp": 27, "vdd": 1.2}
+    with pytest.raises(spice.SpiceError, match="printed no"):
+        run_ddcc(root / "cells/ddcc.spice", point, tmp_path)
+
+
 # ---- verdicts and listed misses ----------------------------------------------------------
 
 def rows(**errors):

@@ -5,7 +5,21 @@
 
 CI must end within 60 minutes on a 2-core machine, and the plan holds it to 50. Every step is timed on a fresh clone under `taskset -c 0,1`, so that an 8-core development machine shows what a 2-core CI machine will take.
 
-## 1 Own rule measurements
+## 1 Noise model
+
+The figures below come from one run of `bash .ci/run` on a fresh clone of commit a3ef5bb (noise model, its planted fault and the Table 1 study), with the locked files beside it, an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. `make test` now runs the noise model against the schematic's .noise, and the DDCC sign-off runs it again in the copy of its fourth planted fault.
+
+| Step | Command | Target | Measured |
+|---|---|---|---|
+| pytest | `python3 -m pytest -q tests` (428 tests, 2 expected failures) | 5 min | 21 s |
+| noise model | `make check-noise`, timed alone on a second clone | | 1.8 s |
+| signoff primitives | `signoff run signoff/primitives.toml`, longest item (spec) as printed, faults 5 s | 5 min | 15 s |
+| signoff ddcc | `signoff run signoff/ddcc.toml`, items as printed: spec 80 s, faults 19 s, drc 11 s, pex 9 s, lvs 7 s | 15 min | 126 s |
+| whole `bash .ci/run` | | 50 min | 149 s |
+
+The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF OPEN for the DDCC (faults 4 of 4), on its two model rows. The Table 1 sweeps (`make table1`) run outside CI and took 45 s with two jobs on the development machine.
+
+## 2 Own rule measurements
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit d573d3a (own LU.b and wide-metal measurements, the rule cases and the substrate-tie fault), with the locked files beside it, an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. `make test` now measures every built layout with the own rule scripts and compares the committed report, and the primitive sign-off runs a second planted fault.
 
@@ -19,7 +33,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF OPEN for the DDCC, on its two model rows. The comparison of the rule cases with the kit's deck (`make rules-compare`) runs outside CI and took 8 s on all cores of the development machine.
 
-## 2 Extracted DDCC
+## 3 Extracted DDCC
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit dcc0789 (DDCC layout, extracted sign-off and three planted faults), with an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. The clone had no copy of the locked files beside it, so the lock check of both configurations read N/A in this run; CI runs it with them in place. The DDCC sign-off now runs DRC, LVS and extraction with resistors and capacitors on the layout, every bench on the extracted netlist, and the three planted faults, each on a patched copy that is rebuilt with `make` or `make ddcc`.
 
@@ -32,7 +46,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0 and SIGNOFF OPEN for the DDCC, on its two model rows. The DDCC figure of 108 s is the wall time of `signoff run signoff/ddcc.toml` run alone under `taskset -c 0,1` on the same tree, with other runs on the other cores of the development machine. The faults check run alone (`--only faults`) took 175 s, because it first runs the specification on the clean copy, which a whole run has already done. The DDCC crossings on the extracted netlist (`signoff run signoff/ddcc_crossings.toml --only spec`, part of `make crossings`) run outside CI and took 124 s under `taskset -c 2,3`.
 
-## 3 Crossing rows of the DDCC
+## 4 Crossing rows of the DDCC
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit f129e76 (replica cascode bias and the DDCC crossing rows), with the locked files beside it, an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. The DDCC sign-off now runs the six crossing rows on top of its six benches at five corners and 40 tracking samples.
 
@@ -45,7 +59,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0. The DDCC crossings (`make crossings`, signoff/ddcc_crossings.toml) run outside CI and took 33 s on all cores of the development machine.
 
-## 4 Step 3 figures
+## 5 Step 3 figures
 
 The figures below were measured on a fresh clone of commit b7b3d96 (mirror, cap array, parameter grid and ring check), with the locked files beside it, in the same way as the earlier steps. The primitive sign-off now holds 13 cases, the mirror and cap benches and the planted ring fault.
 
@@ -62,7 +76,7 @@ The figures below were measured on a fresh clone of commit b7b3d96 (mirror, cap 
 
 The whole of `bash .ci/run` on the same clone, with an empty HOME and the packages already installed, took 73 s under `taskset -c 0,1` and ended with exit status 0. The crossings of the primitives (`make crossings`) run outside CI and took 12 s.
 
-## 5 Step 2 figures
+## 6 Step 2 figures
 
 The figures below were measured on a fresh clone of commit 085d0cb (DDCC schematic, benches and schematic sign-off), on an AMD EPYC machine restricted to cores 0 and 1. The Python packages were installed into a new virtual environment without the pip cache, so that the pip figure includes the downloads that a new machine needs.
 
@@ -78,7 +92,7 @@ The figures below were measured on a fresh clone of commit 085d0cb (DDCC schemat
 
 The whole of `bash .ci/run` on the same clone, with an empty HOME and the packages already installed, took 57 s under `taskset -c 0,1` and ended with exit status 0.
 
-## 6 Step 1 figures
+## 7 Step 1 figures
 
 The step 1 figures were measured in the same way on a fresh clone of commit 15f9c03.
 
@@ -90,6 +104,6 @@ The step 1 figures were measured in the same way on a fresh clone of commit 15f9
 | signoff primitives | 24 s |
 | whole `bash .ci/run` | 32 s |
 
-## 7 Method
+## 8 Method
 
 Each step was run alone with `/usr/bin/time -f "%e s" taskset -c 0,1 COMMAND` from the root of the clone. The sign-off runs include every check of the configuration, with DRC, LVS with Magic and Netgen, extraction, the primitive benches and the planted ring fault for the primitives, and the DDCC benches on its schematic. Later steps add a row for each bench or configuration that they bring.
