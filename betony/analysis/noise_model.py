@@ -301,8 +301,7 @@ def verdicts(rows, listed):
 # ---- report ----------------------------------------------------------------------------
 
 def amplitude(power, run):
-    unit, scale = UNITS[run]
-    return scale * math.sqrt(power)
+    return UNITS[run][1] * math.sqrt(power)
 
 
 def markdown(point_label, temp, fits, coefficients, gm, rows, shares):

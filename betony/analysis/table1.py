@@ -87,7 +87,7 @@ def measure_point(job):
     schematic, devices, factor, folder = job
     cells = Path(folder) / "ddcc.spice"
     Path(folder).mkdir(parents=True, exist_ok=True)
-    cells.write_text(scaled(schematic, devices, factor))
+    cells.write_text(scaled(schematic, devices, factor) if devices else schematic)
     return measure(cells, folder)
 
 
@@ -98,7 +98,7 @@ def sweep(schematic_path, groups, factors, folder, jobs=1):
         raise StudyError("the factors must hold the design point 1.0")
     points = [("design", (), 1.0)] + [(group, GROUPS[group], factor) for group in groups for factor in factors
                                       if factor != 1.0]
-    work = [(schematic, devices or GROUPS[groups[0]], factor,
+    work = [(schematic, devices, factor,
              Path(folder) / f"{re.sub(r'[^a-z0-9]+', '_', group.lower())}_{factor:g}")
             for group, devices, factor in points]
     if jobs > 1:
