@@ -11,6 +11,10 @@ from betony import tech
 VALUE = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 WIDTH = re.compile(r" w=([0-9.eE+-]+)u")
 
+# lines after which a run's figures cannot be trusted
+FAILED = re.compile(r"Error|is not a valid .* line|no such command|Undefined parameter|Timestep too small|"
+                    r"simulation\(s\) aborted|Unable to open")
+
 
 class SpiceError(Exception):
     pass
@@ -57,8 +61,9 @@ def ngspice(deck, folder, name="run.sp", timeout=300, kit=True, env=None):
     """Runs one deck in batch mode in its own folder on one thread."""
     folder = Path(folder)
     (folder / name).write_text(deck)
-    if kit:
-        (folder / ".spiceinit").write_text(tech.spiceinit(kit_folder()))
+    # ngspice starts two OpenMP threads unless told otherwise, and two runs
+    # sharing two cores then spin against each other about 20 times slower.
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + (tech.spiceinit(kit_folder()) if kit else ""))
     environment = dict(os.environ if env is None else env, OMP_NUM_THREADS="1")
     try:
         return subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
@@ -70,7 +75,7 @@ def ngspice(deck, folder, name="run.sp", timeout=300, kit=True, env=None):
 def run(deck, folder, name="run.sp", timeout=300):
     """The printed output of a deck that must run without an error."""
     result = ngspice(deck, folder, name, timeout)
-    if result.returncode != 0 or "Error" in result.stdout + result.stderr:
+    if result.returncode != 0 or FAILED.search(result.stdout + result.stderr):
         raise SpiceError(f"ngspice failed on {Path(folder) / name}")
     return result.stdout
 

@@ -176,3 +176,4 @@ def test_listed_misses_read_from_the_pending_list(tmp_path):
 
 def test_noise_terms_stay_apart():
     assert math.isclose(sum(equation3(GM, KN, 0.0).values()), equation3(GM, KN, KP)["input_pair"])
+

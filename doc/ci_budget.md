@@ -17,7 +17,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 | signoff ddcc | `signoff run signoff/ddcc.toml`, items as printed: spec 80 s, faults 19 s, drc 11 s, pex 9 s, lvs 7 s | 15 min | 126 s |
 | whole `bash .ci/run` | | 50 min | 149 s |
 
-The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF OPEN for the DDCC (faults 4 of 4), on its two model rows. The Table 1 sweeps (`make table1`) run outside CI and took 45 s with two jobs on the development machine.
+The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF OPEN for the DDCC (faults 4 of 4), on its two model rows. The Table 1 sweeps (`make table1`) run outside CI and took 35 s with two jobs under `taskset -c 2,3`, once every ngspice run was held to one thread.
 
 ## 2 Own rule measurements
 
