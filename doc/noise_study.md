@@ -3,7 +3,7 @@
      ========================================================================= -->
 # DDCC noise study
 
-This note tests the thermal-noise equations and the width table of the reference paper (Noise Minimization in CMOS Current Mode Circuits That Employ Differential Input Stage, Sections III and IV) on the project's DDCC. Every figure was measured on the schematic `cells/ddcc.spice` at tt (mos_tt, 27 C, 1.2 V, 1 uA bias), at 1 MHz, at commit 5ef510e. Section 2 comes from `make check-noise` (`python3 -m betony.analysis.noise_model`), and Section 3 from `make table1` (`python3 -m betony.analysis.table1`). Neither gives a sign-off figure. `make check-noise` runs in `make test` and in the noise_term_dropped fault of sign-off, and `make table1` runs outside CI in about 35 s on two cores.
+This note tests the thermal-noise equations and the width table of the reference paper (Noise Minimization in CMOS Current Mode Circuits That Employ Differential Input Stage, Sections III and IV) on the project's DDCC. Every figure was measured on the schematic `cells/ddcc.spice` at tt (mos_tt, 27 C, 1.2 V, 1 uA bias), at 1 MHz, at commit 5ef510e, and `make table1` gave the same figures again at commit 54859d7. Section 2 comes from `make check-noise` (`python3 -m betony.analysis.noise_model`), and Section 3 from `make table1` (`python3 -m betony.analysis.table1`). Neither gives a sign-off figure. `make check-noise` runs in `make test` and in the noise_term_dropped fault of sign-off, and `make table1` runs outside CI in about 35 s on two cores.
 
 ## 1 Model
 
