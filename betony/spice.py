@@ -50,11 +50,15 @@ def bench_circuit(path):
     return head + "\n"
 
 
-def bench_deck(bench, cells, mos="mos_tt", cap="cap_typ", temp=27, vdd=1.2, options="reltol=1e-5"):
-    """A bench under benches/ on the given cells at a kit corner, as sign-off runs it."""
+def bench_deck(bench, cells, mos="mos_tt", cap="cap_typ", temp=27, vdd=1.2, options="reltol=1e-5", control=None):
+    """A bench under benches/ on the given cells at a kit corner, as sign-off runs it.
+
+    With control, the bench's circuit runs those .control lines instead of its own.
+    """
     option = f".option {options}\n" if options else ""
+    body = bench_body(bench) if control is None else f"{bench_circuit(bench)}.control\n{control}.endc\n.end\n"
     return (f"* {Path(bench).name} on {Path(cells).name}\n{option}{library_lines(mos, cap)}.temp {temp}\n"
-            f".param vdd={vdd}\n.include {cells}\n{bench_body(bench)}")
+            f".param vdd={vdd}\n.include {cells}\n{body}")
 
 
 def ngspice(deck, folder, name="run.sp", timeout=300, kit=True, env=None):

@@ -43,3 +43,12 @@ def test_values_keep_the_last_and_figures_keep_all():
     output = "alpha = 1.0\n  Alpha = 0.5\nnoise = garbled\nrx_kohm = 2e-1\n"
     assert spice.values(output) == {"alpha": 0.5, "rx_kohm": 0.2}
     assert spice.figures(output) == {"alpha": [1.0], "Alpha": [0.5], "rx_kohm": [0.2]}
+
+
+def test_bench_deck_with_own_control(tmp_path, monkeypatch):
+    monkeypatch.setattr(spice, "library_lines", lambda *args: "* kit\n")
+    bench = tmp_path / "b.sp"
+    bench.write_text("* b.sp  title\nv1 a 0 1\n.control\nop\n.endc\n.end\n")
+    deck = spice.bench_deck(bench, "cells.spice", control="tran 1n 10n\n")
+    assert deck.endswith("v1 a 0 1\n.control\ntran 1n 10n\n.endc\n.end\n") and "\nop\n" not in deck
+    assert spice.bench_deck(bench, "cells.spice").endswith("v1 a 0 1\n.control\nop\n.endc\n.end\n")

@@ -108,13 +108,13 @@ def test_m10_sweep_short_form(root, tmp_path):
 
 def test_bw_z_against_a_step_response(root, tmp_path):
     # second simulation: 0.35 over the 10 to 90 % rise of IZ after a 0.2 uA step of IX
-    circuit = spice.bench_circuit(root / "benches/ddcc/bw_z.sp")
-    assert "ix     0 x dc 0 ac 1" in circuit
-    circuit = circuit.replace("ix     0 x dc 0 ac 1", "ix     0 x pulse(0 0.2u 100n 1n 1n 2u 4u)")
-    deck = (f"* step of IX\n.option reltol=1e-5\n{spice.library_lines('mos_tt')}.temp 27\n.param vdd=1.2\n"
-            f".include {root / 'cells/ddcc.spice'}\n{circuit}.control\ntran 0.5n 1.5u\nlet iz = v(nz)[0] - v(nz)\n"
-            "meas tran t10 when iz=0.02e-6 rise=1\nmeas tran t90 when iz=0.18e-6 rise=1\n"
-            "let bw_step_mhz = 0.35 / (t90 - t10) / 1e6\nprint bw_step_mhz\n.endc\n.end\n")
+    bench = tmp_path / "step_bench.sp"
+    text = (root / "benches/ddcc/bw_z.sp").read_text()
+    assert "ix     0 x dc 0 ac 1" in text
+    bench.write_text(text.replace("ix     0 x dc 0 ac 1", "ix     0 x pulse(0 0.2u 100n 1n 1n 2u 4u)"))
+    control = ("tran 0.5n 1.5u\nlet iz = v(nz)[0] - v(nz)\nmeas tran t10 when iz=0.02e-6 rise=1\n"
+               "meas tran t90 when iz=0.18e-6 rise=1\nlet bw_step_mhz = 0.35 / (t90 - t10) / 1e6\nprint bw_step_mhz\n")
+    deck = spice.bench_deck(bench, root / "cells/ddcc.spice", control=control)
     step = spice.values(spice.run(deck, tmp_path, "step.sp"))["bw_step_mhz"]
     ac = spice.figures(spice.run(spice.bench_deck(root / "benches/ddcc/bw_z.sp", root / "cells/ddcc.spice"),
                                  tmp_path, "bw_z.sp"))["bw_z_mhz"][0]

@@ -43,20 +43,12 @@ TOTALS = {"eq3_total": "voltage", "eq3_as_written": "voltage", "eq5_total": "cur
 # devices of each type whose coefficient fit points they are
 FIT_DEVICES = {"nmos": ("M1", "M2", "M3", "M4", "M11", "M12"), "pmos": ("M7", "M8", "M9", "M10")}
 
-DDCC_DECK = """* ddcc noise model, {run} noise
-.option reltol=1e-5
-{libraries}.temp {temp}
-.param vdd={vdd}
-.include {cells}
-{circuit}.control
-op
+DDCC_CONTROL = """op
 print all
 {probes}
 noise {output} {source} lin 1 1meg 1meg 1
 setplot noise1
 print all
-.endc
-.end
 """
 
 FIT_DECK = """* noise coefficient fit, one device at a time
@@ -198,12 +190,11 @@ def run_ddcc(schematic_path, point, folder):
         raise NoiseError(f"{schematic_path}: schematic not found")
     schematic = schematic_path.read_text()
     found = report.fingers(schematic)
-    circuit = spice.bench_circuit(BENCH)
     runs = {}
     for run, (output, source) in RUNS.items():
-        deck = DDCC_DECK.format(run=run, libraries=spice.library_lines(point["mos"], point["cap"]),
-                                temp=point["temp"], vdd=point["vdd"], cells=schematic_path.resolve(),
-                                circuit=circuit, probes=report.probes(found), output=output, source=source)
+        control = DDCC_CONTROL.format(probes=report.probes(found), output=output, source=source)
+        deck = spice.bench_deck(BENCH, schematic_path.resolve(), point["mos"], point["cap"], point["temp"],
+                                point["vdd"], control=control)
         values = spice.values(spice.run(deck, folder, f"{run}.sp"))
         devices, _, _ = report.tables(found, values)
         runs[run] = {"devices": devices, "total": values["inoise_spectrum"] ** 2, "values": values}
