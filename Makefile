@@ -9,11 +9,11 @@ RULE_CASES := $(sort $(wildcard tests/cases/rules/*.toml))
 KIT_DECK   := tests/fixtures/rules/kit_deck.toml
 CONFIGS    := signoff/primitives.toml signoff/ddcc.toml
 
-.PHONY: all requirements grid layouts check-rings layout-rules check-layout-rules rules-compare schematics ddcc check-noise table1 signoff pytest test characterise crossings clean
+.PHONY: all requirements grid layouts check-rings layout-rules check-layout-rules rules-compare schematics ddcc model model-fit check-noise table1 signoff pytest test characterise crossings clean
 
 # The main job builds every layout and netlist and checks the rings; the
 # sign-off runs belong to make test, since a fault's copy runs make itself.
-all: requirements check-rings
+all: requirements check-rings model
 
 # ---- Python packages that the project imports ----------------------------------
 requirements: build/.requirements
@@ -64,6 +64,23 @@ ddcc: build/gds/ddcc.gds
 build/gds/ddcc.gds: build/.requirements design/ddcc.toml $(wildcard betony/*.py betony/ddcc/*.py betony/ddcc/*.j2 betony/primitives/*.py)
 	$(PYTHON) -m betony.ddcc.layout design/ddcc.toml -o $@
 
+# ---- behavioural model ----------------------------------------------------------
+model: build/osdi/ddcc.osdi
+
+build/osdi/ddcc.osdi: models/ddcc.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+# The fit reads the model bench at tt on the extracted netlist. Its vectors
+# are kept as the fit's fixture, and the card is written from that copy.
+MODEL_RUN := build/signoff/ddcc.sim.model/spec/model/tt
+
+model-fit: model schematics ddcc
+	$(SIGNOFF) sim signoff/ddcc.toml model --corner tt
+	mkdir -p tests/fixtures/model
+	cp $(MODEL_RUN)/*.dat tests/fixtures/model/
+	$(PYTHON) -m betony.views.model_fit tests/fixtures/model -o models/ddcc_fit.inc
+
 # ---- noise model and width study ---------------------------------------------------
 # Equations (3) and (5) against the schematic's .noise at tt, in make test.
 check-noise: schematics
@@ -74,7 +91,7 @@ table1: schematics
 	$(PYTHON) -m betony.analysis.table1 cells/ddcc.spice --folder build/table1
 
 # ---- sign-off ------------------------------------------------------------------
-signoff: layouts schematics ddcc
+signoff: layouts schematics ddcc model
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \
@@ -91,7 +108,7 @@ characterise: schematics
 	$(PYTHON) -m betony.ddcc.report cells/ddcc.spice --corner tt --corner ss_hot --corner ff_cold
 	$(PYTHON) -m betony.ddcc.report cells/ddcc.spice --track --corner ff_cold --corner tt
 
-crossings: layouts schematics ddcc
+crossings: layouts schematics ddcc model
 	$(SIGNOFF) run signoff/primitives_crossings.toml --only spec
 	$(SIGNOFF) run signoff/ddcc_crossings.toml --only spec
 

@@ -61,13 +61,14 @@ def bench_deck(bench, cells, mos="mos_tt", cap="cap_typ", temp=27, vdd=1.2, opti
             f".param vdd={vdd}\n.include {cells}\n{body}")
 
 
-def ngspice(deck, folder, name="run.sp", timeout=300, kit=True, env=None):
-    """Runs one deck in batch mode in its own folder on one thread."""
+def ngspice(deck, folder, name="run.sp", timeout=300, kit=True, env=None, osdi=()):
+    """Runs one deck in batch mode in its own folder on one thread, with extra OSDI models."""
     folder = Path(folder)
     (folder / name).write_text(deck)
     # ngspice starts two OpenMP threads unless told otherwise, and two runs
     # sharing two cores then spin against each other about 20 times slower.
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + (tech.spiceinit(kit_folder()) if kit else ""))
+    models = "".join(f"osdi {Path(path).resolve()}\n" for path in osdi)
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + (tech.spiceinit(kit_folder()) if kit else "") + models)
     environment = dict(os.environ if env is None else env, OMP_NUM_THREADS="1")
     try:
         return subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,

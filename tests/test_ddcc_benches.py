@@ -6,27 +6,10 @@ import math
 import pytest
 
 from betony import spice
+from conftest import stand_in
 
 BENCHES = ("op", "dc", "ac", "noise", "track", "rz", "bw_z")
 KT4 = 4 * 1.380649e-23 * 300.15
-
-
-def stand_in(isup=10e-6, error="0", rnoise=1.0, rx=1e3, alpha=1.0, ioff=0.0, rz=1e12, q=None):
-    """An ideal conveyor with known figures, built from controlled sources."""
-    lines = [".subckt ddcc y1 y2 y3 x z ibias vdd vss",
-             f"isup vdd vss {isup}",
-             "vib ibias vss 0.8",
-             f"bx xa vss v = v(y1) - v(y2) + v(y3) + {error}"]
-    if q is None:
-        lines.append("ex xi vss xa vss 1")
-    else:
-        # second-order low-pass at 2 MHz with quality factor q
-        inductance = 1 / ((2 * math.pi * 2e6) ** 2 * 1e-12)
-        lines += [f"rf xa xb {math.sqrt(inductance / 1e-12) / q}", f"lf xb xc {inductance}",
-                  "cf xc vss 1p", "ex xi vss xc vss 1"]
-    lines += [f"rn xi xn {rnoise}", "vsense xr xn 0", f"rx x xr {rx}",
-              f"fz z vss vsense {alpha}", f"ioff z vss {ioff}", f"rzz z vss {rz}", ".ends"]
-    return "\n".join(lines) + "\n"
 
 
 def run_bench(root, folder, bench, cells, after=""):

@@ -1,0 +1,84 @@
+# =============================================================================
+# model_check.py  model errors against the transistor netlist
+# =============================================================================
+"""Post script of the model bench. It reads the vectors that the bench wrote
+in $SIGNOFF_DIR and prints each error in percent of the transistor figure.
+"""
+import argparse
+import os
+import sys
+
+from betony.views import model_data
+from betony.views.model_data import ModelDataError
+
+
+def percent_error(model, reference):
+    """Distance of the model from the reference, in percent of the reference."""
+    if reference == 0:
+        raise ModelDataError("a reference figure of 0 has no percent error")
+    return 100 * abs(model - reference) / abs(reference)
+
+
+def errors(transistor, model):
+    """Each printed figure with its values, in the order the bench prints them."""
+    alpha = max(percent_error(mine, theirs) for mine, theirs in zip(model.alpha, transistor.alpha))
+    return [
+        ("alpha_error_pct", alpha),
+        ("bw_error_pct", percent_error(model.bw_x, transistor.bw_x)),
+        ("rx_error_pct", percent_error(model.rx, transistor.rx)),
+        ("rz_error_pct", percent_error(model.rz, transistor.rz)),
+        ("noise_error_pct", percent_error(model.noise_y1, transistor.noise_y1)),
+        ("noise_error_pct", percent_error(model.noise_x, transistor.noise_x)),
+    ]
+
+
+# ---- side by side table ------------------------------------------------------
+
+ROWS = [
+    ("alpha at +2 uA",          lambda side: side.alpha[-1], 1, ""),
+    ("alpha at -2 uA",          lambda side: side.alpha[0], 1, ""),
+    ("VX/VY1 bandwidth",        lambda side: side.bw_x, 1e-6, "MHz"),
+    ("IZ/IX bandwidth",         lambda side: side.bw_z, 1e-6, "MHz"),
+    ("RX",                      lambda side: side.rx, 1, "Ohm"),
+    ("RZ",                      lambda side: side.rz, 1e-6, "MOhm"),
+    ("noise at Y1, 1 MHz",      lambda side: side.noise_y1, 1e9, "nV/sqrt(Hz)"),
+    ("noise at X, 1 MHz",       lambda side: side.noise_x, 1e12, "pA/sqrt(Hz)"),
+    ("supply current",          lambda side: side.idd, 1e6, "uA"),
+    ("VX at Y = 0.6 V",         lambda side: side.vx, 1e3, "mV"),
+]
+
+
+def table(transistor, model):
+    lines = ["| Figure | Transistors | Model | Error (%) |", "|---|---|---|---|"]
+    for name, pick, factor, unit in ROWS:
+        theirs, mine = pick(transistor) * factor, pick(model) * factor
+        label = f"{name} ({unit})" if unit else name
+        lines.append(f"| {label} | {theirs:.5g} | {mine:.5g} | {percent_error(mine, theirs):.2f} |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="the bench's run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--table", action="store_true", help="print both sides as a table")
+    args = parser.parse_args(argv)
+    if not args.folder:
+        print("model_check: no run folder and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        tables = model_data.read_folder(args.folder)
+        transistor, model = model_data.side(tables, "t"), model_data.side(tables, "m")
+        if args.table:
+            print(table(transistor, model))
+        else:
+            for name, value in errors(transistor, model):
+                print(f"{name} = {value:.6g}")
+    except ModelDataError as error:
+        print(f"model_check: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
