@@ -72,11 +72,14 @@ build/osdi/ddcc.osdi: models/ddcc.va
 	openvaf $< -o $@
 
 # The fit reads the model bench at tt on the extracted netlist. Its vectors
-# are kept as the fit's fixture, and the card is written from that copy.
+# are kept as the fit's fixture, and the card is written from that copy. The
+# old card may miss its rows, so the run's status is ignored and the fit
+# fails on missing vectors instead.
 MODEL_RUN := build/signoff/ddcc.sim.model/spec/model/tt
 
 model-fit: model schematics ddcc
-	$(SIGNOFF) sim signoff/ddcc.toml model --corner tt
+	rm -rf $(MODEL_RUN)
+	-$(SIGNOFF) sim signoff/ddcc.toml model --corner tt
 	mkdir -p tests/fixtures/model
 	cp $(MODEL_RUN)/*.dat tests/fixtures/model/
 	$(PYTHON) -m betony.views.model_fit tests/fixtures/model -o models/ddcc_fit.inc

@@ -77,7 +77,7 @@ def test_drawn_gates_match_the_subcircuits(drawn):
     for part in parts:
         for _, w, l in DEVICE_LINE.findall(part.primitive.subckt):
             expected[(float(w), float(l))] += 1
-    assert sum(expected.values()) == 84
+    assert sum(expected.values()) == 99
     assert gates_by_size(layout) == expected
 
 

@@ -14,7 +14,7 @@ The largest distance from any part of N+ Activ outside NWell to a substrate tie 
 |---|---|---|---|
 | cmim_1 | no N+ Activ outside NWell |  | pass |
 | cmim_2 | no N+ Activ outside NWell |  | pass |
-| ddcc | 10.870 | (33.85, 11.54) | pass |
+| ddcc | 10.870 | (31.8, 11.54) | pass |
 | mirror_n1 | 1.820 | (-0.891, 1.14) | pass |
 | mirror_n2 | 2.010 | (-0.296, 0.74) | pass |
 | mirror_n3 | 2.010 | (-3.796, 1.24) | pass |
