@@ -9,7 +9,8 @@ betony-conveyor design review
 The betony-conveyor DDCC and its 16-row compute-in-memory column read-out were
 planned in the architecture before any design work. The tables below hold the
 findings of the plan review (R1 to R9), of a second review of the plan
-(S1 and S2) and of a review of the replica cascode bias (V1 to V5). Each finding names the case that fails, its severity, the change
+(S1 and S2), of a review of the replica cascode bias (V1 to V5) and of a
+review of the extracted DDCC (E1). Each finding names the case that fails, its severity, the change
 made to the plan, and the run that closes it. A finding is closed when the run
 named in its row passes. Step numbers refer to the order of work in the
 architecture, Section 11.
@@ -355,3 +356,34 @@ largest contributor of the cascode bias path (9.5 nV/sqrt(Hz) at tt), because
 its current noise enters nd like that of a load unit. Mismatch of the MC1, M8
 and MP margins, tracking with IX not zero, and AC at sf and fs were not
 covered by the review.
+
+---------------------------------------------
+4 Finding of the extracted DDCC review
+---------------------------------------------
+
+The review of the extracted DDCC ran the track bench at mos_sf and -40 C, a
+point between the corners. Its finding is given in the following table.
+
+.. list-table:: Extracted DDCC review finding
+   :header-rows: 1
+   :widths: 12 7 30 27 20 16
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - E1 Tracking error at mos_sf and -40 C
+     - medium
+     - The tracking error over +-100 mV reads 32.5 mV (23.5 mV at 1.08 V)
+       against the 15 mV stretch bound, at the VY2 end of 0.7 V. MP is
+       50 mV short of saturation there and carries 12 % less than a unit of
+       M7, and the cold weak-inversion pairs leave too little current in the
+       off device to absorb it.
+     - MC1 of 12 fingers and MCR of 6, which keeps their density ratio and
+       lowers VGS(MCR) by 43 mV. The case reads 13.2 mV, and every binding row
+       holds at the corners and the crossings (DDCC design note,
+       Section 11).
+     - Stretch row ``crossing_tracking_wide_sf_cold`` in signoff/ddcc.toml.
+     - Closed

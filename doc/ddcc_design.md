@@ -3,14 +3,14 @@
      ========================================================================= -->
 # DDCC design note
 
-The DDCC realises VX = VY1 - VY2 + VY3 and IZ = IX from a 1.2 V supply and a 1 uA bias current. It keeps the topology of the reference paper (Noise Minimization in CMOS Current Mode Circuits That Employ Differential Input Stage, Section III, Fig. 2): two NMOS pairs with crossed drains, a PMOS mirror load, and matched PMOS sources for X and Z. The sizes live in `design/ddcc.toml`, and `cells/ddcc.spice` is rendered from it by `python3 -m betony.ddcc.schematic`. The figures of Sections 2 to 9 were measured on the schematic of commit 52118a6, and Section 10 gives the layout and the figures after extraction.
+The DDCC realises VX = VY1 - VY2 + VY3 and IZ = IX from a 1.2 V supply and a 1 uA bias current. It keeps the topology of the reference paper (Noise Minimization in CMOS Current Mode Circuits That Employ Differential Input Stage, Section III, Fig. 2): two NMOS pairs with crossed drains, a PMOS mirror load, and matched PMOS sources for X and Z. The sizes live in `design/ddcc.toml`, and `cells/ddcc.spice` is rendered from it by `python3 -m betony.ddcc.schematic`. The figures of Sections 2 to 9 were measured on the schematic of commit 52118a6, and Section 10 gives the layout and the figures after extraction. MC1 and MCR were then widened six times to hold the tracking error at mos_sf and -40 C (Section 11). Sections 2 to 10 were not rerun after that change, and their tables give MC1 with 2 fingers and MCR with 1. Section 12 describes the behavioural model.
 
 ## 1 Design
 
 The design departs from the plan of the architecture (Section 3.1) in the ways listed below, and each is held by a row of the specification.
 
 1. The drains of M1 and M4 reach the gain node ng through the NMOS cascode MC1. M2 and M3 drain straight into the diode node nd, with no cascode, because the stack from a Y input to vdd has room for only one saturated device above the input pair on the nd side at 125 C (Section 2).
-2. The gate of MC1 (net vc) is set by MCR, a diode-connected replica of MC1 between vc and nd. MCR runs at 74 % of the current density of MC1, so the source of MC1 (net cg) sits 5 mV to 11 mV below nd at every corner and temperature. M1 and M4 therefore see nearly the VDS of M2 and M3, which holds the systematic tracking error under 2 mV.
+2. The gate of MC1 (net vc) is set by MCR, a diode-connected replica of MC1 between vc and nd. MCR runs at 74 % of the current density of MC1, so the source of MC1 (net cg) sits 5 mV to 11 mV below nd at every corner and temperature. M1 and M4 therefore see nearly the VDS of M2 and M3, which holds the systematic tracking error under 2 mV. Both run deep in weak inversion (12 and 6 fingers), so that VGS(MCR) stays low at mos_sf and -40 C and MP keeps nearly its share of the mirror current (Section 11).
 3. MCR is fed by MP, a sixth unit of the mirror input. The current of MP returns into nd through MCR, so M7 and MP together carry the drains of M2 and M3, and M8 has six units to match them. The cascode bias costs no supply current and has no state without current, because nd conducts whenever the tails do.
 4. The compensation is a current buffer. CC (3 units, 3.05 pF) runs from X to cg, so its current enters ng through MC1, and MR is not placed.
 5. MF1, a MOS capacitor of 200 um2, filters vc against the tail node s1 and not against vss. With its channel at vss, its gate tunnelling current at 125 C was drawn from the 0.4 uA of MCR, which moved cg away from nd and unbalanced the mirror. Against s1 it holds about 0.6 V instead of 0.9 V, and the tunnelling current, which grows steeply with the oxide voltage, no longer matters. The tail node follows the common mode of pair 1, so vc also follows VY1/2 at high frequency, which adds a feedforward path through CC (Section 7).
@@ -22,8 +22,8 @@ The devices are given in the following table. Every device is made of unit finge
 | Group | Type | Unit w / l (um) | Devices and fingers | Role |
 |---|---|---|---|---|
 | input | nmos | 7.5 / 4.0 | M1, M2, M3, M4: 4 each | the two pairs, 120 um2 of gate each |
-| cascode | nmos | 4.0 / 0.5 | MC1 2 | gain-node cascode of M1 and M4 |
-| replica | nmos | 1.75 / 0.5 | MCR 1 | cascode bias diode from vc to nd |
+| cascode | nmos | 4.0 / 0.5 | MC1 12 | gain-node cascode of M1 and M4 |
+| replica | nmos | 1.75 / 0.5 | MCR 6 | cascode bias diode from vc to nd |
 | bias | nmos | 1.0 / 16.0 | MB 2, M5 5, M6 5, M11 6, M12 6 | bias diode, tails and sinks |
 | load | pmos | 1.4 / 5.0 | M7 5, MP 1, M8 6 | mirror input, cascode bias feed, mirror output |
 | output | pmos | 4.5 / 1.5 | M9, M10: 6 each | X and Z sources |
@@ -253,7 +253,7 @@ The phase at 1 MHz is 10 degrees less than the single-pole figure because of the
 | bias (MB, M5, M6, M11, M12) | `mirror` in 3 rows, MB the diode | 24 fingers of 1 um by 16 um and 6 dummies, 166.7 um by 9.4 um; a mirror longer than 140 um is folded into rows (Primitive library note, Section 2) |
 | load (M7, MP, M8) | `mirror`, M7 the diode | 12 fingers of 1.4 um by 5 um |
 | output (M9, M10) | `mirror`, no diode | 12 fingers of 4.5 um by 1.5 um |
-| MC1, MCR, MF1, MF2 | `mos` | 2, 1, 2 and 1 fingers |
+| MC1, MCR, MF1, MF2 | `mos` | 12, 6, 2 and 1 fingers (2 and 1 for MC1 and MCR at commit dcc0789) |
 | CC | `cmim_array` | 3 units of 26 um by 26 um, 2028 um2 of MIM |
 
 The floorplan has three bands. The folded bias mirror lies at the bottom, and the other NMOS parts (the two pairs, MC1, MCR and MF1) form one row 2 um above it, all inside one P-tap ring. The PMOS parts (load, output and MF2) form one row inside an N-well ring 2.5 um above the P-tap ring. CC lies over the NMOS rows on Metal5 and the MIM layer, centred on the block. Each net has a Metal4 track above the NMOS rows, on a 0.6 um pitch, with X and Z lowest, under the bottom plate of CC, which six Via4 cuts join to the X track. The top plate reaches the cg track through TopMetal1, a TopVia1 and a Metal5 island 1 um clear of the bottom plate. Every pin joins its net's track through a Metal3 stub; a pin that can reach only the side below the rows joins a second track there, and Metal3 risers at the right edge join the two tracks of such a net. The eight ports are Metal3 pads at the left edge, each on its net's track, labelled on the Metal3 pin layer in the order of `cells/ddcc.spice` (y1, y2, y3, x, z, ibias, vdd, vss).
@@ -285,14 +285,113 @@ The two bandwidth rows move most, and upwards. The response lies on the shelf of
 
 The three planted faults of `signoff/ddcc.toml` are caught in the same run: m10_half_width (M10 at 3 fingers in the sizing file) reads alpha 0.49996 at ss_hot, while `signoff run signoff/ddcc.toml --only lvs,drc` on the patched and rebuilt copy passed both; x_z_short (a Metal4 bar from the X track to the Z track) fails LVS with X and Z shorted; and diffusion_space_cut (the upper NMOS parts moved left until two Activ areas stand 5 nm under Act.b) fails the kit's DRC on Act.b.
 
-## 11 Open points
+## 11 Tracking at mos_sf and -40 C
+
+A review of the extracted DDCC ran the track bench at mos_sf and -40 C, a point between the corners that no configuration held. `signoff sim signoff/ddcc.toml track --samples 0 --corner sf --at temp=-40` read err_wide_mv = 32.5 mV (32.8 mV on the schematic, 23.5 mV at 1.08 V) against the 15 mV bound of the tracking_wide stretch row. The worst point was the end of the VY2 sweep at 0.7 V, where X read 32.5 mV low, and the other ends read at most 13.8 mV. The same bench at mos_sf and 125 C and at mos_fs at -40 C and 125 C read at most 10.1 mV.
+
+Two effects add at that point. Operating points of the schematic at the ends of the sweep, from own decks run on the kit's models, showed them as follows.
+
+- Slow NMOS at -40 C raise VGS(MCR) to 0.395 V, so MP, which feeds MCR from the mirror gate, has 106 mV across it against a saturation voltage of 156 mV. It carries 0.364 uA against 0.415 uA in a unit of M7, so the cg side of the mirror runs about 40 nA above the nd side. At the centre of the sweep this gives only an offset of 1.45 mV.
+- The input pairs run in weak inversion (gm/ID of 35 /V at -40 C), and 100 mV of input difference leaves each off device about 13 nA. At VY2 = 0.7 V the tail node s1 rises by 70 mV, so M5 carries 8 nA per unit more than M6 and M3 keeps 4 nA against 13 nA in M1. The mirror imbalance has to come out of that current, and X moves about 31 mV to find it.
+
+With MP replaced by an ideal fifth of the current of M7 the schematic read 7.3 mV, with ideal tails 12.2 mV, and with both 2.2 mV. Cold steers the pairs hard, and mos_sf puts MP into the triode region, so the miss needs both.
+
+The changes tried are given in the following table. The screening runs used the track bench on the schematic only, and attempts 1 and 2 ran `signoff run signoff/ddcc.toml --only spec` and `signoff/ddcc_crossings.toml --only spec` on the extracted layout. All of them ran in a separate working tree of commit 460fb14 with the sizing file changed, and their scripts were not kept.
+
+| Run | Change | sf, -40 C (mV) | Cost |
+|---|---|---|---|
+| screening | MCR of 2, 4 or 8 fingers | 21.8, 17.4, 15.7 | cg falls further below nd, and err_mv at mos_ff, 125 C and 1.08 V reads 8, 19 and 34 mV |
+| screening | load units 8, 9 or 10 um long | 16.9, 15.0, 13.7 | err_mv at mos_ff, 125 C and 1.08 V reads 11, 20 and 35 mV, on top of the headroom miss at low supply |
+| screening | M5 and M6 of 7 units | 19.6 | 1 uA more supply current |
+| attempt 1 | MCR of 4 fingers | 17.3 (extracted) | tracking_corners reads 23.4 mV at mos_ss, 125 C and 1.08 V, a binding row missed |
+| attempt 2 | MCR of 6 and MC1 of 12 fingers | 13.2 (extracted) | none, see below |
+
+Scaling MC1 and MCR together keeps their current-density ratio, so cg stays 5 mV to 11 mV below nd, while both move deeper into weak inversion. VGS(MCR) falls by 43 mV at mos_sf and -40 C, where MP is then 8 mV short of its saturation voltage and carries 0.395 uA against 0.412 uA in a unit of M7. At mos_sf and 27 C MP has 9 mV to spare (`python3 -m betony.ddcc.report --corner sf` at commit 2cb1c55, where it read 44 mV short before). The design takes attempt 2.
+
+The worst figure of each row that moved is given in the following table, before the change (attempt runs on the sizing of commit 460fb14) and after it (`signoff run signoff/ddcc.toml` and `make crossings` at commit 2cb1c55). The five corners and the crossings are taken together.
+
+| Row | Limit | Before | After | Where, after |
+|---|---|---|---|---|
+| noise_y1 (nV/sqrt(Hz)) | at most 80 | 68.06 | 67.63 | mos_ss, 125 C, 1.08 V |
+| bw_x (MHz) | at least 1 | 2.137 | 1.968 | mos_ss, 125 C, 1.08 V |
+| crossing_bw_x_ff_hot_low (MHz) | at least 1 | 5.904 | 4.056 | mos_ff, 125 C, 1.08 V |
+| tracking (mV), 3 sigma of 40 samples | at most 15 | 3.48 | 2.81 | tt |
+| tracking_corners (mV) | at most 15 | 1.96 | 1.70 | mos_ff, 125 C, 1.08 V |
+| peaking (dB) | at most 3 | 0.277 | 0.481 | tt, 0.8 uA of bias current |
+| tracking_wide (mV), stretch | at most 15 | 13.53 | 10.94 | mos_ss, -40 C |
+| crossing_tracking_wide_sf_cold (mV), stretch | at most 15 | 32.52 | 13.24 | mos_sf, -40 C |
+| area (um2), stretch | at most 1500 | 7819.8 | 7687.7 | 176.0 um by 43.7 um |
+
+The supply current, alpha, rx, rz and the X noise moved by under 1 %. The case is kept as the stretch row crossing_tracking_wide_sf_cold in `signoff/ddcc.toml`, at mos_sf and -40 C with 1.2 V and 1.08 V, which CI runs. What remains of the 13.2 mV comes mostly from the tails' output conductance, which a cascode on the tails or longer bias units would reduce.
+
+## 12 Behavioural model
+
+`models/ddcc.va` describes the DDCC for system simulation in place of its transistors. `make model` compiles it with OpenVAF into `build/osdi/ddcc.osdi`, and `signoff/ddcc.toml` loads it, with its card `models/ddcc_fit.inc`, into every bench. An instance takes the ports of `cells/ddcc.spice` in the same order, with a model card of kind ddcc_va. The model obeys the following equations, with s the Laplace variable, IX and IZ flowing into their pins, vn a white noise voltage in series with Y1 and in a white noise current from X to vss.
+
+- VX = H(s) (beta1 (VY1 + vn) - beta2 VY2 + beta3 VY3 + vx_offset) + rx IX
+- H(s) = (1 + s / (2 pi zero)) / ((1 + s / (2 pi pole)) (1 + s / (2 pi pole_high)) (1 + s / (quality w0) + s^2 / w0^2)), with w0 = 2 pi natural
+- IZ = iz_short + alpha IX / (1 + s / (2 pi pole_z)) + VZ / rz
+- I(ibias) = (V(ibias) - bias_offset) / bias_resistance, and the supply draws supply_gain times that current from vdd to vss
+
+The plan of the architecture (Section 7) gives the model a one-pole response. The response of the transistors is not a one-pole or two-pole response (Section 7). At tt after extraction it falls to -2.76 dB at 5 MHz, stays within 0.25 dB of that up to 6.3 MHz, and crosses -3 dB at 7.22 MHz. A model that misses the shelf by 0.25 dB therefore moves its bandwidth by about 2 MHz. Fits of other responses to the same vectors (`tests/fixtures/model`, with a one-off script that was not kept) placed the crossing as follows: a real pole and a complex pair at 5.01 MHz (31 % off), a pole and zero ahead of a complex pair at 4.49 MHz (38 % off), and the model's pole and zero, second pole and complex pair at 7.24 MHz (0.3 % off). The pole and zero stand for the feedforward through CC of Section 7.
+
+`make model-fit` runs the model bench at tt on the extracted netlist (`signoff sim signoff/ddcc.toml model --corner tt`), copies the vectors that it writes into `tests/fixtures/model`, and writes the card from that copy with `python3 -m betony.views.model_fit`. The fit reads only the transistor side of the vectors. It takes the betas, rx and rz from the slopes at the centre of the sweeps, alpha as the midrange of the eight point values of IZ/IX (which holds the largest difference least), the five response parameters by least squares on the complex ratio of VX/VY1 up to 1.5 times the bandwidth, and pole_z at the -3 dB frequency of IZ/IX. The X noise of the transistors holds the Y1 noise driven into the 2 pF load on X, so the fit subtracts (2 pi 1 MHz 2 pF beta1 |H| vn)^2 from it. The fitted parameters of commit 883ee9e are given in the following table.
+
+| Parameter | Value | Unit |
+|---|---|---|
+| beta1, beta2, beta3 | 0.99946, 0.99922, 0.99984 | |
+| vx_offset | -0.115 | mV |
+| pole, zero | 2.166, 4.536 | MHz |
+| pole_high | 19.04 | MHz |
+| natural, quality | 8.310, 1.302 | MHz, none |
+| rx | 137.8 | Ohm |
+| alpha | 0.99992 | |
+| iz_short | -306.0 | nA |
+| rz | 1.961 | MOhm |
+| pole_z | 12.72 | MHz |
+| bias_offset, bias_resistance | 0.2955, 115.7 | V, kOhm |
+| supply_gain | 11.15 | |
+| noise_y1 | 47.13 | nV/sqrt(Hz) |
+| noise_x | 2.189 | pA/sqrt(Hz) |
+
+The model bench `benches/ddcc/model.sp` drives the extracted netlist and the model alike in one deck. The Y sources are shared, the model's X current follows the netlist's through a current-controlled current source, and its Z voltage follows through a voltage-controlled voltage source. The post script `python3 -m betony.views.model_check` reads the vectors and prints each error in percent of the transistor figure. Both sides at tt are given in the following table, printed by `python3 -m betony.views.model_check --table` on the run of `signoff sim signoff/ddcc.toml model --corner tt` at commit 883ee9e.
+
+| Figure | Transistors | Model | Error (%) |
+|---|---|---|---|
+| alpha at +2 uA | 0.99992 | 0.99992 | 0.00 |
+| alpha at -2 uA | 0.99992 | 0.99992 | 0.00 |
+| VX/VY1 bandwidth (MHz) | 7.2202 | 7.2419 | 0.30 |
+| IZ/IX bandwidth (MHz) | 12.724 | 12.686 | 0.30 |
+| RX (Ohm) | 137.76 | 137.76 | 0.00 |
+| RZ (MOhm) | 1.9607 | 1.9607 | 0.00 |
+| noise at Y1, 1 MHz (nV/sqrt(Hz)) | 47.133 | 47.134 | 0.00 |
+| noise at X, 1 MHz (pA/sqrt(Hz)) | 2.2579 | 2.2579 | 0.00 |
+| supply current (uA) | 12.149 | 12.149 | 0.00 |
+| VX at Y = 0.6 V (mV) | 599.93 | 599.93 | 0.00 |
+
+The rows model_alpha and model_bw, and the own stretch rows model_rx, model_rz and model_noise, hold these errors to 10 % at tt. The planted fault model_alpha_high sets alpha 20 % above its fit in the card, and the sign-off run reads spec:model_alpha failed on its copy, because the bench compares the model with the transistors and not with itself.
+
+Each fitted figure was compared once with a bench that the fit does not read, or with a hand calculation, as given in the following table. The bench figures are those of `signoff run signoff/ddcc.toml` at tt at commit 2cb1c55, and `tests/test_model.py` holds the first three comparisons within 2 %.
+
+| Figure | From the card | Compared with | Value |
+|---|---|---|---|
+| bandwidth of beta1 H(s) on a fine grid | 7.271 MHz | ac.bw_x_mhz of the ac bench | 7.223 MHz |
+| noise_y1 | 47.13 nV/sqrt(Hz) | noise.vn_y1_nv of the noise bench | 47.13 nV/sqrt(Hz) |
+| noise_x with the Y1 noise into 2 pF, sqrt(2.189^2 + 0.555^2) | 2.258 pA/sqrt(Hz) | noise.in_x_pa of the noise bench | 2.258 pA/sqrt(Hz) |
+| pole | 2.17 MHz | gm3 / (2 pi CC), the closed-loop pole of a two-stage loop with CC as its only capacitance (Section 9) | 1.79 MHz |
+
+The model is linear and fitted at tt with 2 pF on X. It does not clip at the supplies, its supply current does not carry IX, and it holds no flicker noise, mismatch or corner. With a load on X other than 2 pF the transistor response changes shape (Section 7) while the model keeps it, apart from the pole of rx with the load.
+
+## 13 Open points
 
 The points below are not closed by the schematic and extracted runs.
 
-- At 1.08 V and 125 C, the input devices leave saturation at tt, mos_ss and fs (by 8 mV, 26 mV and 45 mV), although every row still holds there.
-- MP is at the edge of saturation at every corner, and 44 mV into the triode region at sf. This costs 1.2 mV of offset at sf but no row.
+- At 1.08 V and 125 C, the input devices leave saturation at tt, mos_ss and fs (by 8 mV, 26 mV and 45 mV, Section 2), although every row still holds there.
+- MP is at the edge of saturation at every corner. Since MC1 and MCR were widened it has 9 mV to spare at sf and is 8 mV short at mos_sf and -40 C, where it was 44 mV and 50 mV short before (Section 11).
 - MC1 or M8 leaves saturation at the fast-hot end when IX reaches -2 uA or +2 uA, and rx rises to 3.95 kOhm at mos_ff, 125 C and IX = +2 uA (design review, findings V1 and V2).
 - The Z offset current reaches 109 nA over 300 mismatch samples (Section 4), against the stretch bound of 20 nA, which is judged at the corners only. The alpha spread over mismatch has doubled from the first schematic.
-- CC takes 2,028 um2 of MIM, more than the stretch area of 1,500 um2 for the whole block, which is 7,819.8 um2 as drawn (Section 10).
-- The bandwidth figure lies on a shelf of the response and moves by several MHz between close designs (Section 7).
+- CC takes 2,028 um2 of MIM, more than the stretch area of 1,500 um2 for the whole block, which is 7,687.7 um2 as drawn (Section 11).
+- The bandwidth figure lies on a shelf of the response and moves by several MHz between close designs (Section 7). At tt after extraction the shelf lies 0.24 dB above -3 dB (Section 12).
+- The tracking error over +-100 mV at mos_sf and -40 C reads 13.2 mV, 1.8 mV inside its stretch bound (Section 11).
+- The behavioural model is fitted at tt with 2 pF on X only, and it is linear (Section 12).
 - The bias mirror in 2 or 4 rows would put MB and M12 off its axis (miss:primitives:mirror_fold_even_rows); the layout uses 3 rows.
