@@ -15,19 +15,19 @@ SIDES = ("t", "m")
 
 # file: vector names, complex, number of points (0 for any above 10)
 FILES = {
-    "op":         (("idd", "idd", "vx", "vx", "vbias", "vbias"), False, 1),
+    "op":         (("idd_t", "idd_m", "vx_t", "vx_m", "vbias_t", "vbias_m"), False, 1),
     "bias":       (("vbias_t",), False, 3),
-    "ix":         (("iz", "iz", "vx", "vx"), False, 9),
-    "vz":         (("iz", "iz"), False, 3),
-    "y1":         (("vx", "vx"), False, 3),
-    "y2":         (("vx", "vx"), False, 3),
-    "y3":         (("vx", "vx"), False, 3),
-    "ac_x":       (("hx", "hx"), True, 0),
-    "ac_z":       (("hz", "hz"), True, 0),
-    "noise_y1_t": (("inoise",), False, 1),
-    "noise_y1_m": (("inoise",), False, 1),
-    "noise_x_t":  (("inoise",), False, 1),
-    "noise_x_m":  (("inoise",), False, 1),
+    "ix":         (("iz_t", "iz_m", "vx_t", "vx_m"), False, 9),
+    "vz":         (("iz_t", "iz_m"), False, 3),
+    "y1":         (("vx_t", "vx_m"), False, 3),
+    "y2":         (("vx_t", "vx_m"), False, 3),
+    "y3":         (("vx_t", "vx_m"), False, 3),
+    "ac_x":       (("hx_t", "hx_m"), True, 0),
+    "ac_z":       (("hz_t", "hz_m"), True, 0),
+    "noise_y1_t": (("inoise_spectrum",), False, 1),
+    "noise_y1_m": (("inoise_spectrum",), False, 1),
+    "noise_x_t":  (("inoise_spectrum",), False, 1),
+    "noise_x_m":  (("inoise_spectrum",), False, 1),
 }
 
 

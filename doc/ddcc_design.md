@@ -142,7 +142,7 @@ The figures of every row at the five corners are given in the following table. T
 | tracking_wide (mV), stretch | at most 15 | 4.48 | 2.09 | 12.45 | 7.89 | 4.00 |
 | iz_offset (nA), stretch | at most 20 | 0.26 | 0.12 | 0.42 | 0.61 | 0.19 |
 
-The tracking row over 40 mismatch samples at tt reads 3.83 mV as mean plus 3 sigma in the same run, against 15 mV. The area row is measured on the layout (Section 10), and the model rows wait for the Verilog-A model.
+The tracking row over 40 mismatch samples at tt reads 3.83 mV as mean plus 3 sigma in the same run, against 15 mV. The area row is measured on the layout (Section 10), and the model rows waited for the Verilog-A model, which Section 12 describes.
 
 Only the tracking row is judged over mismatch. The dc and ac benches were also run over 300 mismatch samples at tt with `signoff sim signoff/ddcc.toml dc --corner tt --schematic --samples 300` (and the same for ac) at commit 52118a6, with the results in the following table.
 
@@ -277,7 +277,7 @@ The block is 176.6 um by 44.3 um, and `signoff run signoff/ddcc.toml` reports dd
 | crossing_noise_y1_ss_hot_low (nV/sqrt(Hz)) | at most 80 | mos_ss, 125 C, 1.08 V | 68.17 | 68.06 | -0.11 |
 | crossing_peaking_low (dB) | at most 3 | tt, 1.08 V | 0 | 0.008 | +0.008 |
 
-Every binding row is met after extraction, and the run ends OPEN only on the two model rows, which wait for the Verilog-A model. The stretch rows read rx 0.259 kOhm (0.231 on the schematic), rz 1.613 MOhm (1.615), tracking_wide 12.37 mV (12.45), iz_offset 0.57 nA (0.61), crossing_rx_hot 0.563 kOhm (0.533) and crossing_tracking_wide 13.53 mV (13.60).
+Every binding row is met after extraction, and the run ended OPEN only on the two model rows, which waited for the Verilog-A model (Section 12). The stretch rows read rx 0.259 kOhm (0.231 on the schematic), rz 1.613 MOhm (1.615), tracking_wide 12.37 mV (12.45), iz_offset 0.57 nA (0.61), crossing_rx_hot 0.563 kOhm (0.533) and crossing_tracking_wide 13.53 mV (13.60).
 
 The crossings of the architecture (Section 2) were run on the extracted netlist as well, with `signoff run signoff/ddcc_crossings.toml --only spec` on the tree of commit dcc0789, which adds the nine crossing corners of Section 5 to the five. Every binding row holds at all 14 corners: the worst figures are idd 14.52 uA at 1.2 uA of bias current, noise_y1 68.06 nV/sqrt(Hz) and noise_x 2.48 pA/sqrt(Hz) at mos_ss, 125 C and 1.08 V, alpha 0.99955 at mos_ff, 125 C and 1.08 V, bw_x 2.14 MHz at ss_hot, tracking_corners 1.96 mV at sf and peaking 0.28 dB at 0.8 uA of bias current. The stretch rows read rx 0.563 kOhm at mos_ff, 125 C and 1.08 V and tracking_wide 13.53 mV at mos_ss and -40 C, both met. No crossing case misses, so no crossing row is added.
 
@@ -386,7 +386,7 @@ The model is linear and fitted at tt with 2 pF on X. It does not clip at the sup
 
 The points below are not closed by the schematic and extracted runs.
 
-- At 1.08 V and 125 C, the input devices leave saturation at tt, mos_ss and fs (by 8 mV, 26 mV and 45 mV, Section 2), although every row still holds there.
+- At 1.08 V and 125 C, the input devices leave saturation at tt, mos_ss and fs (by 8 mV, 26 mV and 45 mV in Section 2, and by 3 mV, 21 mV and 42 mV in report runs at commit 2cb1c55), although every row still holds there.
 - MP is at the edge of saturation at every corner. Since MC1 and MCR were widened it has 9 mV to spare at sf and is 8 mV short at mos_sf and -40 C, where it was 44 mV and 50 mV short before (Section 11).
 - MC1 or M8 leaves saturation at the fast-hot end when IX reaches -2 uA or +2 uA, and rx rises to 3.95 kOhm at mos_ff, 125 C and IX = +2 uA (design review, findings V1 and V2).
 - The Z offset current reaches 109 nA over 300 mismatch samples (Section 4), against the stretch bound of 20 nA, which is judged at the corners only. The alpha spread over mismatch has doubled from the first schematic.
