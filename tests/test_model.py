@@ -1,11 +1,10 @@
 # =============================================================================
 # test_model.py  DDCC model fit, errors and bench
 # =============================================================================
-import cmath
 import math
 import re
 import subprocess
-from pathlib import Path
+import tomllib
 
 import pytest
 
@@ -155,7 +154,7 @@ def test_check_without_folder_fails(monkeypatch):
 
 # ---- the fit ----------------------------------------------------------------------------
 
-SHAPE = (2.0e6, 4.0e6, 20e6, 8.0e6, 1.5)
+KNOWN_SHAPE = (2.0e6, 4.0e6, 20e6, 8.0e6, 1.5)
 
 
 def synthetic(folder, alpha=(0.97, 0.99), rx=150.0, rz=2e6, betas=(0.99, 1.01, 0.98), vn=50e-9, in_x=3e-12):
@@ -184,7 +183,7 @@ def synthetic(folder, alpha=(0.97, 0.99), rx=150.0, rz=2e6, betas=(0.99, 1.01, 0
     write("op", [0.6], [13e-6], [13e-6], [0.6], [0.6], [0.41], [0.41])
     write("bias", [0.9e-6, 1e-6, 1.1e-6], [0.40, 0.41, 0.42])
     frequency = grid()
-    hx = [betas[0] * model_fit.response(f, *SHAPE) for f in frequency]
+    hx = [betas[0] * model_fit.response(f, *KNOWN_SHAPE) for f in frequency]
     hz = [1 / (1 + 1j * f / 12e6) for f in frequency]
     write("ac_x", frequency, hx, hx, complex_values=True)
     write("ac_z", frequency, hz, hz, complex_values=True)
@@ -208,11 +207,11 @@ def test_fit_hand_worked_case(tmp_path):
     assert parameters["bias_resistance"] == pytest.approx(1e5, rel=1e-6)
     assert parameters["bias_offset"] == pytest.approx(0.31, rel=1e-6)
     assert parameters["supply_gain"] == pytest.approx(12.0, rel=1e-6)
-    shape = tuple(parameters[name] for name in ("pole", "zero", "pole_high", "natural", "quality"))
-    assert shape == pytest.approx(SHAPE, rel=1e-4)
+    shape = tuple(parameters[name] for name in model_fit.SHAPE)
+    assert shape == pytest.approx(KNOWN_SHAPE, rel=1e-4)
     assert parameters["pole_z"] == pytest.approx(12e6, rel=3e-3)
     # 2 pi 1 MHz 2 pF 50 nV 0.99 |H(1 MHz)| drives 0.62 pA into X
-    driven = 2 * math.pi * 1e6 * 2e-12 * 50e-9 * 0.99 * abs(model_fit.response(1e6, *SHAPE))
+    driven = 2 * math.pi * 1e6 * 2e-12 * 50e-9 * 0.99 * abs(model_fit.response(1e6, *KNOWN_SHAPE))
     assert driven == pytest.approx(0.62e-12, rel=0.02)
     assert parameters["noise_x"] == pytest.approx(math.sqrt(3e-12 ** 2 - driven ** 2), rel=1e-6)
     assert parameters["noise_y1"] == pytest.approx(50e-9)
@@ -242,13 +241,12 @@ def test_committed_card_is_the_fit_of_the_fixture(tmp_path):
 # after extraction, are held in tests/fixtures/model/benches.toml.
 
 def bench_figures():
-    import tomllib
     return tomllib.loads((FIXTURE / "benches.toml").read_text())
 
 
 def test_fitted_response_bandwidth_against_ac_bench():
     parameters = card_values(CARD.read_text())
-    shape = tuple(parameters[name] for name in ("pole", "zero", "pole_high", "natural", "quality"))
+    shape = tuple(parameters[name] for name in model_fit.SHAPE)
     frequency = [10 ** (3 + index / 400) for index in range(2001)]
     bandwidth = model_data.bandwidth(frequency, [model_fit.response(f, *shape) for f in frequency])
     assert bandwidth / 1e6 == pytest.approx(bench_figures()["ac"]["bw_x_mhz"], rel=0.02)
@@ -258,7 +256,7 @@ def test_fitted_noise_against_noise_bench():
     parameters = card_values(CARD.read_text())
     figures = bench_figures()["noise"]
     assert parameters["noise_y1"] * 1e9 == pytest.approx(figures["vn_y1_nv"], rel=0.02)
-    shape = tuple(parameters[name] for name in ("pole", "zero", "pole_high", "natural", "quality"))
+    shape = tuple(parameters[name] for name in model_fit.SHAPE)
     driven = 2 * math.pi * 1e6 * 2e-12 * parameters["noise_y1"] * parameters["beta1"] * abs(
         model_fit.response(1e6, *shape))
     total = math.hypot(parameters["noise_x"], driven)

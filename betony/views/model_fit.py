@@ -5,7 +5,6 @@
 bench run and writes them as a .model card.
 """
 import argparse
-import cmath
 import math
 import sys
 from pathlib import Path
@@ -21,6 +20,9 @@ NOISE_FREQUENCY = 1e6
 
 # The response is fitted up to this multiple of the transistor bandwidth.
 FIT_SPAN = 1.5
+
+# parameters of the VX/VY1 response, in the order that response() takes them
+SHAPE = ("pole", "zero", "pole_high", "natural", "quality")
 
 ORDER = ("beta1", "beta2", "beta3", "vx_offset", "pole", "zero", "pole_high", "natural", "quality", "rx",
          "alpha", "iz_short", "rz", "pole_z", "bias_offset", "bias_resistance", "supply_gain",
@@ -49,7 +51,7 @@ def fit_response(frequency, measured, beta1, bandwidth):
             out += [ratio.real, ratio.imag]
         return out
 
-    # pole, zero, second pole, natural frequency, quality
+    # in the order of SHAPE
     start = [bandwidth / 4, bandwidth / 2, 2 * bandwidth, bandwidth, 1]
     result = least_squares(residuals, [math.log10(value) for value in start],
                            method="lm", xtol=1e-12, ftol=1e-12)
@@ -83,7 +85,7 @@ def fit(tables):
     return {
         "beta1": beta1, "beta2": beta2, "beta3": beta3,
         "vx_offset": t.vx - (beta1 - beta2 + beta3) * tables["y1"].scale[1],
-        **dict(zip(("pole", "zero", "pole_high", "natural", "quality"), shape)), "rx": t.rx,
+        **dict(zip(SHAPE, shape)), "rx": t.rx,
         "alpha": alpha, "iz_short": t.iz_zero - t.vz_zero / t.rz, "rz": t.rz, "pole_z": t.bw_z,
         "bias_offset": bias_offset, "bias_resistance": bias_resistance, "supply_gain": supply_gain,
         "noise_y1": t.noise_y1, "noise_x": math.sqrt(t.noise_x ** 2 - driven ** 2),
