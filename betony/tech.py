@@ -20,33 +20,51 @@ GATPOLY = (5, 0)
 CONT = (6, 0)
 METAL1 = (8, 0)
 METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
 PSD = (14, 0)
 VIA1 = (19, 0)
 METAL2 = (10, 0)
 METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
 VIA3 = (49, 0)
 METAL4 = (50, 0)
 METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
 VIA4 = (66, 0)
 NWELL = (31, 0)
 METAL5 = (67, 0)
 METAL5_PIN = (67, 2)
+METAL5_TEXT = (67, 25)
 MIM = (36, 0)
 VMIM = (129, 0)
 TOPVIA1 = (125, 0)
 TOPMETAL1 = (126, 0)
 TOPMETAL1_PIN = (126, 2)
+TOPMETAL1_TEXT = (126, 25)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+TOPMETAL2_PIN = (134, 2)
+TOPMETAL2_TEXT = (134, 25)
 
 # nSD (7/0) is derived by the mask flow as NOT (pSD OR nSD:block) and may be
 # drawn only inside rhigh resistors, so N+ regions are Activ without pSD.
 NSD = (7, 0)
 
+# The kit's LVS deck reads port names from the text purpose only, and the
+# pin purpose carries the pin shape for the abstract, so a port is labelled
+# on both.
 PIN_LAYERS = {
     METAL1: METAL1_PIN, METAL2: METAL2_PIN, METAL3: METAL3_PIN, METAL4: METAL4_PIN,
-    METAL5: METAL5_PIN, TOPMETAL1: TOPMETAL1_PIN,
+    METAL5: METAL5_PIN, TOPMETAL1: TOPMETAL1_PIN, TOPMETAL2: TOPMETAL2_PIN,
+}
+
+TEXT_LAYERS = {
+    METAL1: METAL1_TEXT, METAL2: METAL2_TEXT, METAL3: METAL3_TEXT, METAL4: METAL4_TEXT,
+    METAL5: METAL5_TEXT, TOPMETAL1: TOPMETAL1_TEXT, TOPMETAL2: TOPMETAL2_TEXT,
 }
 
 # ---- rules ------------------------------------------------------------------
@@ -107,6 +125,7 @@ RULES = {
     "TV1.d": 0.42,      # TopMetal1 enclosure of TopVia1 and Vmim
     "TM1.a": 1.64,      # TopMetal1 width
     "TM1.b": 1.64,      # TopMetal1 space
+    "TM2.b": 2.00,      # TopMetal2 space
     "TM2.bR": 5.0,      # TopMetal2 space beside a line wider than 5 um, recommended
     "MIM.a": 1.14,      # MIM width
     "MIM.b": 0.60,      # MIM space

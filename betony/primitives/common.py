@@ -97,11 +97,12 @@ class Canvas:
         return self.box(spec, cx - half, cy - half, cx - half + size, cy - half + size)
 
     def label(self, spec, text, box):
-        """Pin shape and text on the pin purpose of a metal layer."""
+        """Pin shape and text on the pin purpose of a metal, the text again on its text purpose."""
         pin = tech.PIN_LAYERS[spec]
         self.cell.shapes(self.layer(pin)).insert(box)
         center = box.center()
-        self.cell.shapes(self.layer(pin)).insert(kdb.Text(text, kdb.Trans(center.x, center.y)))
+        for purpose in (pin, tech.TEXT_LAYERS[spec]):
+            self.cell.shapes(self.layer(purpose)).insert(kdb.Text(text, kdb.Trans(center.x, center.y)))
 
 
 def contact_centres(low, high, size, space, margin):
