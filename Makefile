@@ -9,11 +9,11 @@ RULE_CASES := $(sort $(wildcard tests/cases/rules/*.toml))
 KIT_DECK   := tests/fixtures/rules/kit_deck.toml
 CONFIGS    := signoff/primitives.toml signoff/ddcc.toml
 
-.PHONY: all requirements grid layouts check-rings layout-rules check-layout-rules rules-compare schematics ddcc model model-fit check-noise table1 signoff pytest test characterise crossings clean
+.PHONY: all requirements grid layouts check-rings layout-rules check-layout-rules rules-compare schematics ddcc lef lef-update check-symbol datasheet model model-fit check-noise table1 signoff pytest test characterise crossings clean
 
 # The main job builds every layout and netlist and checks the rings; the
 # sign-off runs belong to make test, since a fault's copy runs make itself.
-all: requirements check-rings model
+all: requirements check-rings model lef
 
 # ---- Python packages that the project imports ----------------------------------
 requirements: build/.requirements
@@ -64,6 +64,38 @@ ddcc: build/gds/ddcc.gds
 build/gds/ddcc.gds: build/.requirements design/ddcc.toml $(wildcard betony/*.py betony/ddcc/*.py betony/ddcc/*.j2 betony/primitives/*.py)
 	$(PYTHON) -m betony.ddcc.layout design/ddcc.toml -o $@
 
+# ---- DDCC abstract ----------------------------------------------------------------
+# make lef-update copies the built abstract over the committed lef/ddcc.lef,
+# which the sign-off run compares with the build.
+lef: build/lef/ddcc.lef
+
+build/lef/ddcc.lef: build/gds/ddcc.gds design/pins.toml cells/ddcc.spice betony/tech.py betony/checks/layout.py betony/views/pins.py betony/views/lef.py
+	$(PYTHON) -m betony.views.lef build/gds/ddcc.gds --cell ddcc --pins design/pins.toml --spice cells/ddcc.spice -o $@
+
+lef-update: lef
+	mkdir -p lef
+	cp build/lef/ddcc.lef lef/ddcc.lef
+
+# ---- xschem symbol against the subcircuit ------------------------------------------
+check-symbol: schematics
+	$(PYTHON) -m betony.views.symbol xschem/ddcc_tb.sch --symbol xschem/ddcc.sym --spice cells/ddcc.spice --instance xdut --folder build/symbol
+
+# ---- datasheet ------------------------------------------------------------------
+# Outside CI. The three runs are copied into tests/fixtures/datasheet, and the
+# datasheet is written from that copy, so that a test renders it again.
+SCHEMATIC_RUN  := $(SIGNOFF) sim signoff/ddcc.toml op dc ac noise track rz model --schematic --out build/signoff/ddcc_schematic
+CROSSING_RUN   := $(SIGNOFF) run signoff/ddcc_crossings.toml --only spec
+DATASHEET_OWN  := --own doc/ddcc_datasheet.md --own doc/datasheet/ --own tests/fixtures/datasheet/
+
+datasheet: layouts schematics ddcc model lef
+	$(SIGNOFF) run signoff/ddcc.toml
+	$(SCHEMATIC_RUN)
+	$(CROSSING_RUN)
+	$(PYTHON) -m betony.views.datasheet collect --extracted build/signoff/ddcc --schematic build/signoff/ddcc_schematic \
+	  --crossings build/signoff/ddcc_crossings --lef lef/ddcc.lef $(DATASHEET_OWN) -o tests/fixtures/datasheet \
+	  --command "$(SIGNOFF) run signoff/ddcc.toml" --command "$(SCHEMATIC_RUN)" --command "$(CROSSING_RUN)"
+	$(PYTHON) -m betony.views.datasheet render tests/fixtures/datasheet --plots doc/datasheet -o doc/ddcc_datasheet.md
+
 # ---- behavioural model ----------------------------------------------------------
 model: build/osdi/ddcc.osdi
 
@@ -94,7 +126,7 @@ table1: schematics
 	$(PYTHON) -m betony.analysis.table1 cells/ddcc.spice --folder build/table1
 
 # ---- sign-off ------------------------------------------------------------------
-signoff: layouts schematics ddcc model
+signoff: layouts schematics ddcc model lef
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

@@ -2,6 +2,8 @@
 * =============================================================================
 * Peaking is held at IX = -2, 0 and +2 uA, because the output source M9
 * carries 1 uA to 5 uA over that range and its gm sets the second pole.
+* The response with 2 pF at IX = 0 is written to response.dat for the
+* datasheet.
 
 .param cload = 2p
 .param ixdc = 0
@@ -27,6 +29,7 @@ let gain_lf = gain[0]
 meas ac f3db when gain=gain_lf-3 fall=1
 let bw_x_mhz = f3db / 1e6
 print bw_x_mhz
+wrdata response.dat gain
 
 * peaking for both loads and three X currents
 foreach load 0.5p 2p
