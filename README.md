@@ -14,6 +14,7 @@ The project runs on a machine that has the following tools on its path. The Pyth
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the specification rows |
 | Magic, Netgen, KLayout, ngspice 45 | called by `signoff` |
 | OpenVAF | compiles the Verilog-A model of the DDCC |
+| xschem | netlists the DDCC testbench in batch mode for the symbol check |
 | Python 3.11 with the packages of `requirements.txt` | generators and own tests |
 
 The IHP SG13G2 kit is read from `$PDK_ROOT/ihp-sg13g2`.
@@ -24,7 +25,7 @@ The two commands below do all the set-up.
 
 | Command | What it does |
 |---|---|
-| `make` | installs the Python packages of `requirements.txt` (once, behind the stamp `build/.requirements`), builds every primitive layout, the DDCC schematic and the DDCC layout into `build/`, compiles the DDCC's Verilog-A model into `build/osdi/ddcc.osdi`, and runs the ring check on every built layout |
+| `make` | installs the Python packages of `requirements.txt` (once, behind the stamp `build/.requirements`), builds every primitive layout, the DDCC schematic and the DDCC layout into `build/`, compiles the DDCC's Verilog-A model into `build/osdi/ddcc.osdi`, writes its LEF abstract into `build/lef/ddcc.lef`, and runs the ring check on every built layout |
 | `make test` | does the same set-up, runs the own tests (pytest), the ring check and the own LU.b and wide-metal measurements on every built layout, the noise model of equations (3) and (5) against the schematic's .noise (`make check-noise`), and then `signoff run` on each configuration |
 
 `make` leaves the sign-off runs to `make test`, because a planted fault of `signoff/ddcc.toml` builds its patched copy with `make`. CI calls `bash .ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`. The own measurements fail `make test` when a layout breaks LU.b or a wide-metal spacing rule, and when the committed report `doc/layout_rules.md` differs from the layouts just built, which `make layout-rules` writes again. Outside CI, `make rules-compare` runs the kit's DRC deck on the rule cases of `tests/cases/rules/` and records what it reports in `tests/fixtures/rules/kit_deck.toml`, `make characterise` prints the DDCC operating point and noise tables of the design note, `make table1` runs the width sweeps of the noise study (`doc/noise_study.md`) beside the reference paper's Table 1, `make crossings` measures the primitive and DDCC rows between the sign-off corners (the crossings of architecture Section 2), `make model-fit` refits the DDCC model card `models/ddcc_fit.inc` from the model bench at tt on the extracted netlist and keeps the bench's vectors in `tests/fixtures/model`, and `make grid` rewrites the primitive cases, their benches and `signoff/primitives.toml` from `betony/primitives/grid.py`.
@@ -48,13 +49,26 @@ A configuration is signed off only when the last line of `signoff run` reads SIG
 | `betony/primitives/` | `mos`, `pair`, `mirror`, `ptap_ring`, `nwell_ring`, `cmim_array`, the case builder and the parameter grid |
 | `betony/checks/` | guard ring enclosure check, the own LU.b and wide-metal measurements, and the drawing of their rule cases |
 | `betony/ddcc/` | DDCC schematic renderer, layout generator (`layout.py`) and its operating-point and noise report |
-| `betony/views/` | fit of the DDCC model card and the model bench's error script |
+| `betony/views/` | pin table reader, LEF writer, xschem symbol check, datasheet, fit of the DDCC model card and the model bench's error script |
 | `models/` | Verilog-A model of the DDCC (`ddcc.va`) and its generated card (`ddcc_fit.inc`) |
+| `design/pins.toml` | direction, use, nominal value and range of every DDCC pin, read by the LEF writer and the datasheet |
+| `xschem/`, `lef/` | DDCC symbol and testbench, and the generated LEF abstract |
 | `betony/analysis/` | noise model of the reference paper's equations (3) and (5), and the Table 1 width sweeps |
 | `betony/spice.py` | ngspice runs with the kit's models, shared by the report, the studies and the tests |
 | `design/ddcc.toml` | DDCC device sizes in unit fingers, read by both the schematic renderer and the layout generator |
 | `cells/ddcc.spice` | DDCC schematic, generated from the sizing file |
 | `benches/primitives/`, `benches/ddcc/` | ngspice benches held by the specification rows, and the study bench `bw_z.sp` |
 | `signoff/` | configurations, locked limits and the pending list |
-| `doc/` | primitive note, DDCC design note, noise study, generated layout rule report, design review table and CI budget |
-| `tests/` | pytest tests, with case inputs in `tests/cases/`, the kit deck's record, the paper's Table 1 directions and the model bench's vectors in `tests/fixtures/` and planted faults in `tests/faults/` |
+| `doc/` | DDCC datasheet and its plots, primitive note, DDCC design note, noise study, generated layout rule report, design review table and CI budget |
+| `tests/` | pytest tests, with case inputs in `tests/cases/`, the kit deck's record, the paper's Table 1 directions, the model bench's vectors and the datasheet's run data in `tests/fixtures/` and planted faults in `tests/faults/` |
+
+## 5 Hand-over views
+
+A designer who takes the DDCC over uses the four views in the following table. The sign-off run compares the committed LEF with the one just built, and `make test` renders the datasheet again from its committed run data and compares both.
+
+| View | File | Made by |
+|---|---|---|
+| xschem symbol and testbench | `xschem/ddcc.sym`, `xschem/ddcc_tb.sch` | drawn in xschem; `make check-symbol` netlists the testbench and compares the instance's pins with the ports of `cells/ddcc.spice` |
+| LEF abstract | `lef/ddcc.lef` | `make lef` writes `build/lef/ddcc.lef` from the built GDS, and `make lef-update` copies it over the committed file |
+| Verilog-A model | `models/ddcc.va`, `models/ddcc_fit.inc` | `make model` compiles it, and `make model-fit` refits the card |
+| Datasheet | `doc/ddcc_datasheet.md`, `doc/datasheet/*.svg` | `make datasheet` runs the sign-off, schematic and crossing runs, copies what it needs into `tests/fixtures/datasheet` and renders the datasheet from that copy |
