@@ -289,3 +289,21 @@ def test_committed_datasheet_figure_equals_its_csv():
     assert float(table_line(text, "noise_y1")[8]) == pytest.approx(max(noise), rel=1e-4)
     worst = [value for value in values if value.row == "bw_x" and value.where == "ss_hot"]
     assert float(table_line(text, "bw_x")[9]) == pytest.approx(worst[0].value, rel=1e-4)
+
+
+# ---- rerun difference ------------------------------------------------------------
+
+def test_rerun_difference_by_hand(run):
+    replace(run / "crossings.csv", "idd,tt,12.5,", "idd,tt,12.625,")
+    inputs = load(run)
+    assert datasheet.rerun_difference(inputs, datasheet.crossing_rows(inputs)) == pytest.approx(1.0)
+
+
+def test_rerun_difference_leaves_out_small_figures(run):
+    replace(run / "extracted.csv", "noise_y1,tt,50.0,", "noise_y1,tt,0.79,")
+    replace(run / "crossings.csv", "noise_y1,tt,50.0,", "noise_y1,tt,0.5,")
+    inputs = load(run)
+    assert datasheet.rerun_difference(inputs, datasheet.crossing_rows(inputs)) == 0
+    replace(run / "extracted.csv", "noise_y1,tt,0.79,", "noise_y1,tt,0.81,")
+    inputs = load(run)
+    assert datasheet.rerun_difference(inputs, datasheet.crossing_rows(inputs)) == pytest.approx(100 * 0.31 / 0.81)

@@ -46,6 +46,7 @@ PLOT_CORNERS = ("noise_y1", "bw_x")
 PLOT_SAMPLED = "tracking"
 PLOT_SIZE = (6.4, 3.2)
 HISTOGRAM_BINS = 66
+SMALL = 0.01        # a figure under this fraction of its bound is left out of the rerun difference
 
 
 class DatasheetError(ValueError):
@@ -581,6 +582,23 @@ def crossing_table(inputs, rows):
     return lines
 
 
+def rerun_difference(inputs, rows):
+    """Largest difference in percent between the crossing run and the sign-off run at the
+    sign-off corners, over the worst values that are at least 1 % of their bound."""
+    largest = 0.0
+    for corner in inputs.corners:
+        for row in rows:
+            pair = [[value.value for value in values if value.row == row.name and value.where == corner.name]
+                    for values in (inputs.extracted, inputs.crossings)]
+            if not all(pair):
+                raise DatasheetError(f"row {row.name}: no value at {corner.name} in both runs")
+            first, second = (worst(row, values) for values in pair)
+            scale = max(abs(bound) for bound in (row.low, row.high) if bound is not None)
+            if abs(first) >= SMALL * scale:
+                largest = max(largest, 100 * abs(second - first) / abs(first))
+    return largest
+
+
 def render(inputs, plots, link, cell="ddcc"):
     """The datasheet's text; the plots are written into plots."""
     run = inputs.run
@@ -626,7 +644,7 @@ def render(inputs, plots, link, cell="ddcc"):
         "It holds VX = VY1 - VY2 + VY3 at its low-impedance terminal and copies the X current to Z "
         "(IZ = IX), from a 1.2 V supply and a bias current of 1 uA. "
         f"The figures below were made at {state} by {commands}, and collected by `make datasheet`. "
-        f"The sign-off run (signoff {inputs.report.version}) ended {inputs.report.verdict}.",
+        f"The sign-off run (signoff {inputs.report.version}) ended SIGNOFF {inputs.report.verdict}.",
         "## 1 Pins",
         "The pins are given in the following table, in the port order of the subcircuit. "
         "Currents are positive into the pin.",
@@ -652,7 +670,9 @@ def render(inputs, plots, link, cell="ddcc"):
         "## 4 Crossings",
         "The rows measured at every corner are given in the following table at each corner of the crossing run, "
         "after extraction, each cell the worst value that its bench printed there. The last line is the "
-        "crossing run's status of the row over all its corners.",
+        "crossing run's status of the row over all its corners. The crossing run extracts and simulates the "
+        "layout again, and at the five sign-off corners its figures differ from those of Section 3 by at most "
+        f"{rerun_difference(inputs, crossing):.2g} %, leaving out figures under 1 % of their bound.",
         table(["Corner", *[f"{row.name} ({row.unit})" if row.unit else row.name for row in crossing]],
               crossing_table(inputs, crossing)),
         f"![noise_y1 and bw_x at every corner]({link}/corners.svg)",
