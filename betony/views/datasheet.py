@@ -15,11 +15,10 @@ import shutil
 import statistics
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from betony.views.pins import PinError, read_pins, subckt_ports
+from betony.views.pins import PinError, load_toml, read_pins, subckt_ports
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
 SAMPLE = re.compile(r"^(\S+)_sample_(\d+)$")
@@ -98,21 +97,27 @@ def number(text, where):
     return value
 
 
-def read_values(path, netlist):
-    """Every line of a values.csv that signoff wrote, all of one netlist."""
+def read_csv(path, header):
+    """(place, record) of every line after the header, each with as many fields."""
     try:
-        text = Path(path).read_text()
+        records = list(csv.reader(Path(path).read_text().splitlines()))
     except FileNotFoundError as error:
         raise DatasheetError(f"{path}: no such file") from error
-    records = list(csv.reader(text.splitlines()))
-    if not records or records[0] != HEADER:
-        raise DatasheetError(f"{path}: the first line is not {','.join(HEADER)}")
-    values = []
+    if not records or records[0] != header:
+        raise DatasheetError(f"{path}: the first line is not {','.join(header)}")
+    lines = []
     for number_, record in enumerate(records[1:], start=2):
         where = f"{path}, line {number_}"
-        if len(record) != len(HEADER):
-            raise DatasheetError(f"{where}: {len(record)} fields, expected {len(HEADER)}")
-        row, place, value, unit, found = record
+        if len(record) != len(header):
+            raise DatasheetError(f"{where}: {len(record)} fields, expected {len(header)}")
+        lines.append((where, record))
+    return lines
+
+
+def read_values(path, netlist):
+    """Every line of a values.csv that signoff wrote, all of one netlist."""
+    values = []
+    for where, (row, place, value, unit, found) in read_csv(path, HEADER):
         if found != netlist:
             raise DatasheetError(f"{where}: netlist '{found}', expected '{netlist}'")
         if not row or not place:
@@ -124,13 +129,7 @@ def read_values(path, netlist):
 
 
 def read_toml(path):
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError as error:
-        raise DatasheetError(f"{path}: no such file") from error
-    except tomllib.TOMLDecodeError as error:
-        raise DatasheetError(f"{path}: not valid TOML ({error})") from error
+    return load_toml(path, DatasheetError)
 
 
 def read_config(path, root="."):
@@ -193,35 +192,19 @@ def read_report(path):
 
 def read_samples(path):
     """netlist -> list of the sampled figure, in sample order."""
-    try:
-        records = list(csv.reader(Path(path).read_text().splitlines()))
-    except FileNotFoundError as error:
-        raise DatasheetError(f"{path}: no such file") from error
-    if not records or records[0] != ["netlist", "sample", "value"]:
-        raise DatasheetError(f"{path}: the first line is not netlist,sample,value")
     samples = {}
-    for number_, record in enumerate(records[1:], start=2):
-        if len(record) != 3:
-            raise DatasheetError(f"{path}, line {number_}: {len(record)} fields, expected 3")
-        samples.setdefault(record[0], []).append(number(record[2], f"{path}, line {number_}"))
+    for where, (netlist, _, value) in read_csv(path, ["netlist", "sample", "value"]):
+        samples.setdefault(netlist, []).append(number(value, where))
     return samples
 
 
 def read_response(path):
     """corner -> (frequencies, gain in dB)."""
-    try:
-        records = list(csv.reader(Path(path).read_text().splitlines()))
-    except FileNotFoundError as error:
-        raise DatasheetError(f"{path}: no such file") from error
-    if not records or records[0] != ["corner", "frequency_hz", "gain_db"]:
-        raise DatasheetError(f"{path}: the first line is not corner,frequency_hz,gain_db")
     response = {}
-    for number_, record in enumerate(records[1:], start=2):
-        if len(record) != 3:
-            raise DatasheetError(f"{path}, line {number_}: {len(record)} fields, expected 3")
-        frequencies, gains = response.setdefault(record[0], ([], []))
-        frequencies.append(number(record[1], f"{path}, line {number_}"))
-        gains.append(number(record[2], f"{path}, line {number_}"))
+    for where, (corner, frequency, gain) in read_csv(path, ["corner", "frequency_hz", "gain_db"]):
+        frequencies, gains = response.setdefault(corner, ([], []))
+        frequencies.append(number(frequency, where))
+        gains.append(number(gain, where))
     return response
 
 

@@ -30,15 +30,19 @@ def subckt_ports(path, cell):
     return ports
 
 
-def read_pins(path, cell, ports):
-    """The pin table of cell, one dict per port in the order of ports."""
+def load_toml(path, error_class=PinError):
     try:
         with open(path, "rb") as handle:
-            table = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError as error:
-        raise PinError(f"{path}: no such file") from error
+        raise error_class(f"{path}: no such file") from error
     except tomllib.TOMLDecodeError as error:
-        raise PinError(f"{path}: not valid TOML ({error})") from error
+        raise error_class(f"{path}: not valid TOML ({error})") from error
+
+
+def read_pins(path, cell, ports):
+    """The pin table of cell, one dict per port in the order of ports."""
+    table = load_toml(path)
     pins = table.get(cell)
     if not isinstance(pins, dict):
         raise PinError(f"{path}: no pins of cell {cell}")
