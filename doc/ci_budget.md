@@ -5,7 +5,20 @@
 
 CI must end within 60 minutes on a 2-core machine, and the plan holds it to 50. Every step is timed on a fresh clone under `taskset -c 0,1`, so that an 8-core development machine shows what a 2-core CI machine will take.
 
-## 1 Behavioural model
+## 1 Hand-over views
+
+The figures below come from one run of `bash .ci/run` on a fresh clone of commit 89ff5fe (LEF abstract, xschem symbol and datasheet), with the locked files beside it, an empty HOME and the packages already installed, under `taskset -c 0,1`. `make` now writes the LEF abstract, pytest netlists the xschem testbench and renders the datasheet again from its run data, and the DDCC sign-off adds the lef and rebuilt checks.
+
+| Step | Command | Target | Measured |
+|---|---|---|---|
+| pytest | `python3 -m pytest -q tests` (630 tests, 2 expected failures) | 5 min | 38 s |
+| signoff primitives | `signoff run signoff/primitives.toml`, longest item (DRC) as printed, faults 5 s | 5 min | 15 s |
+| signoff ddcc | `signoff run signoff/ddcc.toml`, items as printed: spec 103 s, faults 20 s, drc 12 s, pex 5 s, lvs 1 s, lef and rebuilt under 1 s | 15 min | 141 s |
+| whole `bash .ci/run` | | 50 min | 193 s |
+
+The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF PASS for the DDCC (faults 5 of 5). `make datasheet` runs outside CI and took 101 s on all eight cores of the development machine at commit 10db967, for the sign-off run, the schematic run and the crossing run together.
+
+## 2 Behavioural model
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit 0b40b81 (Verilog-A model, its bench and fault, and the widened MC1 and MCR), with the locked files beside it, an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. `make` now compiles the model with OpenVAF, and the DDCC sign-off runs the model bench at tt, the crossing row at mos_sf and -40 C, and a fifth planted fault.
 
@@ -18,7 +31,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF PASS for the DDCC (faults 5 of 5). The crossings (`make crossings`) run outside CI and ended with exit status 0 at commit 2cb1c55, the DDCC part taking 68 s for its specification item under `taskset -c 0-3`. `make model-fit` runs outside CI as well.
 
-## 2 Noise model
+## 3 Noise model
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit a3ef5bb (noise model, its planted fault and the Table 1 study), with the locked files beside it, an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. `make test` now runs the noise model against the schematic's .noise, and the DDCC sign-off runs it again in the copy of its fourth planted fault.
 
@@ -32,7 +45,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF OPEN for the DDCC (faults 4 of 4), on its two model rows. The Table 1 sweeps (`make table1`) run outside CI and took 35 s with two jobs under `taskset -c 2,3`, once every ngspice run was held to one thread.
 
-## 3 Own rule measurements
+## 4 Own rule measurements
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit d573d3a (own LU.b and wide-metal measurements, the rule cases and the substrate-tie fault), with the locked files beside it, an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. `make test` now measures every built layout with the own rule scripts and compares the committed report, and the primitive sign-off runs a second planted fault.
 
@@ -46,7 +59,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF OPEN for the DDCC, on its two model rows. The comparison of the rule cases with the kit's deck (`make rules-compare`) runs outside CI and took 8 s on all cores of the development machine.
 
-## 4 Extracted DDCC
+## 5 Extracted DDCC
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit dcc0789 (DDCC layout, extracted sign-off and three planted faults), with an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. The clone had no copy of the locked files beside it, so the lock check of both configurations read N/A in this run; CI runs it with them in place. The DDCC sign-off now runs DRC, LVS and extraction with resistors and capacitors on the layout, every bench on the extracted netlist, and the three planted faults, each on a patched copy that is rebuilt with `make` or `make ddcc`.
 
@@ -59,7 +72,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0 and SIGNOFF OPEN for the DDCC, on its two model rows. The DDCC figure of 108 s is the wall time of `signoff run signoff/ddcc.toml` run alone under `taskset -c 0,1` on the same tree, with other runs on the other cores of the development machine. The faults check run alone (`--only faults`) took 175 s, because it first runs the specification on the clean copy, which a whole run has already done. The DDCC crossings on the extracted netlist (`signoff run signoff/ddcc_crossings.toml --only spec`, part of `make crossings`) run outside CI and took 124 s under `taskset -c 2,3`.
 
-## 5 Crossing rows of the DDCC
+## 6 Crossing rows of the DDCC
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit f129e76 (replica cascode bias and the DDCC crossing rows), with the locked files beside it, an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. The DDCC sign-off now runs the six crossing rows on top of its six benches at five corners and 40 tracking samples.
 
@@ -72,7 +85,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0. The DDCC crossings (`make crossings`, signoff/ddcc_crossings.toml) run outside CI and took 33 s on all cores of the development machine.
 
-## 6 Step 3 figures
+## 7 Step 3 figures
 
 The figures below were measured on a fresh clone of commit b7b3d96 (mirror, cap array, parameter grid and ring check), with the locked files beside it, in the same way as the earlier steps. The primitive sign-off now holds 13 cases, the mirror and cap benches and the planted ring fault.
 
@@ -89,7 +102,7 @@ The figures below were measured on a fresh clone of commit b7b3d96 (mirror, cap 
 
 The whole of `bash .ci/run` on the same clone, with an empty HOME and the packages already installed, took 73 s under `taskset -c 0,1` and ended with exit status 0. The crossings of the primitives (`make crossings`) run outside CI and took 12 s.
 
-## 7 Step 2 figures
+## 8 Step 2 figures
 
 The figures below were measured on a fresh clone of commit 085d0cb (DDCC schematic, benches and schematic sign-off), on an AMD EPYC machine restricted to cores 0 and 1. The Python packages were installed into a new virtual environment without the pip cache, so that the pip figure includes the downloads that a new machine needs.
 
@@ -105,7 +118,7 @@ The figures below were measured on a fresh clone of commit 085d0cb (DDCC schemat
 
 The whole of `bash .ci/run` on the same clone, with an empty HOME and the packages already installed, took 57 s under `taskset -c 0,1` and ended with exit status 0.
 
-## 8 Step 1 figures
+## 9 Step 1 figures
 
 The step 1 figures were measured in the same way on a fresh clone of commit 15f9c03.
 
@@ -117,6 +130,6 @@ The step 1 figures were measured in the same way on a fresh clone of commit 15f9
 | signoff primitives | 24 s |
 | whole `bash .ci/run` | 32 s |
 
-## 9 Method
+## 10 Method
 
 Each step was run alone with `/usr/bin/time -f "%e s" taskset -c 0,1 COMMAND` from the root of the clone. The sign-off runs include every check of the configuration, with DRC, LVS with Magic and Netgen, extraction, the primitive benches and the planted ring fault for the primitives, and the DDCC benches on its schematic. Later steps add a row for each bench or configuration that they bring.
