@@ -3,7 +3,7 @@
      ========================================================================= -->
 # DDCC design note
 
-The DDCC realises VX = VY1 - VY2 + VY3 and IZ = IX from a 1.2 V supply and a 1 uA bias current. It keeps the topology of the reference paper (Noise Minimization in CMOS Current Mode Circuits That Employ Differential Input Stage, Section III, Fig. 2): two NMOS pairs with crossed drains, a PMOS mirror load, and matched PMOS sources for X and Z. The sizes live in `design/ddcc.toml`, and `cells/ddcc.spice` is rendered from it by `python3 -m betony.ddcc.schematic`. The figures of Sections 2 to 9 were measured on the schematic of commit 52118a6, and Section 10 gives the layout and the figures after extraction. MC1 and MCR were then widened six times to hold the tracking error at mos_sf and -40 C (Section 11). Sections 2 to 10 were not rerun after that change, and their tables give MC1 with 2 fingers and MCR with 1. Section 12 describes the behavioural model.
+The DDCC realises VX = VY1 - VY2 + VY3 and IZ = IX from a 1.2 V supply and a 1 uA bias current. It keeps the topology of the reference paper (Noise Minimization in CMOS Current Mode Circuits That Employ Differential Input Stage, Section III, Fig. 2): two NMOS pairs with crossed drains, a PMOS mirror load, and matched PMOS sources for X and Z. The sizes live in `design/ddcc.toml`, and `cells/ddcc.spice` is rendered from it by `python3 -m betony.ddcc.schematic`. The figures of Sections 2 to 9 were measured on the schematic of commit 52118a6, and Section 10 gives the layout and the figures after extraction. MC1 and MCR were then widened six times to hold the tracking error at mos_sf and -40 C (Section 11). Sections 2 to 10 were not rerun after that change, and their tables give MC1 with 2 fingers and MCR with 1. Section 12 describes the behavioural model. The signed-off figures, with the pins, the corners and the plots, are collected in the DDCC datasheet (`doc/ddcc_datasheet.md`), which `make datasheet` writes.
 
 ## 1 Design
 
