@@ -14,13 +14,18 @@ class PinError(ValueError):
     pass
 
 
-def subckt_ports(path, cell):
-    """Ports of the subcircuit cell in a SPICE file, in order."""
+def spice_text(path, error_class=PinError):
+    """A SPICE file with its continuation lines joined."""
     try:
         text = Path(path).read_text()
     except FileNotFoundError as error:
-        raise PinError(f"{path}: no such file") from error
-    text = re.sub(r"\n\+", " ", text)
+        raise error_class(f"{path}: no such file") from error
+    return re.sub(r"\n[ \t]*\+", " ", text)
+
+
+def subckt_ports(path, cell):
+    """Ports of the subcircuit cell in a SPICE file, in order."""
+    text = spice_text(path)
     found = re.findall(rf"^\.subckt\s+{re.escape(cell)}\s+([^\n]*)$", text, re.M | re.I)
     if len(found) != 1:
         raise PinError(f"{path}: {len(found)} subcircuits named {cell}, expected one")

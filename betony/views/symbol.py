@@ -9,7 +9,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from betony.views.pins import PinError, subckt_ports
+from betony.views.pins import PinError, spice_text, subckt_ports
 
 PIN_LAYER = "5"
 GROUND_NETS = ("0", "gnd")
@@ -71,11 +71,7 @@ def netlist(schematic, folder, rcfile=None, name=None, timeout=120):
 
 def instance_line(path, instance):
     """The line of one instance in a SPICE netlist, continuation lines joined."""
-    try:
-        text = Path(path).read_text()
-    except FileNotFoundError as error:
-        raise SymbolError(f"{path}: no such netlist") from error
-    text = re.sub(r"\n[ \t]*\+", " ", text)
+    text = spice_text(path, SymbolError)
 
     missing = re.search(rf"^\*+\s*{re.escape(instance)}\s.*IS MISSING", text, re.M | re.I)
     if missing:
