@@ -7,13 +7,13 @@ SIGNOFF ?= signoff
 CASES      := $(sort $(wildcard tests/cases/primitives/*.toml))
 RULE_CASES := $(sort $(wildcard tests/cases/rules/*.toml))
 KIT_DECK   := tests/fixtures/rules/kit_deck.toml
-CONFIGS    := signoff/primitives.toml signoff/ddcc.toml
+CONFIGS    := signoff/primitives.toml signoff/ddcc.toml signoff/column.toml
 
-.PHONY: all requirements grid layouts check-rings layout-rules check-layout-rules rules-compare schematics ddcc lef lef-update check-symbol datasheet model model-fit check-noise table1 signoff pytest test characterise crossings clean
+.PHONY: all requirements grid layouts check-rings layout-rules check-layout-rules rules-compare schematics column column-hand rw-deck ddcc lef lef-update check-symbol datasheet model model-fit check-noise table1 signoff pytest test characterise crossings clean
 
 # The main job builds every layout and netlist and checks the rings; the
 # sign-off runs belong to make test, since a fault's copy runs make itself.
-all: requirements check-rings model lef
+all: requirements check-rings model lef column
 
 # ---- Python packages that the project imports ----------------------------------
 requirements: build/.requirements
@@ -55,8 +55,26 @@ rules-compare: requirements
 # ---- DDCC schematic from its sizing file --------------------------------------
 schematics: cells/ddcc.spice
 
-cells/ddcc.spice: build/.requirements design/ddcc.toml betony/ddcc/schematic.py betony/ddcc/ddcc.spice.j2
+cells/ddcc.spice: build/.requirements design/ddcc.toml betony/schematic.py betony/templates/instances.j2 betony/ddcc/schematic.py betony/ddcc/ddcc.spice.j2
 	$(PYTHON) -m betony.ddcc.schematic design/ddcc.toml -o $@
+
+# ---- bitcell and column schematics from their sizing file ---------------------
+COLUMN_CELLS := cells/bitcell.spice cells/cim_column.spice
+
+column: $(COLUMN_CELLS)
+
+$(COLUMN_CELLS) &: build/.requirements design/column.toml betony/schematic.py betony/templates/instances.j2 \
+    betony/column/schematic.py betony/column/bitcell.spice.j2 betony/column/cim_column.spice.j2
+	$(PYTHON) -m betony.column.schematic design/column.toml --bitcell cells/bitcell.spice --column cells/cim_column.spice
+
+# The write-and-read and margin decks are written by their generator;
+# make test fails when the committed decks differ from it.
+rw-deck:
+	$(PYTHON) -m betony.column.patterns --rw benches/column/rw.sp --margins benches/column/margins.sp
+
+# Read-port hand figures of the column note, outside CI.
+column-hand: requirements
+	$(PYTHON) -m betony.column.hand design/column.toml
 
 # ---- DDCC layout from the same sizing file --------------------------------------
 ddcc: build/gds/ddcc.gds
@@ -129,7 +147,7 @@ table1: schematics
 	$(PYTHON) -m betony.analysis.table1 cells/ddcc.spice --folder build/table1
 
 # ---- sign-off ------------------------------------------------------------------
-signoff: layouts schematics ddcc model lef
+signoff: layouts schematics column ddcc model lef
 	@for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
 	  $(SIGNOFF) run $$config || exit 1; \

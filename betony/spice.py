@@ -1,9 +1,11 @@
 # =============================================================================
 # spice.py  ngspice runs with the kit's models
 # =============================================================================
+import math
 import os
 import re
 import subprocess
+from dataclasses import dataclass
 from pathlib import Path
 
 from betony import tech
@@ -111,3 +113,43 @@ def scale_width(line, factor):
     if not match:
         raise SpiceError(f"no width in um on the line '{line}'")
     return WIDTH.sub(f" w={float(match.group(1)) * factor:.6g}u", line, count=1)
+
+
+# ---- wrdata output ---------------------------------------------------------------
+
+@dataclass
+class Table:
+    scale: list
+    columns: list
+
+
+def read_wrdata(path, count, complex_values=False, points=0, least=10):
+    """One wrdata file: a scale column before each vector (two for complex).
+
+    points is the exact row count the deck writes, or 0 for at least least rows.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: missing")
+    width = 3 if complex_values else 2
+    scale, columns = [], [[] for _ in range(count)]
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            fields = [float(field) for field in line.split()]
+        except ValueError:
+            raise SpiceError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
+        if len(fields) != count * width or not all(math.isfinite(field) for field in fields):
+            raise SpiceError(f"{path}:{number}: expected {count * width} finite numbers, read {line.strip()!r}")
+        scale.append(fields[0])
+        for index in range(count):
+            value = fields[index * width + 1:index * width + width]
+            columns[index].append(complex(*value) if complex_values else value[0])
+    if not scale:
+        raise SpiceError(f"{path}: empty")
+    if points and len(scale) != points:
+        raise SpiceError(f"{path}: {len(scale)} points, the bench writes {points}")
+    if not points and len(scale) < least:
+        raise SpiceError(f"{path}: only {len(scale)} points")
+    return Table(scale, columns)

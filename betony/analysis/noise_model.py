@@ -14,7 +14,7 @@ from pathlib import Path
 
 from betony import spice
 from betony.ddcc import report
-from betony.ddcc.schematic import ROOT
+from betony.schematic import ROOT
 
 BENCH = ROOT / "benches" / "ddcc" / "noise.sp"
 PENDING = ROOT / "signoff" / "pending"

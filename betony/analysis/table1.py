@@ -14,7 +14,7 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 from betony import spice
-from betony.ddcc.schematic import ROOT
+from betony.schematic import ROOT
 
 PAPER = ROOT / "tests" / "fixtures" / "noise" / "table1.toml"
 BENCHES = ROOT / "benches" / "ddcc"

@@ -10,7 +10,7 @@ import tomllib
 from pathlib import Path
 
 from betony import spice
-from betony.ddcc.schematic import ROOT
+from betony.schematic import ROOT
 
 LIMITS = ROOT / "signoff" / "ddcc.limits.toml"
 FINGER = re.compile(r"^X(\w+?)_(\d+) (.+?) (sg13_lv_[np]mos) ", re.M)

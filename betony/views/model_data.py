@@ -9,6 +9,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+from betony import spice
 from betony.spice import SpiceError
 
 SIDES = ("t", "m")
@@ -36,12 +37,6 @@ class ModelDataError(SpiceError):
 
 
 @dataclass
-class Table:
-    scale: list
-    columns: list
-
-
-@dataclass
 class Side:
     alpha: list          # (IZ - IZ at IX = 0) / IX at the eight nonzero points
     iz_zero: float       # IZ at IX = 0, A
@@ -61,32 +56,11 @@ class Side:
 
 
 def read_table(path, count, complex_values, points):
-    """One wrdata file: a scale column before each vector (two for complex)."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelDataError(f"{path}: missing")
-    width = 3 if complex_values else 2
-    scale, columns = [], [[] for _ in range(count)]
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            fields = [float(field) for field in line.split()]
-        except ValueError:
-            raise ModelDataError(f"{path}:{number}: not a row of numbers: {line.strip()!r}") from None
-        if len(fields) != count * width or not all(math.isfinite(field) for field in fields):
-            raise ModelDataError(f"{path}:{number}: expected {count * width} finite numbers, read {line.strip()!r}")
-        scale.append(fields[0])
-        for index in range(count):
-            value = fields[index * width + 1:index * width + width]
-            columns[index].append(complex(*value) if complex_values else value[0])
-    if not scale:
-        raise ModelDataError(f"{path}: empty")
-    if points and len(scale) != points:
-        raise ModelDataError(f"{path}: {len(scale)} points, the bench writes {points}")
-    if not points and len(scale) < 10:
-        raise ModelDataError(f"{path}: only {len(scale)} points")
-    return Table(scale, columns)
+    """One wrdata file of the bench, with the point count it writes."""
+    try:
+        return spice.read_wrdata(path, count, complex_values, points)
+    except SpiceError as error:
+        raise ModelDataError(str(error)) from None
 
 
 def read_folder(folder):

@@ -1,0 +1,97 @@
+# =============================================================================
+# test_dot.py  endpoint-line arithmetic and the mismatch model of the dot error
+# =============================================================================
+import math
+
+import pytest
+
+from betony.column import dot
+from betony.column.dot import DotError
+
+
+def line(step=0.025, start=0.4):
+    return {product: [start + product * step] for product in range(17)}
+
+
+def test_straight_line_has_no_error():
+    samples = line()
+    assert dot.lsb(samples) == pytest.approx(0.025)
+    assert dot.error_lsb(samples) == pytest.approx(0, abs=1e-9)
+    assert dot.monotone(samples) == 1
+
+
+def test_known_worst_error():
+    samples = line()
+    samples[5] = [samples[5][0] + 0.3 * 0.025, samples[5][0] - 0.1 * 0.025]
+    assert dot.error_lsb(samples) == pytest.approx(0.3)
+
+
+@pytest.mark.parametrize("first,second", [(0.2, 0.45), (0.45, 0.2)])
+def test_worst_error_in_both_orders(first, second):
+    samples = line()
+    samples[3] = [samples[3][0] + first * 0.025]
+    samples[11] = [samples[11][0] - second * 0.025]
+    assert dot.error_lsb(samples) == pytest.approx(0.45)
+
+
+def test_error_just_past_half_step():
+    samples = line()
+    samples[8] = [samples[8][0] + 0.501 * 0.025]
+    assert dot.error_lsb(samples) > 0.5
+
+
+@pytest.mark.parametrize("low", [0, 15])
+def test_non_monotone_pair_at_each_end(low):
+    samples = line()
+    samples[low] = samples[low] + [samples[low + 1][0] + 0.001]
+    assert dot.monotone(samples) == 0
+
+
+@pytest.mark.parametrize("step", [0.0, -0.025])
+def test_zero_or_negative_step_fails(step):
+    with pytest.raises(DotError, match="not positive"):
+        dot.error_lsb(line(step=step))
+
+
+@pytest.mark.parametrize("damage,message", [
+    ("missing", "no sample at dot products"),
+    ("empty", "no sample"),
+    ("nan", "finite"),
+    ("range", "outside 0 to 16"),
+])
+def test_missing_or_garbled_sample_fails(damage, message):
+    samples = line()
+    if damage == "missing":
+        del samples[7]
+    elif damage == "empty":
+        samples[7] = []
+    elif damage == "nan":
+        samples[7] = [math.nan]
+    else:
+        samples[17] = [1.0]
+    with pytest.raises(DotError, match=message):
+        dot.error_lsb(samples)
+
+
+def test_model_without_mismatch_is_exact():
+    assert max(dot.ramp_errors(0.0, 10, 1)) == pytest.approx(0, abs=1e-12)
+
+
+def test_model_against_bridge_estimate():
+    # the error at d = 8 of a 16-step bridge has sigma 2 sigma_unit in steps,
+    # so the worst over the ramp lies near 3 sigma_unit on average
+    errors = dot.ramp_errors(0.05, 4000, 1)
+    mean = sum(errors) / len(errors)
+    assert 0.12 < mean < 0.17
+    assert dot.mean_plus_3sigma(errors) == pytest.approx(0.30, abs=0.02)
+
+
+def test_model_scales_with_sigma():
+    small = dot.mean_plus_3sigma(dot.ramp_errors(0.03, 4000, 1))
+    large = dot.mean_plus_3sigma(dot.ramp_errors(0.06, 4000, 1))
+    assert large / small == pytest.approx(2, rel=0.05)
+
+
+def test_negative_sigma_fails():
+    with pytest.raises(DotError):
+        dot.ramp_errors(-0.01, 10, 1)
