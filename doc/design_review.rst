@@ -9,8 +9,9 @@ betony-conveyor design review
 The betony-conveyor DDCC and its 16-row compute-in-memory column read-out were
 planned in the architecture before any design work. The tables below hold the
 findings of the plan review (R1 to R9), of a second review of the plan
-(S1 and S2), of a review of the replica cascode bias (V1 to V5) and of a
-review of the extracted DDCC (E1). Each finding names the case that fails, its severity, the change
+(S1 and S2), of a review of the replica cascode bias (V1 to V5), of a
+review of the extracted DDCC (E1) and of the column review (C1 to C3, and
+B1 from the column's own write-and-read bench). Each finding names the case that fails, its severity, the change
 made to the plan, and the run that closes it. A finding is closed when the run
 named in its row passes. Step numbers refer to the order of work in the
 architecture, Section 11.
@@ -387,3 +388,72 @@ point between the corners. Its finding is given in the following table.
        Section 11).
      - Stretch row ``crossing_tracking_wide_sf_cold`` in signoff/ddcc.toml.
      - Closed
+
+---------------------------------------------
+5 Findings of the column review
+---------------------------------------------
+
+The column review ran its own benches on a first-cut column before the
+column was designed. Its findings, and one finding about the project's
+write-and-read bench, are given in the following table. The column design
+note gives the runs in full.
+
+.. list-table:: Column review findings
+   :header-rows: 1
+   :widths: 12 7 30 27 20 16
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - C1 Row drivers powered from VIN never raise the input lines
+     - high
+     - VIN lies at 0.27 V to 0.35 V over the corners, below the threshold of a
+       driver PMOS, so an inverter powered from VIN raises a line in
+       subthreshold only. An all-one vector after an all-zero one fails
+       dot_error and monotone at tt.
+     - Each input line is driven from VIN through an NMOS pass device gated by
+       the 1.2 V input bit, with an NMOS to vss gated by the inverted bit
+       (architecture, Section 6.2).
+     - The dot bench's latest-switching integration with sixteen rising
+       lines, and ``dot.line_error_mv``.
+     - Open, step 8 (read-out and dot bench).
+   * - C2 The dot bench depends on the solver tolerances
+     - high
+     - At the kit's default tolerances sixteen read ports at fixed terminal
+       voltages drift 1 % to 4 % below their DC current over a transient,
+       0.3 to 0.9 LSB at d = 16.
+     - reltol = 1e-5, abstol = 1e-15 and chgtol = 1e-18 in every column bench.
+       The port, rw and margin benches carry them from this step. A bench
+       figure compares the column current after a long hold with a DC
+       operating point.
+     - ``dot.hold_error_pct`` and its own row of 0.3 %.
+     - Open, step 8. The options alone are in place.
+   * - C3 One word line cannot write six of the eight patterns
+     - high
+     - With one word line every write stores the same bit in all sixteen
+       cells, and a checkerboard reads back with 8 wrong bits.
+     - cim_column has sixteen word lines, wl[0] to wl[15], and the rw bench
+       writes and reads each row on its own.
+     - ``rw.errors`` of 0 at the five corners on the schematic in
+       ``signoff run signoff/column.toml`` at d2b60c7.
+     - Closed on the schematic. The row is held again after extraction in
+       step 7.
+   * - B1 The rw bench reads a symmetric read-unstable cell correctly
+     - medium
+     - With access devices of 0.6/0.13 um against pull-downs of 0.15/0.5 um,
+       a cell written to 1 does not hold it in read condition at fs, so the
+       butterfly has no lobe there. Yet every read of the rw bench returned
+       the written bit at tt and fs. The symmetric cell settles near its
+       metastable point while the word line is high, and the falling bitline
+       restores the stored bit, so no deterministic transient shows the
+       failure that mismatch would cause in silicon.
+     - The read static noise margin is held by an own row (``read_snm``, at
+       least 100 mV, six times its mismatch sigma), and the planted fault
+       weakens one pull-down only, so that the cell is asymmetric and a read
+       of a stored 0 flips it.
+     - Rows ``read_snm`` and ``write_read``, and the fault ``read_unstable``
+       in signoff/column.toml.
+     - Closed on the schematic.

@@ -1,0 +1,236 @@
+# Bitcell and column design note
+
+The column stores sixteen weights in sixteen bitcells stacked along the
+column line cl. Each bitcell is a 6T latch written through its word line and
+the bitline pair, with a read port of two NMOS in series from cl to vss. The
+read port sinks the unit current IU when the stored bit q and the row's input
+line are both high. The high level of an input line is VIN, set by a replica
+of the read port at 16 IU, so that IU does not depend on the thresholds of the
+corner. The DDCC holds cl at the reference and integrates the column current,
+which is the dot product of the weights and the input bits.
+
+## 1 Cells and sizes
+
+design/column.toml sizes the bitcell, and `make column` renders
+cells/bitcell.spice and cells/cim_column.spice from it through the shared
+renderer betony/schematic.py, which also renders the DDCC. The devices are
+given in the following table.
+
+| Device | Function | Type | W/L (um) | Gate |
+|---|---|---|---|---|
+| MN1, MN2 | latch pull-downs | sg13_lv_nmos | 0.3/0.13 | qb, q |
+| MP1, MP2 | latch pull-ups | sg13_lv_pmos | 0.15/0.13 | qb, q |
+| MA1, MA2 | access, bl to q and blb to qb | sg13_lv_nmos | 0.15/0.13 | wl |
+| MRQ | read select, source at vss | sg13_lv_nmos | 0.2/0.13 | q |
+| MRI | read input, drain at cl | sg13_lv_nmos | 0.2/10 | in |
+
+The ports of the two cells are given in the following table.
+
+| Cell | Ports, in order |
+|---|---|
+| bitcell | wl bl blb in cl vdd vss |
+| cim_column | wl[0] to wl[15], bl, blb, in[0] to in[15], cl, vdd, vss |
+
+Each row has its own word line, so that every row can be written on its own
+(review finding C3). The input device sits at the top of the read port, with
+its drain on cl. A replica port with its input joined to cl is then a
+diode whose gate voltage includes the drop across MRQ, and that drop is the
+same in the column's ports, which carry the same current.
+
+## 2 Read-port sizing by hand
+
+The input device sets IU at the gate voltage VIN, so its size decides the
+overdrive, the off current and the matching of the unit currents. The unit
+current sigma over mean is the root sum of squares of three terms of the
+kit's mismatch model (its NMOS coefficients are 3.9 mV um for the threshold,
+0.5 % um for the mobility and 4 nm for the width):
+
+- threshold: gm/ID times 3.9 mV over the square root of W L,
+- width: 4 nm over W, which does not fall with the length,
+- mobility: 0.5 % over the square root of W L.
+
+The gm/ID, threshold and gate capacitance of the device alone at 100 nA, with
+its drain at 0.6 V, are given in the following table
+(`python3 -m betony.column.hand design/column.toml`, run by `make column-hand`
+at d2b60c7). The dot error is the mean plus 3 sigma of the worst
+endpoint-line error of the all-ones pattern with 0 to 16 inputs, over 4000
+draws of betony/column/dot.py with that sigma.
+
+| Corner | VGS at IU (mV) | VTH (mV) | Overdrive (mV) | gm/ID (1/V) | ID at VGS = 0 (% of IU) | Cgg (fF) | Sigma (%) | Dot error (LSB) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 349.9 | 170.6 | 179.3 | 10.31 | 0.027 | 15.1 | 3.49 | 0.209 |
+| ss_hot | 381.3 | 149.8 | 231.5 | 7.76 | 0.213 | 14.6 | 2.95 | 0.176 |
+| ff_cold | 308.0 | 156.4 | 151.6 | 12.66 | 0.008 | 15.9 | 4.04 | 0.242 |
+| sf | 381.8 | 200.6 | 181.2 | 10.22 | 0.010 | 14.9 | 3.47 | 0.208 |
+| fs | 318.1 | 140.7 | 177.4 | 10.40 | 0.073 | 15.3 | 3.51 | 0.210 |
+
+At tt the three terms are 2.84 %, 2.00 % and 0.35 %. Three sizes were
+compared at tt with the same command on edited copies of the sizing file, as
+given in the following table.
+
+| Input device (um) | Overdrive (mV) | gm/ID (1/V) | Cgg (fF) | Sigma (%) | Dot error (LSB) |
+|---|---|---|---|---|---|
+| 0.15/4 | 128.3 | 13.09 | 4.2 | 7.14 | 0.427 |
+| 0.15/6 | 162.4 | 11.21 | 6.7 | 5.35 | 0.320 |
+| 0.2/10 | 179.3 | 10.31 | 15.1 | 3.49 | 0.209 |
+
+The 0.15/4 um device misses the overdrive of 0.15 V and leaves 0.07 LSB of
+margin. At 0.15 um the width term alone is 2.67 %, whatever the length, so
+the chosen device is 0.2 um wide and 10 um long. It holds the overdrive at
+every corner (151.6 mV at ff_cold is the least) and draws at most 0.21 % of
+IU with its input at 0 V (ss_hot).
+
+Its gate costs charge on VIN. Sixteen lines rising together take about
+16 x 15.1 fF x 0.35 V = 85 fC, which shares about 70 mV of VIN with a 1 pF
+decoupling capacitor at once. The replica restores it with a time constant of
+about 1 pF / (1.6 uA x 10.3 /V) = 61 ns, within the 0.5 us reset.
+
+### 2.1 Budget of the dot error over mismatch
+
+The locked row dot_error_mc allows 0.5 LSB of mean plus 3 sigma over 40
+samples. The budget keeps 0.2 LSB of it for the error that mismatch does not
+cause (the rising lines, VIN's recovery, the hold drift of finding C2 and the
+DDCC's nonlinearity) and for the scatter of a 40-sample estimate, which is
+about 0.02 LSB at these sigmas. Mismatch of the unit currents may therefore
+take 0.3 LSB, and by the model of Section 2 that is a sigma of 5.0 % (0.299 LSB
+over 4000 draws). The own row port_sigma holds the simulated sigma to 5 %.
+The design's 3.49 % by hand gives 0.209 LSB, a margin of 0.29 LSB to the
+limit, or 0.09 LSB after the reserve.
+
+The review estimated 0.42 LSB at 0.15/4 um and 0.30 LSB at 0.15/6 um, and
+this model gives 0.427 and 0.320 LSB at those sizes.
+
+## 3 Read-port bench
+
+benches/column/port.sp holds sixteen bitcells as the replica, their inputs and
+column lines joined at VIN and fed 16 IU, and three more bitcells on column
+lines at 0.6 V: one holding 1 with its input at VIN, one holding 1 with its
+input at 0 V and one holding 0 with its input at VIN. Every cell is held in
+its state by a high word line and driven bitlines, so that the operating
+point needs no initial condition. The figures on the schematic are given in
+the following table beside the hand figures of Section 2
+(`signoff run signoff/column.toml` at d2b60c7).
+
+| Corner | IU (nA) | Input at 0 V (% of IU) | Hand, ID at VGS = 0 (% of IU) | q at 0 (% of IU) | VIN (mV) | Hand, VGS at IU (mV) |
+|---|---|---|---|---|---|---|
+| tt | 103.04 | 0.026 | 0.027 | 0.0019 | 353.2 | 349.9 |
+| ss_hot | 102.24 | 0.208 | 0.213 | 0.0143 | 384.6 | 381.3 |
+| ff_cold | 104.13 | 0.0076 | 0.008 | 0.0005 | 311.5 | 308.0 |
+| sf | 102.58 | 0.0098 | 0.010 | 0.0004 | 384.7 | 381.8 |
+| fs | 103.51 | 0.070 | 0.073 | 0.0059 | 321.8 | 318.1 |
+
+VIN lies 2.9 mV to 3.7 mV above the device's VGS alone, which is the drop across
+MRQ and the replica's lower drain voltage. IU reads 2 % to 4 % above 100 nA,
+because the column's ports see 0.6 V on their drains against VIN in the
+replica, and that gain error is common to every row.
+
+Over 40 mismatch samples at tt the unit current reads 97.5 nA to 109.5 nA,
+a sigma over mean of 3.27 % (row port_sigma), against 3.49 % by hand. The
+replica's own mismatch adds the square root of 1 + 1/16 to the bench's
+figure, and it is common to the column. The own rows are given in the
+following table.
+
+| Row | Figure | Bound | Corners | Worst on the schematic |
+|---|---|---|---|---|
+| port_sigma | port.iu_na, sigma over mean of 40 samples | at most 5 % | tt | 3.27 % |
+| port_unit | port.iu_na | 90 nA to 110 nA | all five | 102.24 nA (ss_hot) to 104.13 nA (ff_cold) |
+| port_off_input | port.off_in_pct | at most 1 % | all five | 0.208 % (ss_hot) |
+| port_off_weight | port.off_q_pct | at most 1 % | all five | 0.0143 % (ss_hot) |
+
+The unit current is held within 10 % of 100 nA, so that 16 IU stays inside
+the DDCC's 2 uA range with the integrator's LSB near its baseline.
+
+## 4 Write and read-back
+
+benches/column/rw.sp is written by betony/column/patterns.py, which holds the
+eight patterns and the timing, and `make rw-deck` writes it again. Each
+pattern is written row by row and then read back row by row, in slots of
+10 ns. A write drives the bitlines to the bit and its complement and raises
+the word line for 5 ns. A read precharges both bitlines to VDD for 3 ns,
+releases them, raises the word line for 5 ns and strobes the pair 0.1 ns
+before the word line falls. Each bitline carries 20 fF for the sense input
+and wiring. betony/column/rw_check.py compares the pair at every strobe, as
+a sense amplifier of 50 mV offset would, and rw.errors counts the cells of a
+pattern with a wrong read. Every input line is low, and cl sits at 0.6 V.
+
+The patterns, row 0 first, are given in the following table.
+
+| Pattern | Bits |
+|---|---|
+| zeros | 0000000000000000 |
+| ones | 1111111111111111 |
+| checker_even | 1010101010101010 |
+| checker_odd | 0101010101010101 |
+| upper_half | 0000000011111111 |
+| lower_half | 1111111100000000 |
+| single_row | 0000000001000000 |
+| random (fixed) | 1011001110001101 |
+
+Beside the pattern test, in the same transient, two bitcells with the word
+line high and both bitlines at VDD have q and then qb forced from 0 V to VDD
+over 1 us, which traces the read butterfly. A third cell is written to 1 and
+then sees bl fall from VDD to 0 V over 1 us with blb at VDD. The read static
+noise margin is the side of the largest square in the smaller lobe of the
+butterfly, taken along the 45 degree diagonal between crossings of the two
+curves (betony/column/margins.py). The write margin is the bl voltage at
+which q falls below qb. benches/column/margins.sp holds the margin cells
+alone, for the mismatch study.
+
+The figures on the schematic are given in the following table
+(`signoff run signoff/column.toml` at d2b60c7).
+
+| Corner | rw.errors | Read SNM (mV) | Write margin (mV) |
+|---|---|---|---|
+| tt | 0 | 227.7 | 401.6 |
+| ss_hot | 0 | 224.0 | 401.9 |
+| ff_cold | 0 | 223.4 | 410.3 |
+| sf | 0 | 255.5 | 337.5 |
+| fs | 0 | 201.2 | 463.0 |
+
+### 4.1 Bounds of the margins
+
+A margin must stay positive under mismatch for every bit. The margin bench
+was run over mismatch on the sizing committed at d2b60c7
+(`signoff sim signoff/column.toml margins --corner tt --samples 300`, and 100
+samples at each other corner). The sigma of the read SNM was 13.1 mV at tt
+and at most 14.9 mV (ff_cold), and that of the write margin 26.0 mV at tt and
+at most 25.3 mV elsewhere. The least sample read 147.7 mV of SNM (fs) and
+269.9 mV of write margin (sf).
+
+The own rows hold each margin at six of its worst sigmas, which leaves a
+failing fraction near 1e-9 a cell: read_snm at least 100 mV (6 x 14.9 mV =
+89 mV) and write_margin at least 160 mV (6 x 26.0 mV = 156 mV). The design
+meets them by 101 mV and 177 mV at its worst corners.
+
+### 4.2 Read-stability fault
+
+The fault read_unstable (tests/faults/read_unstable.patch, build
+`make column`) moves MN1 into a group of its own at 0.15/6 um. The lobe on
+the side where q holds 0 shrinks below 1 mV, and at fs a read of a stored 0
+flips the cell, so spec:write_read fails. `signoff run signoff/column.toml`
+at d2b60c7 catches it.
+
+A symmetric fault did not fail the bench. With access devices of
+0.6/0.13 um against pull-downs of 0.15/0.5 um, a cell written to 1 did not
+hold it in read condition at fs, yet every read returned the written bit at
+tt and fs. The cell settles near its metastable point while the word line is
+high, and the falling bitline restores the stored bit, so a deterministic
+transient cannot show the loss that mismatch would cause. The read_snm row
+holds that case instead (design review, finding B1).
+
+## 5 Run time
+
+The column benches carry reltol = 1e-5, abstol = 1e-15 and chgtol = 1e-18
+(finding C2). With them the rw transient of 2.56 us took 4.2 minutes on one
+core at tt in the sign-off run at d2b60c7. On a one-pattern trial at tt, the
+same reltol with the kit's default abstol and chgtol cut the time points from
+16,900 to 4,800, so most of the time goes to those two. The bench reads each
+row once: on the planted fault at fs, a two-pattern trial found the same 24
+wrong bits with one read a row as with two, at two thirds of the cost.
+
+## 6 Open items
+
+The bitcell and column layouts, their extraction and the read-out's dot and
+dotmc benches are not built yet (issues of steps 7 and 8), so the rows are
+held on the schematic only, and drc, lvs and pex have nothing to judge. The
+crossings of architecture Section 2 are not run on the column yet.
