@@ -39,3 +39,14 @@ def test_device_figures_at_tt(root, tmp_path):
     assert 0.3 < values["vgs"] < 0.4
     assert values["vgs"] - values["vth"] > 0.15
     assert values["off"] < 0.01 * hand.UNIT_CURRENT
+
+
+def test_run_without_figures_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(hand.spice, "run", lambda deck, folder: "vgs = 0.35\nnot a figure\n")
+    with pytest.raises(spice.SpiceError, match="printed no"):
+        hand.device("tt", 0.2, 10.0, tmp_path)
+
+
+def test_unknown_sizing_fails(tmp_path, capsys):
+    assert hand.main([str(tmp_path / "absent.toml")]) == 1
+    assert "not found" in capsys.readouterr().err
