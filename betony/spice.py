@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -33,6 +34,25 @@ def kit_folder():
 def library_lines(mos, cap="cap_typ"):
     kit = kit_folder()
     return f".lib {kit}/models/cornerMOSlv.lib {mos}\n.lib {kit}/models/cornerCAP.lib {cap}\n"
+
+
+def read_corners(path):
+    """Model and capacitor libraries and temperature of each corner of a limits file."""
+    try:
+        with open(path, "rb") as handle:
+            limits = tomllib.load(handle)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SpiceError(f"{path}: corners not readable ({error})") from error
+    corners = {}
+    for corner in limits.get("corner", []):
+        try:
+            corners[corner["name"]] = (f"mos_{corner['process']}", f"cap_{corner.get('cap', 'typ')}",
+                                       corner["temp"])
+        except KeyError as error:
+            raise SpiceError(f"{path}: corner without {error}") from error
+    if not corners:
+        raise SpiceError(f"{path}: no corner")
+    return corners
 
 
 def bench_body(path):

@@ -52,3 +52,11 @@ def test_bench_deck_with_own_control(tmp_path, monkeypatch):
     deck = spice.bench_deck(bench, "cells.spice", control="tran 1n 10n\n")
     assert deck.endswith("v1 a 0 1\n.control\ntran 1n 10n\n.endc\n.end\n") and "\nop\n" not in deck
     assert spice.bench_deck(bench, "cells.spice").endswith("v1 a 0 1\n.control\nop\n.endc\n.end\n")
+
+
+# ---- corners of a limits file ---------------------------------------------------------
+
+def test_column_corners_follow_the_locked_limits(root):
+    corners = spice.read_corners(root / "signoff/column.limits.toml")
+    assert corners == spice.read_corners(root / "signoff/ddcc.limits.toml")
+    assert corners["ss_hot"] == ("mos_ss", "cap_wcs", 125)

@@ -15,11 +15,10 @@ from pathlib import Path
 from betony import spice
 from betony.column import dot
 from betony.column.schematic import read_sizing
-from betony.ddcc.report import read_corners
 from betony.primitives.common import ParameterError
 from betony.schematic import ROOT
 
-CORNERS = read_corners(ROOT / "signoff/column.limits.toml")
+CORNERS = spice.read_corners(ROOT / "signoff/column.limits.toml")
 UNIT_CURRENT = 100e-9
 COLUMN_LINE = 0.6
 COEFFICIENTS = {"delvto": "sg13g2_lv_nmos_delvto_mm", "factuo": "sg13g2_lv_nmos_factuo_mm",

@@ -6,7 +6,6 @@ import math
 import re
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 from betony import spice
@@ -58,22 +57,10 @@ class ReportError(spice.SpiceError):
 
 
 def read_corners(path=LIMITS):
-    """Model and capacitor libraries and temperature of each locked corner."""
     try:
-        with open(path, "rb") as handle:
-            limits = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise ReportError(f"{path}: corners not readable ({error})") from error
-    corners = {}
-    for corner in limits.get("corner", []):
-        try:
-            corners[corner["name"]] = (f"mos_{corner['process']}", f"cap_{corner.get('cap', 'typ')}",
-                                       corner["temp"])
-        except KeyError as error:
-            raise ReportError(f"{path}: corner without {error}") from error
-    if not corners:
-        raise ReportError(f"{path}: no corner")
-    return corners
+        return spice.read_corners(path)
+    except spice.SpiceError as error:
+        raise ReportError(str(error)) from None
 
 
 CORNERS = read_corners()
