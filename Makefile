@@ -164,9 +164,10 @@ characterise: schematics
 	$(PYTHON) -m betony.ddcc.report cells/ddcc.spice --corner tt --corner ss_hot --corner ff_cold
 	$(PYTHON) -m betony.ddcc.report cells/ddcc.spice --track --corner ff_cold --corner tt
 
-crossings: layouts schematics ddcc model
+crossings: layouts schematics column ddcc model
 	$(SIGNOFF) run signoff/primitives_crossings.toml --only spec
 	$(SIGNOFF) run signoff/ddcc_crossings.toml --only spec
+	$(SIGNOFF) run signoff/column_crossings.toml --only spec
 
 clean:
 	rm -rf build

@@ -228,9 +228,37 @@ same reltol with the kit's default abstol and chgtol cut the time points from
 row once: on the planted fault at fs, a two-pattern trial found the same 24
 wrong bits with one read a row as with two, at two thirds of the cost.
 
-## 6 Open items
+## 6 Crossings
+
+The crossings of architecture Section 2 were run on the schematic with
+`signoff run signoff/column_crossings.toml --only spec` on the sizing of
+e9769f0 (`make crossings` runs it). For the bias tolerance, the column's bias
+is the unit current, so the port bench ran at 80 nA and 120 nA. The worst
+figures are given in the following table.
+
+| Row | Worst at a crossing | Where | Bound |
+|---|---|---|---|
+| write_read | 0 wrong bits | every crossing | 0 |
+| port_off_input | 3.37 % | mos_ff, 125 C, 1.2 V and 1.08 V | at most 1 % |
+| port_off_weight | 0.82 % | mos_ff, 125 C | at most 1 % |
+| port_unit | 82.8 nA and 123.2 nA | 80 nA and 120 nA of IU | 90 nA to 110 nA |
+| read_snm | 163.3 mV | mos_ff, 125 C, 1.08 V | at least 100 mV |
+| write_margin | 344.7 mV | mos_ss, 125 C, 1.08 V | at least 160 mV |
+
+Two cases miss. At mos_ff and 125 C VIN falls to 258 mV, and the input
+device's leakage at VGS = 0 rises to 3.37 % of IU. The stretch row
+crossing_port_off_input_ff_hot in signoff/column.toml holds the case, and
+signoff/pending lists it as a miss. For the all-ones pattern the leakage of
+the rows whose input is low is linear in the dot product, so the endpoint
+line removes it. Other patterns can carry up to 16 x 3.4 % = 0.54 LSB at that
+condition, outside the corners at which the dot rows are held. At 80 nA and
+120 nA of unit current the port follows the reference, as it must, and only
+the band of port_unit about the 100 nA baseline misses. That case is listed
+as a miss too.
+
+## 7 Open items
 
 The bitcell and column layouts, their extraction and the read-out's dot and
 dotmc benches are not built yet (issues of steps 7 and 8), so the rows are
 held on the schematic only, and drc, lvs and pex have nothing to judge. The
-crossings of architecture Section 2 are not run on the column yet.
+crossings are run on the schematic only.
