@@ -33,16 +33,19 @@ build/.primitives: build/.requirements $(CASES) $(wildcard betony/*.py betony/pr
 	$(PYTHON) -m betony.primitives.cases $(CASES) --gds build/gds
 	@touch $@
 
+# The column is drawn under logic rules, with tie rows and no ring.
+RINGED := $(patsubst tests/cases/primitives/%.toml,build/gds/%.gds,$(CASES)) build/gds/ddcc.gds
+
 check-rings: layouts ddcc
-	$(PYTHON) -m betony.checks.ring build/gds/*.gds
+	$(PYTHON) -m betony.checks.ring $(RINGED)
 
 # ---- own LU.b and wide-metal measurements ------------------------------------------
 # make test fails when doc/layout_rules.md differs from the layouts just built;
 # make layout-rules writes it again.
-layout-rules: layouts ddcc
+layout-rules: layouts ddcc column
 	$(PYTHON) -m betony.checks.rules --report doc/layout_rules.md --kit-deck $(KIT_DECK) build/gds/*.gds
 
-check-layout-rules: layouts ddcc
+check-layout-rules: layouts ddcc column
 	$(PYTHON) -m betony.checks.rules --report doc/layout_rules.md --kit-deck $(KIT_DECK) --check build/gds/*.gds
 
 # The kit's deck on the rule cases, outside CI. The cases break rules on
@@ -58,14 +61,19 @@ schematics: cells/ddcc.spice
 cells/ddcc.spice: build/.requirements design/ddcc.toml betony/schematic.py betony/templates/instances.j2 betony/ddcc/schematic.py betony/ddcc/ddcc.spice.j2
 	$(PYTHON) -m betony.ddcc.schematic design/ddcc.toml -o $@
 
-# ---- bitcell and column schematics from their sizing file ---------------------
+# ---- bitcell and column schematics and layouts from their sizing file ------------
 COLUMN_CELLS := cells/bitcell.spice cells/cim_column.spice
+COLUMN_GDS   := build/gds/bitcell.gds build/gds/cim_column.gds
 
-column: $(COLUMN_CELLS)
+column: $(COLUMN_CELLS) $(COLUMN_GDS)
 
 $(COLUMN_CELLS) &: build/.requirements design/column.toml betony/schematic.py betony/templates/instances.j2 \
     betony/column/schematic.py betony/column/bitcell.spice.j2 betony/column/cim_column.spice.j2
 	$(PYTHON) -m betony.column.schematic design/column.toml --bitcell cells/bitcell.spice --column cells/cim_column.spice
+
+$(COLUMN_GDS) &: build/.requirements design/column.toml betony/tech.py betony/primitives/common.py \
+    betony/primitives/route.py betony/column/schematic.py betony/column/layout.py
+	$(PYTHON) -m betony.column.layout design/column.toml --bitcell build/gds/bitcell.gds --column build/gds/cim_column.gds
 
 # The write-and-read and margin decks are written by their generator;
 # make test fails when the committed decks differ from it.

@@ -217,7 +217,10 @@ def test_post_script_prints_figures(tmp_path, capsys):
     write_table(tmp_path / "write.dat", time * 1e-6 + patterns.WRITE_RAMP[0] * 1e-9 - 1e-8, bitline, q, qb)
     assert rw_check.main([str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed["errors"] == "1"
+    assert printed == {"errors": "1"}
+    assert rw_check.main([str(tmp_path), "--margins"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"snm_read_mv", "write_margin_mv"}
     assert 300 < float(printed["snm_read_mv"]) < 600
     assert float(printed["write_margin_mv"]) == pytest.approx(400, abs=5)
 

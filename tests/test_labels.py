@@ -7,6 +7,8 @@ import klayout.db as kdb
 import pytest
 
 from betony import tech
+from betony.column import layout as column_layout
+from betony.column.schematic import BITCELL_PORTS, column_ports
 from betony.ddcc import layout as ddcc_layout
 from betony.ddcc.schematic import PORTS
 from betony.primitives import cases
@@ -18,11 +20,15 @@ CASES = sorted((ROOT / "tests/cases/primitives").glob("*.toml"))
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    """Every case and the DDCC built into GDS files, as name -> (path, ports)."""
+    """Every case, the DDCC and the column cells built into GDS files, as name -> (path, ports)."""
     folder = tmp_path_factory.mktemp("gds")
     assert cases.main([str(path) for path in CASES] + ["--gds", str(folder)]) == 0
     assert ddcc_layout.main([str(ROOT / "design/ddcc.toml"), "-o", str(folder / "ddcc.gds")]) == 0
-    result = {"ddcc": (folder / "ddcc.gds", PORTS.split())}
+    assert column_layout.main([str(ROOT / "design/column.toml"), "--bitcell", str(folder / "bitcell.gds"),
+                               "--column", str(folder / "cim_column.gds")]) == 0
+    result = {"ddcc": (folder / "ddcc.gds", PORTS.split()),
+              "bitcell": (folder / "bitcell.gds", BITCELL_PORTS.split()),
+              "cim_column": (folder / "cim_column.gds", column_ports(16).split())}
     for path in CASES:
         result[path.stem] = (folder / f"{path.stem}.gds", subckt_ports(path.with_suffix(".spice"), path.stem))
     return result
@@ -73,11 +79,11 @@ def drop_text(layout, spec, port):
 # ---- built layouts ---------------------------------------------------------------
 
 def test_every_cell_is_built(built):
-    assert len(built) == len(CASES) + 1
+    assert len(built) == len(CASES) + 3
     assert built["ddcc"][1] == ["y1", "y2", "y3", "x", "z", "ibias", "vdd", "vss"]
 
 
-@pytest.mark.parametrize("name", ["ddcc"] + [path.stem for path in CASES])
+@pytest.mark.parametrize("name", ["ddcc", "bitcell", "cim_column"] + [path.stem for path in CASES])
 def test_every_port_is_labelled_on_pin_and_text(built, name):
     path, ports = built[name]
     assert unpaired(read(path), ports) == []

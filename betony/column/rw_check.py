@@ -2,7 +2,8 @@
 # rw_check.py  post script of the write-and-read bench
 # =============================================================================
 """Reads the vectors that benches/column/rw.sp wrote in $SIGNOFF_DIR and
-prints the wrong bits, the read static noise margin and the write margin.
+prints the wrong bits, or with --margins those of benches/column/margins.sp
+and prints the read static noise margin and the write margin.
 """
 import argparse
 import os
@@ -42,14 +43,13 @@ def wrong_bits(time, bitline, complement, reads):
     return len(wrong)
 
 
-def figures(folder, margins_only=False):
+def figures(folder, margins=False):
     folder = Path(folder)
     if not folder.is_dir():
         raise SpiceError(f"{folder}: no such run folder")
-    result = []
-    if not margins_only:
+    if not margins:
         rw = spice.read_wrdata(folder / "rw.dat", 2)
-        result.append(("errors", wrong_bits(rw.scale, *rw.columns, patterns.reads())))
+        return [("errors", wrong_bits(rw.scale, *rw.columns, patterns.reads()))]
     butterfly = spice.read_wrdata(folder / "butterfly.dat", 4)
     time = numpy.asarray(butterfly.scale)
     # the bounds are widened by a part in 1e6, so that the ends of the sweep stay in
@@ -58,14 +58,14 @@ def figures(folder, margins_only=False):
     margin = static_noise_margin((q_forced, qb_out), (q_out, qb_forced))
     write = spice.read_wrdata(folder / "write.dat", 3)
     trip = write_trip(write.scale, *write.columns, patterns.WRITE_RAMP[0] * 1e-9)
-    return result + [("snm_read_mv", 1e3 * margin), ("write_margin_mv", 1e3 * trip)]
+    return [("snm_read_mv", 1e3 * margin), ("write_margin_mv", 1e3 * trip)]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="the bench's run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--margins", action="store_true", help="the margin bench, which has no pattern test")
+    parser.add_argument("--margins", action="store_true", help="the margin bench rather than the pattern test")
     args = parser.parse_args(argv)
     if not args.folder:
         print("rw_check: no run folder and no SIGNOFF_DIR", file=sys.stderr)

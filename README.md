@@ -38,7 +38,7 @@ A configuration is signed off only when the last line of `signoff run` reads SIG
 |---|---|
 | `signoff/primitives.toml` | transistor, pair, mirror and cap_cmim array cases in their guard rings (`tests/cases/primitives/`), generated with the grid, and the planted ring and substrate-tie faults |
 | `signoff/ddcc.toml` | the DDCC layout (`build/gds/ddcc.gds`): DRC, LVS, extraction with resistors and capacitors, every specification row on the extracted netlist, the Verilog-A model against the extracted netlist at tt, three planted layout and sizing faults, the planted noise-model fault and the planted model fault |
-| `signoff/column.toml` | the bitcell and 16-row column schematics (`cells/bitcell.spice`, `cells/cim_column.spice`, rendered from `design/column.toml` by `make column`): the read-port and write-and-read benches at the five corners and over mismatch at tt, and the planted read-stability fault; the layouts are not drawn yet |
+| `signoff/column.toml` | the bitcell and 16-row column (`cells/bitcell.spice`, `cells/cim_column.spice` and their layouts in `build/gds/`, drawn from `design/column.toml` by `make column`): DRC, LVS and extraction, the read-port, margin and write-and-read benches on the extracted netlists at the five corners and over mismatch at tt, and the planted read-stability fault |
 | `signoff/primitives_crossings.toml` | the primitive rows at the crossings of the operating conditions, run outside CI |
 | `signoff/ddcc_crossings.toml` | the DDCC rows at the same crossings and at 0.8 uA and 1.2 uA of bias current, run outside CI |
 | `signoff/column_crossings.toml` | the column rows at the same crossings and at 80 nA and 120 nA of unit current, run outside CI |

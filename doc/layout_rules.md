@@ -12,6 +12,8 @@ The largest distance from any part of N+ Activ outside NWell to a substrate tie 
 
 | Cell | Largest distance (um) | At (um) | Result |
 |---|---|---|---|
+| bitcell | 2.060 | (0.15, 1.699) | pass |
+| cim_column | 3.460 | (0.15, 4.12) | pass |
 | cmim_1 | no N+ Activ outside NWell |  | pass |
 | cmim_2 | no N+ Activ outside NWell |  | pass |
 | ddcc | 10.870 | (31.8, 11.54) | pass |
@@ -44,7 +46,7 @@ The least spacing beside a wide line over a long parallel run is given in the fo
 | pair_n1 | Metal1 | M1.e | 0.300 | (-0.105, 1.25) | 0.22 | pass |
 | pair_p1 | Metal1 | M1.e | 0.300 | (-0.105, 1) | 0.22 | pass |
 
-The other 52 rules of the metal layers drawn in each cell find no wide line, or no such spacing within the window, and pass.
+The other 64 rules of the metal layers drawn in each cell find no wide line, or no such spacing within the window, and pass.
 
 ## 3 Comparison with the kit's deck
 
