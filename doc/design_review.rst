@@ -11,7 +11,7 @@ planned in the architecture before any design work. The tables below hold the
 findings of the plan review (R1 to R9), of a second review of the plan
 (S1 and S2), of a review of the replica cascode bias (V1 to V5), of a
 review of the extracted DDCC (E1) and of the column review (C1 to C3, and
-B1 from the column's own write-and-read bench). Each finding names the case that fails, its severity, the change
+B1 and B2 from the column's own write-and-read bench). Each finding names the case that fails, its severity, the change
 made to the plan, and the run that closes it. A finding is closed when the run
 named in its row passes. Step numbers refer to the order of work in the
 architecture, Section 11.
@@ -394,7 +394,7 @@ point between the corners. Its finding is given in the following table.
 ---------------------------------------------
 
 The column review ran its own benches on a first-cut column before the
-column was designed. Its findings, and one finding about the project's
+column was designed. Its findings, and two findings about the project's
 write-and-read bench, are given in the following table. The column design
 note gives the runs in full.
 
@@ -438,9 +438,9 @@ note gives the runs in full.
      - cim_column has sixteen word lines, wl[0] to wl[15], and the rw bench
        writes and reads each row on its own.
      - ``rw.errors`` of 0 at the five corners on the schematic in
-       ``signoff run signoff/column.toml`` at d2b60c7.
-     - Closed on the schematic. The row is held again after extraction in
-       step 7.
+       ``signoff run signoff/column.toml`` at d2b60c7, and on the extracted
+       column at 4f8fe45.
+     - Closed after extraction.
    * - B1 The rw bench reads a symmetric read-unstable cell correctly
      - medium
      - With access devices of 0.6/0.13 um against pull-downs of 0.15/0.5 um,
@@ -457,3 +457,18 @@ note gives the runs in full.
      - Rows ``read_snm`` and ``write_read``, and the fault ``read_unstable``
        in signoff/column.toml.
      - Closed on the schematic.
+   * - B2 The rw transient stops on the extracted column
+     - high
+     - On the extracted netlists ngspice cut its time step to 6e-21 s and
+       stopped: with the margin cells beside the column at tt and ff_cold
+       (trapezoidal rule) and at sf and fs (Gear), and on the planted fault
+       at sf, each time at another node and instant. A row with a run that
+       gives no value is an error, so the fault could not be judged.
+     - The margin cells moved into the margins bench, which the read_snm and
+       write_margin rows now read. The rw and margin decks set Gear
+       integration and rshunt = 1e15 Ohm, a path of 1 fA per volt from
+       every node, 1e-8 of IU, for the nodes that float between two off
+       devices.
+     - ``write_read`` at the five corners after extraction and the fault
+       ``read_unstable`` in ``signoff run signoff/column.toml`` at 4f8fe45.
+     - Closed after extraction.

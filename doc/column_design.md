@@ -166,15 +166,17 @@ The patterns, row 0 first, are given in the following table.
 | single_row | 0000000001000000 |
 | random (fixed) | 1011001110001101 |
 
-Beside the pattern test, in the same transient, two bitcells with the word
-line high and both bitlines at VDD have q and then qb forced from 0 V to VDD
-over 1 us, which traces the read butterfly. A third cell is written to 1 and
-then sees bl fall from VDD to 0 V over 1 us with blb at VDD. The read static
-noise margin is the side of the largest square in the smaller lobe of the
-butterfly, taken along the 45 degree diagonal between crossings of the two
-curves (betony/column/margins.py). The write margin is the bl voltage at
-which q falls below qb. benches/column/margins.sp holds the margin cells
-alone, for the mismatch study.
+benches/column/margins.sp, written by the same generator, holds the margin
+cells. Two bitcells with the word line high and both bitlines at VDD have q
+and then qb forced from 0 V to VDD over 1 us, which traces the read
+butterfly. A third cell is written to 1 and then sees bl fall from VDD to
+0 V over 1 us with blb at VDD. The read static noise margin is the side of
+the largest square in the smaller lobe of the butterfly, taken along the 45
+degree diagonal between crossings of the two curves
+(betony/column/margins.py). The write margin is the bl voltage at which q
+falls below qb. Up to d2b60c7 the margin cells ran in the rw transient
+beside the column, and the figures below come from that deck; they moved to
+their own bench after extraction (Section 7.3).
 
 The figures on the schematic are given in the following table
 (`signoff run signoff/column.toml` at d2b60c7).
@@ -205,10 +207,12 @@ meets them by 101 mV and 177 mV at its worst corners.
 ### 4.2 Read-stability fault
 
 The fault read_unstable (tests/faults/read_unstable.patch, build
-`make column`) moves MN1 into a group of its own at 0.15/6 um. The lobe on
-the side where q holds 0 shrinks below 1 mV, and at fs a read of a stored 0
-flips the cell, so spec:write_read fails. `signoff run signoff/column.toml`
-at d2b60c7 catches it.
+`make column`) moves MN1 into a group of its own at 0.15/6 um, and
+`make column` draws the cell again with the long pull-down, 7.01 um high. The
+lobe on the side where q holds 0 shrinks below 1 mV, and at fs a read of a
+stored 0 flips the cell, so spec:write_read fails. `signoff run
+signoff/column.toml` caught it on the schematic at d2b60c7 and catches it on
+the extracted column at 4f8fe45, with 70 wrong bits at ff_cold and at fs.
 
 A symmetric fault did not fail the bench. With access devices of
 0.6/0.13 um against pull-downs of 0.15/0.5 um, a cell written to 1 did not
@@ -222,30 +226,37 @@ holds that case instead (design review, finding B1).
 
 The column benches carry reltol = 1e-5, abstol = 1e-15 and chgtol = 1e-18
 (finding C2). With them the rw transient of 2.56 us took 4.2 minutes on one
-core at tt in the sign-off run at d2b60c7. On a one-pattern trial at tt, the
-same reltol with the kit's default abstol and chgtol cut the time points from
-16,900 to 4,800, so most of the time goes to those two. The bench reads each
-row once: on the planted fault at fs, a two-pattern trial found the same 24
-wrong bits with one read a row as with two, at two thirds of the cost.
+core at tt on the schematic in the sign-off run at d2b60c7, and 5.1 to 5.3
+minutes a corner on the extracted column with the solver options of finding
+B2 in the sign-off run at 4f8fe45.
+On a one-pattern trial at tt, the same reltol with the kit's default abstol
+and chgtol cut the time points from 16,900 to 4,800, so most of the time
+goes to those two. The bench reads each row once: on the planted fault at
+fs, a two-pattern trial found the same 24 wrong bits with one read a row as
+with two, at two thirds of the cost. Halving every slot to 5 ns saved
+nothing: a trial at tt on the extracted column took 345 s for 143,900 time
+points against 333 s for 145,900 with 10 ns slots, run beside it, because the step is set by the 0.1 ns edges,
+whose number stays the same.
 
 ## 6 Crossings
 
-The crossings of architecture Section 2 were run on the schematic with
-`signoff run signoff/column_crossings.toml --only spec` on the sizing of
-e9769f0 (`make crossings` runs it). For the bias tolerance, the column's bias
-is the unit current, so the port bench ran at 80 nA and 120 nA. The worst
-figures are given in the following table.
+The crossings of architecture Section 2 were run with `signoff run
+signoff/column_crossings.toml --only spec` (`make crossings` runs it), on
+the schematic at e9769f0 and on the extracted column at 4f8fe45. For the
+bias tolerance, the column's bias is the unit current, so the port bench ran
+at 80 nA and 120 nA. The worst figures are given in the following table.
 
-| Row | Worst at a crossing | Where | Bound |
-|---|---|---|---|
-| write_read | 0 wrong bits | every crossing | 0 |
-| port_off_input | 3.37 % | mos_ff, 125 C, 1.2 V and 1.08 V | at most 1 % |
-| port_off_weight | 0.82 % | mos_ff, 125 C | at most 1 % |
-| port_unit | 82.8 nA and 123.2 nA | 80 nA and 120 nA of IU | 90 nA to 110 nA |
-| read_snm | 163.3 mV | mos_ff, 125 C, 1.08 V | at least 100 mV |
-| write_margin | 344.7 mV | mos_ss, 125 C, 1.08 V | at least 160 mV |
+| Row | Worst at a crossing, schematic | Worst at a crossing, extracted | Where | Bound |
+|---|---|---|---|---|
+| write_read | 0 wrong bits | 0 wrong bits | every crossing | 0 |
+| port_off_input | 3.37 % | 3.37 % | mos_ff, 125 C, 1.2 V and 1.08 V | at most 1 % |
+| port_off_weight | 0.82 % | 0.82 % | mos_ff, 125 C | at most 1 % |
+| port_unit | 82.8 nA and 123.2 nA | 82.8 nA and 123.2 nA | 80 nA and 120 nA of IU | 90 nA to 110 nA |
+| read_snm | 163.3 mV | 163.3 mV | mos_ff, 125 C, 1.08 V | at least 100 mV |
+| write_margin | 344.7 mV | 344.2 mV | mos_ss, 125 C, 1.08 V | at least 160 mV |
 
-Two cases miss. At mos_ff and 125 C VIN falls to 258 mV, and the input
+The table gives the worst over the added conditions, beside the sign-off
+corners of Section 7.3. Two cases miss. At mos_ff and 125 C VIN falls to 258 mV, and the input
 device's leakage at VGS = 0 rises to 3.37 % of IU. The stretch row
 crossing_port_off_input_ff_hot in signoff/column.toml holds the case, and
 signoff/pending lists it as a miss. For the all-ones pattern the leakage of
@@ -256,9 +267,110 @@ condition, outside the corners at which the dot rows are held. At 80 nA and
 the band of port_unit about the 100 nA baseline misses. That case is listed
 as a miss too.
 
-## 7 Open items
+## 7 Layout
 
-The bitcell and column layouts, their extraction and the read-out's dot and
-dotmc benches are not built yet (issues of steps 7 and 8), so the rows are
-held on the schematic only, and drc, lvs and pex have nothing to judge. The
-crossings are run on the schematic only.
+betony/column/layout.py draws both cells from design/column.toml with
+klayout.db under the ordinary logic rules, and `make column` writes
+build/gds/bitcell.gds and build/gds/cim_column.gds beside the schematics.
+Every device is one finger of the sizing file's W and L.
+
+### 7.1 Bitcell
+
+The latch stands on four vertical diffusion strips, the two NMOS strips
+outside and the two PMOS strips in one N-well between them. Each NMOS strip
+carries its access device and pull-down in series, with the bitline contact
+on the cell's lower edge, the storage node contact in the middle and the vss
+contact on the upper edge. Each PMOS strip runs from its storage node contact
+to a vdd contact on the upper edge. A cell mirrored about its lower edge
+shares the bitline contacts, and one mirrored about its upper edge shares
+the supply contacts. The word line is one poly line across both access
+devices. The two inverter gates cross to the opposite storage node through
+poly pads in the gap between the PMOS strips, the right gates one pad and
+one poly space above the left ones, so that the two cross-coupling lines
+pass each other. The read port lies left of the latch on one horizontal
+strip (cl contact, input gate, shared diffusion rp, select gate, vss
+contact), with its 10 um input gate along the row. The NMOS strips narrow
+from the 0.3 um of a contact to the access devices' 0.15 um at 0.14 um from
+the gate, so that the step keeps the poly spacing.
+
+Bitlines, supplies and the column line run up the column on Metal2, and vss
+and vdd have a line on each side of the latch. The word line leaves the cell
+on Metal1 at its right edge and the input line at its left edge. The cell has
+no tie of its own, and the kit's deck checks LU.a and LU.b on every cell, so
+the bitcell is signed off over one tie row, as the column places it. The
+sizes are given in the following table, with the array pitch of the kit's
+single-port and dual-port SRAM macros (RM_IHPSG13_1P and RM_IHPSG13_2P, read
+from their bit arrays) for scale.
+
+| Cell | Width (um) | Height (um) | Area (um2) |
+|---|---|---|---|
+| bitcell_core, the cell stacked in the column | 15.955 | 1.55 | 24.73 |
+| latch part of it, from the left vss line to the word-line pin | 5.10 | 1.55 | 7.91 |
+| bitcell as signed off, with one tie row (bounding box) | 15.955 | 3.03 | 48.34 |
+| kit cell, single-port macro, pitch | 2.81 | 1.07 | 3.01 |
+| kit cell, dual-port macro, pitch | 4.42 | 1.23 | 5.44 |
+
+The latch takes 2.6 times the kit's single-port cell. The kit's cell is drawn
+under its SRAM rules (contact enclosures relaxed inside the SRAM marker) with
+shared supply lines, while ours keeps the logic rules and two Metal2 lines
+for each supply. Two thirds of the bitcell is the read port, whose input
+device is 10 um long for the unit-current match of Section 2.
+
+### 7.2 Column
+
+cim_column stacks the sixteen cells with a tie row below every group of four
+and one above the last. Within a group the cells alternate in orientation,
+so that rows 0 and 1 share their supply contacts, rows 1 and 2 their bitline
+contacts, and rows 2 and 3 their supply contacts again. A tie row holds a
+substrate tie on each side of the N-well and a well tie inside it, joined to
+the supply lines by Via1, and a Metal3 strap joins the two vss lines, which
+otherwise meet only through the substrate. The column is 15.955 um by
+29.90 um (477.05 um2), of which the five tie rows take 5.10 um of height.
+
+The farthest N+ diffusion from a substrate tie is the shared vss contact in
+the middle of a group, two cell heights and the tie row's clearance of
+0.36 um from the tie's diffusion, 3.46 um. The own LU.b measurement
+(doc/layout_rules.md) reads 3.460 um on the column, against 20 um. The
+generator refuses a sizing whose cell height would put it past LU.b.
+
+### 7.3 Figures after extraction
+
+`signoff run signoff/column.toml` signs off both cells with parasitics "c".
+DRC is clean in the kit's deck, LVS matches 8 devices and 7 ports of the
+bitcell and 128 devices and 37 ports of the column, and extraction adds
+5.81 fF of wiring to the bitcell and 76.37 fF to the column. The figures of
+the rw, margin and port benches on the extracted netlists are given in the
+following table beside those of the schematic (Sections 3 and 4). The
+extracted figures come from `signoff run signoff/column.toml` at 4f8fe45.
+
+| Corner | rw.errors, schematic / extracted | Read SNM (mV) | Write margin (mV) | IU (nA) | Input at 0 V (% of IU) | q at 0 (% of IU) | VIN (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 0 / 0 | 227.7 / 227.7 | 401.6 / 401.3 | 103.04 / 103.04 | 0.026 / 0.026 | 0.0019 / 0.0019 | 353.2 / 353.2 |
+| ss_hot | 0 / 0 | 224.0 / 224.0 | 401.9 / 401.5 | 102.24 / 102.24 | 0.208 / 0.208 | 0.0143 / 0.0142 | 384.6 / 384.6 |
+| ff_cold | 0 / 0 | 223.4 / 223.3 | 410.3 / 410.1 | 104.13 / 104.13 | 0.0076 / 0.0075 | 0.0005 / 0.0005 | 311.5 / 311.5 |
+| sf | 0 / 0 | 255.5 / 255.5 | 337.5 / 337.2 | 102.58 / 102.58 | 0.0098 / 0.0098 | 0.0004 / 0.0004 | 384.7 / 384.7 |
+| fs | 0 / 0 | 201.2 / 201.2 | 463.0 / 462.7 | 103.51 / 103.51 | 0.070 / 0.070 | 0.0059 / 0.0059 | 321.8 / 321.8 |
+
+The port bench holds every terminal with an ideal source and reads DC
+currents, so the wiring capacitance cannot move its figures. The margins
+move by 0.4 mV at most, from the drawn diffusion areas. Over 40 mismatch
+samples at tt the extracted port reads a sigma over mean of 3.04 %, against
+3.27 % on the schematic; the two draws differ because the extracted devices
+carry other instance names, and both lie within the sampling spread of 40
+samples (about 11 % of the sigma).
+
+The margin cells were moved out of the rw transient into the margins bench,
+and the read_snm and write_margin rows now read that bench. With the margin
+cells beside the extracted column, ngspice cut its time step to 6e-21 s and
+stopped at tt and ff_cold with the trapezoidal rule, and at sf and fs with
+Gear integration, each time at a different node and instant. The column
+alone then ran to the end at every corner with Gear integration, but the
+planted fault stopped at sf after 22 ns. Both decks now set Gear integration
+and rshunt = 1e15 Ohm, which gives every node a path of 1 fA per volt, 1e-8
+of IU, and with them the column, the fault and the margin cells run to the
+end at every corner (design review, finding B2).
+
+## 8 Open items
+
+The read-out's dot and dotmc benches are not built yet (step 8), so the dot
+rows stay open on signoff/pending.
