@@ -289,12 +289,13 @@ poly pads in the gap between the PMOS strips, the right gates one pad and
 one poly space above the left ones, so that the two cross-coupling lines
 pass each other. The read port lies left of the latch on one horizontal
 strip (cl contact, input gate, shared diffusion rp, select gate, vss
-contact), with its 10 um input gate along the row. The NMOS strips narrow
-from the 0.3 um of a contact to the access devices' 0.15 um at 0.14 um from
-the gate, so that the step keeps the poly spacing.
+contact), with its 10 um input gate along the row. Where a strip narrows
+from the 0.3 um of a contact to a device of 0.15 um or 0.2 um, the step lies
+0.07 um from the gate, the poly-to-diffusion spacing, and the contact
+0.14 um from it.
 
-Bitlines, supplies and the column line run up the column on Metal2, and vss
-and vdd have a line on each side of the latch. The word line leaves the cell
+Bitlines, supplies and the column line run up the column on Metal2, with a
+vss line on each side of the latch and a vdd line over each PMOS strip. The word line leaves the cell
 on Metal1 at its right edge and the input line at its left edge. The cell has
 no tie of its own, and the kit's deck checks LU.a and LU.b on every cell, so
 the bitcell is signed off over one tie row, as the column places it. The
