@@ -29,16 +29,25 @@ def root():
     return ROOT
 
 
-@pytest.fixture
-def edited(tmp_path):
-    """Writes the DDCC sizing file with its first old replaced by new, and returns its path."""
+def sizing_edit(name, folder):
+    """Writes design/NAME with its first old replaced by new, and returns its path."""
     def edit(old, new):
-        text = (ROOT / "design/ddcc.toml").read_text()
+        text = (ROOT / "design" / name).read_text()
         assert old in text, old
-        path = tmp_path / "ddcc.toml"
+        path = folder / name
         path.write_text(text.replace(old, new, 1))
         return path
     return edit
+
+
+@pytest.fixture
+def edited(tmp_path):
+    return sizing_edit("ddcc.toml", tmp_path)
+
+
+@pytest.fixture
+def column_edited(tmp_path):
+    return sizing_edit("column.toml", tmp_path)
 
 
 # ---- layouts that cannot be read --------------------------------------------------

@@ -18,17 +18,6 @@ SIZING = "design/column.toml"
 LAYERS = {"Activ": tech.ACTIV, "pSD": tech.PSD, "NWell": tech.NWELL}
 
 
-@pytest.fixture
-def column_edited(root, tmp_path):
-    def edit(old, new):
-        text = (root / SIZING).read_text()
-        assert old in text, old
-        path = tmp_path / "column.toml"
-        path.write_text(text.replace(old, new, 1))
-        return path
-    return edit
-
-
 def build(sizing, folder):
     bitcell, column = folder / "bitcell.gds", folder / "cim_column.gds"
     status = column_layout.main([str(sizing), "--bitcell", str(bitcell), "--column", str(column)])

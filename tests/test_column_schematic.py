@@ -11,17 +11,6 @@ from betony.primitives.common import ParameterError
 SIZING = "design/column.toml"
 
 
-@pytest.fixture
-def column_edited(root, tmp_path):
-    def edit(old, new):
-        text = (root / SIZING).read_text()
-        assert old in text, old
-        path = tmp_path / "column.toml"
-        path.write_text(text.replace(old, new, 1))
-        return path
-    return edit
-
-
 def test_committed_schematics_are_current(root):
     assert (root / "cells/bitcell.spice").read_text() == render_bitcell(root / SIZING)
     assert (root / "cells/cim_column.spice").read_text() == render_column(root / SIZING)
