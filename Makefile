@@ -62,23 +62,26 @@ cells/ddcc.spice: build/.requirements design/ddcc.toml betony/schematic.py beton
 	$(PYTHON) -m betony.ddcc.schematic design/ddcc.toml -o $@
 
 # ---- bitcell and column schematics and layouts from their sizing file ------------
-COLUMN_CELLS := cells/bitcell.spice cells/cim_column.spice
+COLUMN_CELLS := cells/bitcell.spice cells/cim_column.spice cells/cim_readout.spice
 COLUMN_GDS   := build/gds/bitcell.gds build/gds/cim_column.gds
 
 column: $(COLUMN_CELLS) $(COLUMN_GDS)
 
 $(COLUMN_CELLS) &: build/.requirements design/column.toml betony/schematic.py betony/templates/instances.j2 \
-    betony/column/schematic.py betony/column/bitcell.spice.j2 betony/column/cim_column.spice.j2
-	$(PYTHON) -m betony.column.schematic design/column.toml --bitcell cells/bitcell.spice --column cells/cim_column.spice
+    betony/column/schematic.py betony/column/bitcell.spice.j2 betony/column/cim_column.spice.j2 \
+    betony/column/cim_readout.spice.j2
+	$(PYTHON) -m betony.column.schematic design/column.toml --bitcell cells/bitcell.spice --column cells/cim_column.spice \
+	  --readout cells/cim_readout.spice
 
 $(COLUMN_GDS) &: build/.requirements design/column.toml betony/tech.py betony/primitives/common.py \
     betony/primitives/route.py betony/column/schematic.py betony/column/layout.py
 	$(PYTHON) -m betony.column.layout design/column.toml --bitcell build/gds/bitcell.gds --column build/gds/cim_column.gds
 
-# The write-and-read and margin decks are written by their generator;
+# The write-and-read, margin and dot-product decks are written by their generators;
 # make test fails when the committed decks differ from it.
 rw-deck:
 	$(PYTHON) -m betony.column.patterns --rw benches/column/rw.sp --margins benches/column/margins.sp
+	$(PYTHON) -m betony.column.dot_bench --dot benches/column/dot.sp --dotmc benches/column/dotmc.sp
 
 # Read-port hand figures of the column note, outside CI.
 column-hand: requirements

@@ -93,8 +93,9 @@ def stop_time():
 class Wave:
     """Breakpoints of a logic waveform between 0 and vdd."""
 
-    def __init__(self, level):
+    def __init__(self, level, edge=None):
         self.points = [(0.0, level)]
+        self.edge = EDGE if edge is None else edge
 
     def set(self, time, level):
         last_time, last_level = self.points[-1]
@@ -102,7 +103,7 @@ class Wave:
             return
         if time > last_time:
             self.points.append((time, last_level))
-        self.points.append((time + EDGE, level))
+        self.points.append((time + self.edge, level))
 
     def text(self):
         values = {0: "0", 1: "{vdd}"}

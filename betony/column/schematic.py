@@ -2,6 +2,7 @@
 # schematic.py  renders the bitcell and column from their sizing file
 # =============================================================================
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -11,12 +12,14 @@ from betony.primitives.common import ParameterError
 HERE = Path(__file__).parent
 BITCELL = HERE / "bitcell.spice.j2"
 COLUMN = HERE / "cim_column.spice.j2"
+READOUT = HERE / "cim_readout.spice.j2"
 BITCELL_PORTS = "wl bl blb in cl vdd vss"
 COLUMN_KEYS = {"rows"}
+READOUT_KEYS = {"replica_ports", "group"}
 
 
 def read_sizing(path):
-    sizing = schematic.read_sizing(path, tables=("column",))
+    sizing = schematic.read_sizing(path, tables=("column", "readout"))
     column = sizing.get("column")
     if not isinstance(column, dict):
         raise ParameterError(f"{path}: no [column] table")
@@ -25,6 +28,14 @@ def read_sizing(path):
     rows = column["rows"]
     if not isinstance(rows, int) or isinstance(rows, bool) or rows < 1:
         raise ParameterError(f"{path}: rows must be a whole number, at least 1, got {rows!r}")
+    readout = sizing.get("readout")
+    if not isinstance(readout, dict):
+        raise ParameterError(f"{path}: no [readout] table")
+    if set(readout) != READOUT_KEYS:
+        raise ParameterError(f"{path}: [readout] must hold exactly {sorted(READOUT_KEYS)}, has {sorted(readout)}")
+    ports = readout["replica_ports"]
+    if not isinstance(ports, int) or isinstance(ports, bool) or ports < 1:
+        raise ParameterError(f"{path}: replica_ports must be a whole number, at least 1, got {ports!r}")
     return sizing
 
 
@@ -39,6 +50,25 @@ def column_ports(rows):
     return f"{words} bl blb {inputs} cl vdd vss"
 
 
+def readout_groups(sizing):
+    """The periphery's groups, split into those repeated in every row and those placed once."""
+    template = READOUT.read_text()
+    per_row = set(re.findall(r'"(\w+)":\s*"[^"]*#', template))
+    result = schematic.groups(sizing["readout"], schematic.template_devices(READOUT), "read-out")
+    rows = [group for group in result if {device["name"] for device in group["devices"]} <= per_row]
+    once = [group for group in result if not {device["name"] for device in group["devices"]} & per_row]
+    if len(rows) + len(once) != len(result):
+        raise ParameterError("a read-out group mixes devices of the rows with devices placed once")
+    return rows, once
+
+
+def readout_ports(rows):
+    """Supplies, references, controls, the input bits, the word lines, the bitline pair and z."""
+    inputs = " ".join(f"bit[{row}]" for row in range(rows))
+    words = " ".join(f"wl[{row}]" for row in range(rows))
+    return f"vdd vss vref vrst rst iu ibias {inputs} {words} bl blb z"
+
+
 def render_bitcell(path):
     return schematic.render(BITCELL, groups=groups(read_sizing(path)), source=schematic.source_name(path))
 
@@ -50,14 +80,30 @@ def render_column(path):
     return schematic.render(COLUMN, rows=rows, ports=column_ports(rows), source=schematic.source_name(path))
 
 
+def render_readout(path):
+    sizing = read_sizing(path)
+    rows = sizing["column"]["rows"]
+    port = {group["devices"][0]["name"]: group for group in groups(sizing)}
+    replica = {"input": dict(port["MRI"], fingers=port["MRI"]["devices"][0]["fingers"]),
+               "select": dict(port["MRQ"], fingers=port["MRQ"]["devices"][0]["fingers"])}
+    row_groups, shared_groups = readout_groups(sizing)
+    lines = " ".join(f"line{row}" for row in range(rows))
+    column_nets = column_ports(rows).replace(" ".join(f"in[{row}]" for row in range(rows)), lines)
+    return schematic.render(READOUT, rows=rows, ports=readout_ports(rows), column_nets=column_nets,
+                            row_groups=row_groups, shared_groups=shared_groups, replica=replica,
+                            replica_ports=sizing["readout"]["replica_ports"], source=schematic.source_name(path))
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="render the bitcell and column schematics")
+    parser = argparse.ArgumentParser(description="render the bitcell, column and read-out schematics")
     parser.add_argument("sizing")
     parser.add_argument("--bitcell", required=True)
     parser.add_argument("--column", required=True)
+    parser.add_argument("--readout", required=True)
     args = parser.parse_args(argv)
     try:
-        texts = {args.bitcell: render_bitcell(args.sizing), args.column: render_column(args.sizing)}
+        texts = {args.bitcell: render_bitcell(args.sizing), args.column: render_column(args.sizing),
+                 args.readout: render_readout(args.sizing)}
     except ParameterError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
