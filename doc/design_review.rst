@@ -11,7 +11,7 @@ planned in the architecture before any design work. The tables below hold the
 findings of the plan review (R1 to R9), of a second review of the plan
 (S1 and S2), of a review of the replica cascode bias (V1 to V5), of a
 review of the extracted DDCC (E1) and of the column review (C1 to C3, and
-B1 and B2 from the column's own write-and-read bench). Each finding names the case that fails, its severity, the change
+B1 to B4 from the column's own benches). Each finding names the case that fails, its severity, the change
 made to the plan, and the run that closes it. A finding is closed when the run
 named in its row passes. Step numbers refer to the order of work in the
 architecture, Section 11.
@@ -46,7 +46,11 @@ architecture. The findings and their status are given in the following table.
        lowest at d + 1 (architecture, Sections 6.3 and 6.4).
      - Dot bench at tt, with ``dot.lsb_mv`` times 16 compared against the
        hand figure 1.6 uA x 1 us / 4 pF = 0.4 V.
-     - Open, step 8 (column read-out and dot bench).
+     - Closed on the schematic of the read-out at 0047f2d: z rises from
+       0.425 V at d = 0 to 0.811 V at d = 16 at tt, 16 x ``dot.lsb_mv`` is
+       386.2 mV against 404.9 mV by hand (column design note, Section 8.5),
+       and M10 and M12 stay in saturation over that range. Open after
+       extraction (step 8, second half).
    * - R2 Primitives configuration without a specification row
      - high
      - The spec check of ``signoff`` rejects an analog configuration that has
@@ -79,7 +83,10 @@ architecture. The findings and their status are given in the following table.
        falls (architecture, Sections 6.2 and 6.3).
      - A dot-bench integration that switches the inputs at the latest instant
        the timing allows, with ``dot.vin_error_mv`` below 1 mV.
-     - Open, step 8 (column read-out and dot bench).
+     - Closed on the schematic of the read-out at 0047f2d: every integration
+       switches its inputs as rst rises, 0.5 us before it falls, and the own
+       row ``vin_error`` (at most 1 mV) holds at the five corners (column
+       design note, Section 8). Open after extraction.
    * - R4 The M10 half-width fault cannot be drawn
      - medium
      - M9 and M10 came from a pair primitive with one width for both, and the
@@ -419,7 +426,11 @@ note gives the runs in full.
        (architecture, Section 6.2).
      - The dot bench's latest-switching integration with sixteen rising
        lines, and ``dot.line_error_mv``.
-     - Open, step 8 (read-out and dot bench).
+     - Closed on the schematic of the read-out at 0047f2d: the row drivers
+       are NMOS pass devices of 0.3/0.13 um with pull-downs of the same size,
+       the sixteen lines that rise together lie within microvolts of VIN when
+       rst falls, and the own row ``line_error`` (at most 1 mV) holds at the
+       five corners. Open after extraction.
    * - C2 The dot bench depends on the solver tolerances
      - high
      - At the kit's default tolerances sixteen read ports at fixed terminal
@@ -430,7 +441,11 @@ note gives the runs in full.
        figure compares the column current after a long hold with a DC
        operating point.
      - ``dot.hold_error_pct`` and its own row of 0.3 %.
-     - Open, step 8. The options alone are in place.
+     - The options are in every column bench, and ``hold_error`` holds on the
+       schematic of the read-out at 0047f2d. The hold figure does not show the
+       drift it was written for (finding B4), and the dot rows themselves do:
+       at the kit's default tolerances the same deck reads 9.6 LSB and is not
+       monotone at tt. Open after extraction.
    * - C3 One word line cannot write six of the eight patterns
      - high
      - With one word line every write stores the same bit in all sixteen
@@ -472,3 +487,36 @@ note gives the runs in full.
      - ``write_read`` at the five corners after extraction and the fault
        ``read_unstable`` in ``signoff run signoff/column.toml`` at 4f8fe45.
      - Closed after extraction.
+   * - B3 The dot bench stalls at ff_cold with rshunt
+     - high
+     - With the rshunt = 1e15 Ohm of rw.sp, the dot and dotmc decks on the
+       schematic of the read-out at ff_cold held their step between 0.1 ps and
+       1 ps from the instant the inputs first fell, retrying after each
+       failed Newton step; the dot run did not end in 45 minutes, and
+       with ideal bitline sources it stopped at 27 us with "timestep too
+       small". The other four corners ran in about two minutes.
+     - The dot decks leave rshunt out and keep Gear integration, drive the
+       bitlines through 200 Ohm with 20 fF as rw.sp does, and start each
+       write one slot after rst rises. The dot deck then runs at ff_cold in
+       114 s, and dotmc in 53 s a sample, with the tt figures unchanged to
+       within 0.0001 LSB.
+     - The dot bench at the five corners in ``signoff run
+       signoff/column.toml``.
+     - Closed on the schematic. The extracted read-out (step 8, second half)
+       may bring back the stall of finding B2 without rshunt.
+   * - B4 The hold figure does not see the solver drift of finding C2
+     - medium
+     - ``dot.hold_error_pct`` compares the current through the closed reset
+       switch after 4 us of hold with the operating point of the same state.
+       It read 2.4e-5 % at tt with the tolerances of finding C2 and
+       2.5e-5 % with the kit's defaults, while the dot error of the same
+       deck rose from 0.044 LSB to 9.6 LSB and the ramp lost its order. With
+       Gear integration the held state returns to its operating point
+       whatever the tolerances, and the error lies in the charge integrated
+       while the lines switch.
+     - None to the row, which stays as the architecture asks. The dot rows
+       are the guard: dot_error and monotone fail at the default tolerances.
+     - The loose-tolerance run of the column design note, Section 8.6.
+     - Open: a figure that compares the integrated charge of one
+       integration with a DC current times the integration time would show
+       the drift directly; it is not written.

@@ -371,7 +371,191 @@ and rshunt = 1e15 Ohm, which gives every node a path of 1 fA per volt, 1e-8
 of IU, and with them the column, the fault and the margin cells run to the
 end at every corner (design review, finding B2).
 
-## 8 Open items
+## 8 Read-out
 
-The read-out's dot and dotmc benches are not built yet (step 8), so the dot
-rows stay open on signoff/pending.
+### 8.1 Schematic
+
+cells/cim_readout.spice is rendered by `make column` from the [readout]
+table of design/column.toml and betony/column/cim_readout.spice.j2, through
+the same renderer as the bitcell. It holds the parts given in the following
+table.
+
+| Part | Devices | W/L (um) | Connection |
+|---|---|---|---|
+| column | cim_column | | word lines, bitlines and cl from the pins; input lines line0 to line15 |
+| row driver, pass | MDP0 to MDP15 | 0.3/0.13 | VIN (the iu pin) to the row's line, gate the input bit |
+| row driver, pull-down | MDG0 to MDG15 | 0.3/0.13 | line to vss, gate the inverted bit |
+| bit inverter | MBN0 to MBN15, MBP0 to MBP15 | 0.3/0.13 each | from vdd, one per row |
+| replica | MRI_R0 to MRI_R15, MRQ_R0 to MRQ_R15 | 0.2/10 and 0.2/0.13, the bitcell's read port | input device diode-connected on VIN, select gate at vdd |
+| VIN capacitor | CVIN, one cap_cmim | 26/26 | VIN to vss, 1.02 pF at cap_typ |
+| DDCC | the ddcc cell (cells/ddcc.spice) | | y1 = y2 = y3 = vref, x on cl, z out |
+| integrator | CINT, four cap_cmim | 26/26 each | z to vss, 4.07 pF at cap_typ |
+| reset switch | MSN and MSP | 0.5/0.5 each | z to vrst, gates rst and its inverse |
+| rst inverter | MTN and MTP | 0.3/0.13 each | from vdd |
+
+The pins are vdd, vss, vref, vrst, rst, iu, ibias, bit[0] to bit[15],
+wl[0] to wl[15], bl, blb and z, in that order. The iu pin is the VIN node:
+the replica takes the 16 IU that flow into it. The reset switch is 0.5 um
+long, so that its off current at z up to 0.8 V stays small beside IU. The
+capacitance of a cap_cmim unit is 1.5 fF/um2 times 676 um2 plus 0.04 fF/um
+times its 104 um of edge, 1.018 pF, from the kit's model card at cap_typ.
+
+The read-out has no layout yet (step 8, second half), so signoff/column.toml
+lists it with layout = "" and the DDCC's schematic beside its own, and holds
+every dot row to the schematic meanwhile. signoff fails a row while its cell
+has no layout, so the dot rows stay on signoff/pending with their figures.
+
+### 8.2 Benches
+
+betony/column/dot_bench.py writes benches/column/dot.sp and
+benches/column/dotmc.sp from the timing of architecture Section 6.3 and the
+patterns of Section 4 (`make rw-deck`). The operating point holds the ones
+pattern with every input on and rst high. In the dot bench every pattern is
+written through the word lines and bitlines in two slots of 10 ns, every row
+cleared at once with bl low and then the rows that hold 1 set at once with
+bl high; the rw bench writes row by row, because its reads need it, and 128
+row writes took three quarters of the dot transient's 250 s at tt in a trial.
+The bitlines are driven through 200 Ohm with 20 fF, as in rw.sp. The ones
+pattern then takes 0 to 16 inputs in the order 0, 16, 1, 2 to 15, so that
+sixteen lines rise together at the start of the second integration, and
+every other pattern takes the all-one vector. Each integration switches the
+inputs as rst rises, holds rst for 0.5 us, integrates for 1 us and samples
+z as rst rises again, so every integration switches at the latest instant
+the timing allows. The deck ends with 4 us in the operating point's state.
+
+betony/column/dot_check.py reads z, VIN and the sixteen lines and prints
+error_lsb, monotone and lsb_mv through the endpoint-line arithmetic of
+betony/column/dot.py (which fails on an LSB of zero or below), vin_error_mv
+(VIN at every fall of rst against its operating-point value) and
+line_error_mv (the lines against VIN at the fall of rst after all sixteen
+rose). The deck prints energy_pj, the energy drawn from vdd, from the
+replica current into iu and from the sixteen input-bit drivers over the
+reset and integration of the all-ones read at d = 16, energy_ibias_pj, that
+of the DDCC's bias current, and hold_error_pct, the current through the
+closed reset switch at the end of the hold against the operating point. The
+dotmc deck runs the all-ones ramp alone, with the ones set up by the
+operating point, and the same post script prints dotmc.error_lsb. Both decks
+take iu and ibias as parameters, so that the crossings can move them.
+
+### 8.3 Figures on the schematic
+
+The figures of the dot bench on the schematic of the read-out are given in
+the following table (`signoff run signoff/column.toml` at 0047f2d, with the
+column's other rows on the extracted column). The energy per one-bit
+multiply-accumulate is the full-scale read's energy over 16.
+
+| Corner | error_lsb | monotone | lsb_mv | vin_error_mv | line_error_mv | hold_error_pct | energy_pj | per MAC (pJ) | energy_ibias_pj |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.0440 | 1 | 24.136 | 0.086 | 0.00014 | 2.4e-5 | 26.71 | 1.67 | 0.61 |
+| ss_hot | 0.0345 | 1 | 22.610 | 0.689 | 0.00107 | 4.7e-5 | 26.63 | 1.66 | 0.66 |
+| ff_cold | 0.0716 | 1 | 26.168 | 0.019 | 0.00003 | 1.7e-6 | 26.85 | 1.68 | 0.57 |
+| sf | 0.0440 | 1 | 24.091 | 0.095 | 0.00017 | 3.4e-5 | 26.70 | 1.67 | 0.64 |
+| fs | 0.0452 | 1 | 24.190 | 0.081 | 0.00014 | 1.9e-5 | 26.73 | 1.67 | 0.59 |
+
+dot_error (0.044 LSB against 0.5) and monotone are met at tt, the stretch
+rows at every corner (0.072 LSB at worst, ff_cold), and the own rows
+vin_error (0.69 mV at worst, ss_hot, against 1 mV), line_error and
+hold_error (against 0.3 %) at the five corners. The LSB follows cint, whose
+cap_cmim corner is wcs at ss_hot and bcs at ff_cold. At ff_cold the
+operating point converged only through ngspice's transient fallback, as
+the run notes; the hold figure there compares with that point. The energy
+is almost all the DDCC's quiescent current from vdd: 14.5 uA at tt, or
+26.1 pJ over the 1.5 us of a read.
+
+The dot rows fail in signoff until the read-out has a layout, and stay on
+signoff/pending with these figures. The dot transient took 108 s at tt and
+114 s at ff_cold on one core, and a dotmc sample about 53 s.
+
+### 8.4 Mismatch
+
+Over 40 mismatch samples at tt the dotmc bench reads 0.192 LSB mean plus
+3 sigma (row dot_error_mc, against 0.5 LSB), in the same run. The numerical
+model of Section 2 (`python3 -m betony.column.dot 0.0327`), which draws each
+cell's unit current with the port bench's sigma over mean on the schematic
+(3.27 %) and applies the bench's arithmetic, predicts the figures in the
+following table.
+
+| Source | Mean plus 3 sigma (LSB) |
+|---|---|
+| dotmc, 40 samples of the read-out | 0.192 |
+| model, 40 draws at 3.27 % | 0.188 |
+| model, 4000 draws at 3.27 % | 0.195 |
+| model, 4000 draws at 3.04 % (the extracted port) | 0.182 |
+
+The model and the simulation agree within 2 %. The port bench's sigma
+includes the replica's own mismatch, which is common to the column and
+which the endpoint line removes, so the model at 3.27 % leans high by the
+square root of 1 + 1/16, about 3 %; the mismatch of the DDCC, cint and the
+drivers adds what the model leaves out. Both terms are small beside the
+scatter of a 40-sample estimate. The model was fitted on nothing: its only
+input is the port bench's sigma.
+
+### 8.5 Hand checks
+
+Unit step. With IU = 103.04 nA (port bench at tt) and cint = 4 x 1.018 pF,
+16 IU x 1 us / cint is 404.9 mV, and 16 x dot.lsb_mv is 386.2 mV, 4.6 %
+lower. A DC sweep of the current through the closed reset switch with
+sixteen inputs on read 1.765 uA at z = 0.41 V and 1.498 uA at 0.83 V, an
+output resistance of 1.58 MOhm at z. Against cint it makes a time constant
+of 6.43 us, and over 1 us the integrated step falls by (1 - exp(-1/6.43)) x
+6.43, a factor of 0.927, to 375.3 mV by hand, 2.9 % below the bench. The
+droop is the same fraction at every dot product, so the endpoint line takes
+it as gain.
+
+End of range. z ran from 0.425 V at d = 0 to 0.811 V at d = 16 at tt and to
+0.851 V at ff_cold. In the same DC sweep at tt, M10 had 0.367 V across it
+at z = 0.83 V against its saturation voltage of 0.126 V, and M12 0.41 V at
+z = 0.41 V against 0.214 V, so both stay in saturation over the range with
+about 0.2 V to spare; M10 would leave it near z = 1.07 V.
+
+Energy. The supply current at the operating point, 14.49 uA, times 1.2 V
+and 1.5 us is 26.1 pJ, and the replica's 1.6 uA at VIN = 0.35 V adds
+0.84 pJ, 26.9 pJ by hand against 26.71 pJ from the bench at tt.
+
+### 8.6 Solver tolerances
+
+The dot deck at tt was run once more with the kit's default reltol, abstol
+and chgtol (Gear integration kept). It read error_lsb = 9.6 LSB, monotone =
+0 and lsb_mv = 21.17, so the tolerances of finding C2 decide the dot rows.
+The hold figure read 2.5e-5 % in that run, as with the tight tolerances:
+the held state returns to its operating point whatever the tolerances, and
+the error lies in the charge integrated while the lines switch. The hold
+row therefore does not show the drift it was written for; the dot rows do.
+This is listed as miss:column:hold_drift_check and as finding B4 of the
+design review. With the rshunt of rw.sp the decks stalled at ff_cold
+(finding B3), so the dot decks leave it out.
+
+### 8.7 Crossings
+
+The crossings of architecture Section 2 were run on the read-out with its
+shortest bench, the dot bench (`signoff sim signoff/column_crossings.toml dot
+--schematic --samples 0 --corner ...` at 0047f2d, with ibias at 0.8 uA and
+1.2 uA added as the corners tt_ibias_low and tt_ibias_high). Every dot row
+holds at every crossing, as given in the following table.
+
+| Crossing | error_lsb | monotone | lsb_mv | vin_error_mv | energy_pj |
+|---|---|---|---|---|---|
+| ss_cold (mos_ss, -40 C) | 0.049 | 1 | 21.72 | 0.033 | 26.63 |
+| ff_hot (mos_ff, 125 C) | 0.213 | 1 | 26.48 | 0.362 | 27.09 |
+| ff_hot_low (mos_ff, 125 C, 1.08 V) | 0.214 | 1 | 26.49 | 0.341 | 24.33 |
+| tt_low (1.08 V) | 0.070 | 1 | 24.23 | 0.114 | 24.10 |
+| ss_hot_low (mos_ss, 125 C, 1.08 V) | 0.050 | 1 | 22.90 | 0.707 | 24.04 |
+| ss_hot_cap_bcs | 0.042 | 1 | 27.00 | 0.397 | 26.62 |
+| ff_cold_cap_wcs | 0.051 | 1 | 21.95 | 0.026 | 26.87 |
+| tt_iu_low (80 nA) | 0.030 | 1 | 19.45 | 0.194 | 25.37 |
+| tt_iu_high (120 nA) | 0.063 | 1 | 28.77 | 0.035 | 28.06 |
+| tt_ibias_low (0.8 uA) | 0.045 | 1 | 24.40 | 0.088 | 22.79 |
+| tt_ibias_high (1.2 uA) | 0.044 | 1 | 23.89 | 0.086 | 30.62 |
+
+The worst error, 0.214 LSB at mos_ff and 125 C, comes from the off current
+of the ports whose input is low (3.4 % of IU there, Section 6): the checker
+and half patterns at d = 8 carry eight such ports, which the all-ones ramp
+does not. line_error stays below 0.006 mV and hold_error below 1e-4 % at
+every crossing. No crossing row was added.
+
+## 9 Open items
+
+The read-out is drawn as a schematic only. Its layout, the dot rows after
+extraction and the planted dead read port follow in step 8, second half, and
+the dot rows stay on signoff/pending until then. The hold figure does not
+see the solver drift it was written for (Section 8.6).
