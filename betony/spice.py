@@ -5,6 +5,7 @@ import math
 import os
 import re
 import subprocess
+import sys
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -173,3 +174,27 @@ def read_wrdata(path, count, complex_values=False, points=0, least=10):
     if not points and len(scale) < least:
         raise SpiceError(f"{path}: only {len(scale)} points")
     return Table(scale, columns)
+
+
+def post_parser(description):
+    """The argument parser of a post script, whose run folder defaults to $SIGNOFF_DIR."""
+    import argparse
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
+                        help="the bench's run folder (default $SIGNOFF_DIR)")
+    return parser
+
+
+def print_figures(name, folder, produce, errors):
+    """Prints the figures that produce(folder) returns as name = value lines; 2 on any error."""
+    if not folder:
+        print(f"{name}: no run folder and no SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        for figure, value in produce(folder):
+            print(f"{figure} = {value:.6g}")
+    except errors as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 2
+    return 0
+

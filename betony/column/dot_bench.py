@@ -11,7 +11,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from betony.column.patterns import BITLINE_FF, PATTERNS, ROWS, SLOT, WRITE_WORD, Wave, bits
+from betony.column.patterns import BITLINE_FF, PATTERNS, ROWS, SLOT, WRITE_WORD, Wave, bits, write_decks
 
 # ---- timing, ns --------------------------------------------------------------------
 
@@ -260,14 +260,8 @@ def main(argv=None):
     parser.add_argument("--dotmc", required=True)
     parser.add_argument("--check", action="store_true", help="fail when a deck differs from the generator's")
     args = parser.parse_args(argv)
-    decks = {Path(args.dot): dot_deck(), Path(args.dotmc): dotmc_deck()}
-    for path, text in decks.items():
-        if not args.check:
-            path.write_text(text)
-        elif not path.is_file() or path.read_text() != text:
-            print(f"{path} differs from betony.column.dot_bench; run make rw-deck", file=sys.stderr)
-            return 1
-    return 0
+    return write_decks({Path(args.dot): dot_deck(), Path(args.dotmc): dotmc_deck()}, args.check,
+                       "betony.column.dot_bench")
 
 
 if __name__ == "__main__":

@@ -7,8 +7,6 @@ endpoint-line error, the monotone flag and the unit step; for dot.sp also the
 distance of VIN from its settled value at every fall of rst, and that of the
 sixteen rising lines from VIN at the fall of rst after they rose together.
 """
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -72,21 +70,11 @@ def figures(folder, mc=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help="the bench's run folder (default $SIGNOFF_DIR)")
+    parser = spice.post_parser(__doc__.splitlines()[0])
     parser.add_argument("--mc", action="store_true", help="the mismatch bench rather than the dot bench")
     args = parser.parse_args(argv)
-    if not args.folder:
-        print("dot_check: no run folder and no SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        for name, value in figures(args.folder, args.mc):
-            print(f"{name} = {value:.6g}")
-    except (SpiceError, DotError) as error:
-        print(f"dot_check: {error}", file=sys.stderr)
-        return 2
-    return 0
+    return spice.print_figures("dot_check", args.folder, lambda folder: figures(folder, args.mc),
+                               (SpiceError, DotError))
 
 
 if __name__ == "__main__":

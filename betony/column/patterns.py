@@ -240,12 +240,16 @@ def main(argv=None):
     parser.add_argument("--margins", required=True)
     parser.add_argument("--check", action="store_true", help="fail when a deck differs from the generator's")
     args = parser.parse_args(argv)
-    decks = {Path(args.rw): deck(), Path(args.margins): margin_deck()}
+    return write_decks({Path(args.rw): deck(), Path(args.margins): margin_deck()}, args.check, "betony.column.patterns")
+
+
+def write_decks(decks, check, generator):
+    """Writes each deck, or with check returns 1 when a committed deck differs from it."""
     for path, text in decks.items():
-        if not args.check:
+        if not check:
             path.write_text(text)
         elif not path.is_file() or path.read_text() != text:
-            print(f"{path} differs from betony.column.patterns; run make rw-deck", file=sys.stderr)
+            print(f"{path} differs from {generator}; run make rw-deck", file=sys.stderr)
             return 1
     return 0
 

@@ -5,8 +5,6 @@
 prints the wrong bits, or with --margins those of benches/column/margins.sp
 and prints the read static noise margin and the write margin.
 """
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -62,21 +60,11 @@ def figures(folder, margins=False):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
-                        help="the bench's run folder (default $SIGNOFF_DIR)")
+    parser = spice.post_parser(__doc__.splitlines()[0])
     parser.add_argument("--margins", action="store_true", help="the margin bench rather than the pattern test")
     args = parser.parse_args(argv)
-    if not args.folder:
-        print("rw_check: no run folder and no SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        for name, value in figures(args.folder, args.margins):
-            print(f"{name} = {value:.6g}")
-    except (SpiceError, MarginError) as error:
-        print(f"rw_check: {error}", file=sys.stderr)
-        return 2
-    return 0
+    return spice.print_figures("rw_check", args.folder, lambda folder: figures(folder, args.margins),
+                               (SpiceError, MarginError))
 
 
 if __name__ == "__main__":

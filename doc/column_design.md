@@ -11,9 +11,10 @@ which is the dot product of the weights and the input bits.
 
 ## 1 Cells and sizes
 
-design/column.toml sizes the bitcell, and `make column` renders
-cells/bitcell.spice and cells/cim_column.spice from it through the shared
-renderer betony/schematic.py, which also renders the DDCC. The devices are
+design/column.toml sizes the bitcell and the read-out's periphery, and
+`make column` renders cells/bitcell.spice, cells/cim_column.spice and
+cells/cim_readout.spice (Section 8) from it through the shared renderer
+betony/schematic.py, which also renders the DDCC. The bitcell's devices are
 given in the following table.
 
 | Device | Function | Type | W/L (um) | Gate |
