@@ -5,7 +5,23 @@
 
 CI must end within 60 minutes on a 2-core machine, and the plan holds it to 50. Every step is timed on a fresh clone under `taskset -c 0,1`, so that an 8-core development machine shows what a 2-core CI machine will take.
 
-## 1 Column layout
+## 1 Column read-out
+
+The figures below come from one run of `bash .ci/run` on a fresh clone of commit e3a1177 (read-out schematic with the dot and dotmc benches), with the locked files beside it, an empty HOME and CI=true, under `taskset -c 0,1`. The column sign-off now adds the dot bench at the five corners and the dotmc bench over 40 mismatch samples at tt, both on the schematic of the read-out, to the rw, port and margin benches on the extracted column and the planted read-stability fault.
+
+| Step | Command | Target | Measured |
+|---|---|---|---|
+| pytest | `python3 -m pytest -q tests` (755 tests, 2 expected failures) | 5 min | 33 s |
+| signoff primitives | `signoff run signoff/primitives.toml`, longest item (DRC) as printed, faults 6 s | 5 min | 14 s |
+| signoff ddcc | `signoff run signoff/ddcc.toml`, items as printed: spec 90 s, faults 20 s, drc 12 s, pex 5 s, lvs 1 s | 15 min | 128 s |
+| signoff column | `signoff run signoff/column.toml`, items as printed: spec 1782 s, faults 698 s, drc 233 s beside the spec, lvs and pex 1 s each | 25 min | 2480 s (41.3 min) |
+| whole `bash .ci/run` | | 55 min | 2653 s (44.2 min) |
+
+The run ended with exit status 0, SIGNOFF PASS for the primitives and the DDCC, and SIGNOFF OPEN for the column, on the dot rows that fail until the read-out is laid out. The whole run stays within the 55 minutes of architecture Section 9.3, but the column sign-off takes 16 minutes more than its 25-minute target, which the other steps leave unused. On one core a dot transient takes 108 s at tt and 114 s at ff_cold, and a dotmc sample about 53 s, so the new benches add about 44 CPU-minutes; the rw transients of the spec and of the fault's copy take about 52 more. Two cuts were made before the run: the dot bench writes each pattern in two multi-row steps instead of sixteen row writes, which took its transient at tt from 250 s to 108 s in trial runs beside other jobs, and the dot decks leave out rshunt, without which they stalled at ff_cold (design review, finding B3). Slower edges in the rw bench (0.5 ns and 1 ns against 0.1 ns) saved 12 % in a trial at tt on the schematic and were not taken.
+
+The crossings of the read-out (`signoff sim signoff/column_crossings.toml dot --schematic --samples 0` at eleven conditions, column design note, Section 8.7) run outside CI and took about 12 minutes with two jobs.
+
+## 2 Column layout
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit 4f8fe45 (bitcell and column layouts, their extraction, and the column benches on the extracted netlists), with the locked files beside it, an empty HOME and CI=true, under `taskset -c 0,1`. The column sign-off now runs DRC, LVS and extraction on both cells, the rw bench at the five corners on the extracted column, and the planted read-stability fault on a patched copy, which runs the rw bench at the five corners again.
 
@@ -21,7 +37,7 @@ The sign-off rows sum the items as printed, and an item's time includes its wait
 
 The crossings of the column (`signoff run signoff/column_crossings.toml --only spec`, part of `make crossings`) run outside CI and took 1056 s for their specification item with five jobs under `taskset -c 2-7`, at the same commit.
 
-## 2 Hand-over views
+## 3 Hand-over views
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit 89ff5fe (LEF abstract, xschem symbol and datasheet), with the locked files beside it, an empty HOME and the packages already installed, under `taskset -c 0,1`. `make` now writes the LEF abstract, pytest netlists the xschem testbench and renders the datasheet again from its run data, and the DDCC sign-off adds the lef and rebuilt checks.
 
@@ -34,7 +50,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF PASS for the DDCC (faults 5 of 5). `make datasheet` runs outside CI and took 101 s on all eight cores of the development machine at commit 10db967, for the sign-off run, the schematic run and the crossing run together.
 
-## 3 Behavioural model
+## 4 Behavioural model
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit 0b40b81 (Verilog-A model, its bench and fault, and the widened MC1 and MCR), with the locked files beside it, an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. `make` now compiles the model with OpenVAF, and the DDCC sign-off runs the model bench at tt, the crossing row at mos_sf and -40 C, and a fifth planted fault.
 
@@ -47,7 +63,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF PASS for the DDCC (faults 5 of 5). The crossings (`make crossings`) run outside CI and ended with exit status 0 at commit 2cb1c55, the DDCC part taking 68 s for its specification item under `taskset -c 0-3`. `make model-fit` runs outside CI as well.
 
-## 4 Noise model
+## 5 Noise model
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit a3ef5bb (noise model, its planted fault and the Table 1 study), with the locked files beside it, an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. `make test` now runs the noise model against the schematic's .noise, and the DDCC sign-off runs it again in the copy of its fourth planted fault.
 
@@ -61,7 +77,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF OPEN for the DDCC (faults 4 of 4), on its two model rows. The Table 1 sweeps (`make table1`) run outside CI and took 35 s with two jobs under `taskset -c 2,3`, once every ngspice run was held to one thread.
 
-## 5 Own rule measurements
+## 6 Own rule measurements
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit d573d3a (own LU.b and wide-metal measurements, the rule cases and the substrate-tie fault), with the locked files beside it, an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. `make test` now measures every built layout with the own rule scripts and compares the committed report, and the primitive sign-off runs a second planted fault.
 
@@ -75,7 +91,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF OPEN for the DDCC, on its two model rows. The comparison of the rule cases with the kit's deck (`make rules-compare`) runs outside CI and took 8 s on all cores of the development machine.
 
-## 6 Extracted DDCC
+## 7 Extracted DDCC
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit dcc0789 (DDCC layout, extracted sign-off and three planted faults), with an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. The clone had no copy of the locked files beside it, so the lock check of both configurations read N/A in this run; CI runs it with them in place. The DDCC sign-off now runs DRC, LVS and extraction with resistors and capacitors on the layout, every bench on the extracted netlist, and the three planted faults, each on a patched copy that is rebuilt with `make` or `make ddcc`.
 
@@ -88,7 +104,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0 and SIGNOFF OPEN for the DDCC, on its two model rows. The DDCC figure of 108 s is the wall time of `signoff run signoff/ddcc.toml` run alone under `taskset -c 0,1` on the same tree, with other runs on the other cores of the development machine. The faults check run alone (`--only faults`) took 175 s, because it first runs the specification on the clean copy, which a whole run has already done. The DDCC crossings on the extracted netlist (`signoff run signoff/ddcc_crossings.toml --only spec`, part of `make crossings`) run outside CI and took 124 s under `taskset -c 2,3`.
 
-## 7 Crossing rows of the DDCC
+## 8 Crossing rows of the DDCC
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit f129e76 (replica cascode bias and the DDCC crossing rows), with the locked files beside it, an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. The DDCC sign-off now runs the six crossing rows on top of its six benches at five corners and 40 tracking samples.
 
@@ -101,7 +117,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0. The DDCC crossings (`make crossings`, signoff/ddcc_crossings.toml) run outside CI and took 33 s on all cores of the development machine.
 
-## 8 Step 3 figures
+## 9 Step 3 figures
 
 The figures below were measured on a fresh clone of commit b7b3d96 (mirror, cap array, parameter grid and ring check), with the locked files beside it, in the same way as the earlier steps. The primitive sign-off now holds 13 cases, the mirror and cap benches and the planted ring fault.
 
@@ -118,7 +134,7 @@ The figures below were measured on a fresh clone of commit b7b3d96 (mirror, cap 
 
 The whole of `bash .ci/run` on the same clone, with an empty HOME and the packages already installed, took 73 s under `taskset -c 0,1` and ended with exit status 0. The crossings of the primitives (`make crossings`) run outside CI and took 12 s.
 
-## 9 Step 2 figures
+## 10 Step 2 figures
 
 The figures below were measured on a fresh clone of commit 085d0cb (DDCC schematic, benches and schematic sign-off), on an AMD EPYC machine restricted to cores 0 and 1. The Python packages were installed into a new virtual environment without the pip cache, so that the pip figure includes the downloads that a new machine needs.
 
@@ -134,7 +150,7 @@ The figures below were measured on a fresh clone of commit 085d0cb (DDCC schemat
 
 The whole of `bash .ci/run` on the same clone, with an empty HOME and the packages already installed, took 57 s under `taskset -c 0,1` and ended with exit status 0.
 
-## 10 Step 1 figures
+## 11 Step 1 figures
 
 The step 1 figures were measured in the same way on a fresh clone of commit 15f9c03.
 
@@ -146,6 +162,6 @@ The step 1 figures were measured in the same way on a fresh clone of commit 15f9
 | signoff primitives | 24 s |
 | whole `bash .ci/run` | 32 s |
 
-## 11 Method
+## 12 Method
 
 Each step was run alone with `/usr/bin/time -f "%e s" taskset -c 0,1 COMMAND` from the root of the clone. The sign-off runs include every check of the configuration, with DRC, LVS with Magic and Netgen, extraction, the primitive benches and the planted ring fault for the primitives, and the DDCC benches on its schematic. Later steps add a row for each bench or configuration that they bring.
