@@ -20,33 +20,34 @@ READOUT_KEYS = {"replica_ports", "group"}
 
 def read_sizing(path):
     sizing = schematic.read_sizing(path, tables=("column", "readout"))
-    column = sizing.get("column")
-    if not isinstance(column, dict):
-        raise ParameterError(f"{path}: no [column] table")
-    if set(column) != COLUMN_KEYS:
-        raise ParameterError(f"{path}: [column] must hold exactly {sorted(COLUMN_KEYS)}, has {sorted(column)}")
-    rows = column["rows"]
-    if not isinstance(rows, int) or isinstance(rows, bool) or rows < 1:
-        raise ParameterError(f"{path}: rows must be a whole number, at least 1, got {rows!r}")
-    readout = sizing.get("readout")
-    if not isinstance(readout, dict):
-        raise ParameterError(f"{path}: no [readout] table")
-    if set(readout) != READOUT_KEYS:
-        raise ParameterError(f"{path}: [readout] must hold exactly {sorted(READOUT_KEYS)}, has {sorted(readout)}")
-    ports = readout["replica_ports"]
-    if not isinstance(ports, int) or isinstance(ports, bool) or ports < 1:
-        raise ParameterError(f"{path}: replica_ports must be a whole number, at least 1, got {ports!r}")
+    count_table(sizing, path, "column", COLUMN_KEYS, "rows")
+    count_table(sizing, path, "readout", READOUT_KEYS, "replica_ports")
     return sizing
+
+
+def count_table(sizing, path, name, keys, count):
+    """Checks that table name holds exactly keys, with count a whole number of at least 1."""
+    table = sizing.get(name)
+    if not isinstance(table, dict):
+        raise ParameterError(f"{path}: no [{name}] table")
+    if set(table) != keys:
+        raise ParameterError(f"{path}: [{name}] must hold exactly {sorted(keys)}, has {sorted(table)}")
+    value = table[count]
+    if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+        raise ParameterError(f"{path}: {count} must be a whole number, at least 1, got {value!r}")
 
 
 def groups(sizing):
     return schematic.groups(sizing, schematic.template_devices(BITCELL), "bitcell")
 
 
-def column_ports(rows):
-    """Word lines, the bitline pair, input lines, the column line and the supplies, in that order."""
+def column_ports(rows, line="in[{}]"):
+    """Word lines, the bitline pair, input lines, the column line and the supplies, in that order.
+
+    line names the input line of a row, so that the read-out can join its own nets.
+    """
     words = " ".join(f"wl[{row}]" for row in range(rows))
-    inputs = " ".join(f"in[{row}]" for row in range(rows))
+    inputs = " ".join(line.format(row) for row in range(rows))
     return f"{words} bl blb {inputs} cl vdd vss"
 
 
@@ -83,13 +84,11 @@ def render_column(path):
 def render_readout(path):
     sizing = read_sizing(path)
     rows = sizing["column"]["rows"]
-    port = {group["devices"][0]["name"]: group for group in groups(sizing)}
-    replica = {"input": dict(port["MRI"], fingers=port["MRI"]["devices"][0]["fingers"]),
-               "select": dict(port["MRQ"], fingers=port["MRQ"]["devices"][0]["fingers"])}
+    sized = {device["name"]: dict(group, fingers=device["fingers"])
+             for group in groups(sizing) for device in group["devices"]}
+    replica = {"input": sized["MRI"], "select": sized["MRQ"]}
     row_groups, shared_groups = readout_groups(sizing)
-    lines = " ".join(f"line{row}" for row in range(rows))
-    column_nets = column_ports(rows).replace(" ".join(f"in[{row}]" for row in range(rows)), lines)
-    return schematic.render(READOUT, rows=rows, ports=readout_ports(rows), column_nets=column_nets,
+    return schematic.render(READOUT, rows=rows, ports=readout_ports(rows), column_nets=column_ports(rows, "line{}"),
                             row_groups=row_groups, shared_groups=shared_groups, replica=replica,
                             replica_ports=sizing["readout"]["replica_ports"], source=schematic.source_name(path))
 
