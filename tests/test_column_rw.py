@@ -87,6 +87,30 @@ def test_sense_offset_edges(difference, bit):
     assert rw_check.sensed(0.6 + difference, 0.6) == bit
 
 
+def test_sense_margin_of_a_clean_read_back():
+    reads = patterns.reads()
+    assert rw_check.sense_margin(*bitlines(reads), reads) == pytest.approx(250)
+
+
+@pytest.mark.parametrize("weak", [0, -1])
+def test_sense_margin_is_the_weakest_read_in_either_place(weak):
+    reads = patterns.reads()
+    time, bitline, complement = bitlines(reads)
+    index = weak % len(reads)
+    # the weak read's pair lies 120 mV apart, on the side of its bit
+    for point in (2 * index, 2 * index + 1):
+        high, low = (bitline, complement) if reads[index].bit else (complement, bitline)
+        high[point], low[point] = 1.2, 1.08
+    assert rw_check.sense_margin(time, bitline, complement, reads) == pytest.approx(70)
+
+
+@pytest.mark.parametrize("difference,margin", [(0.0505, 0.5), (0.0495, -0.5), (-0.3, -350)])
+def test_sense_margin_just_past_the_offset_and_wrong(difference, margin):
+    read = patterns.Read(5.0, "ones", 0, 1)
+    time = [4e-9, 6e-9]
+    assert rw_check.sense_margin(time, [0.6 + difference] * 2, [0.6] * 2, [read]) == pytest.approx(margin)
+
+
 def test_transient_ending_before_last_strobe_fails():
     reads = patterns.reads()
     time, bitline, complement = bitlines(reads[:-1])
@@ -217,7 +241,7 @@ def test_post_script_prints_figures(tmp_path, capsys):
     write_table(tmp_path / "write.dat", time * 1e-6 + patterns.WRITE_RAMP[0] * 1e-9 - 1e-8, bitline, q, qb)
     assert rw_check.main([str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed == {"errors": "1"}
+    assert printed == {"errors": "1", "sense_margin_mv": "-350"}
     assert rw_check.main([str(tmp_path), "--margins"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == {"snm_read_mv", "write_margin_mv"}

@@ -17,7 +17,7 @@ def test_committed_decks_are_current(root):
 
 def test_changed_deck_is_found(root, tmp_path):
     changed = tmp_path / "dot.sp"
-    changed.write_text((root / "benches/column/dot.sp").read_text().replace("reltol=1e-5", "reltol=1e-4"))
+    changed.write_text((root / "benches/column/dot.sp").read_text().replace("reltol=1e-4", "reltol=1e-3"))
     assert dot_bench.main(["--dot", str(changed), "--dotmc", str(root / "benches/column/dotmc.sp"), "--check"]) == 1
 
 

@@ -23,6 +23,10 @@ EDGE = 1.0           # input bits, rst, word lines and bitlines
 WRITE_STEPS = 2      # a pattern is written by clearing every row, then setting its ones
 MAX_STEP = 50.0
 
+# solver options, the sets "reltol4" and "reltol" of betony.column.tolerance_study
+OPTIONS    = "reltol=1e-4 abstol=1e-15 chgtol=1e-18 method=gear"
+MC_OPTIONS = "reltol=1e-5 method=gear"
+
 # ---- scale -------------------------------------------------------------------------
 
 IU = 100e-9          # unit current, A, the parameter iu; the replica takes 16 of them
@@ -145,12 +149,12 @@ HEAD = """\
 * =============================================================================
 * Do not edit: make rw-deck writes this deck again from the generator.
 {about}
-* Column benches carry the tolerances of finding C2, with Gear integration
-* as in rw.sp. The rshunt of rw.sp is left out: with it, ngspice held its
-* step below 1 ps at ff_cold once the inputs fell, and the run did not end
-* within 15 minutes (design review, finding B3).
+{solver}
+* Gear integration as in rw.sp. The rshunt of rw.sp is left out: with it,
+* ngspice held its step below 1 ps at ff_cold once the inputs fell, and the
+* run did not end within 15 minutes (design review, finding B3).
 
-.option reltol=1e-5 abstol=1e-15 chgtol=1e-18 method=gear
+.option {options}
 
 .param iu = {iu:g}
 .param ibias = {ibias:g}
@@ -177,6 +181,19 @@ DOT_ABOUT = """\
 * rises again. The deck closes with 4 us in the operating point's state, and
 * the current through vrst then and at the operating point gives the hold
 * error. betony.column.dot_check reads the samples."""
+
+DOT_SOLVER = """\
+* The abstol and chgtol of finding C2 stay and reltol is 1e-4. In the
+* tolerance study of the column design note, Section 5, error_lsb stayed
+* within 0.001 LSB and vin_error within 0.04 mV of the run at reltol 1e-5,
+* at half its time. The kit's abstol moved vin_error by 0.08 mV on a partly
+* extracted read-out."""
+
+DOTMC_SOLVER = """\
+* The reltol of finding C2 stays and abstol and chgtol are the kit's. In the
+* tolerance study of the column design note, Section 5, error_lsb stayed
+* within 0.001 LSB of the run with the C2 tolerances on the first five
+* samples, at a quarter of its time."""
 
 DOTMC_ABOUT = """\
 * The operating point holds the ones pattern with every input on and rst
@@ -230,8 +247,9 @@ def body(plan):
     return "\n".join(lines) + "\n"
 
 
-def head(name, title, about):
-    return HEAD.format(name=name, title=title, about=about, vref=VREF, vrst=VRST, iu=IU, rows=ROWS, ibias=IBIAS)
+def head(name, title, about, solver, options):
+    return HEAD.format(name=name, title=title, about=about, solver=solver, options=options, vref=VREF, vrst=VRST,
+                       iu=IU, rows=ROWS, ibias=IBIAS)
 
 
 def dot_deck():
@@ -242,12 +260,14 @@ def dot_deck():
         lines=" ".join(f"v(xdut.line{row})" for row in range(ROWS)),
         bits=" + ".join(f"v(bit{row}) * i(vbit{row})" for row in range(ROWS)),
         full_start=full.start, full_stop=full.sample)
-    return head("dot", "short dot-product bench on cim_readout", DOT_ABOUT) + "\n" + body(plan) + tail
+    return (head("dot", "short dot-product bench on cim_readout", DOT_ABOUT, DOT_SOLVER, OPTIONS) + "\n"
+            + body(plan) + tail)
 
 
 def dotmc_deck():
     plan = schedule(short=False)
-    return (head("dotmc", "all-ones ramp on cim_readout for the mismatch samples", DOTMC_ABOUT) + "\n"
+    return (head("dotmc", "all-ones ramp on cim_readout for the mismatch samples", DOTMC_ABOUT, DOTMC_SOLVER,
+                 MC_OPTIONS) + "\n"
             + body(plan) + DOTMC_TAIL.format(stop=plan.stop, step=MAX_STEP))
 
 

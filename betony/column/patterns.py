@@ -39,6 +39,9 @@ WRITE_RAMP = (1300.0, 2300.0)
 BITLINE_FF = 20
 SENSE_MV = 50
 
+# solver options of rw.sp and margins.sp (the set "reltol4" of betony.column.tolerance_study)
+OPTIONS = "reltol=1e-4 abstol=1e-15 chgtol=1e-18 method=gear rshunt=1e15"
+
 
 @dataclass(frozen=True)
 class Read:
@@ -146,10 +149,14 @@ HEAD = """\
 * bitlines, then every row is read back through precharged bitlines of
 * {bitline} fF, and betony.column.rw_check compares the bitlines at each strobe.
 * On the extracted cells the solver cut its step to 1e-20 s and stopped at
-* these tolerances, so Gear integration is used, and rshunt gives the nodes
-* that float between two off devices a path of 1 fA per volt.
+* the kit's tolerances, so Gear integration is used, and rshunt gives the
+* nodes that float between two off devices a path of 1 fA per volt. The
+* abstol and chgtol of finding C2 stay and reltol is 1e-4, which read the
+* same wrong bits as reltol 1e-5 at every corner, on the design and on the
+* planted read_unstable fault, at half the time (column design note,
+* Section 5).
 
-.option reltol=1e-5 abstol=1e-15 chgtol=1e-18 method=gear rshunt=1e15
+.option {options}
 
 vsup   vdd 0 {{vdd}}
 vcl    cl 0 0.6
@@ -190,7 +197,7 @@ wrdata rw.dat v(bl) v(blb)
 
 def deck():
     word, bitline, complement, enable = waves()
-    lines = [HEAD.format(bitline=BITLINE_FF),
+    lines = [HEAD.format(bitline=BITLINE_FF, options=OPTIONS),
              pwl("vbl", "bld", bitline), pwl("vblb", "blbd", complement), pwl("ven", "en", enable),
              "", "* ---- word lines"]
     lines += [pwl(f"vwl{row}", f"wl{row}", wave) for row, wave in enumerate(word)]
@@ -211,9 +218,9 @@ MARGIN_HEAD = """\
 * column, whose events cut the time step while a node is forced. Solver
 * options as in rw.sp.
 
-.option reltol=1e-5 abstol=1e-15 chgtol=1e-18 method=gear rshunt=1e15
+.option {options}
 
-vsup   vdd 0 {vdd}
+vsup   vdd 0 {{vdd}}
 vcl    cl 0 0.6
 vlow   low 0 0
 """
@@ -231,7 +238,7 @@ wrdata write.dat v(blw) v(xwrite.q) v(xwrite.qb)
 def margin_deck():
     body = MARGINS.format(start=BUTTERFLY[0], stop=BUTTERFLY[1], ramp_start=WRITE_RAMP[0],
                           ramp_stop=WRITE_RAMP[1], set=WRITE_SET, set_end=WRITE_SET + SLOT)
-    return MARGIN_HEAD + body + MARGIN_TAIL.format(stop=f"{WRITE_RAMP[1] + SLOT:g}")
+    return MARGIN_HEAD.format(options=OPTIONS) + body + MARGIN_TAIL.format(stop=f"{WRITE_RAMP[1] + SLOT:g}")
 
 
 def main(argv=None):

@@ -2,7 +2,7 @@
 # rw_check.py  post script of the write-and-read bench
 # =============================================================================
 """Reads the vectors that benches/column/rw.sp wrote in $SIGNOFF_DIR and
-prints the wrong bits, or with --margins those of benches/column/margins.sp
+prints the wrong bits and the smallest sense margin, or with --margins those of benches/column/margins.sp
 and prints the read static noise margin and the write margin.
 """
 import sys
@@ -26,19 +26,31 @@ def sensed(bitline, complement):
     return None
 
 
-def wrong_bits(time, bitline, complement, reads):
-    """Cells of a pattern with at least one read that differs from the written bit."""
+def strobed(time, bitline, complement, reads):
+    """The pair's difference in mV at every strobe, which the transient must reach."""
     time = numpy.asarray(time, float)
     last = max(read.time for read in reads) * 1e-9
     if time[-1] < last:
         raise SpiceError(f"the transient ends at {time[-1]:g} s, before the last strobe at {last:g} s")
+    return [1e3 * (numpy.interp(read.time * 1e-9, time, bitline) - numpy.interp(read.time * 1e-9, time, complement))
+            for read in reads]
+
+
+def wrong_bits(time, bitline, complement, reads):
+    """Cells of a pattern with at least one read that differs from the written bit."""
     wrong = set()
-    for read in reads:
-        at = read.time * 1e-9
-        bit = sensed(numpy.interp(at, time, bitline), numpy.interp(at, time, complement))
-        if bit != read.bit:
+    for read, difference in zip(reads, strobed(time, bitline, complement, reads)):
+        if sensed(difference * 1e-3, 0.0) != read.bit:
             wrong.add((read.pattern, read.row))
     return len(wrong)
+
+
+def sense_margin(time, bitline, complement, reads):
+    """Smallest distance in mV of the pair's difference from the decision level
+    of SENSE_MV on the side of the written bit, over every strobe; negative
+    where a read is wrong or inside the offset."""
+    return min((difference if read.bit else -difference) - patterns.SENSE_MV
+               for read, difference in zip(reads, strobed(time, bitline, complement, reads)))
 
 
 def figures(folder, margins=False):
@@ -47,7 +59,9 @@ def figures(folder, margins=False):
         raise SpiceError(f"{folder}: no such run folder")
     if not margins:
         rw = spice.read_wrdata(folder / "rw.dat", 2)
-        return [("errors", wrong_bits(rw.scale, *rw.columns, patterns.reads()))]
+        reads = patterns.reads()
+        return [("errors", wrong_bits(rw.scale, *rw.columns, reads)),
+                ("sense_margin_mv", sense_margin(rw.scale, *rw.columns, reads))]
     butterfly = spice.read_wrdata(folder / "butterfly.dat", 4)
     time = numpy.asarray(butterfly.scale)
     # the bounds are widened by a part in 1e6, so that the ends of the sweep stay in

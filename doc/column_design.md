@@ -210,10 +210,12 @@ meets them by 101 mV and 177 mV at its worst corners.
 The fault read_unstable (tests/faults/read_unstable.patch, build
 `make column`) moves MN1 into a group of its own at 0.15/6 um, and
 `make column` draws the cell again with the long pull-down, 7.01 um high. The
-lobe on the side where q holds 0 shrinks below 1 mV, and at fs a read of a
-stored 0 flips the cell, so spec:write_read fails. `signoff run
-signoff/column.toml` caught it on the schematic at d2b60c7 and catches it on
-the extracted column at 4f8fe45, with 70 wrong bits at ff_cold and at fs.
+lobe on the side where q holds 0 shrinks below 1 mV, and at fs and ff_cold
+a read of a stored 0 flips the cell. `signoff run signoff/column.toml`
+caught it through spec:write_read on the schematic at d2b60c7 and on the
+extracted column at 4f8fe45, with 70 wrong bits at ff_cold and at fs. Since
+the CI-budget repair the fault is judged on the own row read_stable, which
+holds rw.errors to 0 at those two corners alone (Section 5.2).
 
 A symmetric fault did not fail the bench. With access devices of
 0.6/0.13 um against pull-downs of 0.15/0.5 um, a cell written to 1 did not
@@ -225,19 +227,140 @@ holds that case instead (design review, finding B1).
 
 ## 5 Run time
 
-The column benches carry reltol = 1e-5, abstol = 1e-15 and chgtol = 1e-18
-(finding C2). With them the rw transient of 2.56 us took 4.2 minutes on one
-core at tt on the schematic in the sign-off run at d2b60c7, and 5.1 to 5.3
-minutes a corner on the extracted column with the solver options of finding
-B2 in the sign-off run at 4f8fe45.
-On a one-pattern trial at tt, the same reltol with the kit's default abstol
-and chgtol cut the time points from 16,900 to 4,800, so most of the time
-goes to those two. The bench reads each row once: on the planted fault at
-fs, a two-pattern trial found the same 24 wrong bits with one read a row as
-with two, at two thirds of the cost. Halving every slot to 5 ns saved
-nothing: a trial at tt on the extracted column took 345 s for 143,900 time
-points against 333 s for 145,900 with 10 ns slots, run beside it, because the step is set by the 0.1 ns edges,
-whose number stays the same.
+The rw transient of 2.56 us carried the tolerances of finding C2 (reltol =
+1e-5, abstol = 1e-15, chgtol = 1e-18) and took 5.1 to 5.3 minutes a corner
+on one core on the extracted column (sign-off run at 4f8fe45). The bench
+ran ten times in CI, five corners for write_read and five more in the copy
+of the planted fault. Halving every slot to 5 ns saved nothing, because the
+step is set by the 0.1 ns edges, whose number stays the same (345 s for
+143,900 time points against 333 s for 145,900 at tt). Reading each row once
+instead of twice found the same 24 wrong bits on the fault at fs in a
+two-pattern trial, at two thirds of the cost, and the bench reads each row
+once.
+
+### 5.1 Tolerance study
+
+Each bench was run at the five corners with `signoff sim signoff/column.toml
+BENCH --corner tt,ss_hot,ff_cold,sf,fs --out build/study/BENCH_c2` on the
+cells and decks of 7170c12, rw and margins on the extracted column, dot on
+the schematic of the read-out, and dotmc on its first five samples (`--corner
+tt --samples 5`). rw and margins ran again at fs and ff_cold in a copy
+patched with tests/faults/read_unstable.patch and rebuilt with `make
+column`. betony/column/tolerance_study.py then copied every run folder,
+replaced reltol, abstol and chgtol on the deck's .option line by each set
+below, ran ngspice on one thread, and read the time points from its log, its
+CPU seconds from the process's resource usage, and the figures that the deck
+and the bench's post script print. Gear integration and the rshunt of rw.sp
+stay in every set. The runs were made six at a time on the 8-core
+development machine, for example:
+
+    python3 -m betony.column.tolerance_study --runs design=build/study/rw_c2/spec/rw \
+      --runs fault=COPY/build/study/rw_c2/spec/rw --spiceinit build/study/rw_c2/spice/.spiceinit \
+      --post "python3 -m betony.column.rw_check" --bound errors=0 --bound sense_margin_mv=5 \
+      --out build/study/tol_rw -j 6
+
+The sets are given in the following table. An empty entry is the kit's
+default (reltol 1e-3, abstol 1e-12 A, chgtol 1e-14 C).
+
+| Set | reltol | abstol | chgtol |
+|---|---|---|---|
+| c2 | 1e-5 | 1e-15 | 1e-18 |
+| chgtol16 | 1e-5 | 1e-15 | 1e-16 |
+| abstol12 | 1e-5 | 1e-12 | 1e-18 |
+| reltol4 | 1e-4 | 1e-15 | 1e-18 |
+| reltol | 1e-5 | | |
+| kit | | | |
+
+rw.sense_margin_mv is the smallest distance of the bitline pair's
+difference from the decision level of the 50 mV sense amplifier, on the side
+of the written bit, over every strobe; it is negative where a read is wrong.
+On the design the low bitline discharges fully within the word pulse, so the
+margin reads 1151.3 mV at worst at every corner and set. On the fault the
+flipped cells read -932.6 mV at ff_cold and -1056.2 mV at fs with the C2
+tolerances. The rw figures are given in the following table, with the
+design's five corners and the fault's two.
+
+| Set | Time points at tt | CPU s, design | CPU s, fault | Wrong bits, design | Wrong bits, fault (fs, ff_cold) | Largest margin change, design (mV) | Largest margin change, fault (mV) |
+|---|---|---|---|---|---|---|---|
+| c2 | 145,865 | 1122 | 506 | 0 | 70, 70 | 0 | 0 |
+| chgtol16 | 73,447 | 626 | 279 | 0 | 70, 70 | 0.00 | 3.41 |
+| abstol12 | 142,360 | 998 | 434 | 0 | 70, 70 | 0.00 | 0.25 |
+| reltol4 | 72,610 | 569 | 263 | 0 | 70, 70 | 0.00 | 4.23 |
+| reltol | 30,807 | 267 | 131 | 0 | 70, 70 | 0.01 | 8.20 |
+| kit | 14,429 | 105 | 46 | 0 | 70, 70 | 0.28 | 111.47 |
+
+Every set reads the same wrong bits. reltol4 is the cheapest set whose
+margins stay within 5 mV of the C2 run everywhere, so rw.sp takes it, at
+half the time. The reltol set moves the fault's margin at ff_cold by 8.2 mV,
+and the kit's defaults by 111 mV. The margin bench runs in under 0.5 s a
+corner at every set. It shares the option line of rw.sp, and at reltol4 its
+read SNM and write margin stay within 0.05 mV of the C2 run on the design
+and on the fault.
+
+The dot figures at the five corners are given in the following table, as
+the largest change from the C2 run over the corners. monotone reads 1 in
+every run.
+
+| Set | Time points at tt | CPU s, five corners | error_lsb (LSB) | vin_error_mv | line_error_mv | hold_error_pct |
+|---|---|---|---|---|---|---|
+| c2 | 21,313 | 548 | 0 | 0 | 0 | 0 |
+| chgtol16 | 11,367 | 331 | 0.00006 | 0.0038 | 3e-6 | 5e-6 |
+| abstol12 | 19,933 | 379 | 0.00035 | 0.0268 | 4e-5 | 1.5e-5 |
+| reltol4 | 10,557 | 249 | 0.00033 | 0.0336 | 5e-5 | 1.4e-5 |
+| reltol | 4,903 | 115 | 0.00047 | 0.0295 | 5e-5 | 1.5e-5 |
+| kit | 2,101 | 42 | 0.00096 | 0.1206 | 1.5e-4 | 1.4e-5 |
+
+The dotmc figures on the first five samples are given in the following
+table, in the same form.
+
+| Set | Time points, sample 1 | CPU s, five samples | error_lsb (LSB) | lsb_mv |
+|---|---|---|---|---|
+| c2 | 9,039 | 230 | 0 | 0 |
+| chgtol16 | 4,883 | 146 | 0.00004 | 0.0002 |
+| abstol12 | 8,358 | 180 | 0.00025 | 0.0007 |
+| reltol4 | 4,548 | 121 | 0.00024 | 0.0007 |
+| reltol | 2,208 | 60 | 0.00046 | 0.0011 |
+| kit | 1,049 | 25 | 0.00076 | 0.0004 |
+
+Every set holds error_lsb within 0.001 LSB of the C2 run, against the bound
+of 0.01 LSB. vin_error is the figure that the tolerances move. To see the
+bench after extraction, dot at tt and ff_cold and dotmc on samples 1 and 2
+were run again on a partly extracted read-out, the schematic of cim_readout
+around the extracted cim_column of the rw runs and the DDCC extracted with
+parasitics "c" (`signoff sim` of the op bench on a copy of
+signoff/ddcc.toml with parasitics "c"), each put in place of its schematic
+with the study's --cells option. The figures are given in the following
+table.
+
+| Set | dot CPU s, tt | vin_error_mv, tt | vin_error_mv, ff_cold | error_lsb, tt | dotmc CPU s, sample 1 | dotmc error_lsb, samples 1 and 2 |
+|---|---|---|---|---|---|---|
+| c2 | 128.4 | 0.167 | 0.028 | 0.0411 | 61.0 | 0.0501, 0.1003 |
+| chgtol16 | 68.0 | 0.139 | 0.016 | 0.0408 | | |
+| abstol12 | 91.8 | 0.087 | 0.008 | 0.0401 | | |
+| reltol4 | 63.1 | 0.154 | 0.017 | 0.0410 | | |
+| reltol | 29.5 | 0.088 | 0.008 | 0.0400 | 14.8 | 0.0495, 0.0995 |
+
+The kit's abstol of 1 pA moves vin_error by 0.08 mV there, a tenth of the
+row's bound, while reltol4 stays within 0.013 mV. dot.sp therefore takes
+reltol4. dotmc prints no settling figure, and takes the reltol set, whose
+error_lsb stays within 0.0005 LSB on the schematic and 0.0008 LSB on the
+partly extracted read-out, at a quarter of the C2 run's time. The kit's
+defaults met the 0.01 LSB bound as well and were not taken, because they
+once read 9.6 LSB on the dot deck (Section 8.6), and 35 of the 40 samples
+are not compared.
+
+### 5.2 Planted fault
+
+The read_unstable fault flips cells only at fs and ff_cold (Section 4.2). It
+is judged on the own row read_stable, which holds rw.errors to 0 at those
+two corners, so its copy runs the rw bench twice instead of five times.
+write_read still holds all five corners on the design.
+
+With the new options, `signoff run signoff/column.toml` at this commit on
+the 8-core development machine took 5 min 25 s, with spec 199 s and faults
+125 s as printed, 27.1 CPU-minutes in all. It read the same verdicts as
+before, with dot_error_mc at 0.192 LSB over the 40 samples on the
+schematic. The run on two cores is given in the CI budget, Section 1.
 
 ## 6 Crossings
 
@@ -525,6 +648,13 @@ row therefore does not show the drift it was written for; the dot rows do.
 This is listed as miss:column:hold_drift_check and as finding B4 of the
 design review. With the rshunt of rw.sp the decks stalled at ff_cold
 (finding B3), so the dot decks leave it out.
+
+The tolerance study of Section 5 did not reproduce the 9.6 LSB. The same
+deck with the kit's defaults and Gear integration read 0.0432 LSB at tt,
+within 0.001 LSB of the C2 run, and the deck of that earlier trial was not
+kept. With trapezoidal integration at the kit's defaults the deck read
+error_lsb = 0.0436 LSB, line_error = 0.33 mV and hold_error = 8.5 % at tt,
+so the hold row does see the drift of that integration method.
 
 ### 8.7 Crossings
 
