@@ -449,7 +449,13 @@ note gives the runs in full.
        schematic of the read-out at 0047f2d. The hold figure does not show the
        drift it was written for (finding B4), and the dot rows themselves do:
        at the kit's default tolerances the same deck reads 9.6 LSB and is not
-       monotone at tt. Open after extraction.
+       monotone at tt. Open after extraction. Since 1d58420 each bench carries
+       the cheapest set that kept its figures at the C2 run's in the
+       tolerance study of the column design note, Section 5: reltol = 1e-4
+       with the abstol and chgtol above for rw, margins and dot, and
+       reltol = 1e-5 with the kit's abstol and chgtol for dotmc. That study
+       did not reproduce the 9.6 LSB, and read 0.043 LSB at the kit's
+       defaults on the same deck.
    * - C3 One word line cannot write six of the eight patterns
      - high
      - With one word line every write stores the same bit in all sixteen
@@ -523,4 +529,7 @@ note gives the runs in full.
      - The loose-tolerance run of the column design note, Section 8.6.
      - Open: a figure that compares the integrated charge of one
        integration with a DC current times the integration time would show
-       the drift directly; it is not written.
+       the drift directly; it is not written. The tolerance study at
+       1d58420 did not reproduce the 9.6 LSB run, and with trapezoidal
+       integration at the kit's defaults the hold figure read 8.5 % at tt
+       (column design note, Section 8.6).

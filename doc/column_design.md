@@ -356,9 +356,9 @@ is judged on the own row read_stable, which holds rw.errors to 0 at those
 two corners, so its copy runs the rw bench twice instead of five times.
 write_read still holds all five corners on the design.
 
-With the new options, `signoff run signoff/column.toml` at this commit on
-the 8-core development machine took 5 min 25 s, with spec 199 s and faults
-125 s as printed, 27.1 CPU-minutes in all. It read the same verdicts as
+With the new options, `signoff run signoff/column.toml` on the tree of
+1d58420 on the 8-core development machine took 5 min 25 s, with spec 199 s
+and faults 125 s as printed, 27.1 CPU-minutes in all. It read the same verdicts as
 before, with dot_error_mc at 0.192 LSB over the 40 samples on the
 schematic. The run on two cores is given in the CI budget, Section 1.
 
@@ -390,6 +390,14 @@ condition, outside the corners at which the dot rows are held. At 80 nA and
 120 nA of unit current the port follows the reference, as it must, and only
 the band of port_unit about the 100 nA baseline misses. That case is listed
 as a miss too.
+
+With the tolerances of Section 5, `signoff run signoff/column_crossings.toml
+--only spec` on the tree of 1d58420 read the same figures for these rows
+(3.37 %, 82.8 nA and 123.2 nA) and 0 wrong bits at all 16 conditions. Since
+the configuration fails a row under its own name, each row that misses
+there, and each dot row that fails until the read-out is laid out, stands
+in signoff/pending as column_crossings:spec:ROW with its figure, so that
+`make crossings` ends with only listed rows open.
 
 ## 7 Layout
 
