@@ -362,6 +362,14 @@ and faults 125 s as printed, 27.1 CPU-minutes in all. It read the same verdicts 
 before, with dot_error_mc at 0.192 LSB over the 40 samples on the
 schematic. The run on two cores is given in the CI budget, Section 1.
 
+The study's CPU seconds were checked against that run. Its time points at
+C2 equal those of the `signoff sim` logs of the same decks (145,865 at tt),
+and its CPU seconds at the chosen sets add to about 1,320 for the
+specification (rw 569, dot 249, 40 dotmc samples at 12.0, the margin bench
+2 and 47 port runs of 0.4 s each), 661 s on two cores against the 674 s
+that the CI run printed. The fault's two rw runs at reltol4 take 130 s and
+133 s, against 138 s printed for the faults item with its `make column`.
+
 ## 6 Crossings
 
 The crossings of architecture Section 2 were run with `signoff run
