@@ -11,7 +11,8 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from betony.column.patterns import BITLINE_FF, PATTERNS, ROWS, SLOT, WRITE_WORD, Wave, bits, write_decks
+from betony.column.patterns import (BITLINE_FF, PATTERNS, ROWS, SLOT, TOLERANCES, WRITE_WORD, Wave, bits,
+                                    write_decks)
 
 # ---- timing, ns --------------------------------------------------------------------
 
@@ -23,8 +24,9 @@ EDGE = 1.0           # input bits, rst, word lines and bitlines
 WRITE_STEPS = 2      # a pattern is written by clearing every row, then setting its ones
 MAX_STEP = 50.0
 
-# solver options, the sets "reltol4" and "reltol" of betony.column.tolerance_study
-OPTIONS    = "reltol=1e-4 abstol=1e-15 chgtol=1e-18 method=gear"
+# solver options: the tolerances of rw.sp for dot.sp, and for dotmc.sp the
+# set "reltol" of betony.column.tolerance_study
+OPTIONS    = f"{TOLERANCES} method=gear"
 MC_OPTIONS = "reltol=1e-5 method=gear"
 
 # ---- scale -------------------------------------------------------------------------

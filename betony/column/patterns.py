@@ -39,8 +39,9 @@ WRITE_RAMP = (1300.0, 2300.0)
 BITLINE_FF = 20
 SENSE_MV = 50
 
-# solver options of rw.sp and margins.sp (the set "reltol4" of betony.column.tolerance_study)
-OPTIONS = "reltol=1e-4 abstol=1e-15 chgtol=1e-18 method=gear rshunt=1e15"
+# solver tolerances of rw.sp, margins.sp and dot.sp (the set "reltol4" of betony.column.tolerance_study)
+TOLERANCES = "reltol=1e-4 abstol=1e-15 chgtol=1e-18"
+OPTIONS    = f"{TOLERANCES} method=gear rshunt=1e15"
 
 
 @dataclass(frozen=True)

@@ -2,8 +2,9 @@
 # rw_check.py  post script of the write-and-read bench
 # =============================================================================
 """Reads the vectors that benches/column/rw.sp wrote in $SIGNOFF_DIR and
-prints the wrong bits and the smallest sense margin, or with --margins those of benches/column/margins.sp
-and prints the read static noise margin and the write margin.
+prints the wrong bits and the smallest sense margin, or with --margins those
+of benches/column/margins.sp and prints the read static noise margin and the
+write margin.
 """
 import sys
 from pathlib import Path
@@ -18,7 +19,11 @@ from betony.spice import SpiceError
 
 def sensed(bitline, complement):
     """The bit a sense amplifier of SENSE_MV offset reads, or None inside its offset."""
-    difference = 1e3 * (bitline - complement)
+    return decided(1e3 * (bitline - complement))
+
+
+def decided(difference):
+    """The bit read from the pair's difference in mV, or None inside the offset."""
     if difference > patterns.SENSE_MV:
         return 1
     if difference < -patterns.SENSE_MV:
@@ -40,7 +45,7 @@ def wrong_bits(time, bitline, complement, reads):
     """Cells of a pattern with at least one read that differs from the written bit."""
     wrong = set()
     for read, difference in zip(reads, strobed(time, bitline, complement, reads)):
-        if sensed(difference * 1e-3, 0.0) != read.bit:
+        if decided(difference) != read.bit:
             wrong.add((read.pattern, read.row))
     return len(wrong)
 

@@ -3,9 +3,9 @@
 # =============================================================================
 """Runs the decks of `signoff sim` run folders again at other solver
 tolerances, one ngspice on one core each, and tabulates the time points, the
-CPU seconds and the figures that the deck and the bench's post script print, with the cheapest set
-whose figures stay within given bounds of the reference set everywhere
-(column design note, Section 5).
+CPU seconds and the figures that the deck and the bench's post script print,
+with the cheapest set whose figures stay within given bounds of the
+reference set everywhere (column design note, Section 5).
 """
 import argparse
 import os
