@@ -65,7 +65,7 @@ cells/ddcc.spice: build/.requirements design/ddcc.toml betony/schematic.py beton
 COLUMN_CELLS := cells/bitcell.spice cells/cim_column.spice cells/cim_readout.spice
 COLUMN_GDS   := build/gds/bitcell.gds build/gds/cim_column.gds
 
-column: $(COLUMN_CELLS) $(COLUMN_GDS)
+column: $(COLUMN_CELLS) $(COLUMN_GDS) build/gds/cim_readout.gds
 
 $(COLUMN_CELLS) &: build/.requirements design/column.toml betony/schematic.py betony/templates/instances.j2 \
     betony/column/schematic.py betony/column/bitcell.spice.j2 betony/column/cim_column.spice.j2 \
@@ -76,6 +76,11 @@ $(COLUMN_CELLS) &: build/.requirements design/column.toml betony/schematic.py be
 $(COLUMN_GDS) &: build/.requirements design/column.toml betony/tech.py betony/primitives/common.py \
     betony/primitives/route.py betony/column/schematic.py betony/column/layout.py
 	$(PYTHON) -m betony.column.layout design/column.toml --bitcell build/gds/bitcell.gds --column build/gds/cim_column.gds
+
+# The read-out places the DDCC's cell as drawn.
+build/gds/cim_readout.gds: build/.requirements design/column.toml build/gds/ddcc.gds $(wildcard betony/*.py \
+    betony/primitives/*.py) betony/column/schematic.py betony/column/layout.py betony/column/readout_layout.py
+	$(PYTHON) -m betony.column.readout_layout design/column.toml --ddcc build/gds/ddcc.gds -o $@
 
 # The write-and-read, margin and dot-product decks are written by their generators;
 # make test fails when the committed decks differ from it.

@@ -185,6 +185,30 @@ def contacts(canvas, box):
         canvas.square(tech.CONT, x, y, CUT)
 
 
+def draw_read_port(canvas, c):
+    """Diffusion, gates and contacts of the read port, from cl on the left to vss."""
+    d = c.devices
+    endcap = R["Gat.c"]
+    port = c.port
+    port_half = max(HALF_CONTACT, d["MRQ"].w // 2, d["MRI"].w // 2)
+    canvas.box(tech.ACTIV, c.cl - HALF_CONTACT, port - port_half, c.cl + HALF_CONTACT, port + port_half)
+    canvas.box(tech.ACTIV, c.cl, port - d["MRI"].w // 2, c.input[1], port + d["MRI"].w // 2)
+    rp_half = min(d["MRI"].w, d["MRQ"].w) // 2
+    canvas.box(tech.ACTIV, c.input[1], port - rp_half, c.select[0], port + rp_half)
+    canvas.box(tech.ACTIV, c.select[0], port - d["MRQ"].w // 2, c.vss_left, port + d["MRQ"].w // 2)
+    canvas.box(tech.ACTIV, c.vss_left - HALF_CONTACT, port - port_half, c.vss_left + HALF_CONTACT, port + port_half)
+    canvas.square(tech.CONT, c.cl, port, CUT)
+    canvas.square(tech.CONT, c.vss_left, port, CUT)
+
+    gate_half = max(d["MRQ"].w, d["MRI"].w) // 2
+    canvas.box(tech.GATPOLY, c.input[0], port - d["MRI"].w // 2 - endcap, c.input[1], port + d["MRI"].w // 2 + endcap)
+    canvas.box(tech.GATPOLY, c.input[0], c.in_pad - HALF_PAD, c.input[0] + POLY_PAD, port - gate_half)
+    canvas.square(tech.CONT, c.in_x, c.in_pad, CUT)
+    canvas.box(tech.GATPOLY, c.select[0], c.node, c.select[1], port + d["MRQ"].w // 2 + endcap)
+    canvas.box(tech.GATPOLY, c.select_pad - HALF_PAD, c.node - HALF_PAD, c.select_pad + HALF_PAD, c.node + HALF_PAD)
+    canvas.square(tech.CONT, c.select_pad, c.node, CUT)
+
+
 def draw_bitcell(layout, devices, name="bitcell_core"):
     """The bitcell without ties; returns its cell and coordinates."""
     c = Bitcell(devices)
@@ -263,24 +287,7 @@ def draw_bitcell(layout, devices, name="bitcell_core"):
     canvas.square(tech.CONT, c.pad_q, pad_q_y, CUT)
 
     # ---- read port
-    port = c.port
-    port_half = max(HALF_CONTACT, d["MRQ"].w // 2, d["MRI"].w // 2)
-    canvas.box(tech.ACTIV, c.cl - HALF_CONTACT, port - port_half, c.cl + HALF_CONTACT, port + port_half)
-    canvas.box(tech.ACTIV, c.cl, port - d["MRI"].w // 2, c.input[1], port + d["MRI"].w // 2)
-    rp_half = min(d["MRI"].w, d["MRQ"].w) // 2
-    canvas.box(tech.ACTIV, c.input[1], port - rp_half, c.select[0], port + rp_half)
-    canvas.box(tech.ACTIV, c.select[0], port - d["MRQ"].w // 2, c.vss_left, port + d["MRQ"].w // 2)
-    canvas.box(tech.ACTIV, c.vss_left - HALF_CONTACT, port - port_half, c.vss_left + HALF_CONTACT, port + port_half)
-    canvas.square(tech.CONT, c.cl, port, CUT)
-    canvas.square(tech.CONT, c.vss_left, port, CUT)
-
-    gate_half = max(d["MRQ"].w, d["MRI"].w) // 2
-    canvas.box(tech.GATPOLY, c.input[0], port - d["MRI"].w // 2 - endcap, c.input[1], port + d["MRI"].w // 2 + endcap)
-    canvas.box(tech.GATPOLY, c.input[0], c.in_pad - HALF_PAD, c.input[0] + POLY_PAD, port - gate_half)
-    canvas.square(tech.CONT, c.in_x, c.in_pad, CUT)
-    canvas.box(tech.GATPOLY, c.select[0], c.node, c.select[1], port + d["MRQ"].w // 2 + endcap)
-    canvas.box(tech.GATPOLY, c.select_pad - HALF_PAD, c.node - HALF_PAD, c.select_pad + HALF_PAD, c.node + HALF_PAD)
-    canvas.square(tech.CONT, c.select_pad, c.node, CUT)
+    draw_read_port(canvas, c)
 
     # ---- Metal1
     half = LINE // 2
@@ -291,7 +298,7 @@ def draw_bitcell(layout, devices, name="bitcell_core"):
     canvas.box(tech.METAL1, c.pad_qb - LINE_END, c.node - half, c.centre_n_right + LINE_END, c.node + half)
     canvas.box(tech.METAL1, c.pad_qb - half, c.node - half, c.pad_qb + half, pad_qb_y + LINE_END)
     # supplies on the upper edge
-    canvas.box(tech.METAL1, c.vss_left - VIA_PAD // 2, port, c.vss_left + VIA_PAD // 2, height + half)
+    canvas.box(tech.METAL1, c.vss_left - VIA_PAD // 2, c.port, c.vss_left + VIA_PAD // 2, height + half)
     canvas.box(tech.METAL1, c.vss_left - half, height - half, c.centre_n_left + LINE_END, height + half)
     canvas.box(tech.METAL1, c.centre_n_right - LINE_END, height - half, c.vss_right, height + half)
     # row pins
@@ -300,7 +307,7 @@ def draw_bitcell(layout, devices, name="bitcell_core"):
 
     # ---- Via1 to the column lines
     for x, y in ((c.centre_n_left, 0), (c.centre_n_right, 0), (c.centre_p_left, height),
-                 (c.centre_p_right, height), (c.vss_right, height), (c.vss_left, port), (c.cl, port)):
+                 (c.centre_p_right, height), (c.vss_right, height), (c.vss_left, c.port), (c.cl, c.port)):
         via_pad(canvas, x, y, VIA_PAD)
 
     # ---- Metal2 column lines
@@ -323,26 +330,28 @@ def tie_height():
     return 2 * clear + CONTACT_ACTIVE
 
 
+def tap(canvas, left, right, middle, substrate):
+    """A strip of contacts on diffusion under Metal1, P+ for the substrate or N+ for a well."""
+    low, high = middle - HALF_CONTACT, middle + HALF_CONTACT
+    canvas.box(tech.ACTIV, left, low, right, high)
+    if substrate:
+        canvas.box(tech.PSD, left - R["pSD.c1"], low - R["pSD.c1"], right + R["pSD.c1"], high + R["pSD.c1"])
+    contacts(canvas, kdb.Box(left, low, right, high))
+    canvas.box(tech.METAL1, left, middle - LINE // 2, right, middle + LINE // 2)
+
+
 def draw_tie(layout, c, name="column_tie"):
     """A row of substrate and well ties, joined to the supply lines, between two bitline edges."""
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     height = tie_height()
     middle = height // 2
-    low, high = middle - HALF_CONTACT, middle + HALF_CONTACT
-    half = LINE // 2
 
     tie_left = (c.left + R["Act.b"] // 2, c.well[0] - R["NW.f"])
     tie_right = (c.well[1] + R["NW.f"], c.right - R["Act.b"] // 2)
     for left, right in (tie_left, tie_right):
-        canvas.box(tech.ACTIV, left, low, right, high)
-        canvas.box(tech.PSD, left - R["pSD.c1"], low - R["pSD.c1"], right + R["pSD.c1"], high + R["pSD.c1"])
-        contacts(canvas, kdb.Box(left, low, right, high))
-        canvas.box(tech.METAL1, left, middle - half, right, middle + half)
-    well_tie = (c.well[0] + R["NW.e"], c.well[1] - R["NW.e"])
-    canvas.box(tech.ACTIV, well_tie[0], low, well_tie[1], high)
-    contacts(canvas, kdb.Box(well_tie[0], low, well_tie[1], high))
-    canvas.box(tech.METAL1, well_tie[0], middle - half, well_tie[1], middle + half)
+        tap(canvas, left, right, middle, substrate=True)
+    tap(canvas, c.well[0] + R["NW.e"], c.well[1] - R["NW.e"], middle, substrate=False)
     canvas.box(tech.NWELL, c.well[0], 0, c.well[1], height)
 
     for x in (c.vss_left, c.vss_right, c.centre_p_left, c.centre_p_right):
@@ -384,6 +393,44 @@ def label_tracks(canvas, c, y):
         canvas.label(tech.METAL2, net, kdb.Box(x - TRACK // 2, y - TRACK // 2, x + TRACK // 2, y + TRACK // 2))
 
 
+def stack(rows, height):
+    """Transforms of the rows and the bottoms of the tie rows of a column of cells.
+
+    A tie row lies below every group of four rows and above the last, and
+    every odd row is mirrored, so that neighbours share their edges.
+    """
+    placed, ties = [], []
+    y = 0
+    for row in range(rows):
+        if row % ROWS_PER_TIE == 0:
+            ties.append(y)
+            y += tie_height()
+        if row % 2 == 0:
+            placed.append(kdb.Trans(0, y))
+        else:
+            placed.append(kdb.Trans(kdb.Trans.M0, 0, y + height))
+        y += height
+    ties.append(y)
+    return placed, ties
+
+
+def draw_column(layout, devices, rows):
+    """The cim_column cell in layout; returns it and the bitcell's coordinates."""
+    core, c = draw_bitcell(layout, devices)
+    tie = draw_tie(layout, c)
+    top = layout.create_cell("cim_column")
+    canvas = Canvas(layout, top)
+    placed, ties = stack(rows, c.height)
+    for y in ties:
+        top.insert(kdb.CellInstArray(tie.cell_index(), kdb.Trans(0, y)))
+    for row, trans in enumerate(placed):
+        top.insert(kdb.CellInstArray(core.cell_index(), trans))
+        canvas.label(tech.METAL1, f"wl[{row}]", c.word_pin().transformed(trans))
+        canvas.label(tech.METAL1, f"in[{row}]", c.input_pin().transformed(trans))
+    label_tracks(canvas, c, ties[-1] + tie_height() // 2)
+    return top, c
+
+
 def build(sizing_path):
     """Returns the layouts of the bitcell and the column, and the bitcell's coordinates."""
     sizing, devices = devices_of(sizing_path)
@@ -410,26 +457,7 @@ def build(sizing_path):
     # column: a tie row below every group of four and one above the last
     layout = kdb.Layout()
     layout.dbu = tech.DBU
-    core, c = draw_bitcell(layout, devices)
-    tie = draw_tie(layout, c)
-    top = layout.create_cell("cim_column")
-    canvas = Canvas(layout, top)
-    y = 0
-    for row in range(rows):
-        if row % ROWS_PER_TIE == 0:
-            top.insert(kdb.CellInstArray(tie.cell_index(), kdb.Trans(0, y)))
-            y += tie_height()
-        if row % 2 == 0:
-            trans = kdb.Trans(0, y)
-        else:
-            trans = kdb.Trans(kdb.Trans.M0, 0, y + c.height)
-        top.insert(kdb.CellInstArray(core.cell_index(), trans))
-        canvas.label(tech.METAL1, f"wl[{row}]", c.word_pin().transformed(trans))
-        canvas.label(tech.METAL1, f"in[{row}]", c.input_pin().transformed(trans))
-        y += c.height
-    top.insert(kdb.CellInstArray(tie.cell_index(), kdb.Trans(0, y)))
-    y += tie_height()
-    label_tracks(canvas, c, y - tie_height() // 2)
+    draw_column(layout, devices, rows)
     layouts["cim_column"] = layout
     return layouts, c
 
