@@ -4,6 +4,7 @@
 import math
 import random
 import sys
+from collections import Counter
 from pathlib import Path
 
 import pytest
@@ -15,6 +16,7 @@ if str(ROOT) not in sys.path:
 import klayout.db as kdb  # noqa: E402
 
 from betony import spice, tech  # noqa: E402
+from betony.checks.layout import read_layout  # noqa: E402
 
 
 @pytest.fixture
@@ -141,3 +143,36 @@ def stand_in(isup=10e-6, error="0", rnoise=1.0, rx=1e3, alpha=1.0, ioff=0.0, rz=
     lines += [f"rn xi xn {rnoise}", "vsense xr xn 0", f"rx x xr {rx}",
               f"fz z vss vsense {alpha}", f"ioff z vss {ioff}", f"rzz z vss {rz}", ".ends"]
     return "\n".join(lines) + "\n"
+
+
+# ---- gates of a drawn layout ----------------------------------------------------------
+
+def region(layout, spec, leave_out=()):
+    """Merged shapes of a layer in the top cell and below, without the cells named in leave_out."""
+    index = layout.find_layer(kdb.LayerInfo(*spec))
+    if index is None:
+        return kdb.Region()
+    shapes = layout.top_cell().begin_shapes_rec(index)
+    for name in leave_out:
+        shapes.unselect_cells(name)
+    return kdb.Region(shapes).merged()
+
+
+def gates(path, leave_out=()):
+    """(kind, w, l) in nm of every gate, from Activ under GatPoly.
+
+    The channel runs across the edges of a gate where diffusion continues.
+    """
+    layout = read_layout(path)
+    active, poly, implant = (region(layout, spec, leave_out) for spec in (tech.ACTIV, tech.GATPOLY, tech.PSD))
+    diffusion = active - poly
+    found = []
+    for polygon in (active & poly).each():
+        box = polygon.bbox()
+        assert polygon.is_box(), f"gate at {box} is not a box"
+        left = kdb.Region(kdb.Box(box.left - 1, box.bottom + 1, box.left, box.top - 1))
+        along_x = not diffusion.interacting(left).is_empty()
+        length, width = (box.width(), box.height()) if along_x else (box.height(), box.width())
+        kind = "pmos" if (kdb.Region(box) - implant).is_empty() else "nmos"
+        found.append((kind, width, length))
+    return Counter(found)

@@ -13,6 +13,7 @@ from betony.column import layout as column_layout
 from betony.column.layout import check_tie_reach, tie_reach
 from betony.column.schematic import read_sizing
 from betony.primitives.common import ParameterError, nm
+from conftest import gates, region
 
 SIZING = "design/column.toml"
 LAYERS = {"Activ": tech.ACTIV, "pSD": tech.PSD, "NWell": tech.NWELL}
@@ -22,33 +23,6 @@ def build(sizing, folder):
     bitcell, column = folder / "bitcell.gds", folder / "cim_column.gds"
     status = column_layout.main([str(sizing), "--bitcell", str(bitcell), "--column", str(column)])
     return status, bitcell, column
-
-
-def region(layout, spec):
-    index = layout.find_layer(kdb.LayerInfo(*spec))
-    if index is None:
-        return kdb.Region()
-    return kdb.Region(layout.top_cell().begin_shapes_rec(index)).merged()
-
-
-def gates(path):
-    """(kind, w, l) in nm of every gate, from Activ under GatPoly.
-
-    The channel runs across the edges of a gate where diffusion continues.
-    """
-    layout = read_layout(path)
-    active, poly, implant = (region(layout, spec) for spec in (tech.ACTIV, tech.GATPOLY, tech.PSD))
-    diffusion = active - poly
-    found = []
-    for polygon in (active & poly).each():
-        box = polygon.bbox()
-        assert polygon.is_box(), f"gate at {box} is not a box"
-        left = kdb.Region(kdb.Box(box.left - 1, box.bottom + 1, box.left, box.top - 1))
-        along_x = not diffusion.interacting(left).is_empty()
-        length, width = (box.width(), box.height()) if along_x else (box.height(), box.width())
-        kind = "pmos" if (kdb.Region(box) - implant).is_empty() else "nmos"
-        found.append((kind, width, length))
-    return Counter(found)
 
 
 def expected(sizing_path, rows=1):

@@ -40,6 +40,36 @@ def test_error_just_past_half_step():
     assert dot.error_lsb(samples) > 0.5
 
 
+def test_spread_of_a_single_sample_is_zero():
+    assert dot.spread_lsb(line()) == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first,second", [(0.1, 0.35), (0.35, 0.1)])
+def test_widest_spread_in_both_orders(first, second):
+    samples = line()
+    samples[4] = [samples[4][0], samples[4][0] + first * 0.025]
+    samples[12] = [samples[12][0] - second * 0.025, samples[12][0]]
+    assert dot.spread_lsb(samples) == pytest.approx(0.35)
+
+
+def test_spread_at_an_end_moves_the_line():
+    # the all-zero weights read 0.43 LSB above the ramp's own zero; the mean
+    # halves it, so the error is 0.215 and the spread the whole 0.43
+    samples = line()
+    samples[0] = [samples[0][0], samples[0][0] + 0.43 * 0.025]
+    step = (samples[16][0] - (samples[0][0] + 0.43 * 0.025 / 2)) / 16
+    assert dot.lsb(samples) == pytest.approx(step)
+    assert dot.spread_lsb(samples) == pytest.approx(0.43 * 0.025 / step)
+    assert dot.error_lsb(samples) == pytest.approx(0.43 * 0.025 / 2 / step)
+
+
+def test_spread_of_garbled_samples_fails():
+    samples = line()
+    samples[7] = [float("nan")]
+    with pytest.raises(DotError, match="finite"):
+        dot.spread_lsb(samples)
+
+
 @pytest.mark.parametrize("low", [0, 15])
 def test_non_monotone_pair_at_each_end(low):
     samples = line()

@@ -87,6 +87,7 @@ def test_post_script_on_a_straight_line(tmp_path):
     assert figures["error_lsb"] == pytest.approx(0, abs=1e-9)
     assert figures["monotone"] == 1
     assert figures["lsb_mv"] == pytest.approx(25)
+    assert figures["spread_lsb"] == pytest.approx(0, abs=1e-9)
     assert figures["vin_error_mv"] == pytest.approx(0, abs=1e-9)
     assert figures["line_error_mv"] == pytest.approx(0, abs=1e-9)
 
@@ -95,6 +96,7 @@ def test_post_script_known_error(tmp_path):
     write_dot(tmp_path, schedule(), bump=0.4 * 0.025, vin_step=0.002, line_gap=0.0015)
     figures = dict(dot_check.figures(tmp_path))
     assert figures["error_lsb"] == pytest.approx(0.4, rel=1e-6)
+    assert figures["spread_lsb"] == pytest.approx(0, abs=1e-9)
     assert figures["vin_error_mv"] == pytest.approx(2.0, rel=1e-6)
     assert figures["line_error_mv"] == pytest.approx(1.5, rel=1e-6)
 
@@ -104,6 +106,7 @@ def test_post_script_mismatch_form(tmp_path):
     figures = dict(dot_check.figures(tmp_path, mc=True))
     assert figures["error_lsb"] == pytest.approx(0.6, rel=1e-6)
     assert "vin_error_mv" not in figures
+    assert "spread_lsb" not in figures
 
 
 def test_falling_z_fails(tmp_path):

@@ -48,6 +48,13 @@ def error_lsb(samples):
                for product, values in samples.items() for value in values)
 
 
+def spread_lsb(samples):
+    """Largest spread between samples of equal dot product, in unit steps."""
+    samples = _samples(samples)
+    step = lsb(samples)
+    return max(max(values) - min(values) for values in samples.values()) / step
+
+
 def monotone(samples):
     """1 when the highest sample at each dot product lies below the lowest at the next."""
     samples = _samples(samples)

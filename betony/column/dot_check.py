@@ -4,7 +4,7 @@
 """Reads the vectors that benches/column/dot.sp (or with --mc dotmc.sp) wrote
 in $SIGNOFF_DIR, samples z at the end of every integration and prints the
 endpoint-line error, the monotone flag and the unit step; for dot.sp also the
-distance of VIN from its settled value at every fall of rst, and that of the
+largest spread among samples of equal dot product, the distance of VIN from its settled value at every fall of rst, and that of the
 sixteen rising lines from VIN at the fall of rst after they rose together.
 """
 import sys
@@ -64,7 +64,8 @@ def figures(folder, mc=False):
     result = [("error_lsb", dot.error_lsb(sampled)), ("monotone", dot.monotone(sampled)),
               ("lsb_mv", 1e3 * dot.lsb(sampled))]
     if not mc:
-        result += [("vin_error_mv", 1e3 * vin_error(time, vin, plan.integrations)),
+        result += [("spread_lsb", dot.spread_lsb(sampled)),
+                   ("vin_error_mv", 1e3 * vin_error(time, vin, plan.integrations)),
                    ("line_error_mv", 1e3 * line_error(time, vin, lines, plan.rising()))]
     return result
 

@@ -470,8 +470,8 @@ def build(sizing_path, ddcc_path):
     cvin = draw_cap(layout, "readout_cvin", caps["CVIN"])
     cint = draw_cap(layout, "readout_cint", caps["CINT"])
     cvin_box, cint_box = cvin.cell.bbox(), cint.cell.bbox()
-    cint_trans = kdb.Trans(cvin_box.width() + CAP_GAP - cint_box.left, -cint_box.bottom)
-    caps_right = cint_box.transformed(cint_trans).right
+    cint_left = cvin_box.width() + CAP_GAP - cint_box.left
+    caps_right = cint_left + cint_box.right
 
     pads = ddcc_pads(layout, ddcc)
     ddcc_box = ddcc.bbox()
@@ -514,9 +514,12 @@ def build(sizing_path, ddcc_path):
         canvas.square(tech.VIA3, x, rails[net], VIA)
         rail_end[net] = max(rail_end.get(net, x), x + WIRE // 2)
 
-    # the VIN capacitor centred on the rails, cint from the bottom edge
-    middle = grid_down((min(rails.values()) + max(rails.values())) // 2)
+    # the VIN capacitor centred on the rails, cint as low as it can lie over them
+    low, high = min(rails.values()) - WIRE - PITCH, max(rails.values()) + WIRE + PITCH
+    middle = grid_down((low + high) // 2)
     cvin_trans = kdb.Trans(-cvin_box.left, middle - cvin_box.center().y)
+    cint_bottom = min(max(0, high - cint_box.height()), low)
+    cint_trans = kdb.Trans(cint_left, cint_bottom - cint_box.bottom)
     for primitive, trans in ((cvin, cvin_trans), (cint, cint_trans)):
         top.insert(kdb.CellInstArray(primitive.cell.cell_index(), trans))
         plate = primitive.cell.bbox().transformed(trans)

@@ -38,7 +38,7 @@ A configuration is signed off only when the last line of `signoff run` reads SIG
 |---|---|
 | `signoff/primitives.toml` | transistor, pair, mirror and cap_cmim array cases in their guard rings (`tests/cases/primitives/`), generated with the grid, and the planted ring and substrate-tie faults |
 | `signoff/ddcc.toml` | the DDCC layout (`build/gds/ddcc.gds`): DRC, LVS, extraction with resistors and capacitors, every specification row on the extracted netlist, the Verilog-A model against the extracted netlist at tt, three planted layout and sizing faults, the planted noise-model fault and the planted model fault |
-| `signoff/column.toml` | the bitcell and 16-row column (`cells/bitcell.spice`, `cells/cim_column.spice` and their layouts in `build/gds/`, drawn from `design/column.toml` by `make column`): DRC, LVS and extraction, the read-port, margin and write-and-read benches on the extracted netlists at the five corners and over mismatch at tt, and the planted read-stability fault; the read-out `cells/cim_readout.spice` (column, row drivers, replica, DDCC and integrator, rendered from the same file) with the dot-product bench at the five corners and its mismatch bench over 40 samples at tt, on the schematic until the read-out is laid out |
+| `signoff/column.toml` | the bitcell, the 16-row column and the read-out (`cells/bitcell.spice`, `cells/cim_column.spice`, `cells/cim_readout.spice` and their layouts in `build/gds/`, drawn from `design/column.toml` by `make column`, the read-out around the DDCC's own cell): DRC, LVS and extraction, the read-port, margin and write-and-read benches on the extracted column and the dot-product bench on the extracted read-out at the five corners, the mismatch benches over 40 samples at tt, and the planted read-stability and dead read-port faults |
 | `signoff/primitives_crossings.toml` | the primitive rows at the crossings of the operating conditions, run outside CI |
 | `signoff/ddcc_crossings.toml` | the DDCC rows at the same crossings and at 0.8 uA and 1.2 uA of bias current, run outside CI |
 | `signoff/column_crossings.toml` | the column rows at the same crossings and at 80 nA and 120 nA of unit current, run outside CI |
@@ -51,6 +51,7 @@ A configuration is signed off only when the last line of `signoff run` reads SIG
 | `betony/primitives/` | `mos`, `pair`, `mirror`, `ptap_ring`, `nwell_ring`, `cmim_array`, the case builder and the parameter grid |
 | `betony/checks/` | guard ring enclosure check, the own LU.b and wide-metal measurements, and the drawing of their rule cases |
 | `betony/ddcc/` | DDCC schematic renderer, layout generator (`layout.py`) and its operating-point and noise report |
+| `betony/column/` | bitcell, column and read-out schematic renderer, the column's layout generator (`layout.py`), the read-out's (`readout_layout.py`), and the deck writers and post scripts of the column benches |
 | `betony/views/` | pin table reader, LEF writer, xschem symbol check, datasheet, fit of the DDCC model card and the model bench's error script |
 | `models/` | Verilog-A model of the DDCC (`ddcc.va`) and its generated card (`ddcc_fit.inc`) |
 | `design/pins.toml` | direction, use, nominal value and range of every DDCC pin, read by the LEF writer and the datasheet |
