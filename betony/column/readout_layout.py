@@ -51,7 +51,7 @@ WELL_GAP = 3000
 PLATE_VIAS = 6
 ISLAND = 1200
 
-# rails that the DDCC has no pad for, above its z pad
+# rails that the DDCC has no pad for, in the free heights above its z pad
 OWN_RAILS = ("iu", "rst", "vrst")
 DDCC_PORTS = ("x", "z", "ibias", "vdd", "vss", "y1", "y2", "y3")
 
@@ -484,7 +484,7 @@ def build(sizing_path, ddcc_path):
     # ---- rails: the DDCC's ports at their pads' heights, then iu, rst and vrst above z
     rails = {("cl" if net == "x" else "vref" if net == "y1" else net): pads[net].center().y
              for net in DDCC_PORTS if net not in ("y2", "y3")}
-    free = sorted(set(range(rails["z"] + PITCH, rails["ibias"], PITCH)) - set(rails.values()))
+    free = sorted(set(range(rails["z"] + PITCH, rails["ibias"] - PITCH + 1, PITCH)) - set(rails.values()))
     if len(free) < len(OWN_RAILS):
         raise ParameterError("no room for the read-out's own rails between the DDCC's z and ibias pads")
     rails.update(zip(OWN_RAILS, free))

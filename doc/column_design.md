@@ -403,9 +403,8 @@ With the tolerances of Section 5, `signoff run signoff/column_crossings.toml
 --only spec` on the tree of 1d58420 read the same figures for these rows
 (3.37 %, 82.8 nA and 123.2 nA) and 0 wrong bits at all 16 conditions. Since
 the configuration fails a row under its own name, each row that misses
-there, and each dot row that fails until the read-out is laid out, stands
-in signoff/pending as column_crossings:spec:ROW with its figure, so that
-`make crossings` ends with only listed rows open.
+there stands in signoff/pending as column_crossings:spec:ROW with its
+figure, so that `make crossings` ends with only listed rows open.
 
 ## 7 Layout
 
@@ -540,10 +539,9 @@ long, so that its off current at z up to 0.8 V stays small beside IU. The
 capacitance of a cap_cmim unit is 1.5 fF/um2 times 676 um2 plus 0.04 fF/um
 times its 104 um of edge, 1.018 pF, from the kit's model card at cap_typ.
 
-The read-out has no layout yet (step 8, second half), so signoff/column.toml
-lists it with layout = "" and the DDCC's schematic beside its own, and holds
-every dot row to the schematic meanwhile. signoff fails a row while its cell
-has no layout, so the dot rows stay on signoff/pending with their figures.
+signoff/column.toml lists the DDCC's schematic beside the read-out's own,
+because the read-out places the DDCC's cell. The layout is described in
+Section 8.8.
 
 ### 8.2 Benches
 
@@ -568,7 +566,9 @@ error_lsb, monotone and lsb_mv through the endpoint-line arithmetic of
 betony/column/dot.py (which fails on an LSB of zero or below), vin_error_mv
 (VIN at every fall of rst against its operating-point value) and
 line_error_mv (the lines against VIN at the fall of rst after all sixteen
-rose). The deck prints energy_pj, the energy drawn from vdd, from the
+rose). It also prints spread_lsb, the largest spread among the samples of
+equal dot product in LSB, because the mean at each end of the line halves
+the distance of a pattern that reads apart from the others. The deck prints energy_pj, the energy drawn from vdd, from the
 replica current into iu and from the sixteen input-bit drivers over the
 reset and integration of the all-ones read at d = 16, energy_ibias_pj, that
 of the DDCC's bias current, and hold_error_pct, the current through the
@@ -602,9 +602,9 @@ the run notes; the hold figure there compares with that point. The energy
 is almost all the DDCC's quiescent current from vdd: 14.5 uA at tt, or
 26.1 pJ over the 1.5 us of a read.
 
-The dot rows fail in signoff until the read-out has a layout, and stay on
-signoff/pending with these figures. The dot transient took 108 s at tt and
-114 s at ff_cold on one core, and a dotmc sample about 53 s.
+The dot transient took 108 s at tt and 114 s at ff_cold on one core, and a
+dotmc sample about 53 s. These are the figures of the schematic before the
+layout; those of the extracted read-out are given in Section 8.9.
 
 ### 8.4 Mismatch
 
@@ -700,9 +700,132 @@ and half patterns at d = 8 carry eight such ports, which the all-ones ramp
 does not. line_error stays below 0.006 mV and hold_error below 1e-4 % at
 every crossing. No crossing row was added.
 
+### 8.8 Layout
+
+betony/column/readout_layout.py draws cim_readout from design/column.toml
+with klayout.db, and `make column` writes build/gds/cim_readout.gds. The
+column is drawn by the same code as cim_column, and the DDCC's cell is read
+from build/gds/ddcc.gds and placed as drawn, with its guard rings. The parts
+lie as given in the following table, with x running from the row drivers
+towards the DDCC and y from the bottom edge (commit 20d4e45).
+
+| Part | Lower left (um) | Size (um) | Drawing |
+|---|---|---|---|
+| row drivers | 0, 0 | 4.735 by 29.90 | one driver beside each row at the bitcell's pitch, tie rows beside the column's |
+| cim_column | 4.735, 0 | 15.955 by 29.90 | Section 7.2 |
+| replica | 22.69, 0 | 12.76 by 29.90 | sixteen read ports stacked as the column's rows |
+| reset switch | 39.13, 4.00 | 18.97 by 8.51 | MTN and MSN in a substrate ring, MTP and MSP in a well ring beside it |
+| VIN capacitor | 0, 21.25 | 27.2 by 27.2 | one cap_cmim unit over the drivers and the column |
+| cint | 32.2, 0 | 53.8 by 53.8 | four units in two rows over the replica and the reset switch |
+| DDCC | 91.0, 2.84 | 176.0 by 43.68 | the ddcc cell |
+
+The read-out is 267.0 um by 53.8 um, 14,364.6 um2 in `signoff run
+signoff/column.toml`, against 477.05 um2 for cim_column and 7,687.7 um2 for
+the DDCC. The capacitors lie over the periphery, so the part of the
+outline beside the DDCC is set by the two capacitors side by side, 86.0 um
+wide with their gap.
+
+Each row driver stands on the input pin's height in the logic style of the
+bitcell. MBP lies in a well band that runs through every row and tie row,
+and MBN, MDG and MDP share one NMOS strip, bitb in the middle. The input bit
+enters on Metal1 at the driver's left edge and reaches the three gates it
+drives on a lane below the strips; bitb and the line run on a lane above
+them, and the line drops to the input pin's height at the driver's right
+edge. A Metal1 joint drawn in the top cell carries each line onto the
+column's input pin, and carries the label line0 to line15, so that the
+benches can probe the lines of a faulty layout too. The drivers' tie rows
+hold a well tie in the band and a substrate tie that meets the column's own.
+
+A replica port is the bitcell's read port, drawn by the same function, with
+Metal1 from its input gate to its drain (the diode on iu) and its select
+gate on vdd. The replica's tie rows are substrate ties alone, since it has
+no PMOS.
+
+vdd, vss, iu, cl and the DDCC's ports run on Metal4 rails at the heights
+of the DDCC's port pads, from the left edge, where each carries its pin
+label, to the pads. iu, rst and vrst take free heights between the z and
+ibias pads. The Metal2 lines of the drivers, the column and the replica rise
+past the blocks' top edge to their rails through Via2 and Via3, and the
+reset switch's pads reach theirs on Metal3 risers. The bottom plates of both
+capacitors take Via4 cuts from the vss rail under them, and each top plate
+reaches a Metal5 island on its rail, iu between the capacitors and z between
+cint and the DDCC. y1, y2 and y3 meet on Metal3 at the DDCC's pads, and the
+vref rail leaves from y1. Every port of Section 8.1 is labelled in the top
+cell, the supplies, references and z on their rails, the input bits and
+word lines on Metal1 at the column's edges, and bl and blb on their Metal2
+lines at the column's top edge.
+
+tests/test_readout_layout.py checks the drawing. Every gate outside the
+DDCC has the W and L of a device of the rendered schematic, each finger
+once, and the five capacitor units are 26 um square. Every port and every
+line is labelled once on a shape of its own metal, the DDCC's cell is
+placed once and equals build/gds/ddcc.gds layer by layer, and a missing or
+garbled sizing file, a sizing the drawing cannot take, a missing DDCC and a
+DDCC without port pads each make the generator fail.
+
+### 8.9 Figures after extraction
+
+`signoff run signoff/column.toml` at 20d4e45 reads SIGNOFF PASS. DRC of
+cim_readout is clean in the kit's deck, LVS matches 321 devices and 42
+ports, and extraction with parasitics "c" adds 1215 fF of wiring. The rw,
+dot and dotmc benches run on the extracted netlists, and both planted faults
+are caught: dead_read_port reads dot.error_lsb = 1.00 LSB at tt against
+0.5, and read_unstable 70 wrong bits at fs and ff_cold. Every row of the
+column configuration is given in the following table at its worst corner,
+on the schematic (`signoff sim signoff/column.toml port rw margins dot dotmc
+--schematic` at 20d4e45) and after extraction (the sign-off run).
+
+| Row | Limit | Schematic (corner) | Extracted (corner) | Difference |
+|---|---|---|---|---|
+| write_read (bits) | at most 0 | 0 (all) | 0 (all) | 0 |
+| read_stable (bits) | at most 0 | 0 (fs, ff_cold) | 0 (fs, ff_cold) | 0 |
+| monotone | at least 1 | 1 (tt) | 1 (tt) | 0 |
+| monotone_corners, stretch | at least 1 | 1 (all) | 1 (all) | 0 |
+| dot_error (LSB) | at most 0.5 | 0.0436 (tt) | 0.0353 (tt) | -0.0083 |
+| dot_error_corners, stretch (LSB) | at most 0.5 | 0.0714 (ff_cold) | 0.0574 (ff_cold) | -0.0140 |
+| dot_error_mc (LSB) | at most 0.5 | 0.1919 (tt, 40 samples) | 0.1937 (tt, 40 samples) | +0.0018 |
+| vin_error (mV) | at most 1 | 0.661 (ss_hot) | 0.902 (ss_hot) | +0.241 |
+| line_error (mV) | at most 1 | 0.00103 (ss_hot) | 0.00138 (ss_hot) | +0.00035 |
+| hold_error (%) | at most 0.3 | 4.8e-5 (ss_hot) | 1.0e-3 (tt) | +9.7e-4 |
+| port_unit (nA) | 90 to 110 | 104.13 (ff_cold) | 104.13 (ff_cold) | 0 |
+| port_off_input (%) | at most 1 | 0.2082 (ss_hot) | 0.2082 (ss_hot) | 0 |
+| port_off_weight (%) | at most 1 | 0.01431 (ss_hot) | 0.01424 (ss_hot) | -0.00007 |
+| crossing_port_off_input_ff_hot, stretch (%) | at most 1 | 3.373 (mos_ff, 125 C) | 3.373 (mos_ff, 125 C) | 0 |
+| port_sigma | at most 0.05 | 0.0327 (tt) | 0.0304 (tt) | -0.0023 |
+| read_snm (mV) | at least 100 | 201.24 (fs) | 201.21 (fs) | -0.03 |
+| write_margin (mV) | at least 160 | 337.51 (sf) | 337.21 (sf) | -0.30 |
+
+The unit step falls from 24.14 mV to 22.90 mV at tt, 5.1 %, because cint
+takes the charge beside the wiring of z (159 fF against 4.07 pF, 3.8 % by
+hand) and the drain junctions on z that the extracted devices carry and the
+schematic's do not. dot_error falls from 0.044 LSB to 0.035 LSB at tt; the
+cause of that fall was not analysed. dot.spread_lsb reads 0.041 LSB at worst
+(ss_hot). The port, margin and rw figures move as in Section 7.3, and
+port_sigma again differs by the draw, since the instance names differ.
+
+vin_error rises by a third, to 0.90 mV at ss_hot against 1 mV, the closest
+any row comes to its limit. A rising line now draws the charge of its
+driver's and its read port's drain junctions and of 2.55 fF of wiring from
+VIN as well as the input gate's. The extracted iu net couples 5.0 fF to
+the rst rail and 5.9 fF to the z rail, which run beside it. A trial with
+iu moved two rail heights away from both (couplings under 1 fF) read
+0.98 mV at ss_hot, because the rising edge of rst had been lifting VIN
+against the lines' pull at the start of reset, so the first rail order was
+kept. hold_error rises to 1.0e-3 % at tt, 300 times below its limit.
+
+The DRC, LVS and extraction of cim_readout take under 10 s. With seven jobs
+the spec took 247 s and the two faults 126 s.
+
+The same rows on the extracted read-out at the sixteen conditions of
+signoff/column_crossings.toml (`signoff run signoff/column_crossings.toml
+--only spec` at 20d4e45, the layout of the sign-off run) are all met.
+vin_error reads 0.90 mV at worst (ss_hot), dot_error_corners 0.216 LSB
+(mos_ff, 125 C, 1.08 V), line_error 0.0056 mV and hold_error 1.0e-3 %, and
+only port_off_input and port_unit miss, as before.
+
 ## 9 Open items
 
-The read-out is drawn as a schematic only. Its layout, the dot rows after
-extraction and the planted dead read port follow in step 8, second half, and
-the dot rows stay on signoff/pending until then. The hold figure does not
-see the solver drift it was written for (Section 8.6).
+The crossing table of Section 8.7 holds the schematic's figures; the
+extracted figures at each of its conditions follow in step 9. The hold
+figure does not see the solver drift it was written for (Section 8.6).
+vin_error is met with 10 % to spare after extraction (Section 8.9).
