@@ -14,6 +14,7 @@ The largest distance from any part of N+ Activ outside NWell to a substrate tie 
 |---|---|---|---|
 | bitcell | 2.060 | (0.15, 1.699) | pass |
 | cim_column | 3.460 | (0.15, 4.12) | pass |
+| cim_readout | 10.870 | (208.325, 19.73) | pass |
 | cmim_1 | no N+ Activ outside NWell |  | pass |
 | cmim_2 | no N+ Activ outside NWell |  | pass |
 | ddcc | 10.870 | (31.8, 11.54) | pass |
@@ -35,6 +36,7 @@ The least spacing beside a wide line over a long parallel run is given in the fo
 
 | Cell | Layer | Rule | Least spacing (um) | At (um) | Limit (um) | Result |
 |---|---|---|---|---|---|---|
+| cim_readout | Metal1 | M1.e | 0.300 | (109.985, 12.87) | 0.22 | pass |
 | ddcc | Metal1 | M1.e | 0.300 | (-66.54, 4.68) | 0.22 | pass |
 | mirror_n1 | Metal1 | M1.e | 0.300 | (-0.105, 1) | 0.22 | pass |
 | mirror_n2 | Metal1 | M1.e | 0.300 | (-0.105, 0.5) | 0.22 | pass |
@@ -46,7 +48,7 @@ The least spacing beside a wide line over a long parallel run is given in the fo
 | pair_n1 | Metal1 | M1.e | 0.300 | (-0.105, 1.25) | 0.22 | pass |
 | pair_p1 | Metal1 | M1.e | 0.300 | (-0.105, 1) | 0.22 | pass |
 
-The other 64 rules of the metal layers drawn in each cell find no wide line, or no such spacing within the window, and pass.
+The other 73 rules of the metal layers drawn in each cell find no wide line, or no such spacing within the window, and pass.
 
 ## 3 Comparison with the kit's deck
 
