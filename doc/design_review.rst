@@ -224,7 +224,7 @@ architecture. The findings and their status are given in the following table.
        dotmc benches on the schematic of the read-out, the whole run took
        44.2 minutes on 2 cores at e3a1177, within the 55 minutes of the plan,
        and the column sign-off 41.3 of them, over its own 25 (CI budget,
-       Section 1). The extracted read-out of the next step adds to it.
+       Section 3). The extracted read-out of the next step adds to it.
 
 ---------------------------------
 2 Findings of the second review

@@ -5,7 +5,21 @@
 
 CI must end within 60 minutes on a 2-core machine, and the plan holds it to 50. Every step is timed on a fresh clone under `taskset -c 0,1`, so that an 8-core development machine shows what a 2-core CI machine will take.
 
-## 1 Column CI-budget repair
+## 1 Read-out layout
+
+The figures below come from one run of `bash .ci/run` on a fresh clone of commit 2e01beb (the read-out laid out and signed off on its extracted netlist, with the planted dead read port), with the locked files beside it, an empty HOME and CI=true, under `taskset -c 0,1`. The dot benches now run on the extracted read-out, cim_readout adds its DRC, LVS and extraction, and the fault dead_read_port redraws the read-out in its copy and runs the dot bench at tt.
+
+| Step | Command | Target | Measured |
+|---|---|---|---|
+| pytest | `python3 -m pytest -q tests` (803 tests, 2 expected failures) | 5 min | 29 s |
+| signoff primitives | `signoff run signoff/primitives.toml`, items as printed: drc 12 s, spec 11 s, pex 8 s, faults 8 s, lvs 7 s | 5 min | 46 s |
+| signoff ddcc | `signoff run signoff/ddcc.toml`, items as printed: spec 86 s, faults 20 s, drc 8 s, pex 5 s, lvs 1 s | 15 min | 120 s |
+| signoff column | `signoff run signoff/column.toml`, items as printed: spec 818 s, faults 271 s, drc 128 s beside the spec, lvs and pex 5 s each | 25 min | 1099 s (18.3 min) |
+| whole `bash .ci/run` | | 55 min | 1255 s (20.9 min) |
+
+The run ended with exit status 0 and SIGNOFF PASS for all three configurations. Against the projection of Section 2.1 the column took 1099 s, not 1280 s: the spec rose by 144 s, not by the 320 s of wall time projected for the benches, and the faults by 133 s, about the 130 s projected for the new one. The extracted read-out ran without rshunt at every corner and in every sample, so the stall that Section 2.1 named as a risk did not occur.
+
+## 2 Column CI-budget repair
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit 1d58420 (solver tolerances from the column's tolerance study, the read-stability fault judged at fs and ff_cold, and the crossing rows listed), with the locked files beside it, an empty HOME and CI=true, under `taskset -c 0,1`. The rw, margins and dot decks now run at reltol = 1e-4 with the abstol and chgtol of finding C2, the dotmc deck at reltol = 1e-5 with the kit's abstol and chgtol (column design note, Section 5), and the copy of the planted fault runs the rw bench at two corners instead of five.
 
@@ -19,7 +33,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The sign-off rows sum the items as printed, leaving out the column's DRC, which ran beside its spec. The run ended with exit status 0, SIGNOFF PASS for the primitives and the DDCC, and SIGNOFF OPEN for the column, on its six read-out rows that fail until the read-out is laid out. The column sign-off fell from 2480 s at e3a1177 to 814 s. On the same tree `make crossings` ended with exit status 0 on a fresh clone under `taskset -c 2-7` in 601 s, its column part OPEN on the rows that signoff/pending lists under column_crossings.
 
-### 1.1 Projection for the laid-out read-out
+### 2.1 Projection for the laid-out read-out
 
 The read-out layout adds its extraction to the dot and dotmc benches, a DRC and LVS of cim_readout, and the planted dead read port. The one-core times of the decks were measured in the tolerance study (column design note, Section 5.1), on the schematic of the read-out and on a partly extracted one, the schematic of cim_readout around the extracted cim_column and the DDCC extracted with parasitics "c". The projection is given in the following table, in CPU seconds on one core.
 
@@ -34,7 +48,7 @@ The read-out layout adds its extraction to the dot and dotmc benches, a DRC and 
 
 The projected rise is about 640 CPU seconds on the benches, 150 on the DRC and 130 on the fault, about 460 s of wall time on two cores. The column sign-off would then take about 1280 s (21 minutes) against its 25, and the whole run about 1450 s (24 minutes) against 55. The margin rests on the 50 % allowed for the wiring, cint and the VIN capacitor that the partly extracted netlist leaves out, and on the extracted read-out running without rshunt (design review, finding B3). If it stalls as the column did before finding B2 was mended, the dot benches would need rshunt back and the study of Section 5 again.
 
-## 2 Column read-out
+## 3 Column read-out
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit e3a1177 (read-out schematic with the dot and dotmc benches), with the locked files beside it, an empty HOME and CI=true, under `taskset -c 0,1`. The column sign-off now adds the dot bench at the five corners and the dotmc bench over 40 mismatch samples at tt, both on the schematic of the read-out, to the rw, port and margin benches on the extracted column and the planted read-stability fault.
 
@@ -50,7 +64,7 @@ The run ended with exit status 0, SIGNOFF PASS for the primitives and the DDCC, 
 
 The crossings of the read-out (`signoff sim signoff/column_crossings.toml dot --schematic --samples 0` at eleven conditions, column design note, Section 8.7) run outside CI and took about 12 minutes with two jobs.
 
-## 3 Column layout
+## 4 Column layout
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit 4f8fe45 (bitcell and column layouts, their extraction, and the column benches on the extracted netlists), with the locked files beside it, an empty HOME and CI=true, under `taskset -c 0,1`. The column sign-off now runs DRC, LVS and extraction on both cells, the rw bench at the five corners on the extracted column, and the planted read-stability fault on a patched copy, which runs the rw bench at the five corners again.
 
@@ -66,7 +80,7 @@ The sign-off rows sum the items as printed, and an item's time includes its wait
 
 The crossings of the column (`signoff run signoff/column_crossings.toml --only spec`, part of `make crossings`) run outside CI and took 1056 s for their specification item with five jobs under `taskset -c 2-7`, at the same commit.
 
-## 4 Hand-over views
+## 5 Hand-over views
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit 89ff5fe (LEF abstract, xschem symbol and datasheet), with the locked files beside it, an empty HOME and the packages already installed, under `taskset -c 0,1`. `make` now writes the LEF abstract, pytest netlists the xschem testbench and renders the datasheet again from its run data, and the DDCC sign-off adds the lef and rebuilt checks.
 
@@ -79,7 +93,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF PASS for the DDCC (faults 5 of 5). `make datasheet` runs outside CI and took 101 s on all eight cores of the development machine at commit 10db967, for the sign-off run, the schematic run and the crossing run together.
 
-## 5 Behavioural model
+## 6 Behavioural model
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit 0b40b81 (Verilog-A model, its bench and fault, and the widened MC1 and MCR), with the locked files beside it, an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. `make` now compiles the model with OpenVAF, and the DDCC sign-off runs the model bench at tt, the crossing row at mos_sf and -40 C, and a fifth planted fault.
 
@@ -92,7 +106,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF PASS for the DDCC (faults 5 of 5). The crossings (`make crossings`) run outside CI and ended with exit status 0 at commit 2cb1c55, the DDCC part taking 68 s for its specification item under `taskset -c 0-3`. `make model-fit` runs outside CI as well.
 
-## 6 Noise model
+## 7 Noise model
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit a3ef5bb (noise model, its planted fault and the Table 1 study), with the locked files beside it, an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. `make test` now runs the noise model against the schematic's .noise, and the DDCC sign-off runs it again in the copy of its fourth planted fault.
 
@@ -106,7 +120,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF OPEN for the DDCC (faults 4 of 4), on its two model rows. The Table 1 sweeps (`make table1`) run outside CI and took 35 s with two jobs under `taskset -c 2,3`, once every ngspice run was held to one thread.
 
-## 7 Own rule measurements
+## 8 Own rule measurements
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit d573d3a (own LU.b and wide-metal measurements, the rule cases and the substrate-tie fault), with the locked files beside it, an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. `make test` now measures every built layout with the own rule scripts and compares the committed report, and the primitive sign-off runs a second planted fault.
 
@@ -120,7 +134,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0, SIGNOFF PASS for the primitives (faults 2 of 2) and SIGNOFF OPEN for the DDCC, on its two model rows. The comparison of the rule cases with the kit's deck (`make rules-compare`) runs outside CI and took 8 s on all cores of the development machine.
 
-## 8 Extracted DDCC
+## 9 Extracted DDCC
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit dcc0789 (DDCC layout, extracted sign-off and three planted faults), with an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. The clone had no copy of the locked files beside it, so the lock check of both configurations read N/A in this run; CI runs it with them in place. The DDCC sign-off now runs DRC, LVS and extraction with resistors and capacitors on the layout, every bench on the extracted netlist, and the three planted faults, each on a patched copy that is rebuilt with `make` or `make ddcc`.
 
@@ -133,7 +147,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0 and SIGNOFF OPEN for the DDCC, on its two model rows. The DDCC figure of 108 s is the wall time of `signoff run signoff/ddcc.toml` run alone under `taskset -c 0,1` on the same tree, with other runs on the other cores of the development machine. The faults check run alone (`--only faults`) took 175 s, because it first runs the specification on the clean copy, which a whole run has already done. The DDCC crossings on the extracted netlist (`signoff run signoff/ddcc_crossings.toml --only spec`, part of `make crossings`) run outside CI and took 124 s under `taskset -c 2,3`.
 
-## 9 Crossing rows of the DDCC
+## 10 Crossing rows of the DDCC
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit f129e76 (replica cascode bias and the DDCC crossing rows), with the locked files beside it, an empty HOME and the packages already in pip's cache, under `taskset -c 0,1`. The DDCC sign-off now runs the six crossing rows on top of its six benches at five corners and 40 tracking samples.
 
@@ -146,7 +160,7 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0. The DDCC crossings (`make crossings`, signoff/ddcc_crossings.toml) run outside CI and took 33 s on all cores of the development machine.
 
-## 10 Step 3 figures
+## 11 Step 3 figures
 
 The figures below were measured on a fresh clone of commit b7b3d96 (mirror, cap array, parameter grid and ring check), with the locked files beside it, in the same way as the earlier steps. The primitive sign-off now holds 13 cases, the mirror and cap benches and the planted ring fault.
 
@@ -163,7 +177,7 @@ The figures below were measured on a fresh clone of commit b7b3d96 (mirror, cap 
 
 The whole of `bash .ci/run` on the same clone, with an empty HOME and the packages already installed, took 73 s under `taskset -c 0,1` and ended with exit status 0. The crossings of the primitives (`make crossings`) run outside CI and took 12 s.
 
-## 11 Step 2 figures
+## 12 Step 2 figures
 
 The figures below were measured on a fresh clone of commit 085d0cb (DDCC schematic, benches and schematic sign-off), on an AMD EPYC machine restricted to cores 0 and 1. The Python packages were installed into a new virtual environment without the pip cache, so that the pip figure includes the downloads that a new machine needs.
 
@@ -179,7 +193,7 @@ The figures below were measured on a fresh clone of commit 085d0cb (DDCC schemat
 
 The whole of `bash .ci/run` on the same clone, with an empty HOME and the packages already installed, took 57 s under `taskset -c 0,1` and ended with exit status 0.
 
-## 12 Step 1 figures
+## 13 Step 1 figures
 
 The step 1 figures were measured in the same way on a fresh clone of commit 15f9c03.
 
@@ -191,6 +205,6 @@ The step 1 figures were measured in the same way on a fresh clone of commit 15f9
 | signoff primitives | 24 s |
 | whole `bash .ci/run` | 32 s |
 
-## 13 Method
+## 14 Method
 
 Each step was run alone with `/usr/bin/time -f "%e s" taskset -c 0,1 COMMAND` from the root of the clone. The sign-off runs include every check of the configuration, with DRC, LVS with Magic and Netgen, extraction, the primitive benches and the planted ring fault for the primitives, and the DDCC benches on its schematic. Later steps add a row for each bench or configuration that they bring.

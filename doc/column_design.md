@@ -360,7 +360,7 @@ With the new options, `signoff run signoff/column.toml` on the tree of
 1d58420 on the 8-core development machine took 5 min 25 s, with spec 199 s
 and faults 125 s as printed, 27.1 CPU-minutes in all. It read the same verdicts as
 before, with dot_error_mc at 0.192 LSB over the 40 samples on the
-schematic. The run on two cores is given in the CI budget, Section 1.
+schematic. The run on two cores is given in the CI budget, Section 2.
 
 The study's CPU seconds were checked against that run. Its time points at
 C2 equal those of the `signoff sim` logs of the same decks (145,865 at tt),
