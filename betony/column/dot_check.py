@@ -4,8 +4,9 @@
 """Reads the vectors that benches/column/dot.sp (or with --mc dotmc.sp) wrote
 in $SIGNOFF_DIR, samples z at the end of every integration and prints the
 endpoint-line error, the monotone flag and the unit step; for dot.sp also the
-largest spread among samples of equal dot product, the distance of VIN from its settled value at every fall of rst, and that of the
-sixteen rising lines from VIN at the fall of rst after they rose together.
+largest spread among samples of equal dot product, the distance of VIN from
+its settled value at every fall of rst, and that of the sixteen rising lines
+from VIN at the fall of rst after they rose together.
 """
 import sys
 from pathlib import Path

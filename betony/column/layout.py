@@ -393,12 +393,15 @@ def label_tracks(canvas, c, y):
         canvas.label(tech.METAL2, net, kdb.Box(x - TRACK // 2, y - TRACK // 2, x + TRACK // 2, y + TRACK // 2))
 
 
-def stack(rows, height):
+def stack(rows, height, what="rows"):
     """Transforms of the rows and the bottoms of the tie rows of a column of cells.
 
     A tie row lies below every group of four rows and above the last, and
-    every odd row is mirrored, so that neighbours share their edges.
+    every odd row is mirrored, so that neighbours share their edges. what
+    names the sizing key of the count in the error.
     """
+    if rows % ROWS_PER_TIE:
+        raise ParameterError(f"{what} = {rows} does not divide into groups of {ROWS_PER_TIE} between tie rows")
     placed, ties = [], []
     y = 0
     for row in range(rows):
@@ -435,8 +438,6 @@ def build(sizing_path):
     """Returns the layouts of the bitcell and the column, and the bitcell's coordinates."""
     sizing, devices = devices_of(sizing_path)
     rows = sizing["column"]["rows"]
-    if rows % ROWS_PER_TIE:
-        raise ParameterError(f"rows = {rows} does not divide into groups of {ROWS_PER_TIE} between tie rows")
     layouts = {}
 
     # bitcell: one cell over one tie row, as the column places it

@@ -11,18 +11,17 @@ VIN capacitor lie over the periphery on Metal5 and TopMetal1.
 import argparse
 import math
 import sys
-from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as kdb
 
 from betony import tech
 from betony.column.layout import (
-    CONTACT_ACTIVE, CONTACT_TO_GATE, CUT, HALF_CONTACT, HALF_CUT, HALF_PAD, LINE, LINE_END, ROWS_PER_TIE, TRACK,
-    VIA_PAD, devices_of, draw_column, draw_read_port, stack, tap, tie_height,
+    CONTACT_ACTIVE, CONTACT_TO_GATE, CUT, HALF_CONTACT, HALF_CUT, HALF_PAD, LINE, LINE_END, TRACK, VIA_PAD, Device,
+    devices_of, draw_column, draw_read_port, stack, tap, tie_height,
 )
 from betony.column.schematic import readout_groups
-from betony.primitives.cmim import cmim_array
+from betony.primitives.cmim import ISLAND, cmim_array, plate_cuts, top_island
 from betony.primitives.common import R, Canvas, ParameterError, grid_down, grid_up, nm
 from betony.primitives.mos import draw_row
 from betony.primitives.rings import nwell_ring, ptap_ring
@@ -46,21 +45,14 @@ CLEARANCE = 500
 PART_GAP = 1500
 WELL_GAP = 3000
 
-# ---- capacitor wiring (nm) ----------------------------------------------------------
-
-PLATE_VIAS = 6
-ISLAND = 1200
+PLATE_VIAS = 6              # Via4 cuts from the vss rail to a bottom plate
 
 # rails that the DDCC has no pad for, in the free heights above its z pad
 OWN_RAILS = ("iu", "rst", "vrst")
-DDCC_PORTS = ("x", "z", "ibias", "vdd", "vss", "y1", "y2", "y3")
 
-
-@dataclass(frozen=True)
-class Mos:
-    kind: str
-    w: int
-    l: int
+# the DDCC's port pads and the rails that leave them; y2 and y3 join y1 at the pads
+DDCC_RAILS = {"x": "cl", "z": "z", "ibias": "ibias", "vdd": "vdd", "vss": "vss", "y1": "vref"}
+DDCC_PORTS = (*DDCC_RAILS, "y2", "y3")
 
 
 def readout_devices(sizing):
@@ -76,7 +68,7 @@ def readout_devices(sizing):
                 continue
             if fingers != 1:
                 raise ParameterError(f"{name}: the read-out draws one finger, got {fingers}")
-            devices[name] = Mos(group["kind"], w, l)
+            devices[name] = Device(group["kind"], w, l)
     return devices, caps
 
 
@@ -148,7 +140,7 @@ class Driver:
 
 def draw_strip(canvas, y, contacts_x, gates):
     """Diffusion of contact regions at contacts_x with gates (left, device) between them."""
-    for (x0, x1), (left, device) in zip(zip(contacts_x, contacts_x[1:]), gates):
+    for (x0, x1), (_, device) in zip(zip(contacts_x, contacts_x[1:]), gates):
         canvas.box(tech.ACTIV, x0, y - device.w // 2, x1, y + device.w // 2)
     for index, x in enumerate(contacts_x):
         near = [device.w for _, device in gates[max(0, index - 1):index + 1]]
@@ -200,20 +192,29 @@ def draw_driver(layout, driver, name="row_driver"):
     return cell
 
 
-def draw_driver_tie(layout, driver, name="row_driver_tie"):
-    """Well tie in the band and a substrate tie that meets the column's own at its left edge."""
+def draw_tie_row(layout, name, taps, supplies, tracks, well=None):
+    """A tie row: taps (left, right, substrate), Via1 from them to the supply lines, and the Metal2 lines."""
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
     height = tie_height()
     middle = height // 2
-    tap(canvas, driver.well[0] + R["NW.e"], driver.well[1] - R["NW.e"], middle, substrate=False)
-    tap(canvas, driver.well[1] + R["NW.f"], driver.width + R["Act.b"] // 2, middle, substrate=True)
-    canvas.box(tech.NWELL, driver.well[0], 0, driver.well[1], height)
-    for net, x in driver.tracks().items():
-        if net != "iu":
-            via_pad(canvas, x, middle, VIA_PAD)
+    for left, right, substrate in taps:
+        tap(canvas, left, right, middle, substrate)
+    if well:
+        canvas.box(tech.NWELL, well[0], 0, well[1], height)
+    for x in supplies:
+        via_pad(canvas, x, middle, VIA_PAD)
+    for x in tracks:
         canvas.box(tech.METAL2, x - TRACK // 2, 0, x + TRACK // 2, height)
     return cell
+
+
+def draw_driver_tie(layout, driver):
+    """Well tie in the band and a substrate tie that meets the column's own at its left edge."""
+    well = driver.well
+    taps = [(well[0] + R["NW.e"], well[1] - R["NW.e"], False),
+            (well[1] + R["NW.f"], driver.width + R["Act.b"] // 2, True)]
+    return draw_tie_row(layout, "row_driver_tie", taps, [driver.vdd, driver.vss], driver.tracks().values(), well)
 
 
 # ---- replica -------------------------------------------------------------------------
@@ -243,22 +244,15 @@ def draw_replica_port(layout, c, name="replica_port"):
     return cell
 
 
-def draw_replica_tie(layout, c, name="replica_tie"):
-    cell = layout.create_cell(name)
-    canvas = Canvas(layout, cell)
-    height = tie_height()
-    middle = height // 2
-    tap(canvas, c.left + R["Act.b"] // 2, replica_right(c) - R["Act.b"] // 2, middle, substrate=True)
-    via_pad(canvas, c.vss_left, middle, VIA_PAD)
-    for x in replica_tracks(c).values():
-        canvas.box(tech.METAL2, x - TRACK // 2, 0, x + TRACK // 2, height)
-    return cell
+def draw_replica_tie(layout, c):
+    taps = [(c.left + R["Act.b"] // 2, replica_right(c) - R["Act.b"] // 2, True)]
+    return draw_tie_row(layout, "replica_tie", taps, [c.vss_left], replica_tracks(c).values())
 
 
-def draw_stack(layout, name, row, tie, rows, height):
+def draw_stack(layout, name, row, tie, rows, height, what):
     """A column of rows of one cell with their tie rows, as cim_column is placed."""
     cell = layout.create_cell(name)
-    placed, ties = stack(rows, height)
+    placed, ties = stack(rows, height, what)
     for y in ties:
         cell.insert(kdb.CellInstArray(tie.cell_index(), kdb.Trans(0, y)))
     for trans in placed:
@@ -280,8 +274,10 @@ RESET_PADS = ("z", "vrst", "rst", "vss", "vdd")
 
 
 def switch_device(layout, name, size):
-    """One finger with its gate strap below the diffusion, so that the gate's stub runs down
-    and the two strips' stubs run up beside each other."""
+    """One finger with its gate strap below the diffusion.
+
+    The gate's stub then runs down and the two strips' stubs run up beside each other.
+    """
     cell = layout.create_cell(name)
     ports, _, _ = draw_row(Canvas(layout, cell), size.kind, size.w, size.l, [(["g"], ["s", "d"])], {"g": "bottom"})
     return cell, ports
@@ -369,16 +365,11 @@ def draw_cap(layout, name, size):
 
 def join_plates(canvas, primitive, trans, bottom_y, top_y, island_x):
     """Via4 cuts from the bottom plate to the rail under it, and the top plate over an island on its rail."""
-    plate = primitive.cell.bbox().transformed(trans)
-    span = plate.width() - 2 * PITCH
-    for index in range(PLATE_VIAS):
-        canvas.square(tech.VIA4, grid_down(plate.left + PITCH + index * span // (PLATE_VIAS - 1)), bottom_y, VIA)
+    plate_cuts(canvas, primitive.cell.bbox().transformed(trans), bottom_y, PLATE_VIAS)
 
     sheet = primitive.ports["t"][1].transformed(trans)
     half = ISLAND // 2
-    canvas.box(tech.METAL5, island_x - half, top_y - half, island_x + half, top_y + half)
-    canvas.square(tech.TOPVIA1, island_x, top_y, R["TV1.a"])
-    canvas.square(tech.VIA4, island_x, top_y, VIA)
+    top_island(canvas, island_x, top_y)
     reach = grid_up(R["TM1.a"] // 2)
     left, right = sorted((sheet.center().x, island_x))
     canvas.box(tech.TOPMETAL1, grid_down(left) - half - R["TV1.d"], top_y - reach,
@@ -432,7 +423,7 @@ def build(sizing_path, ddcc_path):
     column, c = draw_column(layout, cell_devices, rows)
     driver = Driver(devices, c)
     drivers, placed, ties = draw_stack(layout, "row_drivers", draw_driver(layout, driver),
-                                       draw_driver_tie(layout, driver), rows, c.height)
+                                       draw_driver_tie(layout, driver), rows, c.height, "rows")
     column_x = driver.width - c.left
     top.insert(kdb.CellInstArray(drivers.cell_index(), kdb.Trans()))
     top.insert(kdb.CellInstArray(column.cell_index(), kdb.Trans(column_x, 0)))
@@ -451,11 +442,8 @@ def build(sizing_path, ddcc_path):
         canvas.label(tech.METAL2, net, kdb.Box(x - TRACK // 2, y - TRACK // 2, x + TRACK // 2, y + TRACK // 2))
 
     # ---- replica
-    ports = sizing["readout"]["replica_ports"]
-    if ports % ROWS_PER_TIE:
-        raise ParameterError(f"replica_ports = {ports} does not divide into groups of {ROWS_PER_TIE} between tie rows")
     replica, _, _ = draw_stack(layout, "replica", draw_replica_port(layout, c), draw_replica_tie(layout, c),
-                               ports, c.height)
+                               sizing["readout"]["replica_ports"], c.height, "replica_ports")
     replica_x = column_x + c.right + WORD_GAP - c.left
     top.insert(kdb.CellInstArray(replica.cell_index(), kdb.Trans(replica_x, 0)))
 
@@ -482,15 +470,12 @@ def build(sizing_path, ddcc_path):
     pads = {net: pad.transformed(ddcc_trans) for net, pad in pads.items()}
 
     # ---- rails: the DDCC's ports at their pads' heights, then iu, rst and vrst above z
-    rails = {("cl" if net == "x" else "vref" if net == "y1" else net): pads[net].center().y
-             for net in DDCC_PORTS if net not in ("y2", "y3")}
+    rails = {rail: pads[port].center().y for port, rail in DDCC_RAILS.items()}
+    rail_end = {rail: pads[port].left + PITCH + WIRE // 2 for port, rail in DDCC_RAILS.items()}
     free = sorted(set(range(rails["z"] + PITCH, rails["ibias"] - PITCH + 1, PITCH)) - set(rails.values()))
     if len(free) < len(OWN_RAILS):
         raise ParameterError("no room for the read-out's own rails between the DDCC's z and ibias pads")
     rails.update(zip(OWN_RAILS, free))
-    ends = {net: pads[net].left + PITCH + WIRE // 2 for net in pads}
-    rail_end = {"cl": ends["x"], "vref": ends["y1"], "z": ends["z"], "ibias": ends["ibias"],
-                "vdd": ends["vdd"], "vss": ends["vss"]}
     pad = pads["y1"]
     canvas.box(tech.METAL3, pad.left, pad.bottom, pad.left + WIRE, pads["y3"].top)
 

@@ -12,7 +12,7 @@ import klayout.db as kdb
 
 from betony import tech
 from betony.ddcc.schematic import PORTS, groups, read_sizing, render
-from betony.primitives.cmim import cmim_array
+from betony.primitives.cmim import ISLAND, cmim_array, plate_cuts, top_island
 from betony.primitives.common import R, Canvas, ParameterError, grid_down, grid_up, nm
 from betony.primitives.mirror import mirror
 from betony.primitives.mos import mos
@@ -33,7 +33,6 @@ DUMMIES = 1
 # ---- cap wiring (nm) -------------------------------------------------------------
 
 BOTTOM_VIAS = 6             # Via4 cuts from the X track to the cap's bottom plate
-ISLAND = 1200               # Metal5 under the top-plate TopVia1
 ISLAND_GAP = 1000           # Metal5 island to the bottom plate
 PLATE_MARGIN = 500          # bottom plate past the last track under it
 UNDER_PLATE = ("x", "z")
@@ -277,22 +276,15 @@ def connect_cap(canvas, router, part):
     """Via4 cuts from the bottom plate's track, TopVia1 to a Metal5 island on the top plate's."""
     bottom_net, top_net = part.nets["b"], part.nets["t"]
     plate = part.box()
-    y = router.tracks[(bottom_net, "upper")]
-    span = plate.width() - 2 * PITCH
-    for index in range(BOTTOM_VIAS):
-        x = grid_down(plate.left + PITCH + index * span // (BOTTOM_VIAS - 1))
-        canvas.square(tech.VIA4, x, y, VIA)
-        router.reach[(bottom_net, "upper")].append(x)
+    xs = plate_cuts(canvas, plate, router.tracks[(bottom_net, "upper")], BOTTOM_VIAS)
+    router.reach[(bottom_net, "upper")].extend(xs)
 
     layer, sheet = part.primitive.ports["t"]
     sheet = sheet.transformed(part.trans)
     x, y = grid_down(sheet.center().x), router.tracks[(top_net, "upper")]
-    half = ISLAND // 2
-    canvas.box(tech.METAL5, x - half, y - half, x + half, y + half)
-    canvas.square(tech.TOPVIA1, x, y, R["TV1.a"])
-    canvas.square(tech.VIA4, x, y, VIA)
+    top_island(canvas, x, y)
     reach = grid_up(R["TM1.a"] // 2)
-    canvas.box(tech.TOPMETAL1, x - reach, sheet.top - reach, x + reach, y + half + R["TV1.d"])
+    canvas.box(tech.TOPMETAL1, x - reach, sheet.top - reach, x + reach, y + ISLAND // 2 + R["TV1.d"])
     router.reach[(top_net, "upper")].append(x)
 
 

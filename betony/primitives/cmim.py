@@ -8,8 +8,10 @@ from betony.primitives.common import (
     R, Canvas, ParameterError, Primitive, check_kit, check_length, contact_centres, format_um,
     grid_down, nm,
 )
+from betony.primitives.route import PITCH, VIA
 
 DEVICE = "cap_cmim"
+ISLAND = 1200               # Metal5 under a top plate's TopVia1
 
 
 def check_units(name, value):
@@ -91,3 +93,22 @@ def cmim_array(layout, name, w, l, rows, columns, kit=tech.KIT):
     band = kdb.Box(bottom_plate.left, bottom_plate.bottom, bottom_plate.right, units.bottom)
     ports = {"t": (tech.TOPMETAL1, top_plate), "b": (tech.METAL5, band)}
     return Primitive(cell, cmim_subckt(name, w, l, rows, columns, kit), ports, [])
+
+
+# ---- wiring of an array --------------------------------------------------------------
+
+def plate_cuts(canvas, plate, y, count):
+    """Via4 cuts spread along a bottom plate at height y, a pitch in from its ends; returns their x."""
+    span = plate.width() - 2 * PITCH
+    xs = [grid_down(plate.left + PITCH + index * span // (count - 1)) for index in range(count)]
+    for x in xs:
+        canvas.square(tech.VIA4, x, y, VIA)
+    return xs
+
+
+def top_island(canvas, x, y):
+    """A Metal5 island with TopVia1 above and Via4 below, where a top plate's TopMetal1 lands."""
+    half = ISLAND // 2
+    canvas.box(tech.METAL5, x - half, y - half, x + half, y + half)
+    canvas.square(tech.TOPVIA1, x, y, R["TV1.a"])
+    canvas.square(tech.VIA4, x, y, VIA)
