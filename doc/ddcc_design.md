@@ -3,18 +3,18 @@
      ========================================================================= -->
 # DDCC design note
 
-The DDCC realises VX = VY1 - VY2 + VY3 and IZ = IX from a 1.2 V supply and a 1 uA bias current. It keeps the topology of the reference paper (Noise Minimization in CMOS Current Mode Circuits That Employ Differential Input Stage, Section III, Fig. 2): two NMOS pairs with crossed drains, a PMOS mirror load, and matched PMOS sources for X and Z. The sizes live in `design/ddcc.toml`, and `cells/ddcc.spice` is rendered from it by `python3 -m betony.ddcc.schematic`. The figures of Sections 2 to 9 were measured on the schematic of commit 52118a6, and Section 10 gives the layout and the figures after extraction. MC1 and MCR were then widened six times to hold the tracking error at mos_sf and -40 C (Section 11). Sections 2 to 10 were not rerun after that change, and their tables give MC1 with 2 fingers and MCR with 1. Section 12 describes the behavioural model. The signed-off figures, with the pins, the corners and the plots, are collected in the DDCC datasheet (`doc/ddcc_datasheet.md`), which `make datasheet` writes.
+The DDCC realises VX = VY1 - VY2 + VY3 and IZ = IX from a 1.2 V supply and a 1 uA bias current. It keeps the topology of the reference paper (Noise Minimization in CMOS Current Mode Circuits That Employ Differential Input Stage, Section III, Fig. 2): two NMOS pairs with crossed drains, a PMOS mirror load, and matched PMOS sources for X and Z. The sizes live in `design/ddcc.toml`, and `cells/ddcc.spice` is rendered from it by `python3 -m betony.ddcc.schematic`. MC1 and MCR were widened six times, to 12 and 6 fingers, to hold the tracking error at mos_sf and -40 C (Section 11). The figures of Sections 2 to 9 were measured on the schematic of commit 34209e8, which holds that sizing, and Section 10 gives the layout and the figures after extraction at the same commit. Section 12 describes the behavioural model. The signed-off figures, with the pins, the corners and the plots, are collected in the DDCC datasheet (`doc/ddcc_datasheet.md`), which `make datasheet` writes.
 
 ## 1 Design
 
 The design departs from the plan of the architecture (Section 3.1) in the ways listed below, and each is held by a row of the specification.
 
 1. The drains of M1 and M4 reach the gain node ng through the NMOS cascode MC1. M2 and M3 drain straight into the diode node nd, with no cascode, because the stack from a Y input to vdd has room for only one saturated device above the input pair on the nd side at 125 C (Section 2).
-2. The gate of MC1 (net vc) is set by MCR, a diode-connected replica of MC1 between vc and nd. MCR runs at 74 % of the current density of MC1, so the source of MC1 (net cg) sits 5 mV to 11 mV below nd at every corner and temperature. M1 and M4 therefore see nearly the VDS of M2 and M3, which holds the systematic tracking error under 2 mV. Both run deep in weak inversion (12 and 6 fingers), so that VGS(MCR) stays low at mos_sf and -40 C and MP keeps nearly its share of the mirror current (Section 11).
+2. The gate of MC1 (net vc) is set by MCR, a diode-connected replica of MC1 between vc and nd. MCR runs at 75 % of the current density of MC1, and the source of MC1 (net cg) sits within 5.3 mV of nd at every condition that Section 2 gives. M1 and M4 therefore see nearly the VDS of M2 and M3, which holds the systematic tracking error under 2 mV. Both run deep in weak inversion (12 and 6 fingers), so that VGS(MCR) stays low at mos_sf and -40 C and MP keeps nearly its share of the mirror current (Section 11).
 3. MCR is fed by MP, a sixth unit of the mirror input. The current of MP returns into nd through MCR, so M7 and MP together carry the drains of M2 and M3, and M8 has six units to match them. The cascode bias costs no supply current and has no state without current, because nd conducts whenever the tails do.
 4. The compensation is a current buffer. CC (3 units, 3.05 pF) runs from X to cg, so its current enters ng through MC1, and MR is not placed.
-5. MF1, a MOS capacitor of 200 um2, filters vc against the tail node s1 and not against vss. With its channel at vss, its gate tunnelling current at 125 C was drawn from the 0.4 uA of MCR, which moved cg away from nd and unbalanced the mirror. Against s1 it holds about 0.6 V instead of 0.9 V, and the tunnelling current, which grows steeply with the oxide voltage, no longer matters. The tail node follows the common mode of pair 1, so vc also follows VY1/2 at high frequency, which adds a feedforward path through CC (Section 7).
-6. M9 and M10 run in weak inversion (4.5 um / 1.5 um units) so that ng sits about 0.37 V below vdd and MC1 keeps 25 mV or more of saturation margin. The input devices are 7.5 um / 4 um units, four per device, because a long channel keeps the current change that a drain difference between M1 and M2 causes small.
+5. MF1, a MOS capacitor of 200 um2, filters vc against the tail node s1 and not against vss. With its channel at vss, its gate tunnelling current at 125 C was drawn from the 0.4 uA of MCR, which moved cg away from nd and unbalanced the mirror. Against s1 it holds about 0.45 V at 125 C and 1.2 V instead of 0.9 V, and the tunnelling current, which grows steeply with the oxide voltage, no longer matters. The tail node follows the common mode of pair 1, so vc also follows VY1/2 at high frequency, which adds a feedforward path through CC (Section 7).
+6. M9 and M10 run in weak inversion (4.5 um / 1.5 um units) so that ng sits about 0.37 V below vdd and MC1 keeps 20 mV or more of saturation margin. The input devices are 7.5 um / 4 um units, four per device, because a long channel keeps the current change that a drain difference between M1 and M2 causes small.
 7. The bias group is made of 1 um / 16 um units. The long units hold the sinks M11 and M12 within 3 % of their share although they sit at 0.6 V while MB sits at 0.41 V, which keeps the supply current at 14.5 uA with 1.2 uA of bias current, and they set rz at 1.6 MOhm or more.
 
 The devices are given in the following table. Every device is made of unit fingers of its group, and the schematic holds one instance per finger.
@@ -42,135 +42,139 @@ In this design every voltage of the input stage is referred to the diode node. W
 - VDS(MC1) = VSG7 - VSG9 - (VGS(MCR) - VGS(MC1))
 - VSD(M8) = VSG9
 
-The thresholds cancel in the second and third lines. In the first an NMOS and a PMOS threshold meet, whose shifts with temperature largely cancel and whose shifts between the ss and ff corners go the same way. M8 needs only its own saturation voltage, which VSG9 of the weak-inversion output sources leaves it. In weak inversion VGS(MCR) - VGS(MC1) = n UT ln(0.74), which is -10 mV at 27 C with n = 1.3.
+The thresholds cancel in the second and third lines. In the first an NMOS and a PMOS threshold meet, whose shifts with temperature largely cancel and whose shifts between the ss and ff corners go the same way. M8 needs only its own saturation voltage, which VSG9 of the weak-inversion output sources leaves it. In weak inversion VGS(MCR) - VGS(MC1) = n UT ln(0.75), which is -10 mV at 27 C with n = 1.3.
 
-The hand calculation takes VSG7 and VGS1 from single-device operating points, five load units at 2.09 uA and four input units at 1.25 uA with the gate at 0.6 V, and adds the weak-inversion difference of the cascode and its replica. It is compared with the report runs (`python3 -m betony.ddcc.report --corner ss_hot --temp -40` and `--corner ff_cold --temp 125`) in the following table.
+The simulated difference is smaller. Operating points of the schematic, from own decks on the bench of the report with the nets printed to 0.01 mV, put cg 3.8 mV below nd at tt. Over the conditions of the margin table below and mos_sf at -40 C it lies between 5.3 mV below nd (mos_sf, -40 C) and 3.2 mV above it (mos_ff, 125 C, 1.08 V). Own single-device decks of MC1 and MCR at their currents at tt show that MCR needs 4.3 mV more gate voltage than MC1 at equal VDS, and that MC1 needs 8.5 mV more at its own VDS of 0.14 V than at the 0.27 V of MCR.
 
-| End | VSG7 (V) | VGS1 (V) | n UT ln(0.74) (mV) | VDS(M1) by hand (V) | VDS(M1) simulated (V) | VDSsat of M1 (V) |
+The hand calculation takes VSG7 and VGS1 from single-device operating points, five load units at 2.09 uA and four input units at 1.25 uA with the gate at 0.6 V and the drain at 0.9 V, and adds the weak-inversion difference of the cascode and its replica. It is compared with the report runs (`python3 -m betony.ddcc.report --corner ss_hot --temp -40` and `--corner ff_cold --temp 125`) at commit 34209e8 in the following table.
+
+| End | VSG7 (V) | VGS1 (V) | n UT ln(0.75) (mV) | VDS(M1) by hand (V) | VDS(M1) simulated (V) | VDSsat of M1 (V) |
 |---|---|---|---|---|---|---|
-| mos_ss, -40 C, 1.2 V | 0.576 | 0.283 | -7.9 | 0.299 | 0.305 | 0.088 |
-| mos_ff, 125 C, 1.2 V | 0.423 | 0.103 | -13.4 | 0.266 | 0.276 | 0.146 |
+| mos_ss, -40 C, 1.2 V | 0.576 | 0.283 | -7.5 | 0.299 | 0.309 | 0.088 |
+| mos_ff, 125 C, 1.2 V | 0.423 | 0.103 | -12.8 | 0.267 | 0.284 | 0.146 |
 
-The saturation margin, VDS less the PSP saturation voltage, at the corners and crossings is given in the following table, at IX = 0. It was read from the report runs at commit 52118a6, one for each row. The margin of M1 to M4 is the least of the four.
+The hand figures lie 10 mV and 17 mV below the simulation, because the weak-inversion term overstates the difference of the cascode and its replica. Without that term they read 0.307 V and 0.280 V, within 4 mV of the simulation.
+
+The saturation margin, VDS less the PSP saturation voltage, at the corners and crossings is given in the following table, at IX = 0. It was read from the report runs at commit 34209e8, one for each row, with --temp, --vdd and --ibias set as the row names them. The margin of M1 to M4 is the least of the four.
 
 | Condition | M1 to M4 (mV) | MC1 (mV) | M8 (mV) |
 |---|---|---|---|
-| tt | 176 | 32 | 190 |
-| ss_hot | 89 | 37 | 125 |
-| ff_cold | 251 | 30 | 205 |
-| sf | 216 | 34 | 167 |
-| fs | 137 | 33 | 213 |
-| mos_ss, -40 C | 217 | 35 | 300 |
-| mos_ff, 125 C | 130 | 26 | 31 |
-| mos_ff, 125 C, 1.08 V | 15 | 25 | 31 |
-| tt, 1.08 V | 59 | 31 | 191 |
-| mos_ss, 125 C, 1.08 V | -26 | 34 | 125 |
-| tt, 125 C, 1.08 V | -8 | 29 | 79 |
-| fs, 125 C, 1.08 V | -45 | 29 | 102 |
-| tt, IBIAS 0.8 uA | 189 | 23 | 192 |
-| tt, IBIAS 1.2 uA | 163 | 41 | 188 |
+| tt | 181 | 32 | 190 |
+| ss_hot | 95 | 34 | 125 |
+| ff_cold | 255 | 30 | 206 |
+| sf | 222 | 31 | 167 |
+| fs | 141 | 33 | 213 |
+| mos_ss, -40 C | 221 | 36 | 300 |
+| mos_ff, 125 C | 135 | 23 | 31 |
+| mos_ff, 125 C, 1.08 V | 19 | 21 | 31 |
+| tt, 1.08 V | 64 | 31 | 191 |
+| mos_ss, 125 C, 1.08 V | -21 | 33 | 125 |
+| tt, 125 C, 1.08 V | -3 | 27 | 79 |
+| fs, 125 C, 1.08 V | -42 | 28 | 102 |
+| tt, IBIAS 0.8 uA | 194 | 21 | 192 |
+| tt, IBIAS 1.2 uA | 168 | 41 | 188 |
 
-Every input device and the cascode are saturated over the whole range at 1.2 V with IX = 0. The X current moves the gain node by up to 88 mV (mos_ff, 125 C), which the margins of MC1 and M8 together cannot absorb at the fast-hot end, so one of them leaves saturation at IX = +2 uA or -2 uA (design review, findings V1 and V2). No row misses there. At 1.08 V and 125 C the input devices lose 8 mV at tt, 26 mV at mos_ss and 45 mV at fs, where VSG7 is large and VGS1 small, and nothing short of a lower VSG7 (larger and noisier loads) would recover it. The noise and bandwidth rows still hold there (Section 5), with 68.2 nV/sqrt(Hz) at fs and at mos_ss.
+Every input device and the cascode are saturated over the whole range at 1.2 V with IX = 0. The X current moves the gain node by up to 91 mV at ss_hot, where the margins absorb it, and by 88 mV at mos_ff and 125 C, where the margins of MC1 and M8 add to only 54 mV. Own operating points at IX = -2 uA and +2 uA, on the bench of the report with a current source on X, put MC1 6.5 mV into the triode region at IX = -2 uA (8.1 mV at 1.08 V) and M8 26 mV at IX = +2 uA there, and rx, taken between 1.9 uA and 2 uA, rises to 3.58 kOhm (design review, findings V1 and V2). At the five corners and at tt and mos_ss with 1.08 V both stay saturated. No row misses there. At 1.08 V and 125 C the input devices lose 3 mV at tt, 21 mV at mos_ss and 42 mV at fs, where VSG7 is large and VGS1 small, and nothing short of a lower VSG7 (larger and noisier loads) would recover it. The noise and bandwidth rows still hold there (Section 5), and the report runs read 68.2 nV/sqrt(Hz) at fs and 67.8 nV/sqrt(Hz) at mos_ss.
 
 ## 3 Operating point
 
-The operating point at tt with the Y inputs and Z at 0.6 V and IX = 0 is given in the following table. It was printed by `python3 -m betony.ddcc.report --corner tt --corner ss_hot --corner ff_cold` at commit 52118a6, and the noise column is each device's share of the input-referred noise at 1 MHz from the same .noise run. VGS and VDS are signed, so the PMOS rows are negative.
+The operating point at tt with the Y inputs and Z at 0.6 V and IX = 0 is given in the following table. It was printed by `python3 -m betony.ddcc.report --corner tt --corner ss_hot --corner ff_cold` at commit 34209e8, and the noise column is each device's share of the input-referred noise at 1 MHz from the same .noise run. VGS and VDS are signed, so the PMOS rows are negative.
 
 | Device | Fingers | ID (uA) | VGS (V) | VDS (V) | VDSsat (V) | gm (uS) | gm/ID (1/V) | gds (nS) | Noise (nV/sqrt(Hz)) |
 |---|---|---|---|---|---|---|---|---|---|
-| M1 | 4 | 1.242 | 0.211 | 0.287 | 0.111 | 34.30 | 27.6 | 1016 | 17.57 |
-| M2 | 4 | 1.251 | 0.211 | 0.296 | 0.111 | 34.51 | 27.6 | 1013 | 16.83 |
-| M3 | 4 | 1.243 | 0.211 | 0.296 | 0.111 | 34.32 | 27.6 | 1007 | 16.91 |
-| M4 | 4 | 1.252 | 0.211 | 0.288 | 0.112 | 34.54 | 27.6 | 1023 | 16.88 |
-| MC1 | 2 | 2.494 | 0.331 | 0.147 | 0.115 | 66.58 | 26.7 | 4992 | 6.82 |
-| MCR | 1 | 0.404 | 0.323 | 0.323 | 0.113 | 11.27 | 27.9 | 676 | 1.44 |
-| MB | 2 | 1.001 | 0.409 | 0.409 | 0.214 | 8.64 | 8.6 | 146 | 3.04 |
-| M5 | 5 | 2.495 | 0.409 | 0.389 | 0.214 | 21.56 | 8.6 | 377 | 3.63 |
-| M6 | 5 | 2.495 | 0.409 | 0.389 | 0.214 | 21.56 | 8.6 | 377 | 0.87 |
-| M11 | 6 | 3.078 | 0.409 | 0.599 | 0.214 | 26.35 | 8.6 | 350 | 1.07 |
-| M12 | 6 | 3.078 | 0.409 | 0.600 | 0.214 | 26.35 | 8.6 | 350 | 0.43 |
-| M7 | 5 | 2.089 | -0.515 | -0.515 | 0.186 | 20.80 | 10.0 | 60 | 19.81 |
-| MP | 1 | 0.407 | -0.515 | -0.193 | 0.186 | 3.96 | 9.7 | 181 | 9.46 |
-| M8 | 6 | 2.494 | -0.515 | -0.376 | 0.186 | 24.84 | 10.0 | 112 | 22.96 |
-| M9 | 6 | 3.078 | -0.376 | -0.601 | 0.119 | 64.29 | 20.9 | 159 | 2.29 |
+| M1 | 4 | 1.245 | 0.211 | 0.292 | 0.111 | 34.37 | 27.6 | 1013 | 17.55 |
+| M2 | 4 | 1.249 | 0.211 | 0.296 | 0.111 | 34.47 | 27.6 | 1011 | 16.84 |
+| M3 | 4 | 1.248 | 0.211 | 0.296 | 0.111 | 34.45 | 27.6 | 1011 | 16.89 |
+| M4 | 4 | 1.247 | 0.211 | 0.292 | 0.111 | 34.42 | 27.6 | 1014 | 16.92 |
+| MC1 | 12 | 2.492 | 0.270 | 0.143 | 0.111 | 77.13 | 31.0 | 5682 | 5.72 |
+| MCR | 6 | 0.410 | 0.267 | 0.267 | 0.110 | 12.84 | 31.3 | 802 | 1.29 |
+| MB | 2 | 1.001 | 0.409 | 0.409 | 0.214 | 8.64 | 8.6 | 146 | 2.90 |
+| M5 | 5 | 2.495 | 0.409 | 0.389 | 0.214 | 21.56 | 8.6 | 377 | 3.39 |
+| M6 | 5 | 2.495 | 0.409 | 0.389 | 0.214 | 21.56 | 8.6 | 377 | 0.74 |
+| M11 | 6 | 3.078 | 0.409 | 0.600 | 0.214 | 26.35 | 8.6 | 350 | 1.17 |
+| M12 | 6 | 3.078 | 0.409 | 0.600 | 0.214 | 26.35 | 8.6 | 350 | 0.41 |
+| M7 | 5 | 2.087 | -0.515 | -0.515 | 0.186 | 20.79 | 10.0 | 60 | 19.62 |
+| MP | 1 | 0.412 | -0.515 | -0.249 | 0.186 | 4.08 | 9.9 | 52 | 9.22 |
+| M8 | 6 | 2.492 | -0.515 | -0.376 | 0.186 | 24.83 | 10.0 | 112 | 22.92 |
+| M9 | 6 | 3.078 | -0.376 | -0.600 | 0.119 | 64.29 | 20.9 | 159 | 2.50 |
 | M10 | 6 | 3.078 | -0.376 | -0.600 | 0.119 | 64.29 | 20.9 | 159 | 0.27 |
-| MF1 | 2 | 0 | 0.618 | 0 | | | | | 1.16 |
-| MF2 | 1 | 0 | -0.791 | 0 | | | | | 0.56 |
+| MF1 | 2 | 0 | 0.562 | 0 | | | | | 1.10 |
+| MF2 | 1 | 0 | -0.791 | 0 | | | | | 0.53 |
 
-The report's totals of 47.5 nV/sqrt(Hz) and 12.15 uA agree with the noise and op benches of the sign-off run of Section 4. MP sits at the edge of saturation (7 mV), it is 6 mV to 8 mV into the triode region at ff_cold and at mos_ff and 125 C, and 44 mV at sf. Its current then falls, and the mirror output M8 delivers that much more than the input pairs draw, which is the largest part of the offset of -1.21 mV at sf (`python3 -m betony.ddcc.report --track --corner sf` at commit 52118a6).
+The report's totals of 47.1 nV/sqrt(Hz) and 12.15 uA agree with the noise and op benches of the schematic run of Section 4 (47.15 nV/sqrt(Hz) and 12.15 uA). MP has 63 mV of saturation margin at tt and 38 mV or more at every other condition of the margin table of Section 2 but sf, where it has 9 mV to spare. At mos_sf and -40 C it is 8 mV into the triode region, where it carries 0.395 uA against 0.412 uA in a unit of M7 (`python3 -m betony.ddcc.report --corner sf --temp -40` at commit 34209e8, and Section 11). The tracking offset at 0.6 V is -0.21 mV at sf (`python3 -m betony.ddcc.report --track --corner sf` at commit 34209e8) and -0.07 mV at tt (Section 8).
 
-The operating point at the worst crossing, mos_ss at 125 C and 1.08 V, is given in the following table from `python3 -m betony.ddcc.report --corner ss_hot --vdd 1.08` at commit 52118a6. It has the largest noise of all crossings and the only input devices out of saturation.
+The operating point at the worst crossing, mos_ss at 125 C and 1.08 V, is given in the following table from `python3 -m betony.ddcc.report --corner ss_hot --vdd 1.08` at commit 34209e8. It has the largest noise of all crossings and the only input devices out of saturation.
 
 | Device | Fingers | ID (uA) | VGS (V) | VDS (V) | VDSsat (V) | gm (uS) | gm/ID (1/V) | gds (nS) | Noise (nV/sqrt(Hz)) |
 |---|---|---|---|---|---|---|---|---|---|
-| M1 | 4 | 1.242 | 0.176 | 0.121 | 0.147 | 25.51 | 20.5 | 2268 | 24.35 |
-| M2 | 4 | 1.254 | 0.176 | 0.127 | 0.147 | 25.77 | 20.6 | 2046 | 22.81 |
-| M3 | 4 | 1.245 | 0.176 | 0.127 | 0.147 | 25.62 | 20.6 | 2021 | 22.81 |
-| M4 | 4 | 1.250 | 0.177 | 0.121 | 0.147 | 25.66 | 20.5 | 2271 | 22.86 |
-| MC1 | 2 | 2.492 | 0.286 | 0.181 | 0.147 | 51.37 | 20.6 | 4658 | 12.84 |
-| MCR | 1 | 0.410 | 0.281 | 0.281 | 0.144 | 8.79 | 21.4 | 683 | 5.26 |
-| MB | 2 | 1.000 | 0.439 | 0.439 | 0.283 | 6.37 | 6.4 | 119 | 4.69 |
-| M5 | 5 | 2.495 | 0.439 | 0.424 | 0.283 | 15.91 | 6.4 | 306 | 6.93 |
-| M6 | 5 | 2.495 | 0.439 | 0.423 | 0.283 | 15.91 | 6.4 | 306 | 1.96 |
-| M11 | 6 | 3.052 | 0.439 | 0.599 | 0.283 | 19.34 | 6.3 | 290 | 1.89 |
-| M12 | 6 | 3.052 | 0.439 | 0.600 | 0.283 | 19.34 | 6.3 | 290 | 0.86 |
-| M7 | 5 | 2.088 | -0.530 | -0.530 | 0.229 | 17.11 | 8.2 | 50 | 28.27 |
-| MP | 1 | 0.410 | -0.530 | -0.249 | 0.229 | 3.31 | 8.1 | 104 | 17.06 |
-| M8 | 6 | 2.491 | -0.530 | -0.354 | 0.229 | 20.39 | 8.2 | 130 | 33.22 |
-| M9 | 6 | 3.050 | -0.354 | -0.481 | 0.153 | 50.15 | 16.4 | 150 | 4.21 |
-| M10 | 6 | 3.050 | -0.354 | -0.480 | 0.153 | 50.15 | 16.4 | 150 | 0.41 |
-| MF1 | 2 | 0 | 0.407 | 0 | | | | | 2.65 |
-| MF2 | 1 | 0 | -0.641 | 0 | | | | | 1.19 |
+| M1 | 4 | 1.249 | 0.176 | 0.127 | 0.147 | 25.68 | 20.6 | 2010 | 24.10 |
+| M2 | 4 | 1.247 | 0.176 | 0.127 | 0.147 | 25.65 | 20.6 | 2040 | 23.21 |
+| M3 | 4 | 1.254 | 0.177 | 0.126 | 0.147 | 25.77 | 20.5 | 2062 | 22.91 |
+| M4 | 4 | 1.241 | 0.176 | 0.127 | 0.146 | 25.55 | 20.6 | 2007 | 23.12 |
+| MC1 | 12 | 2.490 | 0.208 | 0.175 | 0.142 | 59.47 | 23.9 | 5314 | 10.85 |
+| MCR | 6 | 0.414 | 0.209 | 0.209 | 0.142 | 9.96 | 24.1 | 832 | 5.31 |
+| MB | 2 | 1.000 | 0.439 | 0.439 | 0.283 | 6.37 | 6.4 | 119 | 4.53 |
+| M5 | 5 | 2.496 | 0.439 | 0.424 | 0.283 | 15.91 | 6.4 | 306 | 6.44 |
+| M6 | 5 | 2.496 | 0.439 | 0.424 | 0.283 | 15.91 | 6.4 | 305 | 1.85 |
+| M11 | 6 | 3.052 | 0.439 | 0.601 | 0.283 | 19.34 | 6.3 | 290 | 2.08 |
+| M12 | 6 | 3.052 | 0.439 | 0.600 | 0.283 | 19.34 | 6.3 | 290 | 0.83 |
+| M7 | 5 | 2.087 | -0.530 | -0.530 | 0.229 | 17.10 | 8.2 | 50 | 28.32 |
+| MP | 1 | 0.414 | -0.530 | -0.321 | 0.229 | 3.38 | 8.2 | 30 | 17.05 |
+| M8 | 6 | 2.490 | -0.530 | -0.354 | 0.229 | 20.38 | 8.2 | 130 | 32.86 |
+| M9 | 6 | 3.051 | -0.354 | -0.479 | 0.153 | 50.15 | 16.4 | 150 | 4.63 |
+| M10 | 6 | 3.051 | -0.354 | -0.480 | 0.153 | 50.15 | 16.4 | 150 | 0.41 |
+| MF1 | 2 | 0 | 0.336 | 0 | | | | | 2.96 |
+| MF2 | 1 | 0 | -0.641 | 0 | | | | | 1.15 |
 
-The input devices lose gain in the triode region, and their gds doubles, but the total of 68.2 nV/sqrt(Hz) is only 2.0 nV/sqrt(Hz) above that of ss_hot at 1.2 V.
+The input devices lose gain in the triode region, and their gds doubles, but the total of 67.8 nV/sqrt(Hz) is only 2.1 nV/sqrt(Hz) above that of ss_hot at 1.2 V.
 
 ## 4 Figures on the schematic
 
-The figures of every row at the five corners are given in the following table. They come from `signoff run signoff/ddcc.toml` at commit 52118a6, and each value is the worst that its bench printed at that corner. The ac bench prints peaking for 0.5 pF and 2 pF on X at IX of -2, 0 and +2 uA, and the dc bench prints alpha at six currents.
+The figures of every row at the five corners are given in the following table. They come from `signoff sim signoff/ddcc.toml op dc ac noise track rz --schematic` at commit 34209e8, and each value is the worst that its bench printed at that corner. The ac bench prints peaking for 0.5 pF and 2 pF on X at IX of -2, 0 and +2 uA, and the dc bench prints alpha at six currents.
 
 | Row | Limit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
 | idd (uA) | at most 15 | 12.15 | 12.10 | 12.23 | 12.12 | 12.18 |
-| noise_y1 (nV/sqrt(Hz)) | at most 80 | 47.5 | 66.1 | 35.7 | 47.9 | 47.1 |
-| noise_x (pA/sqrt(Hz)) | at most 10 | 2.23 | 2.41 | 2.07 | 2.23 | 2.23 |
+| noise_y1 (nV/sqrt(Hz)) | at most 80 | 47.1 | 65.7 | 35.5 | 47.4 | 46.9 |
+| noise_x (pA/sqrt(Hz)) | at most 10 | 2.22 | 2.41 | 2.07 | 2.23 | 2.22 |
 | alpha, lowest | 0.95 to 1.05 | 0.9999 | 0.9999 | 0.9999 | 0.9999 | 0.9999 |
-| bw_x (MHz) | at least 1 | 9.31 | 1.89 | 11.39 | 3.97 | 9.42 |
-| peaking (dB) | at most 3 | 0.001 | 0 | 0.088 | 0 | 0.002 |
-| tracking_corners (mV) | at most 15 | 1.02 | 0.62 | 1.72 | 1.96 | 0.84 |
-| rx (kOhm), stretch | at most 2 | 0.11 | 0.23 | 0.07 | 0.12 | 0.11 |
-| rz (MOhm), stretch | at least 1 | 1.96 | 2.45 | 1.62 | 1.97 | 1.96 |
-| tracking_wide (mV), stretch | at most 15 | 4.48 | 2.09 | 12.45 | 7.89 | 4.00 |
-| iz_offset (nA), stretch | at most 20 | 0.26 | 0.12 | 0.42 | 0.61 | 0.19 |
+| bw_x (MHz) | at least 1 | 3.65 | 1.87 | 10.01 | 3.53 | 3.74 |
+| peaking (dB) | at most 3 | 0.013 | 0 | 0.160 | 0.010 | 0.012 |
+| tracking_corners (mV) | at most 15 | 0.46 | 0.55 | 1.03 | 0.65 | 0.41 |
+| rx (kOhm), stretch | at most 2 | 0.11 | 0.23 | 0.07 | 0.11 | 0.11 |
+| rz (MOhm), stretch | at least 1 | 1.96 | 2.45 | 1.62 | 1.97 | 1.95 |
+| tracking_wide (mV), stretch | at most 15 | 3.36 | 1.05 | 9.14 | 4.03 | 3.22 |
+| iz_offset (nA), stretch | at most 20 | 0.03 | 0.18 | 0.16 | 0.10 | 0.01 |
 
-The tracking row over 40 mismatch samples at tt reads 3.83 mV as mean plus 3 sigma in the same run, against 15 mV. The area row is measured on the layout (Section 10), and the model rows waited for the Verilog-A model, which Section 12 describes.
+The tracking row over 40 mismatch samples at tt reads 3.51 mV as mean plus 3 sigma in the same run, against 15 mV. The area row and the model rows are measured on the extracted layout (Section 10), and Section 12 describes the model.
 
-Only the tracking row is judged over mismatch. The dc and ac benches were also run over 300 mismatch samples at tt with `signoff sim signoff/ddcc.toml dc --corner tt --schematic --samples 300` (and the same for ac) at commit 52118a6, with the results in the following table.
+Only the tracking row is judged over mismatch. The dc and ac benches were also run over 300 mismatch samples at tt with `signoff sim signoff/ddcc.toml dc --corner tt --schematic --samples 300` (and the same for ac) at commit 34209e8, with the results in the following table.
 
 | Figure | Least | Greatest | Sigma |
 |---|---|---|---|
-| alpha | 0.9790 | 1.0275 | 0.0073 |
-| rx (kOhm) | 0.110 | 0.114 | 0.001 |
-| iz_offset (nA) | 0.06 | 109.3 | 20.6 |
-| bw_x (MHz) | 3.73 | 9.47 | 1.58 |
-| peaking (dB) | 0 | 0.003 | 0.0004 |
+| alpha | 0.9733 | 1.0244 | 0.0074 |
+| rx (kOhm) | 0.108 | 0.112 | 0.0007 |
+| iz_offset (nA) | 0.30 | 94.0 | 20.5 |
+| bw_x (MHz) | 3.40 | 3.94 | 0.10 |
+| peaking (dB) | 0 | 0.022 | 0.005 |
 
-The spread of alpha has doubled from the first schematic (sigma 0.0032 over 300 samples at commit 63d96ee), because M9 and M10 now run in weak inversion, where a threshold mismatch gives a larger current mismatch. Three sigma is still 2.2 %, inside the 5 % of the row. The Z offset current follows the same mismatch, so the stretch bound of 20 nA holds at the corners but not over mismatch.
+The spread of alpha has doubled from the first schematic (sigma 0.0032 over 300 samples at commit 63d96ee), because M9 and M10 now run in weak inversion, where a threshold mismatch gives a larger current mismatch. Three sigma is 2.2 %, inside the 5 % of the row. The Z offset current follows the same mismatch, so the stretch bound of 20 nA holds at the corners but not over mismatch. The bandwidth spreads by only 0.10 MHz (sigma), because at tt the response of the schematic crosses -3 dB where its shelf begins (Section 7).
 
 ## 5 Crossings
 
-The crossings of the architecture (Section 2) are the extra corners of `signoff/ddcc_crossings.toml`, run with `make crossings`. The binding figures at each crossing are given in the following table, each cell holding first the figure of the first schematic (commit 9711273) and then that of this design (commit 52118a6), both from `signoff run signoff/ddcc_crossings.toml --only spec` with the benches of commit 52118a6. Misses are in bold.
+The crossings of the architecture (Section 2) are the extra corners of `signoff/ddcc_crossings.toml`, run with `make crossings`. The binding figures at each crossing are given in the following table. Each cell holds first the figure of the first schematic (commit 9711273, from `signoff run signoff/ddcc_crossings.toml --only spec` with the benches of commit 52118a6) and then that of this design, from `signoff sim signoff/ddcc_crossings.toml op dc ac noise track rz --schematic` at commit 34209e8. Misses are in bold.
 
 | Row | mos_ss, -40 C | mos_ff, 125 C | mos_ff, 125 C, 1.08 V | tt, 1.08 V | mos_ss, 125 C, 1.08 V | mos_ss, cap bcs | mos_ff, cap wcs | IBIAS 0.8 uA | IBIAS 1.2 uA |
 |---|---|---|---|---|---|---|---|---|---|
-| idd (uA) | 12.32 / 12.01 | 12.82 / 12.31 | 12.74 / 12.27 | 12.58 / 12.14 | 12.58 / 12.09 | 12.59 / 12.10 | 12.66 / 12.23 | 10.18 / 9.77 | 14.98 / 14.52 |
-| noise_y1 (nV/sqrt(Hz)) | 39.4 / 37.3 | **126.9** / 63.4 | **142.4** / 64.1 | 51.1 / 47.7 | **84.4** / 68.2 | 69.8 / 64.5 | 39.1 / 36.4 | 59.2 / 52.6 | 45.9 / 43.7 |
-| noise_x (pA/sqrt(Hz)) | 1.92 / 2.09 | 3.31 / 2.42 | 3.54 / 2.42 | 2.05 / 2.23 | 2.23 / 2.43 | 2.25 / 2.40 | 1.94 / 2.10 | 2.04 / 2.12 | 2.13 / 2.32 |
-| alpha, lowest | 0.9998 / 0.9999 | 0.9957 / 0.9996 | 0.9923 / 0.9996 | 0.9985 / 0.9999 | 0.9863 / 0.9998 | 0.9988 / 0.9999 | 0.9998 / 0.9999 | 0.9995 / 0.9999 | 0.9998 / 0.9999 |
-| bw_x (MHz) | 2.62 / 4.01 | 1.18 / 3.66 | **0.99** / 3.58 | 2.99 / 9.20 | 1.96 / 1.93 | 2.35 / 3.45 | 3.01 / 11.73 | 1.78 / 2.95 | 4.15 / 10.27 |
-| tracking_corners (mV) | 1.22 / 1.26 | 8.91 / 0.45 | 9.68 / 0.71 | 0.40 / 0.84 | 2.45 / 1.38 | 0.28 / 0.62 | 0.18 / 1.72 | 0.50 / 1.17 | 0.70 / 0.91 |
-| peaking (dB) | 0 / 0 | 0 / 0 | 0 / 0 | **3.07** / 0 | **3.21** / 0 | 0.54 / 0.02 | 0 / 0 | 0.06 / 0.06 | 0 / 0 |
+| idd (uA) | 12.32 / 12.01 | 12.82 / 12.31 | 12.74 / 12.27 | 12.58 / 12.14 | 12.58 / 12.10 | 12.59 / 12.10 | 12.66 / 12.23 | 10.18 / 9.77 | 14.98 / 14.52 |
+| noise_y1 (nV/sqrt(Hz)) | 39.4 / 37.1 | **126.9** / 63.0 | **142.4** / 64.0 | 51.1 / 47.5 | **84.4** / 67.8 | 69.8 / 64.2 | 39.1 / 36.1 | 59.2 / 52.2 | 45.9 / 43.5 |
+| noise_x (pA/sqrt(Hz)) | 1.92 / 2.09 | 3.31 / 2.42 | 3.54 / 2.42 | 2.05 / 2.22 | 2.23 / 2.42 | 2.25 / 2.40 | 1.94 / 2.10 | 2.04 / 2.12 | 2.13 / 2.32 |
+| alpha, lowest | 0.9998 / 0.9999 | 0.9957 / 0.9996 | 0.9923 / 0.9996 | 0.9985 / 0.9999 | 0.9863 / 0.9999 | 0.9988 / 0.9999 | 0.9998 / 0.9999 | 0.9995 / 0.9999 | 0.9998 / 0.9999 |
+| bw_x (MHz) | 2.62 / 3.66 | 1.18 / 3.12 | **0.99** / 3.02 | 2.99 / 3.58 | 1.96 / 1.81 | 2.35 / 3.01 | 3.01 / 4.22 | 1.78 / 2.88 | 4.15 / 4.39 |
+| tracking_corners (mV) | 1.22 / 0.81 | 8.91 / 1.41 | 9.68 / 1.71 | 0.40 / 0.35 | 2.45 / 1.04 | 0.28 / 0.55 | 0.18 / 1.03 | 0.50 / 0.58 | 0.70 / 0.36 |
+| peaking (dB) | 0 / 0 | 0 / 0.003 | 0 / 0 | **3.07** / 0.001 | **3.21** / 0 | 0.54 / 0.054 | 0 / 0 | 0.06 / 0.186 | 0 / 0.004 |
 
-The first schematic also missed the stretch rows rx (5.3, 8.3 and 9.5 kOhm at 125 C) and tracking_wide (29.2 mV at mos_ss and -40 C, 50.8 and 56.0 mV at mos_ff and 125 C). This design meets every row at every crossing, the stretch rows included, with tracking_wide at 13.6 mV at mos_ss and -40 C as the closest.
+The first schematic also missed the stretch rows rx (5.3, 8.3 and 9.5 kOhm at 125 C) and tracking_wide (29.2 mV at mos_ss and -40 C, 50.8 and 56.0 mV at mos_ff and 125 C). This design meets every row at every crossing, the stretch rows included. The closest are tracking_wide at 11.0 mV at mos_ss and -40 C and rx at 0.52 kOhm at mos_ff, 125 C and 1.08 V. The case of Section 11, mos_sf at -40 C, reads 13.3 mV in the same run.
 
 Every case that missed is kept as a crossing_... row of `signoff/ddcc.toml`, so CI measures it: crossing_noise_y1_ff_hot, crossing_bw_x_ff_hot_low, crossing_noise_y1_ss_hot_low and crossing_peaking_low are binding, and crossing_rx_hot and crossing_tracking_wide are stretch rows. The binding ones are met on the extracted netlist (Section 10) and have left signoff/pending.
 
@@ -193,55 +197,57 @@ MP adds no branch, because its current is part of the tails. The total stays wit
 
 ### 6.2 Noise
 
-The input-referred noise at 1 MHz is grouped by contributor in the following table, from the per-device .noise output of the report runs of Sections 2 and 3 (root sum of squares within each group). The budget column is that of the architecture, held at ss_hot.
+The input-referred noise at 1 MHz is grouped by contributor in the following table, from the per-device .noise output of the report runs of Sections 2 and 3 at commit 34209e8 (root sum of squares within each group). The budget column is that of the architecture, held at ss_hot.
 
 | Contributor | Budget at ss_hot | tt | ss_hot | mos_ss, 125 C, 1.08 V |
 |---|---|---|---|---|
-| M1 to M4 | 50 | 34.1 | 45.5 | 46.4 |
-| M7, MP, M8 | 35 | 31.8 | 45.1 | 46.8 |
-| M9 to M12 | 20 | 2.6 | 4.6 | 4.7 |
-| MC1, MCR, MB, M5, M6, MF1, MF2 | none | 8.6 | 15.6 | 16.6 |
-| Total | 64 | 47.5 | 66.1 | 68.2 |
+| M1 to M4 | 50 | 34.1 | 45.7 | 46.7 |
+| M7, MP, M8 | 35 | 31.5 | 44.9 | 46.6 |
+| M9 to M12 | 20 | 2.8 | 5.0 | 5.2 |
+| MC1, MCR, MB, M5, M6, MF1, MF2 | none | 7.5 | 13.8 | 14.9 |
+| Total | 64 | 47.1 | 65.7 | 67.8 |
 
-MP is booked with the loads, because its current noise enters nd like that of a load unit, although it belongs to the cascode bias. The row limit of 80 nV/sqrt(Hz) is met with 11.8 nV/sqrt(Hz) to spare at the worst crossing. The load share lies 10 nV/sqrt(Hz) above the plan's, because at 1.2 V the loads cannot take a larger VSG (Section 2). The bias and cascode share fell from 27.5 to 15.6 nV/sqrt(Hz) at ss_hot against the first schematic, because the stacked diode MBC is gone and vc is filtered against s1. The first figure is that of the report run of commit bde85be.
+MP is booked with the loads, because its current noise enters nd like that of a load unit, although it belongs to the cascode bias. The row limit of 80 nV/sqrt(Hz) is met with 12.2 nV/sqrt(Hz) to spare at the worst crossing. The load share lies 9.9 nV/sqrt(Hz) above the plan's, because at 1.2 V the loads cannot take a larger VSG (Section 2). The bias and cascode share fell from 27.5 to 13.8 nV/sqrt(Hz) at ss_hot against the first schematic, because the stacked diode MBC is gone and vc is filtered against s1. The first figure is that of the report run of commit bde85be.
 
 ## 7 Compensation and peaking
 
-The loop is a two-stage amplifier in unity feedback with 2 pF on X. CC feeds the current of X into ng through MC1, so the unity-gain frequency of the loop is gm3/(2 pi CC), and the second pole is set by the capacitance at ng and not by the load. The X current moves M9 between 1.1 uA and 5.1 uA, and the second pole moves with gm9, but it stays well above the unity-gain frequency. The peaking row is met at every corner and crossing with 0.09 dB or less (Sections 4 and 5).
+The loop is a two-stage amplifier in unity feedback with 2 pF on X. CC feeds the current of X into ng through MC1, so the unity-gain frequency of the loop is gm3/(2 pi CC), and the second pole is set by the capacitance at ng and not by the load. The X current moves M9 between 1.1 uA and 5.1 uA, and the second pole moves with gm9, but it stays well above the unity-gain frequency. The peaking row is met at every corner and crossing with 0.19 dB or less on the schematic (Sections 4 and 5) and 0.48 dB or less after extraction (Section 10).
 
-The closed-loop response is not a single pole. At high frequency vc follows the tail node s1 through MF1, and so VY1/2, and CC couples that into X. This feedforward lifts the response between 1 MHz and 10 MHz. The report of Section 3 puts VX/VY1 at tt 0.65 dB down at 1 MHz and 1.87 dB down at 2 MHz, and then between 2.34 dB and 2.95 dB down from 2.5 MHz to 4 MHz, so the -3 dB crossing of the ac bench (9.31 MHz) lies on a shelf and moves by several MHz with small changes. At ss_hot the same report reads 1.51 dB down at 1 MHz and 3.13 dB at 2 MHz, and the crossing lies at 1.89 MHz. The bandwidth row is therefore held with margin by the gain at 1 MHz, which is at most 1.52 dB down at every corner and crossing that the report was run at.
+The closed-loop response is not a single pole. At high frequency vc follows the tail node s1 through MF1, and so VY1/2, and CC couples that into X. This feedforward lifts the response between 1 MHz and 10 MHz. The report of Section 3 puts VX/VY1 at tt 0.58 dB down at 1 MHz and 1.81 dB down at 2 MHz, and then between 2.33 dB and 3.10 dB down from 2.5 MHz to 4 MHz. The response that the ac bench of Section 4 writes stays between 3.05 dB and 3.18 dB down from 4 MHz to 7.2 MHz, so at tt the schematic crosses -3 dB at 3.65 MHz, where the shelf begins. After extraction the shelf lies between 2.70 dB and 2.75 dB down from 4 MHz to 6.3 MHz, and the crossing moves to 7.22 MHz (Section 10). The crossing therefore moves by several MHz with small changes. At ss_hot the report reads 1.46 dB down at 1 MHz and 3.16 dB at 2 MHz, and the crossing lies at 1.87 MHz. The bandwidth row is therefore held with margin by the gain at 1 MHz, which is at most 1.52 dB down at every corner and crossing that the report was run at.
 
 ## 8 Tracking
 
-The tracking error at the sweep points of each Y input is given in the following table, in mV, at ff_cold and tt. It was printed by `python3 -m betony.ddcc.report --track --corner ff_cold --corner tt` at commit 52118a6.
+The tracking error at the sweep points of each Y input is given in the following table, in mV, at ff_cold and tt. It was printed by `python3 -m betony.ddcc.report --track --corner ff_cold --corner tt` at commit 34209e8.
 
 | Corner | Swept input | 0.50 V | 0.55 V | 0.60 V | 0.65 V | 0.70 V |
 |---|---|---|---|---|---|---|
-| ff_cold | Y1 | -1.66 | -0.72 | -0.68 | -1.04 | -3.12 |
-| ff_cold | Y2 | -10.47 | -1.72 | -0.68 | -1.26 | -12.45 |
-| ff_cold | Y3 | -0.66 | -0.67 | -0.68 | -0.69 | -0.71 |
-| tt | Y1 | -0.36 | -0.48 | -0.53 | -0.58 | -0.67 |
-| tt | Y2 | -4.43 | -1.02 | -0.52 | -0.90 | -4.48 |
-| tt | Y3 | -0.50 | -0.51 | -0.53 | -0.54 | -0.55 |
+| ff_cold | Y1 | 0.56 | -0.15 | -0.27 | -0.38 | -0.69 |
+| ff_cold | Y2 | -8.30 | -1.03 | -0.27 | -0.68 | -9.14 |
+| ff_cold | Y3 | -0.25 | -0.26 | -0.27 | -0.27 | -0.28 |
+| tt | Y1 | 0.64 | 0.04 | -0.07 | -0.02 | 0.44 |
+| tt | Y2 | -3.34 | -0.46 | -0.07 | -0.37 | -3.36 |
+| tt | Y3 | -0.06 | -0.06 | -0.07 | -0.08 | -0.09 |
 
-The offset of about -0.5 mV at 0.6 V comes from cg sitting 8 mV below nd. The largest errors lie at the ends of the VY2 sweep, as finding R6 predicted, because only that sweep puts the two pairs at common modes 100 mV apart. There the tails see drain voltages 100 mV apart, and the weak-inversion pairs are near their limit, which magnifies any difference of the tail currents. The 16 um bias units keep that difference small, which holds the error at 12.45 mV at ff_cold.
+The offset at 0.6 V is -0.07 mV at tt and -0.27 mV at ff_cold, where cg sits 3.8 mV and 5.1 mV below nd (Section 2). The largest errors lie at the ends of the VY2 sweep, as finding R6 predicted, because only that sweep puts the two pairs at common modes 100 mV apart. There the tails see drain voltages 100 mV apart, and the weak-inversion pairs are near their limit, which magnifies any difference of the tail currents. The 16 um bias units keep that difference small, which holds the error at 9.14 mV at ff_cold.
 
 ## 9 Hand calculations
 
-One hand calculation for each kind of bench figure is given in the following table. The simulated values are those of the sign-off run of Section 4 and the report run of Section 3, all at tt.
+One hand calculation for each kind of bench figure is given in the following table. The simulated values are those of the schematic run of Section 4 and the report run of Section 3, all at tt and at commit 34209e8.
 
 | Figure | Hand calculation | Hand | Simulated |
 |---|---|---|---|
 | idd | 1 uA + 2 x 2.5 uA + 2 x 3 uA from the finger counts, plus gds x (VDS - VGS of MB) for M5, M6, M11 and M12 | 12.12 uA | 12.15 uA |
-| alpha | 6/6 fingers of M10 over M9, less the current that X loses into its own output conductance, 1 - rx (gds9 + gds11) with the simulated rx | 0.99994 | 0.99990 to 0.99991 |
-| rx | 1 / (gm9 gm3 Rng), with Rng = 1 / (gds8 + gds(MC1) / (1 + gm(MC1) / (gds1 + gds4))) = 3.84 MOhm | 118 Ohm | 112 Ohm |
+| alpha | 6/6 fingers of M10 over M9, less the current that X loses into its own output conductance, 1 - rx (gds9 + gds11) = 1 - 110 Ohm x 509 nS with the simulated rx | 0.99994 | 0.99993 to 0.99994 |
+| rx | 1 / (gm9 gm3 Rng), with Rng = 1 / (gds8 + gds(MC1) / (1 + gm(MC1) / (gds1 + gds4))) = 1 / (112 nS + 5682 nS / (1 + 77.13 uS / 2027 nS)) = 3.89 MOhm | 116 Ohm | 110 Ohm |
 | rz | 1 / (gds10 + gds12) | 1.96 MOhm | 1.96 MOhm |
-| bandwidth | unity-gain frequency gm3 / (2 pi CC) = 34.3 uS / (2 pi x 3.05 pF) = 1.79 MHz, which gives a phase of -atan(1 / 1.79) at 1 MHz for a single pole | -29.2 degrees | -19.7 degrees, and -30.8 degrees with MF1 against vss |
-| noise_y1 | shot noise of the four input devices, sqrt(2 q ID) / gm each, and 4kT (2/3) n gm of M7, MP and M8 with n = 1.3, referred through gm3 | 44.3 nV/sqrt(Hz) | 47.5 nV/sqrt(Hz) |
-| noise_x | shot noise sqrt(2 q ID) of M9 and M10, which run in weak inversion, and 4kT (2/3) n gm of M11 and M12 | 1.65 pA/sqrt(Hz) | 2.23 pA/sqrt(Hz) |
-| tracking | offset sigma of sqrt(4 x (3.9 mV / sqrt(120))^2 + (10.0 x 2.2 mV x sqrt(2/42) x 2.494 uA / 34.3 uS)^2) = 0.79 mV, and mean plus 3 sigma with the systematic error of 1.4 mV at the worst sweep point of Section 8 | 3.8 mV | 3.83 mV |
+| bandwidth | unity-gain frequency gm3 / (2 pi CC) = 34.45 uS / (2 pi x 3.05 pF) = 1.80 MHz, which gives a phase of -atan(1 / 1.80) at 1 MHz for a single pole | -29.1 degrees | -20.5 degrees, and -31.3 degrees with MF1 against vss |
+| noise_y1 | shot noise of the four input devices, sqrt(2 q ID) / gm each, and 4kT (2/3) n gm of M7, MP and M8 with n = 1.3, referred through gm3 | 44.2 nV/sqrt(Hz) | 47.1 nV/sqrt(Hz) |
+| noise_x | shot noise sqrt(2 q ID) of M9 and M10, which run in weak inversion, and 4kT (2/3) n gm of M11 and M12 | 1.65 pA/sqrt(Hz) | 2.22 pA/sqrt(Hz) |
+| tracking | offset sigma of sqrt(4 x (3.9 mV / sqrt(120))^2 + (10.0 x 2.2 mV x sqrt(2/42) x 2.492 uA / 34.45 uS)^2) = 0.79 mV, and mean plus 3 sigma with the systematic error of 0.46 mV at the worst sweep point of Section 8 | 2.8 mV | 3.51 mV |
 
-The phase at 1 MHz is 10 degrees less than the single-pole figure because of the feedforward of Section 7. A second report run with MF1's channel tied to vss, which removes it, gives -30.8 degrees. The noise hand figures leave out the induced gate noise and the flicker noise of the model, and the bias and cascode devices, which account for the difference.
+The cascode divides the gds of MC1 by 39 (1 + gm(MC1) / (gds1 + gds4)), so MC1 adds 146 nS to the 112 nS of M8 at ng, and the rx hand figure lies 5 % above the simulation. The phase at 1 MHz is 8.6 degrees less than the single-pole figure because of the feedforward of Section 7. A second report run on a copy of the schematic with MF1's channel tied to vss, which removes it, gives -31.3 degrees. The noise hand figures leave out the induced gate noise and the flicker noise of the model, and the bias and cascode devices, which account for the difference.
+
+The tracking hand figure falls 0.7 mV short of the simulation. The sigma of the 40 samples (0.75 mV) agrees with the hand sigma of 0.79 mV, but the mean of their largest errors over the sweep is 1.26 mV and not the systematic 0.46 mV, because the offset of each sample adds to the error in magnitude.
 
 ## 10 Layout
 
@@ -253,37 +259,37 @@ The phase at 1 MHz is 10 degrees less than the single-pole figure because of the
 | bias (MB, M5, M6, M11, M12) | `mirror` in 3 rows, MB the diode | 24 fingers of 1 um by 16 um and 6 dummies, 166.7 um by 9.4 um; a mirror longer than 140 um is folded into rows (Primitive library note, Section 2) |
 | load (M7, MP, M8) | `mirror`, M7 the diode | 12 fingers of 1.4 um by 5 um |
 | output (M9, M10) | `mirror`, no diode | 12 fingers of 4.5 um by 1.5 um |
-| MC1, MCR, MF1, MF2 | `mos` | 12, 6, 2 and 1 fingers (2 and 1 for MC1 and MCR at commit dcc0789) |
+| MC1, MCR, MF1, MF2 | `mos` | 12, 6, 2 and 1 fingers |
 | CC | `cmim_array` | 3 units of 26 um by 26 um, 2028 um2 of MIM |
 
 The floorplan has three bands. The folded bias mirror lies at the bottom, and the other NMOS parts (the two pairs, MC1, MCR and MF1) form one row 2 um above it, all inside one P-tap ring. The PMOS parts (load, output and MF2) form one row inside an N-well ring 2.5 um above the P-tap ring. CC lies over the NMOS rows on Metal5 and the MIM layer, centred on the block. Each net has a Metal4 track above the NMOS rows, on a 0.6 um pitch, with X and Z lowest, under the bottom plate of CC, which six Via4 cuts join to the X track. The top plate reaches the cg track through TopMetal1, a TopVia1 and a Metal5 island 1 um clear of the bottom plate. Every pin joins its net's track through a Metal3 stub; a pin that can reach only the side below the rows joins a second track there, and Metal3 risers at the right edge join the two tracks of such a net. The eight ports are Metal3 pads at the left edge, each on its net's track, labelled on the Metal3 pin layer in the order of `cells/ddcc.spice` (y1, y2, y3, x, z, ibias, vdd, vss).
 
-The block is 176.6 um by 44.3 um, and `signoff run signoff/ddcc.toml` reports ddcc.area_um2 = 7819.8 um2 against the stretch row of 1500 um2, which is missed (listed as miss:ddcc:area_stretch). CC alone takes 2028 um2 of MIM, and the folded bias mirror sets the width of the block.
+The block is 176.0 um by 43.7 um, and `signoff run signoff/ddcc.toml` at commit 34209e8 reports ddcc.area_um2 = 7687.7 um2 against the stretch row of 1500 um2, which is missed (listed as miss:ddcc:area_stretch). CC alone takes 2028 um2 of MIM, and the folded bias mirror sets the width of the block.
 
-`signoff run signoff/ddcc.toml` at commit dcc0789 ran DRC and LVS clean, extracted the layout with resistors and capacitors (Magic), and measured every row on the extracted netlist. The schematic figures come from the same configuration and benches with the layout and parasitics keys removed, run with `--only spec` on the same tree. The following table gives each binding row at the corner where the extracted netlist is worst, with the schematic's worst at that corner in the same run.
+`signoff run signoff/ddcc.toml` at commit 34209e8 ran DRC and LVS clean, extracted the layout with resistors and capacitors (Magic), and measured every row on the extracted netlist. The schematic figures are those of the schematic run of Section 4, which runs the same benches on `cells/ddcc.spice` of the same tree. The following table gives each binding row at the corner where the extracted netlist is worst, with the schematic's worst at that corner.
 
 | Row | Limit | Worst corner | Schematic | Extracted | Difference |
 |---|---|---|---|---|---|
-| idd (uA) | at most 15 | ff_cold | 12.234 | 12.236 | +0.002 |
-| noise_y1 (nV/sqrt(Hz)) | at most 80 | ss_hot | 66.14 | 66.05 | -0.09 |
-| noise_x (pA/sqrt(Hz)) | at most 10 | ss_hot | 2.414 | 2.461 | +0.047 |
-| alpha, lowest | 0.95 to 1.05 | sf | 0.99986 | 0.99986 | 0.00000 |
-| bw_x (MHz) | at least 1 | ss_hot | 1.887 | 2.137 | +0.250 |
-| tracking (mV), 3 sigma of 40 samples | at most 15 | tt | 3.833 | 3.483 | -0.350 |
-| tracking_corners (mV) | at most 15 | sf | 1.956 | 1.960 | +0.004 |
-| peaking (dB) | at most 3 | ff_cold | 0.088 | 0.166 | +0.078 |
-| crossing_noise_y1_ff_hot (nV/sqrt(Hz)) | at most 80 | mos_ff, 125 C, 1.08 V | 64.08 | 64.08 | -0.01 |
-| crossing_bw_x_ff_hot_low (MHz) | at least 1 | mos_ff, 125 C, 1.08 V | 3.578 | 5.904 | +2.326 |
-| crossing_noise_y1_ss_hot_low (nV/sqrt(Hz)) | at most 80 | mos_ss, 125 C, 1.08 V | 68.17 | 68.06 | -0.11 |
-| crossing_peaking_low (dB) | at most 3 | tt, 1.08 V | 0 | 0.008 | +0.008 |
+| idd (uA) | at most 15 | ff_cold | 12.234 | 12.237 | +0.003 |
+| noise_y1 (nV/sqrt(Hz)) | at most 80 | ss_hot | 65.71 | 65.56 | -0.14 |
+| noise_x (pA/sqrt(Hz)) | at most 10 | ss_hot | 2.410 | 2.456 | +0.047 |
+| alpha, lowest | 0.95 to 1.05 | ss_hot | 0.99990 | 0.99989 | -0.00001 |
+| bw_x (MHz) | at least 1 | ss_hot | 1.873 | 2.053 | +0.180 |
+| tracking (mV), 3 sigma of 40 samples | at most 15 | tt | 3.509 | 2.806 | -0.703 |
+| tracking_corners (mV) | at most 15 | ff_cold | 1.033 | 1.039 | +0.006 |
+| peaking (dB) | at most 3 | ff_cold | 0.160 | 0.257 | +0.098 |
+| crossing_noise_y1_ff_hot (nV/sqrt(Hz)) | at most 80 | mos_ff, 125 C, 1.08 V | 64.01 | 63.95 | -0.06 |
+| crossing_bw_x_ff_hot_low (MHz) | at least 1 | mos_ff, 125 C, 1.08 V | 3.022 | 4.056 | +1.033 |
+| crossing_noise_y1_ss_hot_low (nV/sqrt(Hz)) | at most 80 | mos_ss, 125 C, 1.08 V | 67.82 | 67.63 | -0.19 |
+| crossing_peaking_low (dB) | at most 3 | tt, 1.08 V | 0.001 | 0.022 | +0.022 |
 
-Every binding row is met after extraction, and the run ended OPEN only on the two model rows, which waited for the Verilog-A model (Section 12). The stretch rows read rx 0.259 kOhm (0.231 on the schematic), rz 1.613 MOhm (1.615), tracking_wide 12.37 mV (12.45), iz_offset 0.57 nA (0.61), crossing_rx_hot 0.563 kOhm (0.533) and crossing_tracking_wide 13.53 mV (13.60).
+Every binding row is met after extraction, and the run ended SIGNOFF PASS, with the area stretch row missed. The other stretch rows read rx 0.256 kOhm (0.228 on the schematic), rz 1.613 MOhm (1.615), tracking_wide 9.08 mV (9.14), iz_offset 0.20 nA (0.18), crossing_rx_hot 0.552 kOhm (0.523), crossing_tracking_wide 10.94 mV (11.00) and crossing_tracking_wide_sf_cold 13.24 mV (13.32).
 
-The crossings of the architecture (Section 2) were run on the extracted netlist as well, with `signoff run signoff/ddcc_crossings.toml --only spec` on the tree of commit dcc0789, which adds the nine crossing corners of Section 5 to the five. Every binding row holds at all 14 corners: the worst figures are idd 14.52 uA at 1.2 uA of bias current, noise_y1 68.06 nV/sqrt(Hz) and noise_x 2.48 pA/sqrt(Hz) at mos_ss, 125 C and 1.08 V, alpha 0.99955 at mos_ff, 125 C and 1.08 V, bw_x 2.14 MHz at ss_hot, tracking_corners 1.96 mV at sf and peaking 0.28 dB at 0.8 uA of bias current. The stretch rows read rx 0.563 kOhm at mos_ff, 125 C and 1.08 V and tracking_wide 13.53 mV at mos_ss and -40 C, both met. No crossing case misses, so no crossing row is added.
+The crossings of the architecture (Section 2) were run on the extracted netlist as well, with `signoff run signoff/ddcc_crossings.toml --only spec` at commit 34209e8, which adds the nine crossing corners of Section 5 to the five. Every binding row holds at all 14 corners. The worst figures are idd 14.52 uA at 1.2 uA of bias current, noise_y1 67.63 nV/sqrt(Hz), noise_x 2.47 pA/sqrt(Hz) and bw_x 1.97 MHz at mos_ss, 125 C and 1.08 V, alpha 0.9996 at mos_ff and 125 C, tracking_corners 1.70 mV at mos_ff, 125 C and 1.08 V, and peaking 0.48 dB at 0.8 uA of bias current. The stretch rows read rx 0.552 kOhm at mos_ff, 125 C and 1.08 V and tracking_wide 10.94 mV at mos_ss and -40 C, both met. No crossing case misses, so no crossing row is added.
 
-The two bandwidth rows move most, and upwards. The response lies on the shelf of Section 7 near -3 dB: the ac bench at mos_ff, 125 C and 1.08 V, rerun with the magnitude printed, reads -2.93 dB on the schematic and -2.49 dB extracted at 3.16 MHz, and -10.6 dB and -12.3 dB at 10 MHz. A change of under 0.5 dB near the shelf moves the crossing from 3.58 MHz to 5.90 MHz. Peaking stays under 0.2 dB. The tracking row over 40 samples falls by 0.35 mV. The extracted netlist names and orders its devices differently, which likely gives each device other mismatch draws from the same seed; the corner figure tracking_corners moves by 4 uV.
+The bandwidth rows move most, and upwards. The response lies on the shelf of Section 7 near -3 dB. In the response that the ac bench writes at mos_ff, 125 C and 1.08 V, the schematic reads -3.07 dB and the extracted netlist -2.72 dB at 3.16 MHz, and -11.7 dB and -13.1 dB at 10 MHz. A change of 0.35 dB near the shelf moves the crossing from 3.02 MHz to 4.06 MHz. At tt the shelf lies 0.05 dB to 0.18 dB below -3 dB on the schematic and 0.25 dB to 0.30 dB above it after extraction, which moves the crossing from 3.65 MHz to 7.22 MHz. Peaking stays under 0.3 dB at the five corners. The tracking row over 40 samples falls by 0.70 mV. The extracted netlist names and orders its devices differently, which likely gives each device other mismatch draws from the same seed, while the corner figure tracking_corners moves by 6 uV.
 
-The three planted faults of `signoff/ddcc.toml` are caught in the same run: m10_half_width (M10 at 3 fingers in the sizing file) reads alpha 0.49996 at ss_hot, while `signoff run signoff/ddcc.toml --only lvs,drc` on the patched and rebuilt copy passed both; x_z_short (a Metal4 bar from the X track to the Z track) fails LVS with X and Z shorted; and diffusion_space_cut (the upper NMOS parts moved left until two Activ areas stand 5 nm under Act.b) fails the kit's DRC on Act.b.
+The five planted faults of `signoff/ddcc.toml` are caught in the same run. m10_half_width (M10 at 3 fingers in the sizing file) reads alpha 0.49998 at ss_hot, while `signoff run signoff/ddcc.toml --only lvs,drc` on the patched and rebuilt copy passed both. x_z_short (a Metal4 bar from the X track to the Z track) fails LVS with X and Z shorted. diffusion_space_cut (the upper NMOS parts moved left until two Activ areas stand 5 nm under Act.b) fails the kit's DRC on Act.b. model_alpha_high reads 20.0 % on spec:model_alpha (Section 12), and noise_term_dropped makes `make check-noise` print FAIL eq3_load.
 
 ## 11 Tracking at mos_sf and -40 C
 
@@ -306,7 +312,7 @@ The changes tried are given in the following table. The screening runs used the 
 | attempt 1 | MCR of 4 fingers | 17.3 (extracted) | tracking_corners reads 23.4 mV at mos_ss, 125 C and 1.08 V, a binding row missed |
 | attempt 2 | MCR of 6 and MC1 of 12 fingers | 13.2 (extracted) | none, see below |
 
-Scaling MC1 and MCR together keeps their current-density ratio, so cg stays 5 mV to 11 mV below nd, while both move deeper into weak inversion. VGS(MCR) falls by 43 mV at mos_sf and -40 C, where MP is then 8 mV short of its saturation voltage and carries 0.395 uA against 0.412 uA in a unit of M7. At mos_sf and 27 C MP has 9 mV to spare (`python3 -m betony.ddcc.report --corner sf` at commit 2cb1c55, where it read 44 mV short before). The design takes attempt 2.
+Scaling MC1 and MCR together keeps their current-density ratio while both move deeper into weak inversion, and cg then sits within 5.3 mV of nd (Section 2). VGS(MCR) falls by 43 mV at mos_sf and -40 C, where MP is then 8 mV short of its saturation voltage and carries 0.395 uA against 0.412 uA in a unit of M7. At mos_sf and 27 C MP has 9 mV to spare (`python3 -m betony.ddcc.report --corner sf` at commit 2cb1c55, where it read 44 mV short before). The design takes attempt 2.
 
 The worst figure of each row that moved is given in the following table, before the change (attempt runs on the sizing of commit 460fb14) and after it (`signoff run signoff/ddcc.toml` and `make crossings` at commit 2cb1c55). The five corners and the crossings are taken together.
 
@@ -322,7 +328,7 @@ The worst figure of each row that moved is given in the following table, before 
 | crossing_tracking_wide_sf_cold (mV), stretch | at most 15 | 32.52 | 13.24 | mos_sf, -40 C |
 | area (um2), stretch | at most 1500 | 7819.8 | 7687.7 | 176.0 um by 43.7 um |
 
-The supply current, alpha, rx, rz and the X noise moved by under 1 %. The case is kept as the stretch row crossing_tracking_wide_sf_cold in `signoff/ddcc.toml`, at mos_sf and -40 C with 1.2 V and 1.08 V, which CI runs. What remains of the 13.2 mV comes mostly from the tails' output conductance, which a cascode on the tails or longer bias units would reduce.
+The supply current, alpha, rz and the X noise moved by under 1 %, and rx by under 2 %. The case is kept as the stretch row crossing_tracking_wide_sf_cold in `signoff/ddcc.toml`, at mos_sf and -40 C with 1.2 V and 1.08 V, which CI runs. What remains of the 13.2 mV comes mostly from the tails' output conductance, which a cascode on the tails or longer bias units would reduce.
 
 ## 12 Behavioural model
 
@@ -386,12 +392,12 @@ The model is linear and fitted at tt with 2 pF on X. It does not clip at the sup
 
 The points below are not closed by the schematic and extracted runs.
 
-- At 1.08 V and 125 C, the input devices leave saturation at tt, mos_ss and fs (by 8 mV, 26 mV and 45 mV in Section 2, and by 3 mV, 21 mV and 42 mV in report runs at commit 2cb1c55), although every row still holds there.
-- MP is at the edge of saturation at every corner. Since MC1 and MCR were widened it has 9 mV to spare at sf and is 8 mV short at mos_sf and -40 C, where it was 44 mV and 50 mV short before (Section 11).
-- MC1 or M8 leaves saturation at the fast-hot end when IX reaches -2 uA or +2 uA, and rx rises to 3.95 kOhm at mos_ff, 125 C and IX = +2 uA (design review, findings V1 and V2).
-- The Z offset current reaches 109 nA over 300 mismatch samples (Section 4), against the stretch bound of 20 nA, which is judged at the corners only. The alpha spread over mismatch has doubled from the first schematic.
-- CC takes 2,028 um2 of MIM, more than the stretch area of 1,500 um2 for the whole block, which is 7,687.7 um2 as drawn (Section 11).
-- The bandwidth figure lies on a shelf of the response and moves by several MHz between close designs (Section 7). At tt after extraction the shelf lies 0.24 dB above -3 dB (Section 12).
-- The tracking error over +-100 mV at mos_sf and -40 C reads 13.2 mV, 1.8 mV inside its stretch bound (Section 11).
+- At 1.08 V and 125 C, the input devices leave saturation at tt, mos_ss and fs, by 3 mV, 21 mV and 42 mV (Section 2), although every row still holds there.
+- MP is at the edge of saturation where slow NMOS meet fast PMOS. It has 9 mV to spare at sf and is 8 mV short at mos_sf and -40 C (Sections 3 and 11), against 38 mV or more at the other conditions of Section 2.
+- MC1 or M8 leaves saturation at mos_ff and 125 C when IX reaches -2 uA or +2 uA, and rx rises to 3.58 kOhm there at IX = +2 uA (Section 2, and design review, findings V1 and V2).
+- The Z offset current reaches 94 nA over 300 mismatch samples (Section 4), against the stretch bound of 20 nA, which is judged at the corners only. The alpha spread over mismatch has doubled from the first schematic.
+- CC takes 2,028 um2 of MIM, more than the stretch area of 1,500 um2 for the whole block, which is 7,687.7 um2 as drawn (Section 10).
+- The bandwidth figure lies on a shelf of the response and moves by several MHz between close designs (Section 7). At tt the shelf lies just below -3 dB on the schematic (3.65 MHz) and 0.25 dB above it after extraction (7.22 MHz), as Section 10 gives.
+- The tracking error over +-100 mV at mos_sf and -40 C reads 13.2 mV after extraction, 1.8 mV inside its stretch bound (Sections 10 and 11).
 - The behavioural model is fitted at tt with 2 pF on X only, and it is linear (Section 12).
 - The bias mirror in 2 or 4 rows would put MB and M12 off its axis (miss:primitives:mirror_fold_even_rows); the layout uses 3 rows.
