@@ -133,6 +133,10 @@ datasheet: layouts schematics ddcc model lef
 	  --command "$(SIGNOFF) run signoff/ddcc.toml" --command "$(SCHEMATIC_RUN)" --command "$(CROSSING_RUN)"
 	$(PYTHON) -m betony.views.datasheet render tests/fixtures/datasheet --plots doc/datasheet -o doc/ddcc_datasheet.md
 
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
 # ---- behavioural model ----------------------------------------------------------
 model: build/osdi/ddcc.osdi
 
@@ -140,18 +144,22 @@ build/osdi/ddcc.osdi: models/ddcc.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-# The fit reads the model bench at tt on the extracted netlist. Its vectors
-# are kept as the fit's fixture, and the card is written from that copy. The
-# old card may miss its rows, so the run's status is ignored and the fit
-# fails on missing vectors instead.
-MODEL_RUN := build/signoff/ddcc.sim.model/spec/model/tt
+# The fit reads the model bench at each sign-off corner on the extracted
+# netlist. Its vectors are kept as the fit's fixture, and each corner's card
+# is written from that copy. The old cards may miss their rows, so the run's
+# status is ignored and the fit fails on missing vectors instead.
+MODEL_CORNERS := tt ss_hot ff_cold sf fs
+MODEL_OUT     := build/signoff/ddcc.model_fit
 
 model-fit: model schematics ddcc
-	rm -rf $(MODEL_RUN)
-	-$(SIGNOFF) sim signoff/ddcc.toml model --corner tt
-	mkdir -p tests/fixtures/model
-	cp $(MODEL_RUN)/*.dat tests/fixtures/model/
-	$(PYTHON) -m betony.views.model_fit tests/fixtures/model -o models/ddcc_fit.inc
+	rm -rf $(MODEL_OUT)
+	-$(SIGNOFF) sim signoff/ddcc.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 5 --out $(MODEL_OUT)
+	@for corner in $(MODEL_CORNERS); do \
+	  mkdir -p tests/fixtures/model/$$corner; \
+	  cp $(MODEL_OUT)/spec/model/$$corner/*.dat tests/fixtures/model/$$corner/ || exit 1; \
+	  echo "$(PYTHON) -m betony.views.model_fit tests/fixtures/model/$$corner --corner $$corner -o models/ddcc_$$corner.inc"; \
+	  $(PYTHON) -m betony.views.model_fit tests/fixtures/model/$$corner --corner $$corner -o models/ddcc_$$corner.inc > /dev/null || exit 1; \
+	done
 
 # ---- noise model and width study ---------------------------------------------------
 # Equations (3) and (5) against the schematic's .noise at tt, in make test.

@@ -7,25 +7,32 @@
 module ddcc_va(y1, y2, y3, x, z, ibias, vdd, vss);
     inout y1, y2, y3, x, z, ibias, vdd, vss;
     electrical y1, y2, y3, x, z, ibias, vdd, vss;
-    electrical y1n, lag, tail, ring, slope, xi, iz;
+    electrical y1n, ff, comp, gate;
 
-    // ---- voltage transfer to X
+    // ---- input sum
     parameter real beta1      = 1.0;
     parameter real beta2      = 1.0;
     parameter real beta3      = 1.0;
     parameter real vx_offset  = 0.0;
-    parameter real pole       = 2e6   from (0:inf);
-    parameter real zero       = 4e6   from (0:inf);
-    parameter real pole_high  = 20e6  from (0:inf);
-    parameter real natural    = 10e6  from (0:inf);
-    parameter real quality    = 0.5   from (0:inf);
-    parameter real rx         = 100.0 from (0:inf);
 
-    // ---- current transfer to Z
+    // ---- loop: input stage into the compensation node, output stage into X
+    parameter real gm_in      = 40e-6  from (0:inf);
+    parameter real c_comp     = 1e-12  from (0:inf);
+    parameter real g_comp     = 0.4e-6 from (0:inf);
+    parameter real c_fb       = 3e-12  from [0:inf);
+    parameter real pole_gate  = 10e6   from (0:inf);
+    parameter real gm_out     = 70e-6  from (0:inf);
+    parameter real g_out      = 1e-6   from [0:inf);
+    parameter real c_out      = 1e-12  from [0:inf);
+
+    // ---- feedforward of the first pair's common mode
+    parameter real ff_gain    = 0.0    from [0:inf);
+    parameter real ff_pole    = 10e6   from (0:inf);
+
+    // ---- Z output
     parameter real alpha      = 1.0;
     parameter real iz_short   = 0.0;
-    parameter real rz         = 1e6   from (0:inf);
-    parameter real pole_z     = 10e6  from (0:inf);
+    parameter real rz         = 1e6    from (0:inf);
 
     // ---- bias pin and supply
     parameter real bias_offset     = 0.5;
@@ -36,34 +43,36 @@ module ddcc_va(y1, y2, y3, x, z, ibias, vdd, vss);
     parameter real noise_y1   = 0.0 from [0:inf);
     parameter real noise_x    = 0.0 from [0:inf);
 
-    real vin, ix, ib;
+    real target, common, ib;
 
     analog begin
         // input noise in series with Y1
         V(y1n, y1) <+ white_noise(noise_y1 * noise_y1, "y1");
+        target = beta1 * V(y1n, vss) - beta2 * V(y2, vss) + beta3 * V(y3, vss) + vx_offset;
+        common = (V(y1n, vss) + V(y2, vss)) / 2;
 
-        // pole and zero, a second real pole, then a complex pair in state form
-        // (slope = dV(ring)/dt / natural), each stage a unit conductance
-        vin = beta1 * V(y1n, vss) - beta2 * V(y2, vss) + beta3 * V(y3, vss) + vx_offset;
-        I(lag) <+ V(lag) - vin;
-        I(lag) <+ ddt(V(lag)) / (`M_TWO_PI * pole) - ddt(vin) / (`M_TWO_PI * zero);
-        I(tail) <+ V(tail) - V(lag);
-        I(tail) <+ ddt(V(tail)) / (`M_TWO_PI * pole_high);
-        I(slope) <+ V(slope);
-        I(slope) <+ -ddt(V(ring)) / (`M_TWO_PI * natural);
-        I(ring) <+ V(ring) - V(tail) + V(slope) / quality;
-        I(ring) <+ ddt(V(slope)) / (`M_TWO_PI * natural);
+        // The tail of the first pair follows its common mode, and MF1 couples
+        // that into the cascode gate above ff_pole, so the loop sees it as a
+        // second input. Unit-conductance state.
+        I(ff) <+ V(ff);
+        I(ff) <+ ddt(V(ff) - common) / (`M_TWO_PI * ff_pole);
 
-        // X follows through rx, and its current is sensed in that branch
-        V(xi, vss) <+ V(ring);
-        I(x, xi) <+ V(x, xi) / rx;
+        // compensation node, with the X current fed back through c_fb
+        I(comp) <+ g_comp * V(comp) + c_comp * ddt(V(comp));
+        I(comp) <+ -gm_in * (target - V(x, vss) + ff_gain * V(ff));
+        I(comp) <+ c_fb * ddt(V(x, vss));
+
+        // output device gate, one pole behind the compensation node
+        I(gate) <+ V(gate) - V(comp);
+        I(gate) <+ ddt(V(gate)) / (`M_TWO_PI * pole_gate);
+
+        // output stage into X; g_out is held against the target so that X
+        // sits on it with no current
+        I(x, vss) <+ g_out * (V(x, vss) - target) + c_out * ddt(V(x, vss)) - gm_out * V(gate);
         I(x, vss) <+ white_noise(noise_x * noise_x, "x");
-        ix = V(x, xi) / rx;
 
-        // Z copies the X current through one pole, state in microamperes
-        I(iz) <+ V(iz) - 1e6 * ix;
-        I(iz) <+ ddt(V(iz)) / (`M_TWO_PI * pole_z);
-        I(z, vss) <+ iz_short + alpha * 1e-6 * V(iz) + V(z, vss) / rz;
+        // Z copies the output stage
+        I(z, vss) <+ iz_short + V(z, vss) / rz - alpha * gm_out * V(gate);
 
         // bias pin as a linear diode, supply current scaled from it
         ib = (V(ibias, vss) - bias_offset) / bias_resistance;

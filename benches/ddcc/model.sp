@@ -3,10 +3,9 @@
 * The netlist (suffix _t) and the model (suffix _m) share the Y sources. The
 * model's X current and Z voltage follow the netlist's through an F and an E
 * source, so one sweep drives both. Every analysis writes its vectors with
-* wrdata, and betony.views.model_check reads them and prints the errors.
-
-* The bias current is a parameter, so that a run can set it with --at ibias=...
-.param ibias = 1u
+* wrdata. betony.views.model_bench runs the deck with the card of the run's
+* corner, sets the load on X (cx, 2 pF) and the bias current (ibias, 1 uA)
+* unless the run gives them with --at, and prints the errors.
 
 * ---- shared inputs
 vy1     y1 0 dc 0.6 ac 1
@@ -18,7 +17,7 @@ vsup_t  vdd_t 0 {vdd}
 ibias_t vdd_t ibias_t {ibias}
 ix      0 xs_t dc 0 ac 0
 vix_t   xs_t x_t 0
-cx_t    x_t 0 2p
+cx_t    x_t 0 {cx}
 vz      z_t 0 0.6
 hz_t    nz_t 0 vz 1
 xdut    y1 y2 y3 x_t z_t ibias_t vdd_t 0 ddcc
@@ -27,7 +26,7 @@ xdut    y1 y2 y3 x_t z_t ibias_t vdd_t 0 ddcc
 vsup_m  vdd_m 0 {vdd}
 ibias_m vdd_m ibias_m {ibias}
 fx_m    0 x_m vix_t 1
-cx_m    x_m 0 2p
+cx_m    x_m 0 {cx}
 ez_m    zs_m 0 z_t 0 1
 vz_m    zs_m z_m 0
 hz_m    nz_m 0 vz_m -1
@@ -85,13 +84,30 @@ let hx_t = v(x_t)
 let hx_m = v(x_m)
 wrdata ac_x.dat hx_t hx_m
 
-* IZ/IX
+* VX/VY2 and VX/VY3
 alter vy1 acmag = 0
+alter vy2 acmag = 1
+ac dec 40 1k 100meg
+let hx_t = v(x_t)
+let hx_m = v(x_m)
+wrdata ac_y2.dat hx_t hx_m
+
+alter vy2 acmag = 0
+alter vy3 acmag = 1
+ac dec 40 1k 100meg
+let hx_t = v(x_t)
+let hx_m = v(x_m)
+wrdata ac_y3.dat hx_t hx_m
+
+* IZ/IX and VX/IX
+alter vy3 acmag = 0
 alter ix acmag = 1
 ac dec 40 1k 100meg
 let hz_t = -i(vz)
 let hz_m = i(vz_m)
-wrdata ac_z.dat hz_t hz_m
+let zx_t = v(x_t)
+let zx_m = v(x_m)
+wrdata ac_z.dat hz_t hz_m zx_t zx_m
 
 * noise at 1 MHz, voltage at Y1 and current at X
 noise v(x_t) vy1 lin 1 1meg 1meg

@@ -5,6 +5,7 @@
 in $SIGNOFF_DIR and prints each error in percent of the transistor figure.
 """
 import argparse
+import math
 import os
 import sys
 
@@ -19,8 +20,30 @@ def percent_error(model, reference):
     return 100 * abs(model - reference) / abs(reference)
 
 
+# The response is compared in dB over this band.
+BAND = (1e3, 10e6)
+
+
+def response_difference_db(frequency, transistor, model, band=BAND):
+    """Largest magnitude difference in dB between two responses within the band."""
+    if not len(frequency) == len(transistor) == len(model):
+        raise ModelDataError("the two responses have different lengths")
+    low, high = band
+    inside = [index for index, point in enumerate(frequency) if low * (1 - 1e-9) <= point <= high * (1 + 1e-9)]
+    if not inside or frequency[inside[0]] > low * 1.5 or frequency[inside[-1]] < high / 1.5:
+        raise ModelDataError(f"the responses do not span {low:.3g} Hz to {high:.3g} Hz")
+    worst = 0.0
+    for index in inside:
+        if transistor[index] == 0 or model[index] == 0:
+            raise ModelDataError(f"a response is 0 at {frequency[index]:.4g} Hz")
+        worst = max(worst, abs(20 * math.log10(abs(model[index]) / abs(transistor[index]))))
+    return worst
+
+
 def errors(transistor, model):
     """Each printed figure with its values, in the order the bench prints them."""
+    if transistor.frequency != model.frequency:
+        raise ModelDataError("the two sides have different frequencies")
     alpha = max(percent_error(mine, theirs) for mine, theirs in zip(model.alpha, transistor.alpha))
     return [
         ("alpha_error_pct", alpha),
@@ -29,6 +52,7 @@ def errors(transistor, model):
         ("rz_error_pct", percent_error(model.rz, transistor.rz)),
         ("noise_error_pct", percent_error(model.noise_y1, transistor.noise_y1)),
         ("noise_error_pct", percent_error(model.noise_x, transistor.noise_x)),
+        ("response_db", response_difference_db(transistor.frequency, transistor.response_x, model.response_x)),
     ]
 
 
@@ -48,12 +72,26 @@ ROWS = [
 ]
 
 
+# responses compared in dB, with the bench's load on X
+SHAPES = [
+    ("VX/VY1", "response_x"),
+    ("VX/VY2", "response_y2"),
+    ("VX/VY3", "response_y3"),
+    ("IZ/IX", "response_z"),
+    ("VX/IX", "impedance_x"),
+]
+
+
 def table(transistor, model):
     lines = ["| Figure | Transistors | Model | Error (%) |", "|---|---|---|---|"]
     for name, pick, factor, unit in ROWS:
         theirs, mine = pick(transistor) * factor, pick(model) * factor
         label = f"{name} ({unit})" if unit else name
         lines.append(f"| {label} | {theirs:.5g} | {mine:.5g} | {percent_error(mine, theirs):.2f} |")
+    lines += ["", "| Response | Largest difference, 1 kHz to 10 MHz (dB) |", "|---|---|"]
+    for name, key in SHAPES:
+        difference = response_difference_db(transistor.frequency, getattr(transistor, key), getattr(model, key))
+        lines.append(f"| {name} | {difference:.3f} |")
     return "\n".join(lines)
 
 

@@ -24,7 +24,9 @@ FILES = {
     "y2":         (("vx_t", "vx_m"), False, 3),
     "y3":         (("vx_t", "vx_m"), False, 3),
     "ac_x":       (("hx_t", "hx_m"), True, 0),
-    "ac_z":       (("hz_t", "hz_m"), True, 0),
+    "ac_y2":      (("hx_t", "hx_m"), True, 0),
+    "ac_y3":      (("hx_t", "hx_m"), True, 0),
+    "ac_z":       (("hz_t", "hz_m", "zx_t", "zx_m"), True, 0),
     "noise_y1_t": (("inoise_spectrum",), False, 1),
     "noise_y1_m": (("inoise_spectrum",), False, 1),
     "noise_x_t":  (("inoise_spectrum",), False, 1),
@@ -48,7 +50,10 @@ class Side:
     idd: float           # supply current, A
     frequency: list      # Hz
     response_x: list     # VX/VY1, complex
+    response_y2: list    # VX/VY2, complex
+    response_y3: list    # VX/VY3, complex
     response_z: list     # IZ/IX, complex
+    impedance_x: list    # VX/IX with the bench's load on X, Ohm, complex
     bw_x: float          # Hz
     bw_z: float          # Hz
     noise_y1: float      # V/sqrt(Hz)
@@ -113,12 +118,14 @@ def side(tables, which):
 
     # responses and noise
     ac_x, ac_z = tables["ac_x"], tables["ac_z"]
-    if ac_x.scale != ac_z.scale:
-        raise ModelDataError("the two AC runs have different frequencies")
+    if any(tables[name].scale != ac_x.scale for name in ("ac_y2", "ac_y3", "ac_z")):
+        raise ModelDataError("the AC runs have different frequencies")
     response_x, response_z = ac_x.columns[column], ac_z.columns[column]
     return Side(alpha=alpha, iz_zero=iz[4], vz_zero=vz.scale[1], rx=rx, rz=rz, betas=betas,
                 vx=tables["op"].columns[2 + column][0], idd=tables["op"].columns[column][0],
-                frequency=ac_x.scale, response_x=response_x, response_z=response_z,
+                frequency=ac_x.scale, response_x=response_x, response_y2=tables["ac_y2"].columns[column],
+                response_y3=tables["ac_y3"].columns[column], response_z=response_z,
+                impedance_x=ac_z.columns[2 + column],
                 bw_x=bandwidth(ac_x.scale, response_x), bw_z=bandwidth(ac_z.scale, response_z),
                 noise_y1=tables[f"noise_y1_{which}"].columns[0][0],
                 noise_x=tables[f"noise_x_{which}"].columns[0][0])
