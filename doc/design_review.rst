@@ -10,8 +10,9 @@ The betony-conveyor DDCC and its 16-row compute-in-memory column read-out were
 planned in the architecture before any design work. The tables below hold the
 findings of the plan review (R1 to R9), of a second review of the plan
 (S1 and S2), of a review of the replica cascode bias (V1 to V5), of a
-review of the extracted DDCC (E1) and of the column review (C1 to C3, and
-B1 to B4 from the column's own benches). Each finding names the case that fails, its severity, the change
+review of the extracted DDCC (E1), of the column review (C1 to C3, and
+B1 to B4 from the column's own benches) and of the review of the model and
+area plan (L4). Each finding names the case that fails, its severity, the change
 made to the plan, and the run that closes it. A finding is closed when the run
 named in its row passes. Step numbers refer to the order of work in the
 architecture, Section 11.
@@ -533,3 +534,43 @@ note gives the runs in full.
        1d58420 did not reproduce the 9.6 LSB run, and with trapezoidal
        integration at the kit's defaults the hold figure read 8.5 % at tt
        (column design note, Section 8.6).
+
+---------------------------------------------
+6 Findings of the model and area plan review
+---------------------------------------------
+
+The review of the plan for the hand-over model and the area revision ran the
+model bench with other loads on X and at other corners. Its finding on the
+model is given in the following table.
+
+.. list-table:: Model plan review finding
+   :header-rows: 1
+   :widths: 12 7 30 27 20 16
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - L4 A model without the feedforward path cannot meet model.response_db
+     - medium
+     - The model card of commit d4806e5 held X as an ideal source behind a
+       fixed rx, fitted at tt with 2 pF. Its VX/VY1 bandwidth read 31.6 %
+       off with 5 pF and 253 % off at ss_hot. VX/VY1 lies on a shelf made by
+       a feedforward path, which no set of real poles follows within 1 dB.
+     - The model keeps the loop: an input stage into a compensation node,
+       one gate pole, and an output stage into X with the X voltage fed
+       back through c_fb, so the load sets the second pole. The first
+       pair's common mode is fed into the compensation node through a
+       high-pass (MF1 against MCR), which gives the zero. One card per
+       sign-off corner, fitted on the 2 pF vectors of VX/VY1, VX/IX and
+       IZ/IX (DDCC design note, Section 12).
+     - The own binding row ``model_response`` (model.response_db at most
+       1 dB) at the five corners, and the stretch rows of alpha, bandwidth,
+       rx, rz and noise at the five corners and of the bandwidth at tt with
+       0.5 pF and 5 pF on X, in ``signoff run signoff/ddcc.toml``.
+     - Closed at 4e6bd52: model.response_db reads 0.55 dB at worst
+       (ss_hot), the bandwidth 3.6 % (ss_hot) and 5.2 % at tt with 5 pF.
+       VX/VY2 and VX/VY3 are not held (up to 9.6 dB and 7.6 dB), which
+       stands as miss:ddcc:model_y2_y3.

@@ -28,7 +28,7 @@ The two commands below do all the set-up.
 | `make` | installs the Python packages of `requirements.txt` (once, behind the stamp `build/.requirements`), builds every primitive layout, the DDCC schematic and the DDCC layout into `build/`, compiles the DDCC's Verilog-A model into `build/osdi/ddcc.osdi`, writes its LEF abstract into `build/lef/ddcc.lef`, and runs the ring check on every built layout |
 | `make test` | does the same set-up, runs the own tests (pytest), the ring check and the own LU.b and wide-metal measurements on every built layout, the noise model of equations (3) and (5) against the schematic's .noise (`make check-noise`), and then `signoff run` on each configuration |
 
-`make` leaves the sign-off runs to `make test`, because a planted fault of `signoff/ddcc.toml` builds its patched copy with `make`. CI calls `bash .ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`. The own measurements fail `make test` when a layout breaks LU.b or a wide-metal spacing rule, and when the committed report `doc/layout_rules.md` differs from the layouts just built, which `make layout-rules` writes again. Outside CI, `make rules-compare` runs the kit's DRC deck on the rule cases of `tests/cases/rules/` and records what it reports in `tests/fixtures/rules/kit_deck.toml`, `make characterise` prints the DDCC operating point and noise tables of the design note, `make table1` runs the width sweeps of the noise study (`doc/noise_study.md`) beside the reference paper's Table 1, `make crossings` measures the primitive, DDCC and column rows between the sign-off corners (the crossings of architecture Section 2), `make model-fit` refits the DDCC model card `models/ddcc_fit.inc` from the model bench at tt on the extracted netlist and keeps the bench's vectors in `tests/fixtures/model`, `make column-hand` prints the read-port hand figures of the column design note (`doc/column_design.md`), `make rw-deck` writes the generated decks `benches/column/rw.sp`, `benches/column/margins.sp`, `benches/column/dot.sp` and `benches/column/dotmc.sp` again, which a test compares with their generators, `python3 -m betony.column.tolerance_study` runs the folders of a `signoff sim` run again at looser solver tolerances and tabulates time points, CPU seconds and figures (column design note, Section 5), and `make grid` rewrites the primitive cases, their benches and `signoff/primitives.toml` from `betony/primitives/grid.py`.
+`make` leaves the sign-off runs to `make test`, because a planted fault of `signoff/ddcc.toml` builds its patched copy with `make`. CI calls `bash .ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`. The own measurements fail `make test` when a layout breaks LU.b or a wide-metal spacing rule, and when the committed report `doc/layout_rules.md` differs from the layouts just built, which `make layout-rules` writes again. Outside CI, `make rules-compare` runs the kit's DRC deck on the rule cases of `tests/cases/rules/` and records what it reports in `tests/fixtures/rules/kit_deck.toml`, `make characterise` prints the DDCC operating point and noise tables of the design note, `make table1` runs the width sweeps of the noise study (`doc/noise_study.md`) beside the reference paper's Table 1, `make crossings` measures the primitive, DDCC and column rows between the sign-off corners (the crossings of architecture Section 2), `make model-fit` refits the DDCC model cards `models/ddcc_CORNER.inc` from the model bench at the five sign-off corners on the extracted netlist and keeps the bench's vectors in `tests/fixtures/model/CORNER`, `make column-hand` prints the read-port hand figures of the column design note (`doc/column_design.md`), `make rw-deck` writes the generated decks `benches/column/rw.sp`, `benches/column/margins.sp`, `benches/column/dot.sp` and `benches/column/dotmc.sp` again, which a test compares with their generators, `python3 -m betony.column.tolerance_study` runs the folders of a `signoff sim` run again at looser solver tolerances and tabulates time points, CPU seconds and figures (column design note, Section 5), and `make grid` rewrites the primitive cases, their benches and `signoff/primitives.toml` from `betony/primitives/grid.py`.
 
 ## 3 Sign-off
 
@@ -53,7 +53,7 @@ A configuration is signed off only when the last line of `signoff run` reads SIG
 | `betony/ddcc/` | DDCC schematic renderer, layout generator (`layout.py`) and its operating-point and noise report |
 | `betony/column/` | bitcell, column and read-out schematic renderer, the column's layout generator (`layout.py`), the read-out's (`readout_layout.py`), and the deck writers and post scripts of the column benches |
 | `betony/views/` | pin table reader, LEF writer, xschem symbol check, datasheet, fit of the DDCC model card and the model bench's error script |
-| `models/` | Verilog-A model of the DDCC (`ddcc.va`) and its generated card (`ddcc_fit.inc`) |
+| `models/` | Verilog-A model of the DDCC (`ddcc.va`) and its generated cards, one for each sign-off corner (`ddcc_tt.inc` and so on) |
 | `design/pins.toml` | direction, use, nominal value and range of every DDCC pin, read by the LEF writer and the datasheet |
 | `xschem/`, `lef/` | DDCC symbol and testbench, and the generated LEF abstract |
 | `betony/analysis/` | noise model of the reference paper's equations (3) and (5), and the Table 1 width sweeps |
@@ -73,5 +73,5 @@ A designer who takes the DDCC over uses the four views in the following table. T
 |---|---|---|
 | xschem symbol and testbench | `xschem/ddcc.sym`, `xschem/ddcc_tb.sch` | drawn in xschem; `make check-symbol` netlists the testbench and compares the instance's pins with the ports of `cells/ddcc.spice` |
 | LEF abstract | `lef/ddcc.lef` | `make lef` writes `build/lef/ddcc.lef` from the built GDS, and `make lef-update` copies it over the committed file |
-| Verilog-A model | `models/ddcc.va`, `models/ddcc_fit.inc` | `make model` compiles it, and `make model-fit` refits the card |
+| Verilog-A model | `models/ddcc.va`, `models/ddcc_CORNER.inc` | `make model` compiles it, and `make model-fit` refits the cards |
 | Datasheet | `doc/ddcc_datasheet.md`, `doc/datasheet/*.svg` | `make datasheet` runs the sign-off, schematic and crossing runs, copies what it needs into `tests/fixtures/datasheet` and renders the datasheet from that copy |

@@ -332,61 +332,124 @@ The supply current, alpha, rz and the X noise moved by under 1 %, and rx by unde
 
 ## 12 Behavioural model
 
-`models/ddcc.va` describes the DDCC for system simulation in place of its transistors. `make model` compiles it with OpenVAF into `build/osdi/ddcc.osdi`, and `signoff/ddcc.toml` loads it, with its card `models/ddcc_fit.inc`, into every bench. An instance takes the ports of `cells/ddcc.spice` in the same order, with a model card of kind ddcc_va. The model obeys the following equations, with s the Laplace variable, IX and IZ flowing into their pins, vn a white noise voltage in series with Y1 and in a white noise current from X to vss.
+`models/ddcc.va` describes the DDCC for system simulation in place of its transistors. `make model` compiles it with OpenVAF into `build/osdi/ddcc.osdi`. An instance takes the ports of `cells/ddcc.spice` in the same order, with a model card of kind ddcc_va, and a deck includes the card of its corner, `models/ddcc_CORNER.inc`, one for each of tt, ss_hot, ff_cold, sf and fs. Every card defines the model ddcc_model.
 
-- VX = H(s) (beta1 (VY1 + vn) - beta2 VY2 + beta3 VY3 + vx_offset) + rx IX
-- H(s) = (1 + s / (2 pi zero)) / ((1 + s / (2 pi pole)) (1 + s / (2 pi pole_high)) (1 + s / (quality w0) + s^2 / w0^2)), with w0 = 2 pi natural
-- IZ = iz_short + alpha IX / (1 + s / (2 pi pole_z)) + VZ / rz
+### 12.1 Form
+
+The model keeps the loop of the transistor circuit, so that the load on X moves its response as it moves the circuit's. An input stage of transconductance gm_in drives a compensation node (c_comp, g_comp) with the error between the input sum and X. The output device's gate follows that node through one pole (pole_gate), and an output stage of transconductance gm_out drives X, where c_out and g_out stand for X's own capacitance and conductance. The X voltage is fed back into the compensation node through c_fb, which stands for CC feeding the X current into ng through MC1. With s the Laplace variable, IX and IZ flowing into their pins, vn a white noise voltage in series with Y1 and in a white noise current from X to vss, the model obeys the following equations.
+
+- VT = beta1 (VY1 + vn) - beta2 VY2 + beta3 VY3 + vx_offset, and VC = (VY1 + vn + VY2)/2
+- F = ff_gain (s / wf) / (1 + s / wf), with wf = 2 pi ff_pole
+- (s c_comp + g_comp) U = gm_in (VT - VX + F VC) - s c_fb VX
+- G (1 + s / (2 pi pole_gate)) = U
+- IX = g_out (VX - VT) + s c_out VX - gm_out G
+- IZ = iz_short + VZ / rz - alpha gm_out G
 - I(ibias) = (V(ibias) - bias_offset) / bias_resistance, and the supply draws supply_gain times that current from vdd to vss
 
-The plan of the architecture (Section 7) gives the model a one-pole response. The response of the transistors is not a one-pole or two-pole response (Section 7). At tt after extraction it falls to -2.76 dB at 5 MHz, stays within 0.25 dB of that up to 6.3 MHz, and crosses -3 dB at 7.22 MHz. A model that misses the shelf by 0.25 dB therefore moves its bandwidth by about 2 MHz. Fits of other responses to the same vectors (`tests/fixtures/model`, with a one-off script that was not kept) placed the crossing as follows: a real pole and a complex pair at 5.01 MHz (31 % off), a pole and zero ahead of a complex pair at 4.49 MHz (38 % off), and the model's pole and zero, second pole and complex pair at 7.24 MHz (0.3 % off). The pole and zero stand for the feedforward through CC of Section 7.
+The term F VC is the feedforward of Section 7. The tail node s1 follows the common mode of the first pair, and MF1 couples it into the cascode gate vc above the pole that MF1 forms with the replica MCR, so the loop sees it as a second input. It gives VX/VY1 its zero and its shelf, which no set of real poles follows within 1 dB (design review, finding L4). g_out is held against VT rather than vss, so that X sits on VT with no current and the betas alone set the DC transfer. g_comp is placed so that 1/(g_out + gm_out gm_in / g_comp) equals the fitted rx.
 
-`make model-fit` runs the model bench at tt on the extracted netlist (`signoff sim signoff/ddcc.toml model --corner tt`), copies the vectors that it writes into `tests/fixtures/model`, and writes the card from that copy with `python3 -m betony.views.model_fit`. The fit reads only the transistor side of the vectors. It takes the betas, rx and rz from the slopes at the centre of the sweeps, alpha as the midrange of the eight point values of IZ/IX (which holds the largest difference least), the five response parameters by least squares on the complex ratio of VX/VY1 up to 1.5 times the bandwidth, and pole_z at the -3 dB frequency of IZ/IX. The X noise of the transistors holds the Y1 noise driven into the 2 pF load on X, so the fit subtracts (2 pi 1 MHz 2 pF beta1 |H| vn)^2 from it. The fitted parameters of commit 883ee9e are given in the following table.
+A change of load on X is a current s (CX - 2 pF) VX drawn from X, so the response with any load follows from two responses with 2 pF: H(CX) = H(2 pF) / (1 + s (CX - 2 pF) ZX(2 pF)), with ZX = VX/IX. This holds for the transistors and the model alike, and on the vectors of the model bench it gave the 0.5 pF and 5 pF responses within 1e-8 dB. A model whose VX/VY1 and VX/IX both follow the transistors at 2 pF therefore follows them at other loads, and the fit takes VX/IX from the same 2 pF run.
 
-| Parameter | Value | Unit |
-|---|---|---|
-| beta1, beta2, beta3 | 0.99946, 0.99922, 0.99984 | |
-| vx_offset | -0.115 | mV |
-| pole, zero | 2.166, 4.536 | MHz |
-| pole_high | 19.04 | MHz |
-| natural, quality | 8.310, 1.302 | MHz, none |
-| rx | 137.8 | Ohm |
-| alpha | 0.99992 | |
-| iz_short | -306.0 | nA |
-| rz | 1.961 | MOhm |
-| pole_z | 12.72 | MHz |
-| bias_offset, bias_resistance | 0.2955, 115.7 | V, kOhm |
-| supply_gain | 11.15 | |
-| noise_y1 | 47.13 | nV/sqrt(Hz) |
-| noise_x | 2.189 | pA/sqrt(Hz) |
+### 12.2 Fit
 
-The model bench `benches/ddcc/model.sp` drives the extracted netlist and the model alike in one deck. The Y sources are shared, the model's X current follows the netlist's through a current-controlled current source, and its Z voltage follows through a voltage-controlled voltage source. The post script `python3 -m betony.views.model_check` reads the vectors and prints each error in percent of the transistor figure. Both sides at tt are given in the following table, printed by `python3 -m betony.views.model_check --table` on the run of `signoff sim signoff/ddcc.toml model --corner tt` at commit 883ee9e.
+`make model-fit` runs the model bench at the five sign-off corners on the extracted netlist (`signoff sim signoff/ddcc.toml model --corner tt,ss_hot,ff_cold,sf,fs`), copies the vectors of each 2 pF run into `tests/fixtures/model/CORNER`, and writes each card from that copy with `python3 -m betony.views.model_fit`. The fit reads only the transistor side of the vectors, all with 2 pF on X. It takes the betas, rx and rz from the slopes at the centre of the sweeps, alpha as the midrange of the eight point values of IZ/IX, and the eight loop parameters by least squares on the complex log ratio of three responses up to 10 MHz: VX/VY1 (weight 3), VX/IX and IZ/IX (weight 1 each). c_comp is fixed at 1 pF, because the compensation node's voltage has no scale of its own. The card's alpha is the measured one over (1 - g_out rx), because Z copies the output stage and not the share of IX that g_out takes. The Y1 noise that reaches Z is subtracted from the X noise of the transistors, as the model's own responses give it.
 
-| Figure | Transistors | Model | Error (%) |
+The cards that `make model-fit` wrote at commit 4e6bd52 are given in the following table (the betas, iz_short, the bias pin and the supply are left out).
+
+| Parameter | Unit | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| gm_in | uS | 34.57 | 24.04 | 46.54 | 33.83 | 32.42 |
+| g_comp | uS | 0.3704 | 0.3853 | 0.4099 | 0.3798 | 0.3636 |
+| c_fb | pF | 2.770 | 2.894 | 2.545 | 2.722 | 2.585 |
+| pole_gate | MHz | 7.895 | 6.395 | 10.07 | 7.975 | 7.835 |
+| gm_out | uS | 77.72 | 62.62 | 92.21 | 78.71 | 84.02 |
+| g_out | uS | 4.917 | 2.416 | 6.545 | 4.909 | 5.118 |
+| c_out | pF | 1.296 | 1.379 | 1.254 | 1.297 | 1.298 |
+| ff_gain | | 3.988 | 5.066 | 3.182 | 4.042 | 3.922 |
+| ff_pole | MHz | 15.45 | 12.77 | 19.92 | 15.74 | 15.17 |
+| alpha | | 1.0006 | 1.0014 | 1.0006 | 1.0006 | 1.0006 |
+| rz | MOhm | 1.961 | 2.443 | 1.613 | 1.970 | 1.951 |
+| vx_offset | mV | -0.115 | 0.357 | -0.672 | -0.181 | -0.152 |
+| noise_y1 | nV/sqrt(Hz) | 47.13 | 65.56 | 35.55 | 47.42 | 46.87 |
+| noise_x | pA/sqrt(Hz) | 2.108 | 2.207 | 1.992 | 2.109 | 2.109 |
+
+Each loop parameter was compared once with the circuit at tt, as given in the following table. The circuit figures are those of Sections 3 and 9.
+
+| Figure | From the tt card | Circuit | Difference |
 |---|---|---|---|
-| alpha at +2 uA | 0.99992 | 0.99992 | 0.00 |
-| alpha at -2 uA | 0.99992 | 0.99992 | 0.00 |
-| VX/VY1 bandwidth (MHz) | 7.2202 | 7.2419 | 0.30 |
-| IZ/IX bandwidth (MHz) | 12.724 | 12.686 | 0.30 |
-| RX (Ohm) | 137.76 | 137.76 | 0.00 |
-| RZ (MOhm) | 1.9607 | 1.9607 | 0.00 |
-| noise at Y1, 1 MHz (nV/sqrt(Hz)) | 47.133 | 47.134 | 0.00 |
-| noise at X, 1 MHz (pA/sqrt(Hz)) | 2.2579 | 2.2579 | 0.00 |
-| supply current (uA) | 12.149 | 12.149 | 0.00 |
-| VX at Y = 0.6 V (mV) | 599.93 | 599.93 | 0.00 |
+| gm_in | 34.57 uS | gm of one input device, which the two pairs add to the gain node through cg and the mirror (M1, Section 3) | 34.37 uS, +0.6 % |
+| c_fb | 2.770 pF | CC, three MIM units | 3.05 pF, -9 % |
+| gm_out | 77.72 uS | gm9 (Section 3) | 64.29 uS, +21 % |
+| closed-loop pole gm_in / (2 pi c_fb) | 1.99 MHz | gm3 / (2 pi CC) (Section 9) | 1.79 MHz, +11 % |
+| output inductance c_comp / (gm_out gm_in) | 0.372 mH | VX/IX of the transistors less the 2 pF, over 2 pi f, between 0.3 MHz and 1 MHz | 0.377 mH to 0.340 mH |
 
-The rows model_alpha and model_bw, and the own stretch rows model_rx, model_rz and model_noise, hold these errors to 10 % at tt. The planted fault model_alpha_high sets alpha 20 % above its fit in the card, and the sign-off run reads spec:model_alpha failed on its copy, because the bench compares the model with the transistors and not with itself.
+### 12.3 Bench and rows
 
-Each fitted figure was compared once with a bench that the fit does not read, or with a hand calculation, as given in the following table. The bench figures are those of `signoff run signoff/ddcc.toml` at tt at commit 2cb1c55, and `tests/test_model.py` holds the first three comparisons within 2 %.
+The model bench `benches/ddcc/model.sp` drives the extracted netlist and the model alike in one deck. The Y sources are shared, the model's X current follows the netlist's through a current-controlled current source, and its Z voltage follows through a voltage-controlled voltage source. Beyond the sweeps it writes VX/VY1, VX/VY2 and VX/VY3, and IZ/IX with VX/IX. Because the card follows the corner, `signoff/ddcc.toml` runs the deck through `python3 -m betony.views.model_bench`, which reads the corner from the run, adds the card `models/ddcc_CORNER.inc`, sets the load on X (cx, 2 pF) and the bias current (ibias, 1 uA) unless the run sets them, runs ngspice and prints the errors. A corner without a card fails the bench. model.response_db is the largest magnitude difference of VX/VY1 between model and transistors from 1 kHz to 10 MHz.
 
-| Figure | From the card | Compared with | Value |
+The rows of the model are given in the following table with their worst figures in `signoff run signoff/ddcc.toml` on the tree of commit 4e6bd52, which read SIGNOFF PASS. model_alpha and model_bw are the specification's rows at tt. model_response is an own binding row, and the others are own stretch rows. The five corners are named in each own row because the crossing corners have no card.
+
+| Row | Figure | Limit | Where | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|---|---|
+| model_alpha, model_alpha_corners | alpha_error_pct | at most 10 % | 2 pF | 0.0003 | 0.0014 | 0.0005 | 0.0003 | 0.0004 |
+| model_bw, model_bw_corners | bw_error_pct | at most 10 % | 2 pF | 0.79 | 3.62 | 0.41 | 0.14 | 1.31 |
+| model_rx | rx_error_pct | at most 10 % | 2 pF | 0.0004 | 0.0001 | 0.0001 | 0.0001 | 0.0003 |
+| model_rz | rz_error_pct | at most 10 % | 2 pF | 0.00001 | 0.00002 | 0.00002 | 0.00002 | 0.00001 |
+| model_noise | noise_error_pct, worst of Y1 and X | at most 10 % | 2 pF | 0.54 | 0.94 | 0.34 | 0.54 | 0.53 |
+| model_response | response_db | at most 1 dB | 2 pF | 0.29 | 0.55 | 0.18 | 0.29 | 0.29 |
+| model_bw_load | bw_error_pct | at most 10 % | tt, 0.5 pF and 5 pF | 2.08 and 5.19 | | | | |
+
+Only the 2 pF runs were fitted. The model was also run at 0.5 pF and 5 pF at every corner with `signoff sim signoff/ddcc.toml model --corner tt,ss_hot,ff_cold,sf,fs --at cx=0.5p,2p,5p` on the same tree, and the following table gives the bandwidth of VX/VY1 (transistors / model, with the error) and model.response_db in each case.
+
+| Corner | 0.5 pF | 2 pF (fitted) | 5 pF |
 |---|---|---|---|
-| bandwidth of beta1 H(s) on a fine grid | 7.271 MHz | ac.bw_x_mhz of the ac bench | 7.223 MHz |
-| noise_y1 | 47.13 nV/sqrt(Hz) | noise.vn_y1_nv of the noise bench | 47.13 nV/sqrt(Hz) |
-| noise_x with the Y1 noise into 2 pF, sqrt(2.189^2 + 0.555^2) | 2.258 pA/sqrt(Hz) | noise.in_x_pa of the noise bench | 2.258 pA/sqrt(Hz) |
-| pole | 2.17 MHz | gm3 / (2 pi CC), the closed-loop pole of a two-stage loop with CC as its only capacitance (Section 9) | 1.79 MHz |
+| tt | 2.75 / 2.81 MHz (2.1 %), 1.56 dB | 7.22 / 7.28 MHz (0.8 %), 0.29 dB | 5.50 / 5.21 MHz (5.2 %), 0.64 dB |
+| ss_hot | 1.68 / 1.76 MHz (4.9 %), 2.02 dB | 2.05 / 2.13 MHz (3.6 %), 0.55 dB | 3.86 / 3.37 MHz (12.7 %), 0.72 dB |
+| ff_cold | 4.52 / 4.53 MHz (0.3 %), 0.77 dB | 9.52 / 9.49 MHz (0.4 %), 0.18 dB | 6.89 / 6.67 MHz (3.2 %), 0.57 dB |
+| sf | 2.72 / 2.78 MHz (2.1 %), 1.55 dB | 6.96 / 6.97 MHz (0.1 %), 0.29 dB | 5.43 / 5.14 MHz (5.4 %), 0.63 dB |
+| fs | 2.78 / 2.84 MHz (2.1 %), 1.55 dB | 7.40 / 7.49 MHz (1.3 %), 0.29 dB | 5.56 / 5.29 MHz (4.9 %), 0.64 dB |
 
-The model is linear and fitted at tt with 2 pF on X. It does not clip at the supplies, its supply current does not carry IX, and it holds no flicker noise, mismatch or corner. With a load on X other than 2 pF the transistor response changes shape (Section 7) while the model keeps it, apart from the pole of rx with the load.
+The transistors' bandwidth moves from 2.75 MHz to 7.22 MHz and back to 5.50 MHz at tt as the load grows, because the shelf of VX/VY1 lies 4.7 dB down with 0.5 pF and 2.8 dB down with 2 pF, and 5 pF brings the X pole down onto the shelf. The model follows each move within 5.4 % at four corners. At ss_hot with 5 pF it reads 12.7 % low, and no row holds that case. At 0.5 pF the response differs by up to 2.0 dB, and no row holds it either.
+
+The other responses of the bench at 2 pF are given in the following table, as the largest difference in dB from 1 kHz to 10 MHz, printed by `python3 -m betony.views.model_check --table` on the 2 pF runs of the same command.
+
+| Response | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|
+| VX/VY1 | 0.29 | 0.55 | 0.18 | 0.29 | 0.29 |
+| IZ/IX | 0.45 | 0.50 | 0.36 | 0.45 | 0.45 |
+| VX/IX | 0.35 | 0.97 | 0.23 | 0.34 | 0.34 |
+| VX/VY2 | 9.21 | 9.61 | 7.25 | 9.12 | 9.35 |
+| VX/VY3 | 4.63 | 7.58 | 2.28 | 4.56 | 4.70 |
+
+VX/VY2 and VX/VY3 are not held. The feedforward is fitted through VX/VY1 alone, and the model gives VY3 no feedforward and VY2 the same one as VY1, as the circuit's topology does. In the circuit VY3 drives its pair's tail s2, which has no filter capacitor, and the response of VY3 falls to -5 dB at 7 MHz against -2.9 dB for VY1. A fit that also took VX/VY2 and VX/VY3 (weights 3, 1, 1, 1, 1) held them to 4.4 dB and 3.5 dB at tt, and VX/VY1 moved to 0.63 dB with its bandwidth 4.0 % off. A system simulation that drives Y2 or Y3 above 1 MHz must use the transistors; the miss is listed as miss:ddcc:model_y2_y3.
+
+### 12.4 Forms tried
+
+The forms that were fitted to the 2 pF vectors of tt before this one are given in the following table. The fits used a one-off script that was not kept, on the tree of commit 34209e8 with the model bench of this section.
+
+| Form | Fitted on | VX/VY1 at 2 pF | Bandwidth at 0.5 pF and 5 pF |
+|---|---|---|---|
+| the earlier card: X as an ideal source behind rx, with a pole and zero, a second pole and a complex pair | VX/VY1 | 0.3 % bandwidth error | 163 % and 31.6 % |
+| compensation node and output stage, no feedforward, no gate pole | VX/VY1, VX/IX, IZ/IX | 2.5 dB | 97 % and 5.5 % |
+| linearised circuit with nodes cg, ng, nd, vc and X | VX/VY1, IZ/IX | 0.13 dB | 1.3 % and 7.8 % |
+| compensation node, gate pole, feedforward capacitor into X | VX/VY1, VX/IX | 2.0 dB | 20 % and 6.8 % |
+| this form | VX/VY1, VX/IX, IZ/IX | 0.29 dB | 2.1 % and 5.2 % |
+
+A feedforward capacitor straight into X, as the finding proposed, was pushed to its lower bound by every fit, because the circuit's feedforward enters the loop through the cascode and its pole (MF1 against MCR) and not through CC alone.
+
+### 12.5 Checks and faults
+
+`tests/test_model.py` holds the following comparisons.
+
+- The bandwidth of the tt card's VX/VY1, from the fit's equations on a fine grid, against ac.bw_x_mhz of the ac bench, and the card's noise against noise.vn_y1_nv and noise.in_x_pa of the noise bench, within 2 % (`tests/fixtures/model/benches.toml`).
+- The Verilog-A model in ngspice against the fit's equations with the tt card at 0.5 pF, 2 pF and 5 pF, for VX/VY1, VX/IX and IZ/IX within 0.001 dB, a second simulation of the figures the fit predicts.
+- A synthetic bench output from known loop values, refitted within 0.01 dB.
+- The bench with the model on both sides, where a card changed by 10 % reads 10 % on its own figure.
+- model.response_db on hand-made pairs: a known difference, a case just either side of 1 dB, the worst point in both orders, a point outside the band, and responses of unequal length, without the band or with a zero, which must fail.
+
+The planted fault model_alpha_high sets alpha of the tt card 20 % above its fit, and the sign-off run of this section reads spec:model_alpha failed on its copy.
+
+The model is linear. It does not clip at the supplies, its supply current does not carry IX, and it holds no flicker noise, mismatch or temperature of its own. The crossing corners have no card.
 
 ## 13 Open points
 
@@ -399,5 +462,5 @@ The points below are not closed by the schematic and extracted runs.
 - CC takes 2,028 um2 of MIM, more than the stretch area of 1,500 um2 for the whole block, which is 7,687.7 um2 as drawn (Section 10).
 - The bandwidth figure lies on a shelf of the response and moves by several MHz between close designs (Section 7). At tt the shelf lies just below -3 dB on the schematic (3.65 MHz) and 0.25 dB above it after extraction (7.22 MHz), as Section 10 gives.
 - The tracking error over +-100 mV at mos_sf and -40 C reads 13.2 mV after extraction, 1.8 mV inside its stretch bound (Sections 10 and 11).
-- The behavioural model is fitted at tt with 2 pF on X only, and it is linear (Section 12).
+- The behavioural model holds VX/VY1 within 0.55 dB at the five corners with 2 pF on X, but not VX/VY2 and VX/VY3 (up to 9.6 dB and 7.6 dB), and it is linear (Section 12).
 - The bias mirror in 2 or 4 rows would put MB and M12 off its axis (miss:primitives:mirror_fold_even_rows); the layout uses 3 rows.
