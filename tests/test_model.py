@@ -489,20 +489,19 @@ def test_runner_without_run_fails(monkeypatch):
     assert model_bench.main([str(ROOT / "benches/ddcc/model.sp")]) == 2
 
 
+def runner_arguments(folder, corner, header, cells):
+    (folder / "header.spice").write_text(header)
+    (folder / "cells.spice").write_text(cells)
+    return [str(ROOT / "benches/ddcc/model.sp"), "--corner", corner, "--folder", str(folder),
+            "--header", str(folder / "header.spice"), "--netlist", str(folder / "cells.spice")]
+
+
 def test_runner_on_a_corner_without_card_fails(tmp_path):
-    (tmp_path / "header.spice").write_text("* nokit\n")
-    (tmp_path / "cells.spice").write_text("")
-    arguments = [str(ROOT / "benches/ddcc/model.sp"), "--corner", "nokit", "--folder", str(tmp_path),
-                 "--header", str(tmp_path / "header.spice"), "--netlist", str(tmp_path / "cells.spice")]
-    assert model_bench.main(arguments) == 1
+    assert model_bench.main(runner_arguments(tmp_path, "nokit", "* nokit\n", "")) == 1
     assert not (tmp_path / "run.sp").exists()
 
 
 def test_runner_on_a_failing_simulation_fails(tmp_path):
     # no ddcc cell in the netlist: ngspice stops, and so must the bench
-    (tmp_path / "header.spice").write_text("* tt\n.param vdd=1.2\n")
-    (tmp_path / "cells.spice").write_text("* empty\n")
-    arguments = [str(ROOT / "benches/ddcc/model.sp"), "--corner", "tt", "--folder", str(tmp_path),
-                 "--header", str(tmp_path / "header.spice"), "--netlist", str(tmp_path / "cells.spice")]
-    assert model_bench.main(arguments) == 1
+    assert model_bench.main(runner_arguments(tmp_path, "tt", "* tt\n.param vdd=1.2\n", "* empty\n")) == 1
     assert (tmp_path / "ngspice.log").exists()
