@@ -377,10 +377,10 @@ Each loop parameter was compared once with the circuit at tt, as given in the fo
 
 | Figure | From the tt card | Circuit | Difference |
 |---|---|---|---|
-| gm_in | 34.57 uS | gm of one input device, which the two pairs add to the gain node through cg and the mirror (M1, Section 3) | 34.37 uS, +0.6 % |
+| gm_in | 34.57 uS | gm of one input device, which the two pairs add to the gain node through cg and the mirror (gm3, Section 9) | 34.45 uS, +0.3 % |
 | c_fb | 2.770 pF | CC, three MIM units | 3.05 pF, -9 % |
 | gm_out | 77.72 uS | gm9 (Section 3) | 64.29 uS, +21 % |
-| closed-loop pole gm_in / (2 pi c_fb) | 1.99 MHz | gm3 / (2 pi CC) (Section 9) | 1.79 MHz, +11 % |
+| closed-loop pole gm_in / (2 pi c_fb) | 1.99 MHz | gm3 / (2 pi CC) (Section 9) | 1.80 MHz, +11 % |
 | output inductance c_comp / (gm_out gm_in) | 0.372 mH | VX/IX of the transistors less the 2 pF, over 2 pi f, between 0.3 MHz and 1 MHz | 0.377 mH to 0.340 mH |
 
 ### 12.3 Bench and rows
