@@ -133,10 +133,6 @@ datasheet: layouts schematics ddcc model lef
 	  --command "$(SIGNOFF) run signoff/ddcc.toml" --command "$(SCHEMATIC_RUN)" --command "$(CROSSING_RUN)"
 	$(PYTHON) -m betony.views.datasheet render tests/fixtures/datasheet --plots doc/datasheet -o doc/ddcc_datasheet.md
 
-comma := ,
-empty :=
-space := $(empty) $(empty)
-
 # ---- behavioural model ----------------------------------------------------------
 model: build/osdi/ddcc.osdi
 
@@ -153,12 +149,12 @@ MODEL_OUT     := build/signoff/ddcc.model_fit
 
 model-fit: model schematics ddcc
 	rm -rf $(MODEL_OUT)
-	-$(SIGNOFF) sim signoff/ddcc.toml model --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 5 --out $(MODEL_OUT)
-	@for corner in $(MODEL_CORNERS); do \
-	  mkdir -p tests/fixtures/model/$$corner; \
-	  cp $(MODEL_OUT)/spec/model/$$corner/*.dat tests/fixtures/model/$$corner/ || exit 1; \
-	  echo "$(PYTHON) -m betony.views.model_fit tests/fixtures/model/$$corner --corner $$corner -o models/ddcc_$$corner.inc"; \
-	  $(PYTHON) -m betony.views.model_fit tests/fixtures/model/$$corner --corner $$corner -o models/ddcc_$$corner.inc > /dev/null || exit 1; \
+	-$(SIGNOFF) sim signoff/ddcc.toml model --corner $(shell echo $(MODEL_CORNERS) | tr ' ' ,) -j 5 --out $(MODEL_OUT)
+	for corner in $(MODEL_CORNERS); do \
+	  mkdir -p tests/fixtures/model/$$corner && \
+	  cp $(MODEL_OUT)/spec/model/$$corner/*.dat tests/fixtures/model/$$corner/ && \
+	  $(PYTHON) -m betony.views.model_fit tests/fixtures/model/$$corner --corner $$corner -o models/ddcc_$$corner.inc \
+	  || exit 1; \
 	done
 
 # ---- noise model and width study ---------------------------------------------------

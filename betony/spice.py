@@ -84,14 +84,20 @@ def bench_deck(bench, cells, mos="mos_tt", cap="cap_typ", temp=27, vdd=1.2, opti
             f".param vdd={vdd}\n.include {cells}\n{body}")
 
 
-def ngspice(deck, folder, name="run.sp", timeout=300, kit=True, env=None, osdi=()):
-    """Runs one deck in batch mode in its own folder on one thread, with extra OSDI models."""
+def ngspice(deck, folder, name="run.sp", timeout=300, kit=True, env=None, osdi=(), spiceinit=True):
+    """Runs one deck in batch mode in its own folder on one thread, with extra OSDI models.
+
+    Without spiceinit the folder gets no .spiceinit, and the one that the
+    environment names (a sign-off run's) loads the models.
+    """
     folder = Path(folder)
     (folder / name).write_text(deck)
     # ngspice starts two OpenMP threads unless told otherwise, and two runs
     # sharing two cores then spin against each other about 20 times slower.
-    models = "".join(f"osdi {Path(path).resolve()}\n" for path in osdi)
-    (folder / ".spiceinit").write_text("set num_threads=1\n" + (tech.spiceinit(kit_folder()) if kit else "") + models)
+    if spiceinit:
+        models = "".join(f"osdi {Path(path).resolve()}\n" for path in osdi)
+        (folder / ".spiceinit").write_text("set num_threads=1\n" + (tech.spiceinit(kit_folder()) if kit else "")
+                                           + models)
     environment = dict(os.environ if env is None else env, OMP_NUM_THREADS="1")
     try:
         return subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True,
@@ -100,10 +106,15 @@ def ngspice(deck, folder, name="run.sp", timeout=300, kit=True, env=None, osdi=(
         raise SpiceError(f"ngspice ran past {timeout} s on {folder / name}") from error
 
 
+def failed(result):
+    """Whether an ngspice run stopped or printed an error."""
+    return result.returncode != 0 or bool(FAILED.search(result.stdout + result.stderr))
+
+
 def run(deck, folder, name="run.sp", timeout=300):
     """The printed output of a deck that must run without an error."""
     result = ngspice(deck, folder, name, timeout)
-    if result.returncode != 0 or FAILED.search(result.stdout + result.stderr):
+    if failed(result):
         raise SpiceError(f"ngspice failed on {Path(folder) / name}")
     return result.stdout
 

@@ -392,7 +392,7 @@ def compiled(tmp_path_factory):
 
 def run_deck(deck, folder, compiled):
     result = spice.ngspice(deck, folder, kit=False, osdi=[compiled])
-    assert result.returncode == 0 and not spice.FAILED.search(result.stdout + result.stderr), result.stdout
+    assert not spice.failed(result), result.stdout
     return result
 
 

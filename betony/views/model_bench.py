@@ -7,14 +7,13 @@ card of that run's corner, and prints the model's errors.
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from betony import spice
 from betony.schematic import ROOT
 from betony.spice import SpiceError
-from betony.views import model_check, model_data
+from betony.views import model_check
 
 CARDS = ROOT / "models"
 
@@ -38,14 +37,12 @@ def compose(header, netlist, card, body):
 
 
 def simulate(deck, folder):
+    # The sign-off run's own .spiceinit loads the kit and the model, and its
+    # bench time-out bounds the run.
     folder = Path(folder)
-    (folder / "run.sp").write_text(deck)
-    environment = dict(os.environ, OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=environment)
-    output = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(output)
-    if result.returncode != 0 or spice.FAILED.search(output):
+    result = spice.ngspice(deck, folder, timeout=None, spiceinit=False)
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if spice.failed(result):
         raise SpiceError(f"ngspice failed on {folder / 'run.sp'} (see ngspice.log)")
 
 
@@ -68,12 +65,7 @@ def main(argv=None):
         header = Path(args.header).read_text()
         deck = compose(header, Path(args.netlist).resolve(), card.resolve(), spice.bench_body(args.deck))
         simulate(deck, args.folder)
-        tables = model_data.read_folder(args.folder)
-        transistor, model = model_data.side(tables, "t"), model_data.side(tables, "m")
-        if args.table:
-            print(model_check.table(transistor, model))
-        for name, value in model_check.errors(transistor, model):
-            print(f"{name} = {value:.6g}")
+        print("\n".join(model_check.report(args.folder, args.table)))
     except (SpiceError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1

@@ -95,23 +95,25 @@ def table(transistor, model):
     return "\n".join(lines)
 
 
+def report(folder, with_table=False):
+    """The printed lines of one bench run: the table if asked, then each error."""
+    tables = model_data.read_folder(folder)
+    transistor, model = model_data.side(tables, "t"), model_data.side(tables, "m")
+    lines = [table(transistor, model)] if with_table else []
+    return lines + [f"{name} = {value:.6g}" for name, value in errors(transistor, model)]
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR"),
                         help="the bench's run folder (default $SIGNOFF_DIR)")
-    parser.add_argument("--table", action="store_true", help="print both sides as a table")
+    parser.add_argument("--table", action="store_true", help="print both sides as a table ahead of the errors")
     args = parser.parse_args(argv)
     if not args.folder:
         print("model_check: no run folder and no SIGNOFF_DIR", file=sys.stderr)
         return 2
     try:
-        tables = model_data.read_folder(args.folder)
-        transistor, model = model_data.side(tables, "t"), model_data.side(tables, "m")
-        if args.table:
-            print(table(transistor, model))
-        else:
-            for name, value in errors(transistor, model):
-                print(f"{name} = {value:.6g}")
+        print("\n".join(report(args.folder, args.table)))
     except ModelDataError as error:
         print(f"model_check: {error}", file=sys.stderr)
         return 2

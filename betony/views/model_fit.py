@@ -62,8 +62,9 @@ def responses(parameters, frequency, load):
 
 
 def with_loop(parameters, loop, rx, alpha):
-    """The parameters with the loop's values set, g_comp placed so that X shows rx at DC,
-    and the card's alpha placed so that Z copies alpha times IX at DC.
+    """The parameters with the loop's values, and g_comp and alpha placed for rx and alpha at DC.
+
+    g_comp makes X show rx, and the card's alpha makes Z copy alpha times IX.
     """
     merged = dict(parameters, **loop, c_comp=C_COMP)
     conductance = 1 / rx - merged["g_out"]
