@@ -9,7 +9,7 @@ RULE_CASES := $(sort $(wildcard tests/cases/rules/*.toml))
 KIT_DECK   := tests/fixtures/rules/kit_deck.toml
 CONFIGS    := signoff/primitives.toml signoff/ddcc.toml signoff/column.toml
 
-.PHONY: all requirements grid layouts check-rings layout-rules check-layout-rules rules-compare schematics column column-hand rw-deck ddcc lef lef-update check-symbol datasheet model model-fit check-noise table1 signoff pytest test characterise crossings clean
+.PHONY: all requirements grid layouts check-rings layout-rules check-layout-rules rules-compare schematics column column-hand rw-deck ddcc lef lef-update check-symbol datasheet model model-fit check-noise table1 signoff pytest test characterise crossings extraction clean
 
 # The main job builds every layout and netlist and checks the rings; the
 # sign-off runs belong to make test, since a fault's copy runs make itself.
@@ -180,7 +180,7 @@ pytest: requirements
 test: pytest check-rings check-layout-rules check-noise signoff
 
 # ---- characterisation outside CI -----------------------------------------------
-characterise: schematics
+characterise: schematics extraction
 	$(PYTHON) -m betony.ddcc.report cells/ddcc.spice --corner tt --corner ss_hot --corner ff_cold
 	$(PYTHON) -m betony.ddcc.report cells/ddcc.spice --track --corner ff_cold --corner tt
 
@@ -188,6 +188,44 @@ crossings: layouts schematics column ddcc model
 	$(SIGNOFF) run signoff/primitives_crossings.toml --only spec
 	$(SIGNOFF) run signoff/ddcc_crossings.toml --only spec
 	$(SIGNOFF) run signoff/column_crossings.toml --only spec
+
+# ---- extraction cross-check, outside CI ----------------------------------------
+# klayout-pex needs Python 3.12 or later, which the machine's own python3 is;
+# it gets a virtual environment of its own beside the project's Python 3.11.
+KPEX_PYTHON ?= /usr/bin/python3
+KPEX_VENV   := build/kpex/venv
+KPEX        := $(KPEX_VENV)/bin/kpex
+KPEX_CELLS  := ddcc cim_column cim_readout
+KPEX_RUN     = $(KPEX) extract --pdk ihp-sg13g2 --2.5D --blackbox true --report-caps true --threads 1
+
+$(KPEX): requirements-kpex.txt
+	$(KPEX_PYTHON) -c 'import sys; sys.exit(sys.version_info < (3, 12))' || \
+	  { echo "$(KPEX_PYTHON) is older than Python 3.12, which klayout-pex needs" >&2; exit 1; }
+	rm -rf $(KPEX_VENV)
+	$(KPEX_PYTHON) -m venv $(KPEX_VENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(KPEX_VENV)/bin/pip install --quiet --no-input -r requirements-kpex.txt
+	@touch $@
+
+# The MIM capacitors stay devices (--blackbox), as Magic keeps them, so that
+# both netlists hold wiring capacitance alone.
+extraction: $(KPEX) layouts ddcc column
+	$(SIGNOFF) run signoff/ddcc.toml --only pex
+	$(SIGNOFF) run signoff/column.toml --only pex
+	for cell in $(KPEX_CELLS); do \
+	  rm -rf build/kpex/$$cell && \
+	  $(KPEX_RUN) --gds build/gds/$$cell.gds --cell $$cell --out-dir build/kpex/$$cell \
+	    -o build/kpex/$$cell.spice > build/kpex/$$cell.out 2>&1 || { tail -20 build/kpex/$$cell.out; exit 1; }; \
+	done
+	$(PYTHON) -m betony.checks.extraction compare --cell ddcc --inner ng --inner nd \
+	  --signoff build/signoff/ddcc/netlists/ddcc.spice --kpex build/kpex/ddcc.spice \
+	  --run "$(SIGNOFF) run signoff/ddcc.toml --only pex" --run "$(KPEX_RUN) --gds build/gds/ddcc.gds --cell ddcc" \
+	  --version "$$($(KPEX) --version)" -o tests/fixtures/extraction/ddcc.toml
+	for cell in cim_column cim_readout; do \
+	  $(PYTHON) -m betony.checks.extraction compare --cell $$cell \
+	    --signoff build/signoff/column/netlists/$$cell.spice --kpex build/kpex/$$cell.spice \
+	    --run "$(SIGNOFF) run signoff/column.toml --only pex" --run "$(KPEX_RUN) --gds build/gds/$$cell.gds --cell $$cell" \
+	    --version "$$($(KPEX) --version)" -o tests/fixtures/extraction/$$cell.toml || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -14,6 +14,7 @@ from betony import tech
 
 VALUE = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 WIDTH = re.compile(r" w=([0-9.eE+-]+)u")
+SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*?)^\.ends\b[^\n]*\n?", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 
 # lines after which a run's figures cannot be trusted
 FAILED = re.compile(r"Error|is not a valid .* line|no such command|Undefined parameter|Timestep too small|"
@@ -54,6 +55,15 @@ def read_corners(path):
     if not corners:
         raise SpiceError(f"{path}: no corner")
     return corners
+
+
+def subckts(text):
+    """Each subcircuit of a netlist by name: its ports and its whole text."""
+    found = {}
+    for match in SUBCKT.finditer(text):
+        ports = match.group(2).splitlines()[0].split() if match.group(2).strip() else []
+        found[match.group(1).lower()] = ([port for port in ports if "=" not in port], match.group(0))
+    return found
 
 
 def bench_body(path):

@@ -166,6 +166,11 @@ def layer_table():
     return Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech" / "klayout" / "tech" / "sg13g2.lyp"
 
 
+def magic_extract_tech():
+    """The kit's Magic extraction rules, read by the sign-off extraction."""
+    return Path(os.environ.get("PDK_ROOT", "")) / KIT / "libs.tech" / "magic" / "ihp-sg13g2-extract.tech"
+
+
 def spiceinit(folder):
     """The .spiceinit lines that load the kit's compiled models."""
     return "".join(f"osdi '{folder}/osdi/{name}'\n" for name in OSDI)

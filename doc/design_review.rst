@@ -11,11 +11,12 @@ planned in the architecture before any design work. The tables below hold the
 findings of the plan review (R1 to R9), of a second review of the plan
 (S1 and S2), of a review of the replica cascode bias (V1 to V5), of a
 review of the extracted DDCC (E1), of the column review (C1 to C3, and
-B1 to B4 from the column's own benches) and of the review of the model and
-area plan (L4). Each finding names the case that fails, its severity, the change
-made to the plan, and the run that closes it. A finding is closed when the run
-named in its row passes. Step numbers refer to the order of work in the
-architecture, Section 11.
+B1 to B4 from the column's own benches), of the review of the remaining steps
+at limits, errors and mode changes (L1 to L5) and of the review of the next
+release (N1 to N5). Each finding names the case that fails, its severity, the
+change made to the plan, and the run that closes it. A finding is closed when
+the run named in its row passes, and an open finding says what is missing.
+Step numbers refer to the order of work in the architecture, Section 11.
 
 ---------------------------------
 1 Findings of the plan review
@@ -47,11 +48,14 @@ architecture. The findings and their status are given in the following table.
        lowest at d + 1 (architecture, Sections 6.3 and 6.4).
      - Dot bench at tt, with ``dot.lsb_mv`` times 16 compared against the
        hand figure 1.6 uA x 1 us / 4 pF = 0.4 V.
-     - Closed on the schematic of the read-out at 0047f2d: z rises from
-       0.425 V at d = 0 to 0.811 V at d = 16 at tt, 16 x ``dot.lsb_mv`` is
-       386.2 mV against 404.9 mV by hand (column design note, Section 8.5),
-       and M10 and M12 stay in saturation over that range. Open after
-       extraction (step 8, second half).
+     - Closed after extraction. ``signoff run signoff/column.toml`` at
+       20d4e45 reads monotone = 1 at every corner, dot_error 0.0353 LSB and
+       ``dot.lsb_mv`` 22.90 mV at tt, so 16 x ``dot.lsb_mv`` is 366.4 mV
+       against 404.9 mV by hand. The hand figure leaves out the droop through
+       the 1.58 MOhm at z and the charge that the wiring and drain junctions
+       on z take beside cint (column design note, Sections 8.5 and 8.9). On
+       the schematic at 0047f2d z rose from 0.425 V at d = 0 to 0.811 V at
+       d = 16 at tt, with M10 and M12 in saturation over that range.
    * - R2 Primitives configuration without a specification row
      - high
      - The spec check of ``signoff`` rejects an analog configuration that has
@@ -67,9 +71,10 @@ architecture. The findings and their status are given in the following table.
      - Closed in step 1. The configuration carries the three locked rows and
        runs its spec group from step 1. ``pair_match`` is held by the pair
        bench (``benches/primitives/pair.sp``) on the extracted pair cases at
-       five corners. ``mirror_ratio`` and ``cmim_value`` are held by the
-       mirror and cap benches from step 3, and ``signoff run
-       signoff/primitives.toml`` at commit b7b3d96 ends SIGNOFF PASS.
+       five corners, and ``mirror_ratio`` and ``cmim_value`` by the mirror
+       and cap benches from step 3. ``signoff run signoff/primitives.toml``
+       ended SIGNOFF PASS at b7b3d96, and again in the CI run on a fresh
+       clone of 2e01beb (CI budget, Section 1).
    * - R3 VIN collapses when the inputs switch
      - high
      - VIN came from a single diode-connected replica at IU = 100 nA. Sixteen
@@ -84,10 +89,13 @@ architecture. The findings and their status are given in the following table.
        falls (architecture, Sections 6.2 and 6.3).
      - A dot-bench integration that switches the inputs at the latest instant
        the timing allows, with ``dot.vin_error_mv`` below 1 mV.
-     - Closed on the schematic of the read-out at 0047f2d: every integration
-       switches its inputs as rst rises, 0.5 us before it falls, and the own
-       row ``vin_error`` (at most 1 mV) holds at the five corners (column
-       design note, Section 8). Open after extraction.
+     - Closed after extraction. Every integration switches its inputs as rst
+       rises, 0.5 us before it falls. The own row ``vin_error`` reads
+       0.902 mV at ss_hot against 1 mV in ``signoff run
+       signoff/column.toml`` at 20d4e45 (0.661 mV on the schematic), and
+       0.90 mV at worst in ``signoff run signoff/column_crossings.toml
+       --only spec`` at the same commit (column design note, Section 8.9).
+       No row of the column lies closer to its limit.
    * - R4 The M10 half-width fault cannot be drawn
      - medium
      - M9 and M10 came from a pair primitive with one width for both, and the
@@ -101,16 +109,16 @@ architecture. The findings and their status are given in the following table.
        ``build = "make"`` (architecture, Sections 4.2 and 5).
      - Faults check of ``signoff`` showing ``m10_half_width`` failing
        ``spec:alpha`` while ``lvs`` passes on the patched copy.
-     - Closed in step 4. ``signoff run signoff/ddcc.toml`` at commit dcc0789
-       catches ``m10_half_width`` on ``spec:alpha`` (0.49996 at ss_hot), and
-       ``signoff run signoff/ddcc.toml --only lvs,drc`` on the patched and
-       rebuilt copy passed both. In step 3, ``mirror`` took a finger count per device, several outputs and an
-       optional diode. The grid case ``mirror_n3`` draws the bias group of
-       the DDCC sizing file (2:5:5:6:6 with MB as diode) and ``mirror_p2`` a
-       6:6 group without a diode, and both passed DRC, LVS and the mirror
-       bench in ``signoff run signoff/primitives.toml`` at commit b7b3d96.
-       ``tests/test_mirror.py`` draws the 6:3 group that the halved M10
-       gives.
+     - Closed in step 4 and held since. ``signoff run signoff/ddcc.toml`` at
+       34209e8 catches ``m10_half_width`` on ``spec:alpha`` (0.49998 at
+       ss_hot), and ``signoff run signoff/ddcc.toml --only lvs,drc`` on the
+       patched and rebuilt copy passed both (DDCC design note, Section 10).
+       The first catch was at dcc0789 (0.49996). Since step 3 ``mirror``
+       takes a finger count per device, several outputs and an optional
+       diode, and the grid cases ``mirror_n3`` and ``mirror_p2`` passed DRC,
+       LVS and the mirror bench in ``signoff run signoff/primitives.toml`` at
+       b7b3d96. ``tests/test_mirror.py`` draws the 6:3 group that the halved
+       M10 gives.
    * - R5 Dropped noise term escapes, and equation (3) fails the clean design
      - medium
      - With the budgeted contributors (input 40, loads 15, output
@@ -127,15 +135,15 @@ architecture. The findings and their status are given in the following table.
        listed with the reason (architecture, Section 8.1).
      - Noise-model test at the design point, and the ``noise_term_dropped``
        ``[[fault]]``.
-     - Closed in step 5. ``make check-noise`` at commit 5ef510e compares
-       every term and total at tt on the schematic. The corrected equation
-       (3) reads +0.4 %, its input-pair term +5.5 % and its load term
-       -1.7 %, the four terms of equation (5) agree within 7 %, and equation
-       (3) as written reads -15.7 %, inside the bar on this design, so no
-       miss is listed. With the load term dropped the total still reads
-       -24.2 % and the load term -100 %, so ``signoff run
-       signoff/ddcc.toml`` catches ``noise_term_dropped`` (DDCC noise
-       study, Section 2).
+     - Closed in step 5 and rerun at 34209e8. ``make check-noise`` at
+       34209e8 reads the corrected equation (3) at +0.6 %, its input-pair
+       term at +5.0 % and its load term at -1.4 %, the four terms of
+       equation (5) within 7.3 %, and equation (3) as written at -15.0 %,
+       inside the bar, so no miss is listed. On a copy with the fault's patch
+       the total reads -24.0 % and the load term -100 %, and the check prints
+       FAIL eq3_load (DDCC noise study, Section 2.2). ``signoff run
+       signoff/ddcc.toml`` at 34209e8 catches ``noise_term_dropped`` (DDCC
+       design note, Section 10). The first run was at 5ef510e.
    * - R6 Tracking error at the ends of the input range
      - high
      - At VY2 of 0.5 V or 0.7 V the two pairs sit 100 mV apart in common mode
@@ -152,16 +160,15 @@ architecture. The findings and their status are given in the following table.
        ``tracking_wide``. The limit remains 15 mV (architecture, Section 3.3).
      - Track bench at ff_cold on the schematic, the ``tracking`` row over 40
        samples at tt, and ``tracking_wide`` printed at every corner.
-     - Closed in step 4. The extracted netlist of ``signoff run
-       signoff/ddcc.toml`` at commit dcc0789 reads 3.48 mV mean plus 3 sigma
-       over 40 samples at tt, 1.96 mV at sf for ``tracking_corners`` and
-       12.37 mV for ``tracking_wide`` at ff_cold. On the schematic of step 2
-       the tails are 16 um long, and M1 and M4 see the drain voltage of M2
-       and M3 within 11 mV through the replica cascode bias. ``signoff run
-       signoff/ddcc.toml`` at commit 52118a6 reads 1.72 mV at ff_cold and
-       3.83 mV mean plus 3 sigma over 40 samples at tt, and the report of
-       the DDCC design note puts the largest error at the ends of the VY2
-       sweep.
+     - Closed in step 4 and rerun at 34209e8. After extraction ``signoff run
+       signoff/ddcc.toml`` at 34209e8 reads 2.806 mV mean plus 3 sigma over
+       40 samples at tt, 1.039 mV for ``tracking_corners`` at ff_cold and
+       9.08 mV for ``tracking_wide``, and the crossing run of the same commit
+       reads ``tracking_wide`` at 10.94 mV at mos_ss and -40 C (DDCC design
+       note, Section 10). The tails are 16 um long, the replica cascode bias
+       holds M1 and M4 at the drain voltage of M2 and M3, and the largest
+       error lies at the ends of the VY2 sweep (9.14 mV at ff_cold on the
+       schematic, Section 8).
    * - R7 Load noise budgeted 2.5 times too low
      - high
      - A 2 um / 2 um PMOS load at 2 uA contributes about 26 nV/sqrt(Hz)
@@ -176,14 +183,15 @@ architecture. The findings and their status are given in the following table.
        (architecture, Section 3.3).
      - Noise bench at ss_hot, with the per-device table in the report of the
        step.
-     - Met on the schematic in step 2, open after extraction (step 4). The
-       tails carry 2.5 uA. At commit 52118a6 the noise bench reads
-       66.1 nV/sqrt(Hz) at ss_hot and 68.2 nV/sqrt(Hz) at the worst crossing
-       (mos_ss, 125 C, 1.08 V), under the 80 nV/sqrt(Hz) limit but above
-       the 64 nV/sqrt(Hz) of the plan. The per-device table of the DDCC
-       design note puts the loads (M7, MP and M8) at 45.1 nV/sqrt(Hz) against
-       their budget of 35, because the 1.2 V stack leaves them no room for a
-       larger VSG.
+     - Closed on the row, over the plan's budget. After extraction ``signoff
+       run signoff/ddcc.toml`` at 34209e8 reads 65.56 nV/sqrt(Hz) at ss_hot,
+       and the crossing run 67.63 nV/sqrt(Hz) at mos_ss, 125 C and 1.08 V,
+       against the 80 nV/sqrt(Hz) limit (DDCC design note, Section 10). The
+       per-device table of the report runs at the same commit gives
+       65.7 nV/sqrt(Hz) in total at ss_hot against the plan's 64, and
+       44.9 nV/sqrt(Hz) for the loads (M7, MP and M8) against their 35,
+       because the 1.2 V stack leaves them no room for a larger VSG
+       (Section 6.2).
    * - R8 Phase margin with 2 pF on X
      - high
      - With M9 at the current density of M7, gm9 is close to gm3 (26 uS), and
@@ -200,13 +208,14 @@ architecture. The findings and their status are given in the following table.
        2 pF at every corner (architecture, Section 3.3).
      - Peaking row of the ac bench at the five corners, on the schematic and
        after extraction.
-     - Closed in step 4. The extracted netlist of ``signoff run
-       signoff/ddcc.toml`` at commit dcc0789 reads at most 0.17 dB of
-       peaking at the five corners (ff_cold) and 0.008 dB at 1.08 V. In
-       step 2 the compensation became a current buffer: CC of 3.05 pF feeds X back
-       into the source of the cascode MC1, and MR is not placed. The ac bench
-       at commit 52118a6 reads at most 0.09 dB of peaking over both loads
-       and IX of -2, 0 and +2 uA at the five corners and the crossings.
+     - Closed in step 4 and rerun at 34209e8. Since step 2 the compensation
+       is a current buffer: CC of 3.05 pF feeds X back into the source of the
+       cascode MC1, and MR is not placed. After extraction ``signoff run
+       signoff/ddcc.toml`` at 34209e8 reads at most 0.257 dB of peaking at
+       the five corners (ff_cold), and the crossing run 0.48 dB at 0.8 uA of
+       bias current and 0.022 dB at tt and 1.08 V (DDCC design note,
+       Section 10). The ac bench covers both loads and IX of -2, 0 and
+       +2 uA.
    * - R9 CI runs past 60 minutes on 2 cores
      - high
      - The plan's 36 minutes assumed 8 cores. On 2 cores the five
@@ -220,12 +229,15 @@ architecture. The findings and their status are given in the following table.
        (architecture, Section 9.3).
      - The timed CI run entered in the CI budget at each step that adds a
        bench.
-     - Open. Step 1 times each CI step under ``taskset -c 0,1`` in the CI
-       budget, and later steps add rows for their benches. With the dot and
-       dotmc benches on the schematic of the read-out, the whole run took
-       44.2 minutes on 2 cores at e3a1177, within the 55 minutes of the plan,
-       and the column sign-off 41.3 of them, over its own 25 (CI budget,
-       Section 3). The extracted read-out of the next step adds to it.
+     - Met at 2e01beb, open since 4e6bd52. ``bash .ci/run`` on a fresh clone
+       of 2e01beb took 20.9 minutes under ``taskset -c 0,1``, the column
+       sign-off 18.3 minutes of it against its 25, and all three
+       configurations ended SIGNOFF PASS (CI budget, Section 1). Since
+       4e6bd52 the DDCC sign-off runs the model bench at the five corners,
+       and no CI run has been timed with it. The architecture, Section 13.2,
+       gives about 50 minutes for the same CI on two cores of a slower
+       machine, which the CI budget does not record. The finding stays open
+       until both are timed.
 
 ---------------------------------
 2 Findings of the second review
@@ -233,7 +245,7 @@ architecture. The findings and their status are given in the following table.
 
 The second review of the plan found two cases that the plan did not catch.
 Both were read from the figures of the plan. S1 was simulated with the DDCC
-schematic in step 2, and the column of S2 is not built yet. They are given in
+schematic in step 2, and S2 with the read-out in step 8. They are given in
 the following table.
 
 .. list-table:: Second review findings
@@ -258,11 +270,13 @@ the following table.
        and 2 pF) at every corner and prints ``peaking_db`` for each, so the
        ``peaking`` row holds the largest of them to 3 dB.
      - Peaking over IX and X load on the ac bench at the five corners.
-     - Fixed on the schematic in step 2. The ac bench prints the six cases,
-       and the current-buffer compensation of R8 keeps the second pole on the
-       gate capacitance of ng rather than on gm9 and a resistor. The worst
-       case is 0.09 dB at ff_cold, at commit 52118a6, and 0.17 dB after
-       extraction at commit dcc0789 (DDCC design note, Section 10).
+     - Closed. The ac bench prints the six cases, and the current-buffer
+       compensation of R8 keeps the second pole on the gate capacitance of
+       ng rather than on gm9 and a resistor. After extraction the worst case
+       reads 0.257 dB at ff_cold in ``signoff run signoff/ddcc.toml`` at
+       34209e8, and 0.48 dB at 0.8 uA of bias current in the crossing run of
+       the same commit (DDCC design note, Section 10). The schematic first
+       met it at 52118a6 (0.09 dB).
    * - S2 Dot-product rows ignore read-port mismatch
      - high
      - Mismatch of the read ports is the main random error of the column, but
@@ -277,9 +291,12 @@ the following table.
        with mean plus 3 sigma at most 0.5 LSB. The row runs outside CI if it
        takes too long.
      - Dot bench at tt over 40 mismatch samples.
-     - Not built yet (cim_readout and dot bench, step 8). The rule stands in
-       the reasons of the pending rows ``column:spec:dot_error`` and
-       ``unbuilt:column:readout``.
+     - Closed after extraction. The row ``dot_error_mc`` reads 0.1937 LSB
+       mean plus 3 sigma over 40 samples at tt on the extracted read-out in
+       ``signoff run signoff/column.toml`` at 20d4e45, against 0.5 LSB
+       (0.1919 LSB on the schematic), and it runs in CI. The numerical model
+       gives 0.182 LSB at the extracted port's sigma of 3.04 % (column design
+       note, Sections 8.4 and 8.9).
 
 ---------------------------------------------
 3 Findings of the cascode bias review
@@ -292,9 +309,9 @@ reviewer given only the specification table, the design note and the
 schematic of commit 52118a6 searched it for faults. The review covered
 start-up, headroom at the fast-hot low-supply end, bias noise reaching X
 through CC, and the range of IX. Its runs are ngspice decks outside the
-repository, so each figure below is the reviewer's and names its condition.
-IX is positive into X, and the column sinks current from X, so its IX is
-negative. The findings are given in the following table.
+repository, so each figure in the failing cases is the reviewer's and names
+its condition. IX is positive into X, and the column sinks current from X, so
+its IX is negative. The findings are given in the following table.
 
 .. list-table:: Cascode bias review findings
    :header-rows: 1
@@ -319,7 +336,11 @@ negative. The findings are given in the following table.
        it reads 0.51 kOhm. The column drives IX negative, away from this case.
      - Listed as ``miss:ddcc:headroom_ix`` in signoff/pending with the
        figures of V1 and V2.
-     - Open, weakness
+     - Open as a listed weakness. The own operating points of the DDCC
+       design note, Section 2, on the sizing of 34209e8 put M8 26 mV into
+       the triode region at IX = +2 uA at mos_ff and 125 C, where rx rises to
+       3.58 kOhm and the margins of MC1 and M8 add to 54 mV. Every row holds
+       in ``signoff run signoff/ddcc.toml`` at 34209e8.
    * - V2 MC1 leaves saturation with IX = -2 uA
      - low
      - At IX = -2 uA the margin of MC1 falls to -3.2 mV at mos_ff and 125 C
@@ -330,7 +351,12 @@ negative. The findings are given in the following table.
        gain at the column's full scale of -1.6 uA. The margin table of the
        design note is at IX = 0 and says so.
      - As V1.
-     - Open, weakness
+     - Open as a listed weakness, with V1. The same operating points put MC1
+       6.5 mV into the triode region at IX = -2 uA at mos_ff and 125 C
+       (8.1 mV at 1.08 V), and both devices stay saturated at the five
+       corners (DDCC design note, Section 2, at 34209e8). The ac and dc
+       benches of the sign-off run at 34209e8 include IX = -2 uA, and every
+       row holds.
    * - V3 Output branch margin at 0.8 uA of bias current
      - low
      - At 0.8 uA of bias current M11 sinks 2.46 uA, so IX = +2.5 uA cuts M9
@@ -342,7 +368,11 @@ negative. The findings are given in the following table.
        15 uA.
      - The ac and dc benches at IX = +-2 uA and the crossing corners
        tt_ibias_low and tt_ibias_high of signoff/ddcc_crossings.toml.
-     - Closed within the specified range
+     - Closed within the specified range. ``signoff run
+       signoff/ddcc_crossings.toml --only spec`` at 34209e8 holds every
+       binding row at tt_ibias_low and tt_ibias_high on the extracted
+       netlist, with peaking at 0.48 dB at 0.8 uA of bias current and idd at
+       14.52 uA at 1.2 uA (DDCC design note, Section 10).
    * - V4 MP in the triode region at the ff corners
      - low
      - MP is 7.0 mV into the triode region at ff_cold and 6.3 mV at mos_ff and
@@ -351,7 +381,12 @@ negative. The findings are given in the following table.
      - Stands. A wider MCR would give MP more VSD but move cg further below
        nd. The design note now lists the ff cases.
      - Report runs of the design note, Section 3.
-     - Closed in the note
+     - Closed. With MC1 of 12 fingers and MCR of 6, the report runs at
+       34209e8 give MP 63 mV of saturation margin at tt and 38 mV or more at
+       every condition of the margin table but sf, where it has 9 mV. At
+       mos_sf and -40 C it is 8 mV short and carries 0.395 uA against
+       0.412 uA in a unit of M7, an open point of the note (DDCC design note,
+       Sections 3 and 13).
    * - V5 Input devices in the triode region at mos_ss, 125 C, 1.08 V
      - low
      - M1 to M4 are 20 mV to 26 mV into the triode region. The DC gain of
@@ -359,7 +394,12 @@ negative. The findings are given in the following table.
        69.0 nV/sqrt(Hz) or less over IX of -2 to +2 uA.
      - Stands, as the design note gives it (Section 2).
      - Crossing rows crossing_noise_y1_ss_hot_low and crossing_peaking_low.
-     - Closed within the specification
+     - Closed within the specification. After extraction
+       crossing_noise_y1_ss_hot_low reads 67.63 nV/sqrt(Hz) against 80 and
+       crossing_peaking_low 0.022 dB against 3 dB, and bw_x reads 1.97 MHz at
+       mos_ss, 125 C and 1.08 V, in the sign-off and crossing runs at 34209e8
+       (DDCC design note, Section 10). The input devices are 21 mV into the
+       triode region there, listed as ``miss:ddcc:headroom_low_supply``.
 
 The review found no start-up fault. Ramps of vdd from 0 to 1.2 V in 10 us at
 tt and at the slow and fast ends of temperature, and forced states with vc at
@@ -399,16 +439,19 @@ point between the corners. Its finding is given in the following table.
        holds at the corners and the crossings (DDCC design note,
        Section 11).
      - Stretch row ``crossing_tracking_wide_sf_cold`` in signoff/ddcc.toml.
-     - Closed
+     - Closed. ``crossing_tracking_wide_sf_cold`` reads 13.24 mV after
+       extraction against 15 mV in ``signoff run signoff/ddcc.toml`` at
+       34209e8, 1.8 mV inside its bound (DDCC design note, Sections 10 and
+       11). The change was first signed off at 2cb1c55.
 
 ---------------------------------------------
 5 Findings of the column review
 ---------------------------------------------
 
 The column review ran its own benches on a first-cut column before the
-column was designed. Its findings, and two findings about the project's
-write-and-read bench, are given in the following table. The column design
-note gives the runs in full.
+column was designed. Its findings, and four findings about the project's
+write-and-read and dot benches, are given in the following table. The column
+design note gives the runs in full.
 
 .. list-table:: Column review findings
    :header-rows: 1
@@ -431,11 +474,12 @@ note gives the runs in full.
        (architecture, Section 6.2).
      - The dot bench's latest-switching integration with sixteen rising
        lines, and ``dot.line_error_mv``.
-     - Closed on the schematic of the read-out at 0047f2d: the row drivers
-       are NMOS pass devices of 0.3/0.13 um with pull-downs of the same size,
-       the sixteen lines that rise together lie within microvolts of VIN when
-       rst falls, and the own row ``line_error`` (at most 1 mV) holds at the
-       five corners. Open after extraction.
+     - Closed after extraction. The row drivers are NMOS pass devices of
+       0.3/0.13 um with pull-downs of the same size. The own row
+       ``line_error`` reads 0.00138 mV at ss_hot against 1 mV on the
+       extracted read-out in ``signoff run signoff/column.toml`` at 20d4e45,
+       and 0.0056 mV at worst at the sixteen crossing conditions of the same
+       commit (column design note, Section 8.9).
    * - C2 The dot bench depends on the solver tolerances
      - high
      - At the kit's default tolerances sixteen read ports at fixed terminal
@@ -446,17 +490,16 @@ note gives the runs in full.
        figure compares the column current after a long hold with a DC
        operating point.
      - ``dot.hold_error_pct`` and its own row of 0.3 %.
-     - The options are in every column bench, and ``hold_error`` holds on the
-       schematic of the read-out at 0047f2d. The hold figure does not show the
-       drift it was written for (finding B4), and the dot rows themselves do:
-       at the kit's default tolerances the same deck reads 9.6 LSB and is not
-       monotone at tt. Open after extraction. Since 1d58420 each bench carries
-       the cheapest set that kept its figures at the C2 run's in the
-       tolerance study of the column design note, Section 5: reltol = 1e-4
-       with the abstol and chgtol above for rw, margins and dot, and
-       reltol = 1e-5 with the kit's abstol and chgtol for dotmc. That study
-       did not reproduce the 9.6 LSB, and read 0.043 LSB at the kit's
-       defaults on the same deck.
+     - Closed on its row after extraction. ``hold_error`` reads 1.0e-3 % at
+       tt against 0.3 % in ``signoff run signoff/column.toml`` at 20d4e45
+       (column design note, Section 8.9). Since 1d58420 each bench carries
+       the cheapest set that kept its figures at those of the C2 tolerances
+       in the tolerance study (column design note, Section 5.1): reltol =
+       1e-4 with the abstol and chgtol above for rw, margins and dot, and
+       reltol = 1e-5 with the kit's abstol and chgtol for dotmc, which moved
+       ``dot.error_lsb`` by at most 0.001 LSB. The hold figure does not show
+       the drift it was written for (finding B4), and the dot rows are the
+       guard.
    * - C3 One word line cannot write six of the eight patterns
      - high
      - With one word line every write stores the same bit in all sixteen
@@ -466,7 +509,10 @@ note gives the runs in full.
      - ``rw.errors`` of 0 at the five corners on the schematic in
        ``signoff run signoff/column.toml`` at d2b60c7, and on the extracted
        column at 4f8fe45.
-     - Closed after extraction.
+     - Closed after extraction. ``write_read`` reads 0 wrong bits at the five
+       corners on the extracted column at 4f8fe45 and again in the read-out's
+       sign-off run at 20d4e45, and at every crossing condition (column
+       design note, Sections 6 and 8.9).
    * - B1 The rw bench reads a symmetric read-unstable cell correctly
      - medium
      - With access devices of 0.6/0.13 um against pull-downs of 0.15/0.5 um,
@@ -482,7 +528,11 @@ note gives the runs in full.
        of a stored 0 flips it.
      - Rows ``read_snm`` and ``write_read``, and the fault ``read_unstable``
        in signoff/column.toml.
-     - Closed on the schematic.
+     - Closed after extraction. In ``signoff run signoff/column.toml`` at
+       20d4e45 ``read_snm`` reads 201.21 mV at worst (fs) against 100 mV,
+       ``write_read`` holds, and ``read_unstable`` reads 70 wrong bits at fs
+       and ff_cold, which fails ``spec:read_stable`` on its copy (column
+       design note, Sections 5.2 and 8.9).
    * - B2 The rw transient stops on the extracted column
      - high
      - On the extracted netlists ngspice cut its time step to 6e-21 s and
@@ -497,7 +547,9 @@ note gives the runs in full.
        devices.
      - ``write_read`` at the five corners after extraction and the fault
        ``read_unstable`` in ``signoff run signoff/column.toml`` at 4f8fe45.
-     - Closed after extraction.
+     - Closed after extraction. The rw bench ran to its end at the five
+       corners and on the fault's copy at 4f8fe45, and again in the read-out's
+       sign-off run at 20d4e45 (column design note, Section 8.9).
    * - B3 The dot bench stalls at ff_cold with rshunt
      - high
      - With the rshunt = 1e15 Ohm of rw.sp, the dot and dotmc decks on the
@@ -513,8 +565,11 @@ note gives the runs in full.
        within 0.0001 LSB.
      - The dot bench at the five corners in ``signoff run
        signoff/column.toml``.
-     - Closed on the schematic. The extracted read-out (step 8, second half)
-       may bring back the stall of finding B2 without rshunt.
+     - Closed after extraction. The dot and dotmc benches ran on the
+       extracted read-out without rshunt at every corner and in every sample
+       in the CI run on a fresh clone of 2e01beb, with no stall (CI budget,
+       Section 1), and ``dot_error_corners`` reads 0.0574 LSB at ff_cold at
+       20d4e45 (column design note, Section 8.9).
    * - B4 The hold figure does not see the solver drift of finding C2
      - medium
      - ``dot.hold_error_pct`` compares the current through the closed reset
@@ -528,22 +583,26 @@ note gives the runs in full.
      - None to the row, which stays as the architecture asks. The dot rows
        are the guard: dot_error and monotone fail at the default tolerances.
      - The loose-tolerance run of the column design note, Section 8.6.
-     - Open: a figure that compares the integrated charge of one
-       integration with a DC current times the integration time would show
-       the drift directly; it is not written. The tolerance study at
-       1d58420 did not reproduce the 9.6 LSB run, and with trapezoidal
+     - Open, listed as ``miss:column:hold_drift_check``. A figure that
+       compares the integrated charge of one integration with a DC current
+       times the integration time would show the drift directly, and it is
+       not written. The tolerance study at 1d58420 did not reproduce the
+       9.6 LSB run (0.0432 LSB at the kit's defaults), and with trapezoidal
        integration at the kit's defaults the hold figure read 8.5 % at tt
-       (column design note, Section 8.6).
+       (column design note, Section 8.6). After extraction ``hold_error``
+       reads 1.0e-3 % at tt at 20d4e45 (Section 8.9).
 
----------------------------------------------
-6 Findings of the model and area plan review
----------------------------------------------
+-----------------------------------------------------------------------
+6 Review of the remaining steps at limits, errors and mode changes
+-----------------------------------------------------------------------
 
-The review of the plan for the hand-over model and the area revision ran the
-model bench with other loads on X and at other corners. Its finding on the
-model is given in the following table.
+The steps left after the read-out schematic were reviewed for what breaks at
+limits, on errors and at mode changes: the read-out layout, the model beyond
+its fitted case, the crossings and extraction cross-check of step 9, and the
+area revision. The findings and their status are given in the following
+table.
 
-.. list-table:: Model plan review finding
+.. list-table:: Remaining-steps review findings
    :header-rows: 1
    :widths: 12 7 30 27 20 16
 
@@ -553,6 +612,78 @@ model is given in the following table.
      - Fix
      - Covered by
      - Status
+   * - L1 The dead read-port fault can escape
+     - high
+     - The sizing file sizes every row's input device and the replica's in
+       one group, so a patch that tied the group off would also kill the
+       replica, leave the 1.6 uA into iu without a DC path and end the run in
+       an error, which catches nothing. Under a layout fault ``signoff``
+       probes only nets labelled in the top cell, while the dot deck read the
+       lines as nets inside the read-out instance. With both mended, a dead row 7 or 8
+       moves the endpoint-line error only to about 0.53 LSB, against about
+       1.0 LSB for rows 0 and 15.
+     - The fault straps the input pin of row 0 to vss in the read-out's
+       layout generator alone, so the replica and the schematic stay whole
+       (lvs fails as well), and it is judged on ``spec:dot_error``. The lines
+       line0 to line15 are labelled in the read-out's top cell, so that the
+       benches probe the lines of a faulty layout (architecture, Section 9.1,
+       and column design note, Section 8.8).
+     - The ``dead_read_port`` fault in signoff/column.toml, caught at tt on
+       the extracted read-out.
+     - Closed at 20d4e45. On the fault's copy ``signoff run
+       signoff/column.toml`` reads ``dot.error_lsb`` = 1.00 LSB at tt against
+       0.5 LSB (column design note, Section 8.9), and
+       ``tests/test_readout_layout.py`` checks that every line is labelled
+       once on its own metal. The CI run on a fresh clone of 2e01beb ran the
+       fault in its faults item and ended SIGNOFF PASS (CI budget,
+       Section 1).
+   * - L2 The crossing run of the read-out repeats the schematic and ends in
+       FAIL
+     - high
+     - The column note's crossing commands carried ``--schematic``, so after
+       layout they would repeat the schematic's figures. ``make crossings``
+       runs the column crossings configuration, whose binding rows
+       port_off_input (3.37 % at ff_hot) and port_unit (82.8 nA at
+       tt_iu_low) fail under the configuration's own name, which no pending
+       row covered. ``signoff run signoff/column_crossings.toml --only =spec
+       --items=port_off_input`` at 7170c12 read SIGNOFF FAIL, so make
+       stopped.
+     - The crossing runs drop ``--schematic`` once the read-out is laid out.
+       The locked pending list carries ``column_crossings:spec:*``, so each
+       crossing row that misses stands in signoff/pending with its figure,
+       and ``make crossings`` reads OPEN on the listed rows only (column
+       design note, Section 6).
+     - ``make crossings`` on a fresh clone, with exit status 0 and only
+       listed rows open, and the extracted figures in the crossing table of
+       the column design note, Section 8.7.
+     - Closed in step 9. ``make crossings`` on the tree of 2197197 ran the
+       primitive, DDCC and column crossings on the extracted netlists, without
+       ``--schematic``, and exited 0. The column part read SIGNOFF PARTIAL
+       with only port_unit (123.2 nA at tt_iu_high, 82.8 nA at tt_iu_low) and
+       port_off_input (3.37 % at ff_hot) open, both listed in
+       signoff/pending. Every dot row held at the sixteen conditions, at
+       worst 0.216 LSB at mos_ff, 125 C and 1.08 V, and the extracted figures
+       stand beside the schematic's in the column design note, Section 8.7.
+   * - L3 The extraction cross-check would compare the wrong capacitance
+     - medium
+     - The DDCC is extracted with parasitics "rc", which splits a net into
+       pieces (``x__*``). A lookup by name reads 0 fF, and of the 207 fF
+       summed over the pieces of x only 61 fF goes to vss, the rest to other
+       nets. A table of capacitance to ground would compare a few femtofarads
+       on nets that are mostly coupled.
+     - Each net's total capacitance, to ground and to other nets, is summed
+       over ``NET`` and every ``NET__*`` piece in both netlists, and a test
+       holds a split net (architecture, Section 8.3).
+     - The comparison's tests and the table of the extraction note.
+     - Closed in step 9. ``make extraction`` compares the sign-off netlists
+       of ddcc, cim_column and cim_readout with klayout-pex 0.11.1 on the
+       layouts of 2197197, summing every net over its pieces. x of the DDCC
+       reads 207.11 fF, 60.92 fF of it to ground, against 165.46 fF in
+       klayout-pex. Six nets differ by more than 30 % (at most -35.4 %, y1),
+       each named with its cause in the extraction note, Section 3, and a
+       hand calculation of bl agrees with the sign-off figure within 1 %
+       (Section 4). ``tests/test_extraction.py`` holds the split net and the
+       other cases of the comparison.
    * - L4 A model without the feedforward path cannot meet model.response_db
      - medium
      - The model card of commit d4806e5 held X as an ideal source behind a
@@ -570,7 +701,144 @@ model is given in the following table.
        1 dB) at the five corners, and the stretch rows of alpha, bandwidth,
        rx, rz and noise at the five corners and of the bandwidth at tt with
        0.5 pF and 5 pF on X, in ``signoff run signoff/ddcc.toml``.
-     - Closed at 4e6bd52: model.response_db reads 0.55 dB at worst
-       (ss_hot), the bandwidth 3.6 % (ss_hot) and 5.2 % at tt with 5 pF.
-       VX/VY2 and VX/VY3 are not held (up to 9.6 dB and 7.6 dB), which
-       stands as miss:ddcc:model_y2_y3.
+     - Closed at 4e6bd52. ``signoff run signoff/ddcc.toml`` reads SIGNOFF
+       PASS, with model.response_db at 0.55 dB at worst (ss_hot), the
+       bandwidth 3.6 % off at ss_hot and 5.2 % at tt with 5 pF (DDCC design
+       note, Section 12.3). VX/VY2 and VX/VY3 are not held (up to 9.6 dB and
+       7.6 dB), which stands as ``miss:ddcc:model_y2_y3``. A third form with
+       the mirror and tail poles held none of them better (Section 12.4,
+       added at 803b866).
+   * - L5 The area revision's capacitor cannot be biased, and its peaking
+       bound is 0.013 dB
+     - medium
+     - CC runs from X at 0.6 V to cg at 0.61 V to 0.77 V over the corners. An
+       NMOS gate capacitor there sees at most 0.17 V against a threshold near
+       0.45 V, with its source 0.6 V above the substrate, so it stays
+       depleted and couples to vss. Current-buffer compensation is already
+       the block's scheme. The first statement of the revision held peaking
+       within 5 % of the worst 0.257 dB of today, which allows 0.013 dB, so
+       any smaller CC fails.
+     - A MOS capacitor only as an accumulation-mode device with its own
+       n-well as one plate, its C(V) measured at the corners' node voltages,
+       and MIM otherwise. Peaking is bounded at 1 dB at every corner and
+       crossing, against the 3 dB of the specification (architecture,
+       Section 11, step 10).
+     - The recorded attempts of the area revision, each with its C(V) check
+       and the peaking row.
+     - Open. The area revision (step 10) is not built, so no attempt has run
+       and nothing covers the finding. The extracted block that it starts
+       from measures 7,687.7 um2 with 2,028 um2 of MIM in CC and peaks by
+       0.257 dB at ff_cold in ``signoff run signoff/ddcc.toml`` at 34209e8
+       (DDCC design note, Section 10).
+
+---------------------------------------------
+7 Review of the next release
+---------------------------------------------
+
+The next release adds a biquad on two DDCCs and a 16-column array sharing one
+bias (architecture, Section 13), and its plan was reviewed against the
+requirements and the built project with small ngspice decks on the extracted
+conveyor. The decks are not in the repository, so every figure of the failing
+cases is the reviewer's, and none of the blocks is built yet. The findings
+and their status are given in the following table.
+
+.. list-table:: Next release review findings
+   :header-rows: 1
+   :widths: 12 7 30 27 20 16
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - N1 Z copies the current into X's own capacitance, so 5 pF integrators
+       are not integrators
+     - high
+     - With 159 kOhm from X to vref and Z held at 0.6 V, one extracted ddcc
+       reads IZ/IX = 1.36 at +31 degrees at 200 kHz and tt (1.40 at ss_hot,
+       1.33 at ff_cold), an effective 3.2 pF to 3.95 pF inside X, mostly CC.
+       Each integrator becomes (1 + sRCx)/(sRC), with a zero near 286 kHz.
+       Two extracted conveyors with ideal R = 159 kOhm and C = 5 pF give BP1
+       6.9 dB and LP 5.2 dB below equation (6) at 200 kHz and Q of 0.62 to
+       0.78, while ideal conveyors in the same deck give 200.0 kHz and
+       Q = 1.000.
+     - A conveyor bench drives X through the filter's resistor from Y and
+       prints IZ/IX in magnitude and phase at f0. The filter's conveyor keeps
+       Cx within 0.04 C, by a ddcc whose compensation does not load X, a
+       cancelling capacitor or a larger C, chosen by a study that is
+       reviewed before layout. The code of equation (6) takes Cx and RZ, so
+       that a miss can be explained (architecture, Section 13.1).
+     - The Cx bench and the biquad's gain and Q rows.
+     - Open. The Cx bench and the biquad belong to the next release
+       (steps 11 and 11b) and are not built, so no run of the project covers
+       the finding. The IZ/IX figure was run a second time from the review's
+       deck and read the same.
+   * - N2 Segmenting the MOS resistor does not cut its distortion, and THD
+       misses 1 % at every corner
+     - high
+     - Triode segments in series with one gate and one well act as one long
+       device. At 20 mV with vtune at 0 V, HD2 reads 2.43 % for one
+       1/10 um PMOS and 2.52 % for eight segments of the same total length
+       at tt. A PMOS sized for 159 kOhm at ss_hot and trimmed at each corner
+       gives HD2 of 2.3 % to 4.1 %, and the filter's THD at BP1 with ideal
+       conveyors reads 1.43 % to 2.54 % against 1 %.
+     - The segment claim is dropped and the resistor is linearised, by a
+       complementary NMOS in parallel sized for gn/Vovn = gp/Vovp or by a
+       gate that follows the mean of its terminals. The THD row's signal
+       level is set from a hand calculation at the worst trimmed corner
+       before the limit is locked (architecture, Section 13.1).
+     - HD2 of the mos_resistor bench at the five corners, and the biquad's
+       THD row.
+     - Open. The linearised mos_resistor, its HD2 bench and the biquad are
+       not built (next release, steps 11 and 11b), so no run of the project
+       covers the finding.
+   * - N3 CI cannot hold the new blocks
+     - high
+     - CI reads about 21 minutes on two cores of the development machine and
+       about 50 minutes on two cores of a slower one, against the 60-minute
+       limit. The plan gave the array 20 minutes of the faster machine and
+       the biquad none, and at the column's one-core times three corners of
+       the full array take about 69 minutes of wall time on two cores.
+     - Every budget is held against the slower machine. CI runs the array's
+       rw and dot benches on a trimmed array of 16 rows by 2 to 4 columns,
+       and the full array, its corners and crossings run outside CI. The
+       biquad's configuration is timed on two cores before it enters CI
+       (architecture, Sections 13.1 and 13.2).
+     - The CI budget timed on both machines for each new step.
+     - Open. Neither block is built. The last run in the CI budget took
+       20.9 minutes on two cores of the development machine at 2e01beb
+       (CI budget, Section 1), and no run on the slower machine is recorded
+       there (finding R9).
+   * - N4 A VIN capacitor scaled by sixteen misses 1 mV at ss_hot once the
+       columns spread
+     - medium
+     - A column pitch of 43.7 um adds about 4.4 fF of wire per column to each
+       input line (0.16 fF/um from the column's extraction), which the
+       plan's estimate left out. A recovery model of the replica that
+       reproduces the column's 0.66 mV on the schematic and 0.90 mV after
+       extraction at ss_hot projects about 1.5 mV for 16 pF and 256 IU with
+       spread columns, 1.0 mV with the conveyors in two rows, and 4.8 mV for
+       32 pF with the same reset.
+     - VIN is sized from the extracted line charge with more replica current
+       (about 320 ports give 0.5 mV in the model) or a longer reset (0.6 us,
+       about 0.6 mV), not with more capacitance, and the conveyors stand in
+       two or three rows (architecture, Section 13.2).
+     - The array's VIN row on the extracted array at ss_hot.
+     - Open. The array is not built (next release, step 13), so no run of
+       the project covers the finding. The column figures that the model
+       reproduces are ``vin_error`` of 0.661 mV on the schematic and
+       0.902 mV after extraction at ss_hot, at 20d4e45 (column design note,
+       Section 8.9).
+   * - N5 The planted biquad fault can escape
+     - low
+     - VY1 and VY3 enter VX with the same sign, so swapping them moves the LP
+       gain by 0.003 dB at tt and 0.011 dB at ff_cold. A Y1 and Y2 swap
+       latches the filter at tt but sits on the unstable balance at ff_cold,
+       where LP reads +0.90 dB, inside the 1 dB row.
+     - The fault swaps Y2 with another input of the first conveyor and is
+       judged at tt, and a start-up transient row makes an unstable filter
+       fail on its own (architecture, Section 13.1).
+     - The biquad's ``[[fault]]`` and its start-up row.
+     - Open. The biquad is not built (next release, steps 11b and 12), so
+       neither the fault nor the start-up row exists.

@@ -18,7 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from betony import spice
-from betony.spice import SpiceError
+from betony.spice import SpiceError, subckts
 
 TOLERANCES = ("reltol", "abstol", "chgtol")
 
@@ -34,7 +34,6 @@ SETS = {
 REFERENCE = "c2"
 
 DATA_ROWS = re.compile(r"No\. of Data Rows\s*:\s*(\d+)")
-SUBCKT = re.compile(r"^\.subckt\s+(\S+)(.*?)^\.ends\b[^\n]*\n?", re.IGNORECASE | re.MULTILINE | re.DOTALL)
 
 
 @dataclass
@@ -60,15 +59,6 @@ def retolerance(deck, tolerances):
             lines[index] = " ".join([words[0]] + given + kept) + "\n"
             return "".join(lines)
     raise SpiceError("no .option line with reltol in the deck")
-
-
-def subckts(text):
-    """Each subcircuit of a netlist by name: its ports and its whole text."""
-    found = {}
-    for match in SUBCKT.finditer(text):
-        ports = match.group(2).splitlines()[0].split() if match.group(2).strip() else []
-        found[match.group(1).lower()] = ([port for port in ports if "=" not in port], match.group(0))
-    return found
 
 
 def substitute(cells, donor):

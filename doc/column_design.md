@@ -675,30 +675,45 @@ so the hold row does see the drift of that integration method.
 ### 8.7 Crossings
 
 The crossings of architecture Section 2 were run on the read-out with its
-shortest bench, the dot bench (`signoff sim signoff/column_crossings.toml dot
---schematic --samples 0 --corner ...` at 0047f2d, with ibias at 0.8 uA and
-1.2 uA added as the corners tt_ibias_low and tt_ibias_high). Every dot row
-holds at every crossing, as given in the following table.
+shortest bench, the dot bench, first on the schematic (`signoff sim
+signoff/column_crossings.toml dot --schematic --samples 0 --corner ...` at
+0047f2d) and then on the extracted read-out (`make crossings`, which runs
+`signoff run signoff/column_crossings.toml --only spec` with every column
+bench, on the tree of 2197197). ibias at 0.8 uA and 1.2 uA is added as the
+corners tt_ibias_low and tt_ibias_high. Every dot row holds at every
+crossing, schematic and extracted, as given in the following table. The
+spread is the largest distance among samples of equal dot product, which
+the schematic run did not yet print.
 
-| Crossing | error_lsb | monotone | lsb_mv | vin_error_mv | energy_pj |
-|---|---|---|---|---|---|
-| ss_cold (mos_ss, -40 C) | 0.049 | 1 | 21.72 | 0.033 | 26.63 |
-| ff_hot (mos_ff, 125 C) | 0.213 | 1 | 26.48 | 0.362 | 27.09 |
-| ff_hot_low (mos_ff, 125 C, 1.08 V) | 0.214 | 1 | 26.49 | 0.341 | 24.33 |
-| tt_low (1.08 V) | 0.070 | 1 | 24.23 | 0.114 | 24.10 |
-| ss_hot_low (mos_ss, 125 C, 1.08 V) | 0.050 | 1 | 22.90 | 0.707 | 24.04 |
-| ss_hot_cap_bcs | 0.042 | 1 | 27.00 | 0.397 | 26.62 |
-| ff_cold_cap_wcs | 0.051 | 1 | 21.95 | 0.026 | 26.87 |
-| tt_iu_low (80 nA) | 0.030 | 1 | 19.45 | 0.194 | 25.37 |
-| tt_iu_high (120 nA) | 0.063 | 1 | 28.77 | 0.035 | 28.06 |
-| tt_ibias_low (0.8 uA) | 0.045 | 1 | 24.40 | 0.088 | 22.79 |
-| tt_ibias_high (1.2 uA) | 0.044 | 1 | 23.89 | 0.086 | 30.62 |
+| Crossing | error_lsb, schematic | extracted | monotone, schematic | extracted | lsb_mv, schematic | extracted | vin_error_mv, schematic | extracted | energy_pj, schematic | extracted | spread_lsb, extracted |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_cold (mos_ss, -40 C) | 0.049 | 0.041 | 1 | 1 | 21.72 | 20.70 | 0.033 | 0.072 | 26.63 | 26.57 | 0.003 |
+| ff_hot (mos_ff, 125 C) | 0.213 | 0.215 | 1 | 1 | 26.48 | 24.98 | 0.362 | 0.496 | 27.09 | 27.02 | 0.429 |
+| ff_hot_low (mos_ff, 125 C, 1.08 V) | 0.214 | 0.216 | 1 | 1 | 26.49 | 25.03 | 0.341 | 0.456 | 24.33 | 24.27 | 0.432 |
+| tt_low (1.08 V) | 0.070 | 0.058 | 1 | 1 | 24.23 | 23.03 | 0.114 | 0.154 | 24.10 | 24.05 | 0.006 |
+| ss_hot_low (mos_ss, 125 C, 1.08 V) | 0.050 | 0.043 | 1 | 1 | 22.90 | 21.85 | 0.707 | 0.890 | 24.04 | 23.98 | 0.030 |
+| ss_hot_cap_bcs | 0.042 | 0.034 | 1 | 1 | 27.00 | 25.48 | 0.397 | 0.592 | 26.62 | 26.54 | 0.037 |
+| ff_cold_cap_wcs | 0.051 | 0.042 | 1 | 1 | 21.95 | 20.91 | 0.026 | 0.050 | 26.87 | 26.81 | 0.001 |
+| tt_iu_low (80 nA) | 0.030 | 0.024 | 1 | 1 | 19.45 | 18.42 | 0.194 | 0.300 | 25.37 | 25.32 | 0.005 |
+| tt_iu_high (120 nA) | 0.063 | 0.051 | 1 | 1 | 28.77 | 27.32 | 0.035 | 0.085 | 28.06 | 27.99 | 0.004 |
+| tt_ibias_low (0.8 uA) | 0.045 | 0.037 | 1 | 1 | 24.40 | 23.13 | 0.088 | 0.148 | 22.79 | 22.73 | 0.008 |
+| tt_ibias_high (1.2 uA) | 0.044 | 0.035 | 1 | 1 | 23.89 | 22.67 | 0.086 | 0.156 | 30.62 | 30.56 | 0.003 |
 
-The worst error, 0.214 LSB at mos_ff and 125 C, comes from the off current
-of the ports whose input is low (3.4 % of IU there, Section 6): the checker
-and half patterns at d = 8 carry eight such ports, which the all-ones ramp
-does not. line_error stays below 0.006 mV and hold_error below 1e-4 % at
-every crossing. No crossing row was added.
+The worst error, 0.216 LSB extracted (0.214 LSB on the schematic) at
+mos_ff, 125 C and 1.08 V, comes from the off current of the ports whose
+input is low (3.4 % of IU there, Section 6): the checker and half patterns
+at d = 8 carry eight such ports, which the all-ones ramp does not. The same
+cause sets the spread of 0.43 LSB at mos_ff and 125 C, against at most
+0.04 LSB elsewhere. The unit step falls by 4 % to 6 % after extraction at
+every crossing, as at the corners (Section 8.9), and vin_error rises at the
+hot crossings, to 0.89 mV at mos_ss, 125 C and 1.08 V, within its 1 mV.
+line_error stays below 0.006 mV and hold_error below 1.1e-3 % at every
+crossing. At ss_cold (mos_ss, -40 C) and tt the bench's initial operating
+point converged only through ngspice's fallbacks (source stepping at tt, the
+transient operating point at ss_cold), which signoff notes. Every cell is
+written before it is read, so the latches' starting state does not enter the
+figures. No crossing row was added, since only port_off_input and port_unit
+miss at a crossing (Section 6).
 
 ### 8.8 Layout
 
@@ -825,7 +840,12 @@ only port_off_input and port_unit miss, as before.
 
 ## 9 Open items
 
-The crossing table of Section 8.7 holds the schematic's figures; the
-extracted figures at each of its conditions follow in step 9. The hold
-figure does not see the solver drift it was written for (Section 8.6).
-vin_error is met with 10 % to spare after extraction (Section 8.9).
+The hold figure does not see the solver drift it was written for (Section
+8.6). vin_error is met with 10 % to spare after extraction (Section 8.9).
+At mos_ff and 125 C a pattern other than the all-ones ramp reads up to
+0.43 LSB from its neighbours of equal dot product (Section 8.7), which no
+row holds. The wiring capacitance of the column and the read-out reads up to
+30 % lower in klayout-pex than in the sign-off extraction (blb), and no
+port reads more than 1.3 % higher, so the settling figures above rest on
+the larger of the two (extraction
+cross-check, Section 3).
