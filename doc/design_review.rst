@@ -229,15 +229,14 @@ architecture. The findings and their status are given in the following table.
        (architecture, Section 9.3).
      - The timed CI run entered in the CI budget at each step that adds a
        bench.
-     - Met at 2e01beb, open since 4e6bd52. ``bash .ci/run`` on a fresh clone
-       of 2e01beb took 20.9 minutes under ``taskset -c 0,1``, the column
-       sign-off 18.3 minutes of it against its 25, and all three
-       configurations ended SIGNOFF PASS (CI budget, Section 1). Since
-       4e6bd52 the DDCC sign-off runs the model bench at the five corners,
-       and no CI run has been timed with it. The architecture, Section 13.2,
-       gives about 50 minutes for the same CI on two cores of a slower
-       machine, which the CI budget does not record. The finding stays open
-       until both are timed.
+     - Met on the development machine at 01722d7. ``bash .ci/run`` on a
+       fresh clone took 22.9 minutes (2455 CPU seconds) under ``taskset -c
+       0,1``, with the DDCC's model bench at the five corners, the column
+       sign-off 19.6 minutes of it against its 25, and all three
+       configurations ended SIGNOFF PASS (CI budget, Section 1.1). The
+       slower machine on which the architecture, Section 13.2, puts the same
+       CI at about 50 minutes was not available, so its margin stays with
+       finding N3.
 
 ---------------------------------
 2 Findings of the second review
@@ -658,7 +657,8 @@ table.
        the column design note, Section 8.7.
      - Closed in step 9. ``make crossings`` on the tree of 2197197 ran the
        primitive, DDCC and column crossings on the extracted netlists, without
-       ``--schematic``, and exited 0. The column part read SIGNOFF PARTIAL
+       ``--schematic``, and exited 0, as it did again on a fresh clone of
+       01722d7 (CI budget, Section 1.1). The column part read SIGNOFF PARTIAL
        with only port_unit (123.2 nA at tt_iu_high, 82.8 nA at tt_iu_low) and
        port_off_input (3.37 % at ff_hot) open, both listed in
        signoff/pending. Every dot row held at the sixteen conditions, at
@@ -807,9 +807,9 @@ and their status are given in the following table.
        (architecture, Sections 13.1 and 13.2).
      - The CI budget timed on both machines for each new step.
      - Open. Neither block is built. The last run in the CI budget took
-       20.9 minutes on two cores of the development machine at 2e01beb
-       (CI budget, Section 1), and no run on the slower machine is recorded
-       there (finding R9).
+       22.9 minutes on two cores of the development machine at 01722d7
+       (CI budget, Section 1.1), and no run on the slower machine is
+       recorded there (finding R9).
    * - N4 A VIN capacitor scaled by sixteen misses 1 mV at ss_hot once the
        columns spread
      - medium

@@ -3,7 +3,7 @@
 # =============================================================================
 """Sums the wiring capacitance of each net of an extracted subcircuit, to
 ground and to other nets, and compares the sign-off netlist with
-klayout-pex's (extraction note, Section 2).
+klayout-pex's (extraction note, Section 1).
 
 A net split into pieces (NET and NET__*) is summed over every piece, and a
 capacitor between two pieces of one net is left out. Nets that carry no

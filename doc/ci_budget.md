@@ -19,6 +19,20 @@ The figures below come from one run of `bash .ci/run` on a fresh clone of commit
 
 The run ended with exit status 0 and SIGNOFF PASS for all three configurations. Against the projection of Section 2.1 the column took 1099 s, not 1280 s: the spec rose by 144 s, not by the 320 s of wall time projected for the benches, and the faults by 133 s, about the 130 s projected for the new one. The extracted read-out ran without rshunt at every corner and in every sample, so the stall that Section 2.1 named as a risk did not occur.
 
+### 1.1 Crossings and extraction cross-check
+
+Step 9 adds one test file to CI, tests/test_extraction.py (44 tests), which reads committed fixtures and takes 0.60 s of wall time and 0.58 CPU seconds alone under `taskset -c 0,1`. klayout-pex and the crossings run outside CI. The whole run was timed again on a fresh clone of commit 01722d7, with the locked files beside it, an empty HOME and CI=true, under `taskset -c 0,1`, while `make crossings` ran on a second fresh clone under `taskset -c 2-7`. The figures are given in the following table.
+
+| Step | Command | Target | Measured |
+|---|---|---|---|
+| pytest | `python3 -m pytest -q tests` (878 tests, 2 expected failures) | 5 min | 37 s |
+| signoff primitives | `signoff run signoff/primitives.toml`, items as printed: drc 15 s, spec 11 s, lvs 9 s, pex 9 s, faults 8 s | 5 min | 52 s |
+| signoff ddcc | `signoff run signoff/ddcc.toml`, items as printed: spec 118 s, faults 19 s, drc 9 s, pex 6 s, lvs 1 s | 15 min | 153 s |
+| signoff column | `signoff run signoff/column.toml`, items as printed: spec 861 s, faults 309 s, drc 136 s beside the spec, lvs and pex 4 s each | 25 min | 1178 s (19.6 min) |
+| whole `bash .ci/run` | 2455 CPU seconds (user and system) | 55 min | 1377 s (22.9 min) |
+
+The run ended with exit status 0 and SIGNOFF PASS for all three configurations. It took 2.0 minutes more than the run of Section 1, with the DDCC's model bench at the five corners (added at 4e6bd52) in its spec and the column's spec and faults slower by 43 s and 38 s, which the crossing run beside it on the other cores may account for. `make crossings` on its clone exited 0 in 754 s with 4294 CPU seconds on six cores. These times are of the development machine. The slower machine on which the same CI once took 50 minutes on two cores was not available here, so no figure of it is given.
+
 ## 2 Column CI-budget repair
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit 1d58420 (solver tolerances from the column's tolerance study, the read-stability fault judged at fs and ff_cold, and the crossing rows listed), with the locked files beside it, an empty HOME and CI=true, under `taskset -c 0,1`. The rw, margins and dot decks now run at reltol = 1e-4 with the abstol and chgtol of finding C2, the dotmc deck at reltol = 1e-5 with the kit's abstol and chgtol (column design note, Section 5), and the copy of the planted fault runs the rw bench at two corners instead of five.
