@@ -207,25 +207,29 @@ $(KPEX): requirements-kpex.txt
 	@touch $@
 
 # The MIM capacitors stay devices (--blackbox), as Magic keeps them, so that
-# both netlists hold wiring capacitance alone.
+# both netlists hold wiring capacitance alone. Each cell is compared with the
+# sign-off netlist of its configuration.
+KPEX_CONFIG_ddcc        := ddcc
+KPEX_CONFIG_cim_column  := column
+KPEX_CONFIG_cim_readout := column
+KPEX_INNER_ddcc         := --inner ng --inner nd
+
 extraction: $(KPEX) layouts ddcc column
 	$(SIGNOFF) run signoff/ddcc.toml --only pex
 	$(SIGNOFF) run signoff/column.toml --only pex
-	for cell in $(KPEX_CELLS); do \
-	  rm -rf build/kpex/$$cell && \
-	  $(KPEX_RUN) --gds build/gds/$$cell.gds --cell $$cell --out-dir build/kpex/$$cell \
-	    -o build/kpex/$$cell.spice > build/kpex/$$cell.out 2>&1 || { tail -20 build/kpex/$$cell.out; exit 1; }; \
-	done
-	$(PYTHON) -m betony.checks.extraction compare --cell ddcc --inner ng --inner nd \
-	  --signoff build/signoff/ddcc/netlists/ddcc.spice --kpex build/kpex/ddcc.spice \
-	  --run "$(SIGNOFF) run signoff/ddcc.toml --only pex" --run "$(KPEX_RUN) --gds build/gds/ddcc.gds --cell ddcc" \
-	  --version "$$($(KPEX) --version)" -o tests/fixtures/extraction/ddcc.toml
-	for cell in cim_column cim_readout; do \
-	  $(PYTHON) -m betony.checks.extraction compare --cell $$cell \
-	    --signoff build/signoff/column/netlists/$$cell.spice --kpex build/kpex/$$cell.spice \
-	    --run "$(SIGNOFF) run signoff/column.toml --only pex" --run "$(KPEX_RUN) --gds build/gds/$$cell.gds --cell $$cell" \
-	    --version "$$($(KPEX) --version)" -o tests/fixtures/extraction/$$cell.toml || exit 1; \
-	done
+	$(foreach cell,$(KPEX_CELLS),$(call kpex_compare,$(cell),$(KPEX_CONFIG_$(cell)),$(KPEX_INNER_$(cell))))
+
+# one cell: klayout-pex, then the comparison that writes its fixture
+define kpex_compare
+rm -rf build/kpex/$(1)
+$(KPEX_RUN) --gds build/gds/$(1).gds --cell $(1) --out-dir build/kpex/$(1) -o build/kpex/$(1).spice \
+  > build/kpex/$(1).out 2>&1 || { tail -20 build/kpex/$(1).out; exit 1; }
+$(PYTHON) -m betony.checks.extraction compare --cell $(1) $(3) \
+  --signoff build/signoff/$(2)/netlists/$(1).spice --kpex build/kpex/$(1).spice \
+  --run "$(SIGNOFF) run signoff/$(2).toml --only pex" --run "$(KPEX_RUN) --gds build/gds/$(1).gds --cell $(1)" \
+  --version "$$($(KPEX) --version)" -o tests/fixtures/extraction/$(1).toml
+
+endef
 
 clean:
 	rm -rf build

@@ -18,14 +18,13 @@ import math
 import re
 import subprocess
 import sys
-import tomllib
 from collections import Counter, defaultdict
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from betony import tech
 from betony.spice import subckts
-from betony.views.pins import spice_text
+from betony.views.pins import load_toml, spice_text
 
 GROUND = ("vss", "vsubs", "0", "gnd", "sub")
 LIMIT = 30.0
@@ -259,13 +258,7 @@ def write_fixture(path, cell, rows, commands, commit, version):
 
 
 def read_fixture(path):
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError as error:
-        raise ExtractionError(f"{path}: no such file") from error
-    except tomllib.TOMLDecodeError as error:
-        raise ExtractionError(f"{path}: not valid TOML ({error})") from error
+    data = load_toml(path, ExtractionError)
     try:
         rows = [Row(net["name"], net["kpex_name"],
                     NetCap(net["signoff_ground"] * 1e-15, net["signoff_coupled"] * 1e-15),
