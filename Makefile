@@ -73,7 +73,7 @@ $(COLUMN_CELLS) &: build/.requirements design/column.toml betony/schematic.py be
 	$(PYTHON) -m betony.column.schematic design/column.toml --bitcell cells/bitcell.spice --column cells/cim_column.spice \
 	  --readout cells/cim_readout.spice
 
-$(COLUMN_GDS) &: build/.requirements design/column.toml betony/tech.py betony/primitives/common.py \
+$(COLUMN_GDS) &: build/.requirements design/column.toml betony/tech.py betony/schematic.py betony/primitives/common.py \
     betony/primitives/route.py betony/column/schematic.py betony/column/layout.py
 	$(PYTHON) -m betony.column.layout design/column.toml --bitcell build/gds/bitcell.gds --column build/gds/cim_column.gds
 

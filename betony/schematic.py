@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SHARED = Path(__file__).with_name("templates")
 MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "cmim": "cap_cmim"}
 GROUP_KEYS = {"kind", "w", "l", "devices"}
+OPTIONAL_KEYS = {"series"}
 
 
 def read_sizing(path, tables=()):
@@ -39,7 +40,7 @@ def template_devices(template):
 
 def check_group(name, group):
     missing = GROUP_KEYS - set(group)
-    unknown = set(group) - GROUP_KEYS
+    unknown = set(group) - GROUP_KEYS - OPTIONAL_KEYS
     if missing or unknown:
         raise ParameterError(f"group {name}: missing keys {sorted(missing)}, unknown keys {sorted(unknown)}")
     if group["kind"] not in MODELS:
@@ -54,6 +55,12 @@ def check_group(name, group):
     else:
         check_length(f"group {name} w", group["w"], tech.rule("Act.a"))
         check_length(f"group {name} l", group["l"], tech.rule(tech.LEAST_LENGTH[group["kind"]]))
+    if "series" in group:
+        if group["kind"] == "cmim":
+            raise ParameterError(f"group {name}: a capacitor group takes no series count")
+        series = group["series"]
+        if not isinstance(series, int) or isinstance(series, bool) or series < 1:
+            raise ParameterError(f"group {name}: series must be a whole number of devices, at least 1, got {series!r}")
     if not isinstance(group["devices"], dict) or not group["devices"]:
         raise ParameterError(f"group {name}: devices must be a table of finger counts")
     for device, fingers in group["devices"].items():
@@ -75,7 +82,8 @@ def groups(sizing, connected, cell):
             seen.add(device)
             devices.append({"name": device, "fingers": fingers})
         result.append({"name": name, "kind": group["kind"], "model": MODELS[group["kind"]],
-                       "w": format_um(group["w"]), "l": format_um(group["l"]), "devices": devices})
+                       "w": format_um(group["w"]), "l": format_um(group["l"]), "series": group.get("series", 1),
+                       "devices": devices})
     missing = connected - seen
     if missing:
         raise ParameterError(f"devices without a size: {sorted(missing)}")

@@ -50,6 +50,12 @@ class Device:
     kind: str
     w: int
     l: int
+    series: int = 1
+
+    @property
+    def span(self):
+        """Length of the device's gates along the strip, with the poly space between series gates."""
+        return self.series * self.l + (self.series - 1) * R["Gat.b"]
 
 
 def devices_of(sizing_path):
@@ -63,7 +69,10 @@ def devices_of(sizing_path):
         for device in group["devices"]:
             if device["fingers"] != 1:
                 raise ParameterError(f"{device['name']}: the bitcell draws one finger, got {device['fingers']}")
-            devices[device["name"]] = Device(group["kind"], nm(w), nm(l))
+            devices[device["name"]] = Device(group["kind"], nm(w), nm(l), group["series"])
+    stacked = sorted(name for name, device in devices.items() if device.series > 1 and name != "MRI")
+    if stacked:
+        raise ParameterError(f"{', '.join(stacked)}: the bitcell draws series gates for MRI alone")
     if devices["MA1"].l != devices["MA2"].l:
         raise ParameterError("MA1 and MA2 share the word line's poly and need one length")
     return sizing, devices
@@ -119,8 +128,11 @@ class Bitcell:
         self.select = (self.vss_left - CONTACT_TO_GATE - d["MRQ"].l, self.vss_left - CONTACT_TO_GATE)
         self.select_pad = (self.select[0] + self.select[1]) // 2
         self.select_pad = grid_down(self.select_pad)
-        between = max(R["Gat.b"], self.select_pad - HALF_PAD - self.select[0] + R["Gat.b"])
-        self.input = (self.select[0] - between - d["MRI"].l, self.select[0] - between)
+        between = R["Gat.b"]
+        if d["MRI"].series > 1:
+            # series gates reach down past the select pad's height, so they clear the pad too
+            between += max(0, self.select[0] - (self.select_pad - HALF_PAD))
+        self.input = (self.select[0] - between - d["MRI"].span, self.select[0] - between)
         self.cl = self.input[0] - CONTACT_TO_GATE
         port_half = max(HALF_CONTACT, d["MRQ"].w // 2, d["MRI"].w // 2)
         gate_half = max(d["MRQ"].w, d["MRI"].w) // 2
@@ -201,8 +213,17 @@ def draw_read_port(canvas, c):
     canvas.square(tech.CONT, c.vss_left, port, CUT)
 
     gate_half = max(d["MRQ"].w, d["MRI"].w) // 2
-    canvas.box(tech.GATPOLY, c.input[0], port - d["MRI"].w // 2 - endcap, c.input[1], port + d["MRI"].w // 2 + endcap)
-    canvas.box(tech.GATPOLY, c.input[0], c.in_pad - HALF_PAD, c.input[0] + POLY_PAD, port - gate_half)
+    if d["MRI"].series == 1:
+        canvas.box(tech.GATPOLY, c.input[0], port - d["MRI"].w // 2 - endcap, c.input[1], port + d["MRI"].w // 2 + endcap)
+        canvas.box(tech.GATPOLY, c.input[0], c.in_pad - HALF_PAD, c.input[0] + POLY_PAD, port - gate_half)
+    else:
+        # series gates reach down to one poly bar at the pad's height
+        for gate in range(d["MRI"].series):
+            left = c.input[0] + gate * (d["MRI"].l + R["Gat.b"])
+            canvas.box(tech.GATPOLY, left, port - d["MRI"].w // 2 - endcap, left + d["MRI"].l,
+                       port + d["MRI"].w // 2 + endcap)
+            canvas.box(tech.GATPOLY, left, c.in_pad - HALF_PAD, left + d["MRI"].l, port - gate_half)
+        canvas.box(tech.GATPOLY, c.input[0], c.in_pad - HALF_PAD, c.input[1], c.in_pad + HALF_PAD)
     canvas.square(tech.CONT, c.in_x, c.in_pad, CUT)
     canvas.box(tech.GATPOLY, c.select[0], c.node, c.select[1], port + d["MRQ"].w // 2 + endcap)
     canvas.box(tech.GATPOLY, c.select_pad - HALF_PAD, c.node - HALF_PAD, c.select_pad + HALF_PAD, c.node + HALF_PAD)

@@ -66,8 +66,9 @@ def readout_devices(sizing):
             if group["kind"] == "cmim":
                 caps[name] = (w, l, fingers)
                 continue
-            if fingers != 1:
-                raise ParameterError(f"{name}: the read-out draws one finger, got {fingers}")
+            if fingers != 1 or group["series"] != 1:
+                raise ParameterError(f"{name}: the read-out draws one finger of one gate, got {fingers} fingers "
+                                     f"of {group['series']} series gates")
             devices[name] = Device(group["kind"], w, l)
     return devices, caps
 

@@ -153,6 +153,8 @@ def parts_of(sizing_path):
     nets = device_nets(sizing_path)
     parts = []
     for group in groups(sizing):
+        if group["series"] != 1:
+            raise ParameterError(f"group {group['name']}: the DDCC draws no series gates")
         group = dict(group, w=um(group["w"]), l=um(group["l"]))
         parts += group_parts(group, nets)
     return parts
