@@ -52,6 +52,20 @@ def column_edited(tmp_path):
     return sizing_edit("column.toml", tmp_path)
 
 
+@pytest.fixture
+def input_sized(tmp_path):
+    """Writes design/column.toml with the read port's input device of the given series gates and size."""
+    def edit(series, w, l):
+        text = (ROOT / "design/column.toml").read_text()
+        start = text.index("[group.read_input]")
+        end = text.index("devices", start)
+        block = f'[group.read_input]\nkind    = "nmos"\nw       = {w}\nl       = {l}\nseries  = {series}\n'
+        path = tmp_path / "column.toml"
+        path.write_text(text[:start] + block + text[end:])
+        return path
+    return edit
+
+
 # ---- layouts that cannot be read --------------------------------------------------
 
 UNREADABLE = [

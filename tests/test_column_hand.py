@@ -50,3 +50,64 @@ def test_run_without_figures_fails(tmp_path, monkeypatch):
 def test_unknown_sizing_fails(tmp_path, capsys):
     assert hand.main([str(tmp_path / "absent.toml")]) == 1
     assert "not found" in capsys.readouterr().err
+
+
+# ---- series gates and sizes ------------------------------------------------------------
+
+def test_series_gates_average_every_term():
+    # four gates of 0.2/2.5 um have the area of one 0.2/10 um gate, and the
+    # width term of one gate, 2 %, falls to 1 %
+    total, threshold, width, mobility = hand.unit_sigma(0.2, 2.5, 10, 0.0039, 0.005, 4e-9, series=4)
+    assert threshold == pytest.approx(0.02758, rel=1e-3)
+    assert width == pytest.approx(0.01, rel=1e-9)
+    assert mobility == pytest.approx(0.003536, rel=1e-3)
+
+
+def test_chain_runs_from_drain_to_ground():
+    lines = [line.split() for line in hand.chain(0.2, 0.5, 3).splitlines()]
+    assert [line[1:4] for line in lines] == [["d", "g", "n1"], ["n1", "g", "n2"], ["n2", "g", "0"]]
+    assert hand.chain(0.2, 10, 1).split()[1:4] == ["d", "g", "0"]
+
+
+@pytest.mark.parametrize("text, size", [("16x0.2/0.5", (16, 0.2, 0.5)), ("1x0.2/10", (1, 0.2, 10.0)),
+                                        ("20 x 0.2/0.3", (20, 0.2, 0.3))])
+def test_size_read(text, size):
+    assert hand.size_of(text) == size
+
+
+@pytest.mark.parametrize("text", ["0x0.2/0.5", "16x0/0.5", "16x0.2", "0.2/10", "x0.2/0.5", ""])
+def test_garbled_size_fails(text):
+    with pytest.raises(hand.ParameterError):
+        hand.size_of(text)
+
+
+def test_unit_current_from_the_iu_parameter(tmp_path):
+    path = tmp_path / "corners.toml"
+    path.write_text('[[corner]]\nname = "low"\nprocess = "tt"\ntemp = 27\nparams = { iu = "80n" }\n\n'
+                    '[[corner]]\nname = "base"\nprocess = "tt"\ntemp = 27\n')
+    assert hand.unit_currents(path) == {"low": pytest.approx(80e-9), "base": hand.UNIT_CURRENT}
+
+
+def test_garbled_unit_current_fails(tmp_path):
+    path = tmp_path / "corners.toml"
+    path.write_text('[[corner]]\nname = "low"\nprocess = "tt"\ntemp = 27\nparams = { iu = "eighty" }\n')
+    with pytest.raises(spice.SpiceError, match="not a current"):
+        hand.unit_currents(path)
+
+
+def test_swing_left_out_below_the_channel_floor():
+    assert hand.swing({"off": 2e-15, "swing_off": 0.0488}) == "48.8"
+    assert hand.swing({"off": 5e-16, "swing_off": 1.18}) == "-"
+
+
+def test_unknown_corner_fails(root, capsys):
+    assert hand.main([str(root / "design/column.toml"), "--corner", "nowhere"]) == 1
+    assert "no corner" in capsys.readouterr().err
+
+
+def test_stack_leaks_less_than_one_gate_of_its_length(root, tmp_path):
+    corners = hand.spice.read_corners(root / "signoff/column_crossings.toml")
+    one = hand.device("ff_hot", 0.2, 10.0, tmp_path, corners=corners)
+    stack = hand.device("ff_hot", 0.2, 0.5, tmp_path, series=20, corners=corners)
+    assert stack["off"] < one["off"] / 3
+    assert stack["vgs"] > one["vgs"]

@@ -30,7 +30,7 @@ def expected(sizing_path, rows=1):
     result = Counter()
     for group in sizing["group"].values():
         for fingers in group["devices"].values():
-            result[(group["kind"], nm(group["w"]), nm(group["l"]))] += fingers * rows
+            result[(group["kind"], nm(group["w"]), nm(group["l"]))] += fingers * group.get("series", 1) * rows
     return result
 
 
@@ -48,14 +48,38 @@ def pins(path, layer):
 
 # ---- devices ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("edit", [None, ("w       = 0.2\nl       = 10.0", "w       = 0.3\nl       = 8.0"),
-                                  ("w       = 0.3\nl       = 0.13", "w       = 0.45\nl       = 0.2")])
+@pytest.mark.parametrize("edit", [None, ("w       = 0.3\nl       = 0.13", "w       = 0.45\nl       = 0.2")])
 def test_every_device_with_its_size(root, column_edited, tmp_path, edit):
     sizing = root / SIZING if edit is None else column_edited(*edit)
     status, bitcell, column = build(sizing, tmp_path)
     assert status == 0
     assert gates(bitcell) == expected(sizing)
     assert gates(column) == expected(sizing, rows=16)
+
+
+@pytest.mark.parametrize("series, w, l", [(1, 0.3, 8.0), (1, 0.2, 10.0), (2, 0.2, 5.0), (16, 0.2, 0.5),
+                                          (20, 0.2, 0.3), (24, 0.2, 0.15)])
+def test_input_device_of_series_gates(input_sized, tmp_path, series, w, l):
+    sizing = input_sized(series, w, l)
+    status, bitcell, column = build(sizing, tmp_path)
+    assert status == 0
+    assert gates(bitcell)[("nmos", nm(w), nm(l))] == series
+    assert gates(bitcell) == expected(sizing)
+    assert gates(column) == expected(sizing, rows=16)
+
+
+def test_series_gates_are_one_poly_net(input_sized, tmp_path):
+    """The input's gates and its pad form one poly shape, apart from the latch's and the select's."""
+    status, bitcell, _ = build(input_sized(16, 0.2, 0.5), tmp_path)
+    assert status == 0
+    layout = read_layout(bitcell)
+    poly = kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.GATPOLY))).merged()
+    channels = poly & kdb.Region(layout.top_cell().begin_shapes_rec(layout.layer(*tech.ACTIV)))
+    long_gates = [polygon for polygon in channels.each() if polygon.bbox().width() == 500]
+    assert len(long_gates) == 16
+    owners = {next(index for index, shape in enumerate(poly.each()) if shape.bbox().contains(gate.bbox().center()))
+              for gate in long_gates}
+    assert len(owners) == 1
 
 
 def test_long_pull_down_of_the_fault_is_drawn(root, column_edited, tmp_path):
@@ -145,6 +169,7 @@ def test_garbled_sizing_file_fails(tmp_path, capsys):
     ("devices = { MRQ = 1 }", "devices = { MRQ = 2 }", "one finger"),
     ("kit = \"ihp-sg13g2\"", "kit = \"nokit\"", "unknown kit"),
     ("rows = 16", "rows = 14", "groups of 4"),
+    ("devices = { MRQ = 1 }", "series  = 2\ndevices = { MRQ = 1 }", "series gates for MRI alone"),
     ("[group.access]\nkind    = \"nmos\"\nw       = 0.15\nl       = 0.13\ndevices = { MA1 = 1, MA2 = 1 }",
      "[group.access]\nkind    = \"nmos\"\nw       = 0.15\nl       = 0.13\ndevices = { MA1 = 1 }\n\n"
      "[group.access_b]\nkind    = \"nmos\"\nw       = 0.15\nl       = 0.2\ndevices = { MA2 = 1 }", "one length"),

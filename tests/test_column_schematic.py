@@ -28,16 +28,34 @@ def test_every_device_with_its_size(root):
     sizing = read_sizing(root / SIZING)
     for group in sizing["group"].values():
         for device, fingers in group["devices"].items():
-            lines = re.findall(rf"^X{device}_\d+ .*$", text, re.M)
-            assert len(lines) == fingers
+            lines = re.findall(rf"^X{device}_\d+(?:s\d+)? .*$", text, re.M)
+            assert len(lines) == fingers * group.get("series", 1)
             assert all(f" w={group['w']:g}u l={group['l']:g}u ng=1" in line for line in lines)
 
 
+def chain(text, prefix):
+    """Drain, gate, source and bulk of every instance of a series chain, in order."""
+    return [line.split()[1:5] for line in text.splitlines() if re.match(rf"{prefix}(?:s\d+)? ", line)]
+
+
 def test_read_port_nets(root):
-    lines = {line.split()[0]: line.split()[1:5] for line in render_bitcell(root / SIZING).splitlines()
-             if line.startswith("XMR")}
-    assert lines["XMRI_1"] == ["cl", "in", "rp", "vss"]
-    assert lines["XMRQ_1"] == ["rp", "q", "vss", "vss"]
+    text = render_bitcell(root / SIZING)
+    inputs = chain(text, "XMRI_1")
+    assert inputs[0][0] == "cl" and inputs[-1][2] == "rp"
+    assert all(gate == "in" and bulk == "vss" for _, gate, _, bulk in inputs)
+    assert all(before[2] == after[0] for before, after in zip(inputs, inputs[1:]))
+    assert chain(text, "XMRQ_1") == [["rp", "q", "vss", "vss"]]
+
+
+@pytest.mark.parametrize("series", [1, 2, 3])
+def test_series_gates_form_one_chain(input_sized, series):
+    text = render_bitcell(input_sized(series, 0.2, 0.5))
+    inputs = chain(text, "XMRI_1")
+    assert len(inputs) == series
+    inner = [f"xmri_1s{k}" for k in range(1, series)]
+    assert [drain for drain, *_ in inputs] == ["cl"] + inner
+    assert [source for _, _, source, _ in inputs] == inner + ["rp"]
+    assert len(set(inner)) == len(inner)
 
 
 def test_sixteen_word_lines(root):
@@ -71,6 +89,10 @@ def test_no_multiplier(root):
     ("rows = 16", "rows = 16\nties = 4", "exactly"),
     ("{ MRQ = 1 }", "{ MRX = 1 }", "no such device"),
     ("{ MRQ = 1 }", "{ MRQ = 1, MA1 = 1 }", "more than one group"),
+    ("devices = { MRQ = 1 }", "series  = 0\ndevices = { MRQ = 1 }", "series must be a whole number"),
+    ("devices = { MRQ = 1 }", "series  = true\ndevices = { MRQ = 1 }", "series must be a whole number"),
+    ("devices = { MRQ = 1 }", "series  = 1.5\ndevices = { MRQ = 1 }", "series must be a whole number"),
+    ("devices = { MRQ = 1 }", "stack   = 2\ndevices = { MRQ = 1 }", "unknown keys"),
     ('kind    = "pmos"', 'kind    = "bjt"', "unknown device type"),
 ])
 def test_garbled_sizing_fails(column_edited, old, new, message):
@@ -131,14 +153,26 @@ def test_readout_row_drivers(root):
 
 
 def test_readout_replica_takes_the_read_port_sizes(root):
-    found = instances(render_readout(root / SIZING))
+    text = render_readout(root / SIZING)
+    found = instances(text)
+    group = read_sizing(root / SIZING)["group"]["read_input"]
+    series = group.get("series", 1)
     inputs = [name for name in found if name.startswith("XMRI_R")]
     selects = [name for name in found if name.startswith("XMRQ_R")]
-    assert len(inputs) == len(selects) == 16
-    assert all(found[name][:3] == ["iu", "iu", f"rr{name[6:].split('_')[0]}"] for name in inputs)
+    assert len(inputs) == 16 * series and len(selects) == 16
+    assert all(found[name][4:7] == ["sg13_lv_nmos", f"w={group['w']:g}u", f"l={group['l']:g}u"] for name in inputs)
     assert all(found[name][1:3] == ["vdd", "vss"] for name in selects)
-    assert all(found[name][4:7] == ["sg13_lv_nmos", "w=0.2u", "l=10u"] for name in inputs)
     assert all(found[name][4:7] == ["sg13_lv_nmos", "w=0.2u", "l=0.13u"] for name in selects)
+    for port in range(16):
+        ports = chain(text, f"XMRI_R{port}_1")
+        assert len(ports) == series
+        assert ports[0][:2] == ["iu", "iu"] and ports[-1][2] == f"rr{port}"
+        assert all(before[2] == after[0] for before, after in zip(ports, ports[1:]))
+
+
+def test_capacitor_group_takes_no_series_count(column_edited):
+    with pytest.raises(ParameterError, match="no series count"):
+        render_readout(column_edited("devices = { CINT = 4 }", "series  = 2\ndevices = { CINT = 4 }"))
 
 
 def test_readout_ddcc_once_and_integrator(root):

@@ -164,6 +164,7 @@ def test_garbled_sizing_file_fails(tmp_path, capsys):
     ("M1 = 4, M2 = 4,", "M1 = 4,", "without a size"),
     ("M9 = 6, M10 = 6", "M9 = 6, M10 = 0", "whole number|at least"),
     ("kind    = \"pmos\"\nw       = 4.5", "kind    = \"pfet\"\nw       = 4.5", "unknown device type"),
+    ("w       = 7.5", "series  = 2\nw       = 7.5", "no series gates"),
 ])
 def test_bad_sizing_fails(root, tmp_path, edited, capsys, old, new, match):
     path = edited(old, new)

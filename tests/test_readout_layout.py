@@ -119,6 +119,7 @@ def test_garbled_sizing_fails(ddcc, tmp_path, capsys):
 
 @pytest.mark.parametrize("old,new,message", [
     ("devices = { MDP = 1 }", "devices = { MDP = 2 }", "one finger"),
+    ("devices = { MDP = 1 }", "series  = 2\ndevices = { MDP = 1 }", "2 series gates"),
     ('''kind    = "nmos"
 w       = 0.3
 l       = 0.13
