@@ -125,3 +125,90 @@ def test_model_scales_with_sigma():
 def test_negative_sigma_fails():
     with pytest.raises(DotError):
         dot.ramp_errors(-0.01, 10, 1)
+
+
+# ---- other patterns against the ramp's own endpoint line -------------------------------
+
+NAMES = ["zeros", "checker_even", "single_row"]
+
+
+def ramp(step=0.025, start=0.4):
+    return {product: start + product * step for product in range(17)}
+
+
+def others(offsets, step=0.025, start=0.4):
+    """Samples of the named patterns, each off the line by its offset in steps."""
+    products = {"zeros": 0, "checker_even": 8, "single_row": 1}
+    return {name: (products[name], start + (products[name] + offsets.get(name, 0.0)) * step) for name in NAMES}
+
+
+def test_patterns_on_the_line_have_no_error():
+    errors = dot.pattern_errors(ramp(), others({}), NAMES)
+    assert errors == pytest.approx({name: 0.0 for name in NAMES}, abs=1e-9)
+    assert dot.pattern_error_lsb(errors) == pytest.approx(0, abs=1e-9)
+
+
+def test_signed_errors_in_ramp_steps():
+    errors = dot.pattern_errors(ramp(), others({"zeros": 0.43, "checker_even": -0.2}), NAMES)
+    assert errors["zeros"] == pytest.approx(0.43)
+    assert errors["checker_even"] == pytest.approx(-0.2)
+    assert dot.pattern_error_lsb(errors) == pytest.approx(0.43)
+
+
+def test_line_ignores_the_other_patterns_at_its_ends():
+    # the mean at d = 0 would move the line by half the zeros pattern's offset
+    samples = ramp()
+    errors = dot.pattern_errors(samples, others({"zeros": 0.3}), NAMES)
+    assert errors["zeros"] == pytest.approx(0.3)
+    assert errors["single_row"] == pytest.approx(0, abs=1e-9)
+
+
+def test_ramp_step_sets_the_unit():
+    samples = ramp(step=0.02)
+    errors = dot.pattern_errors(samples, others({"checker_even": 0.25}, step=0.02), NAMES)
+    assert errors["checker_even"] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("first,second", [(0.2, -0.45), (-0.45, 0.2)])
+def test_worst_pattern_in_both_orders(first, second):
+    errors = dot.pattern_errors(ramp(), others({"zeros": first, "checker_even": second}), NAMES)
+    assert dot.pattern_error_lsb(errors) == pytest.approx(0.45)
+
+
+def test_pattern_just_past_half_step():
+    errors = dot.pattern_errors(ramp(), others({"single_row": -0.501}), NAMES)
+    assert dot.pattern_error_lsb(errors) > 0.5
+
+
+@pytest.mark.parametrize("damage,message", [
+    ("missing_pattern", "no sample of the patterns"),
+    ("ramp_end", "no sample at dot product 16"),
+    ("ramp_nan", "not a finite number"),
+    ("pattern_nan", "not a finite number"),
+    ("product", "outside 0 to 16"),
+    ("falling", "not positive"),
+    ("no_names", "no pattern"),
+])
+def test_missing_or_garbled_pattern_fails(damage, message):
+    samples, found, names = ramp(), others({}), list(NAMES)
+    if damage == "missing_pattern":
+        del found["checker_even"]
+    elif damage == "ramp_end":
+        del samples[16]
+    elif damage == "ramp_nan":
+        samples[0] = math.nan
+    elif damage == "pattern_nan":
+        found["zeros"] = (0, math.nan)
+    elif damage == "product":
+        found["zeros"] = (17, 0.4)
+    elif damage == "falling":
+        samples = ramp(step=-0.025)
+    else:
+        names = []
+    with pytest.raises(DotError, match=message):
+        dot.pattern_errors(samples, found, names)
+
+
+def test_worst_of_no_error_fails():
+    with pytest.raises(DotError):
+        dot.pattern_error_lsb({})

@@ -29,13 +29,20 @@ def test_kit_set_drops_every_tolerance():
     assert ".option method=gear rshunt=1e15\n" in study.retolerance(DECK, study.SETS["kit"])
 
 
+def test_method_replaced_only_where_a_set_names_it():
+    deck = study.retolerance(DECK, study.SETS["trap"])
+    assert ".option method=trap rshunt=1e15\n" in deck
+    assert ".option reltol=1e-2 method=gear rshunt=1e15\n" in study.retolerance(DECK, study.SETS["reltol2"])
+
+
 def test_deck_without_tolerance_line_fails():
     with pytest.raises(SpiceError, match="no .option line"):
         study.retolerance("* title\n.option method=gear\n.end\n", {})
 
 
-def test_last_analysis_rows_are_read():
+def test_longest_analysis_rows_are_read():
     assert study.data_rows("No. of Data Rows : 12\n...\nNo. of Data Rows : 4321\n") == 4321
+    assert study.data_rows("No. of Data Rows : 4321\nNo. of Data Rows : 1\nNo. of Data Rows : 1\n") == 4321
 
 
 @pytest.mark.parametrize("log", ["", "No. of Data Rows : many\n"])

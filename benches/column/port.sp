@@ -3,6 +3,8 @@
 * Every cell is held in its state by a high word line and driven bitlines, so
 * that the operating point needs no initial condition. The replica's sixteen
 * ports have their input and column line joined and carry 16 IU together.
+* iu_applied_na is the unit current that the parameter iu applies, read from
+* iref, since a corner's iu is set after the deck's own.
 
 .param iu = 100n
 .option reltol=1e-5 abstol=1e-15 chgtol=1e-18
@@ -45,7 +47,9 @@ let iu_na = -1e9 * i(vunit)
 let off_in_pct = -100e9 * i(voffin) / iu_na
 let off_q_pct = -100e9 * i(voffq) / iu_na
 let vin_mv = 1e3 * v(vin)
+let iu_applied_na = 1e9 * @iref[dc] / 16
 print iu_na
+print iu_applied_na
 print off_in_pct
 print off_q_pct
 print vin_mv

@@ -61,6 +61,49 @@ def monotone(samples):
     return int(all(max(samples[product]) < min(samples[product + 1]) for product in range(ROWS)))
 
 
+# ---- other patterns against the ramp ---------------------------------------------------
+
+def pattern_errors(ramp, others, names):
+    """Signed distance of each named pattern's sample from the ramp's own
+    endpoint line, in the ramp's unit steps.
+
+    ramp maps dot product to the all-ones ramp's sample, and others maps a
+    pattern to its (dot product, sample); every name must be among them.
+    """
+    ends = []
+    for end in (0, ROWS):
+        if end not in ramp:
+            raise DotError(f"the ramp has no sample at dot product {end}")
+        value = float(ramp[end])
+        if not math.isfinite(value):
+            raise DotError(f"the ramp's sample at dot product {end} is not a finite number")
+        ends.append(value)
+    step = (ends[1] - ends[0]) / ROWS
+    if step <= 0:
+        raise DotError(f"the ramp's unit step is {step:g} V, not positive")
+    if not names:
+        raise DotError("no pattern to compare with the ramp")
+    missing = [name for name in names if name not in others]
+    if missing:
+        raise DotError(f"no sample of the patterns {missing}")
+    errors = {}
+    for name in names:
+        product, value = others[name]
+        if not isinstance(product, int) or not 0 <= product <= ROWS:
+            raise DotError(f"pattern {name}: dot product {product!r} lies outside 0 to {ROWS}")
+        if not math.isfinite(float(value)):
+            raise DotError(f"pattern {name}: the sample is not a finite number")
+        errors[name] = (float(value) - (ends[0] + product * step)) / step
+    return errors
+
+
+def pattern_error_lsb(errors):
+    """The largest distance among the patterns' signed errors."""
+    if not errors:
+        raise DotError("no pattern error")
+    return max(abs(value) for value in errors.values())
+
+
 # ---- mismatch model -----------------------------------------------------------------
 
 def ramp_errors(sigma, draws, seed):

@@ -37,7 +37,15 @@ VREF = 0.6
 IBIAS = 1e-6         # the DDCC's bias, the parameter ibias
 
 # all-ones pattern: sixteen lines rise together in the second integration
+RAMP_PATTERN = "ones"
 RAMP = [0, ROWS] + list(range(1, ROWS))
+
+# ---- charge check --------------------------------------------------------------------
+
+# operating points of the full-scale read with vrst moved over z's range; the
+# capacitance at z moves by 0.02 % over it, so one ac analysis at the middle serves
+CHARGE_POINTS = ("start", "middle", "end")
+CHARGE_HZ = 1e3      # well below the DDCC's poles, where imag(1 / v(z)) / 2 pi f is flat
 
 
 @dataclass(frozen=True)
@@ -80,6 +88,13 @@ class Schedule:
                 return after
         raise ValueError("no integration raises all sixteen lines together")
 
+    def full_scale(self):
+        """The first integration of the ones pattern with every input on, the operating point's state."""
+        for integration in self.integrations:
+            if integration.pattern == RAMP_PATTERN and all(integration.inputs):
+                return integration
+        raise ValueError("no integration of the ones pattern with every input on")
+
 
 def schedule(short=True):
     """The dot bench: every pattern written, the ramp on the ones pattern and
@@ -87,14 +102,14 @@ def schedule(short=True):
     set up by the operating point, as the mismatch bench runs it."""
     writes, integrations = [], []
     time = START
-    order = ["ones"] + [name for name in PATTERNS if name != "ones"] if short else ["ones"]
+    order = [RAMP_PATTERN] + [name for name in PATTERNS if name != RAMP_PATTERN] if short else [RAMP_PATTERN]
     for pattern in order:
         if short:
             # one slot after rst rises, so that the reset and the write do not start together
             time += SLOT
             writes.append((time, pattern))
             time += WRITE_STEPS * SLOT
-        vectors = [ramp_inputs(count) for count in RAMP] if pattern == "ones" else [ramp_inputs(ROWS)]
+        vectors = [ramp_inputs(count) for count in RAMP] if pattern == RAMP_PATTERN else [ramp_inputs(ROWS)]
         for inputs in vectors:
             integrations.append(Integration(time, pattern, inputs, product(pattern, inputs)))
             time += RESET + INTEGRATE
@@ -171,6 +186,11 @@ iib    0 ibsrc {{ibias}}
 vib    ibsrc ibias 0
 """
 
+CHARGE_SOURCE = """\
+* 1 A into z in the ac analyses of the charge check, none otherwise
+iz     0 z dc 0 ac 1
+"""
+
 DOT_ABOUT = """\
 * The operating point holds the ones pattern with every input on and rst
 * high. Each pattern is written through the word lines and the bitlines in
@@ -182,7 +202,10 @@ DOT_ABOUT = """\
 * as rst rises, 0.5 us before rst falls, and z is sampled 1 us later as rst
 * rises again. The deck closes with 4 us in the operating point's state, and
 * the current through vrst then and at the operating point gives the hold
-* error. betony.column.dot_check reads the samples."""
+* error. After the transient, operating points of the same state with vrst
+* moved over z's range of the full-scale read give the column current and,
+* through iz, the capacitance at z for the charge check. betony.column.dot_check
+* reads the samples."""
 
 DOT_SOLVER = """\
 * The abstol and chgtol of finding C2 stay and reltol is 1e-4. In the
@@ -220,8 +243,30 @@ let hold_error_pct = 100 * abs(i_hold - i_op) / abs(i_op)
 print energy_pj
 print energy_ibias_pj
 print hold_error_pct
+* charge check: z at the full-scale read's fall of rst and sample, and vrst
+* set below z's start, middle and end by the switch's drop at the operating point
+meas tran z_start find v(z) at={full_fall:g}n
+meas tran z_end find v(z) at={full_sample:g}n
+let z_drop = v(z)[0] - v(vrst)[0]
+let charge_vrst_start = z_start - z_drop
+let charge_vrst_middle = (z_start + z_end) / 2 - z_drop
+let charge_vrst_end = z_end - z_drop
+{set_points}
+{points}alter vrst dc = $vrst_middle
+ac lin 1 {hz:g} {hz:g}
+let charge_c = imag(1 / v(z)) / (2 * pi * {hz:g})
+print charge_c
 .endc
 .end
+"""
+
+CHARGE_POINT = """\
+alter vrst dc = $vrst_{point}
+op
+let charge_z_{point} = v(z)
+let charge_i_{point} = i(vrst)
+print charge_z_{point}
+print charge_i_{point}
 """
 
 DOTMC_TAIL = """
@@ -256,14 +301,18 @@ def head(name, title, about, solver, options):
 
 def dot_deck():
     plan = schedule(short=True)
-    full = next(integration for integration in plan.integrations if integration.product == ROWS)
+    full = plan.full_scale()
+    # the plot changes with each analysis, so the levels of vrst are carried in variables
+    set_points = "\n".join(f'set vrst_{point} = "$&charge_vrst_{point}"' for point in CHARGE_POINTS)
     tail = DOT_TAIL.format(
         stop=plan.stop, step=MAX_STEP,
         lines=" ".join(f"v(xdut.line{row})" for row in range(ROWS)),
         bits=" + ".join(f"v(bit{row}) * i(vbit{row})" for row in range(ROWS)),
-        full_start=full.start, full_stop=full.sample)
-    return (head("dot", "short dot-product bench on cim_readout", DOT_ABOUT, DOT_SOLVER, OPTIONS) + "\n"
-            + body(plan) + tail)
+        full_start=full.start, full_stop=full.sample, full_fall=full.fall, full_sample=full.sample,
+        set_points=set_points, points="".join(CHARGE_POINT.format(point=point) for point in CHARGE_POINTS),
+        hz=CHARGE_HZ)
+    return (head("dot", "short dot-product bench on cim_readout", DOT_ABOUT, DOT_SOLVER, OPTIONS)
+            + CHARGE_SOURCE + "\n" + body(plan) + tail)
 
 
 def dotmc_deck():

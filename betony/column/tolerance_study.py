@@ -21,8 +21,11 @@ from betony import spice
 from betony.spice import SpiceError, subckts
 
 TOLERANCES = ("reltol", "abstol", "chgtol")
+METHOD = "method"
 
-# Only the three tolerances change; Gear integration and the rshunt of a deck stay.
+# The three tolerances change in every set, the integration method only where
+# a set names it; otherwise Gear integration and the rshunt of a deck stay.
+# reltol2 and trap are the loose sets of the charge check's drift runs.
 SETS = {
     "c2":       {"reltol": "1e-5", "abstol": "1e-15", "chgtol": "1e-18"},
     "chgtol16": {"reltol": "1e-5", "abstol": "1e-15", "chgtol": "1e-16"},
@@ -30,6 +33,8 @@ SETS = {
     "reltol4":  {"reltol": "1e-4", "abstol": "1e-15", "chgtol": "1e-18"},
     "reltol":   {"reltol": "1e-5"},
     "kit":      {},
+    "reltol2":  {"reltol": "1e-2"},
+    "trap":     {"method": "trap"},
 }
 REFERENCE = "c2"
 
@@ -48,14 +53,16 @@ class Run:
 
 
 def retolerance(deck, tolerances):
-    """The deck with the tolerances of its .option line replaced by tolerances."""
+    """The deck with the tolerances of its .option line replaced by tolerances,
+    and its method too where tolerances names one."""
     lines = deck.splitlines(keepends=True)
     for index, line in enumerate(lines):
         words = line.split()
         if words and words[0].lower() in (".option", ".options") and \
                 any(word.split("=")[0].lower() == "reltol" for word in words[1:]):
-            kept = [word for word in words[1:] if word.split("=")[0].lower() not in TOLERANCES]
-            given = [f"{name}={tolerances[name]}" for name in TOLERANCES if name in tolerances]
+            replaced = TOLERANCES + ((METHOD,) if METHOD in tolerances else ())
+            kept = [word for word in words[1:] if word.split("=")[0].lower() not in replaced]
+            given = [f"{name}={tolerances[name]}" for name in replaced if name in tolerances]
             lines[index] = " ".join([words[0]] + given + kept) + "\n"
             return "".join(lines)
     raise SpiceError("no .option line with reltol in the deck")
@@ -78,11 +85,12 @@ def substitute(cells, donor):
 
 
 def data_rows(log):
-    """The time points of the last analysis in an ngspice log."""
+    """The time points of the longest analysis in an ngspice log, the transient
+    even where operating points follow it."""
     found = DATA_ROWS.findall(log)
     if not found:
         raise SpiceError("no 'No. of Data Rows' line in the ngspice log")
-    return int(found[-1])
+    return max(int(rows) for rows in found)
 
 
 def cases(root):
