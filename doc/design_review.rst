@@ -582,14 +582,15 @@ design note gives the runs in full.
      - None to the row, which stays as the architecture asks. The dot rows
        are the guard: dot_error and monotone fail at the default tolerances.
      - The loose-tolerance run of the column design note, Section 8.6.
-     - Open, listed as ``miss:column:hold_drift_check``. A figure that
-       compares the integrated charge of one integration with a DC current
-       times the integration time would show the drift directly, and it is
-       not written. The tolerance study at 1d58420 did not reproduce the
-       9.6 LSB run (0.0432 LSB at the kit's defaults), and with trapezoidal
-       integration at the kit's defaults the hold figure read 8.5 % at tt
-       (column design note, Section 8.6). After extraction ``hold_error``
-       reads 1.0e-3 % at tt at 20d4e45 (Section 8.9).
+     - Closed with a record of three runs. ``dot.charge_error_pct`` compares
+       the full-scale read's charge on z with the DC column current of the
+       same state, and the own row ``charge_error`` holds it to 1 % at
+       every corner. It reads 0.405 % at tt on the extracted read-out on the
+       tree of cf5e254, and 0.407 %, 0.407 % and 0.392 % with the kit's
+       tolerances, with reltol 1e-2 and with trapezoidal integration, while
+       the dot error stayed within 0.002 LSB. None of the three runs
+       drifted, so the 9.6 LSB trial stays unreproduced (column design
+       note, Section 8.6.1).
 
 -----------------------------------------------------------------------
 6 Review of the remaining steps at limits, errors and mode changes
