@@ -29,7 +29,7 @@ The two commands below do all the set-up.
 | `make` | installs the Python packages of `requirements.txt` (once, behind the stamp `build/.requirements`), builds every primitive layout, the DDCC schematic and the DDCC layout into `build/`, compiles the DDCC's Verilog-A model into `build/osdi/ddcc.osdi`, writes its LEF abstract into `build/lef/ddcc.lef`, and runs the ring check on every built layout |
 | `make test` | does the same set-up, runs the own tests (pytest), the ring check and the own LU.b and wide-metal measurements on every built layout, the noise model of equations (3) and (5) against the schematic's .noise (`make check-noise`), and then `signoff run` on each configuration |
 
-`make` leaves the sign-off runs to `make test`, because a planted fault of `signoff/ddcc.toml` builds its patched copy with `make`. CI calls `bash .ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`. The own measurements fail `make test` when a layout breaks LU.b or a wide-metal spacing rule, and when the committed report `doc/layout_rules.md` differs from the layouts just built, which `make layout-rules` writes again. Outside CI, `make rules-compare` runs the kit's DRC deck on the rule cases of `tests/cases/rules/` and records what it reports in `tests/fixtures/rules/kit_deck.toml`, `make characterise` prints the DDCC operating point and noise tables of the design note, `make table1` runs the width sweeps of the noise study (`doc/noise_study.md`) beside the reference paper's Table 1, `make crossings` measures the primitive, DDCC and column rows between the sign-off corners (the crossings of architecture Section 2) on the extracted netlists, `make extraction` (also run by `make characterise`) installs klayout-pex from `requirements-kpex.txt` into its own virtual environment under `build/kpex` with the machine's Python 3.12 or later, extracts ddcc, cim_column and cim_readout with it and compares every port net's capacitance with the sign-off extraction, writing `tests/fixtures/extraction/CELL.toml` (extraction note, `doc/extraction.md`), `make model-fit` refits the DDCC model cards `models/ddcc_CORNER.inc` from the model bench at the five sign-off corners on the extracted netlist and keeps the bench's vectors in `tests/fixtures/model/CORNER`, `make column-hand` prints the read-port hand figures of the column design note (`doc/column_design.md`), `make rw-deck` writes the generated decks `benches/column/rw.sp`, `benches/column/margins.sp`, `benches/column/dot.sp` and `benches/column/dotmc.sp` again, which a test compares with their generators, `python3 -m betony.column.tolerance_study` runs the folders of a `signoff sim` run again at looser solver tolerances and tabulates time points, CPU seconds and figures (column design note, Section 5), and `make grid` rewrites the primitive cases, their benches and `signoff/primitives.toml` from `betony/primitives/grid.py`.
+`make` leaves the sign-off runs to `make test`, because a planted fault of `signoff/ddcc.toml` builds its patched copy with `make`. CI calls `bash .ci/run`, which installs the Python packages, runs `make test` and prints `signoff/pending`. The own measurements fail `make test` when a layout breaks LU.b or a wide-metal spacing rule, and when the committed report `doc/layout_rules.md` differs from the layouts just built, which `make layout-rules` writes again. Outside CI, `make rules-compare` runs the kit's DRC deck on the rule cases of `tests/cases/rules/` and records what it reports in `tests/fixtures/rules/kit_deck.toml`, `make characterise` prints the DDCC operating point and noise tables of the design note, `make table1` runs the width sweeps of the noise study (`doc/noise_study.md`) beside the reference paper's Table 1, `make crossings` measures the primitive, DDCC and column rows between the sign-off corners (the crossings of architecture Section 2) on the extracted netlists, `make extraction` (also run by `make characterise`) installs klayout-pex from `requirements-kpex.txt` into its own virtual environment under `build/kpex` with the machine's Python 3.12 or later, extracts ddcc, cim_column and cim_readout with it and compares every port net's capacitance with the sign-off extraction, writing `tests/fixtures/extraction/CELL.toml` (extraction note, `doc/extraction.md`), `make model-fit` refits the DDCC model cards `models/ddcc_CORNER.inc` from the model bench at the five sign-off corners on the extracted netlist and keeps the bench's vectors in `tests/fixtures/model/CORNER`, `make column-hand` prints the read-port hand figures of the column design note (`doc/column_design.md`), and `python3 -m betony.column.hand design/column.toml --size 16x0.2/0.5 --corners signoff/column_crossings.toml` those of another input device (N series gates of W/L um) at the crossing conditions, `make rw-deck` writes the generated decks `benches/column/rw.sp`, `benches/column/margins.sp`, `benches/column/dot.sp` and `benches/column/dotmc.sp` again, which a test compares with their generators, `python3 -m betony.column.tolerance_study` runs the folders of a `signoff sim` run again at looser solver tolerances and tabulates time points, CPU seconds and figures (column design note, Section 5), and `make grid` rewrites the primitive cases, their benches and `signoff/primitives.toml` from `betony/primitives/grid.py`.
 
 ## 3 Sign-off
 

@@ -23,7 +23,7 @@ given in the following table.
 | MP1, MP2 | latch pull-ups | sg13_lv_pmos | 0.15/0.13 | qb, q |
 | MA1, MA2 | access, bl to q and blb to qb | sg13_lv_nmos | 0.15/0.13 | wl |
 | MRQ | read select, source at vss | sg13_lv_nmos | 0.2/0.13 | q |
-| MRI | read input, drain at cl | sg13_lv_nmos | 0.2/10 | in |
+| MRI | read input, drain at cl | sg13_lv_nmos | 16 x 0.2/0.5 in series | in |
 
 The ports of the two cells are given in the following table.
 
@@ -32,8 +32,10 @@ The ports of the two cells are given in the following table.
 | bitcell | wl bl blb in cl vdd vss |
 | cim_column | wl[0] to wl[15], bl, blb, in[0] to in[15], cl, vdd, vss |
 
-Each row has its own word line, so that every row can be written on its own
-(review finding C3). The input device sits at the top of the read port, with
+MRI is a chain of sixteen gates in series on the input line (Section 6.2),
+rendered as XMRI_1s1 to XMRI_1s16 from cl, with inner nets xmri_1s1 to
+xmri_1s15. Each row has its own word line, so that every row can be written
+on its own (review finding C3). The input device sits at the top of the read port, with
 its drain on cl. A replica port with its input joined to cl is then a
 diode whose gate voltage includes the drop across MRQ, and that drop is the
 same in the column's ports, which carry the same current.
@@ -86,6 +88,31 @@ Its gate costs charge on VIN. Sixteen lines rising together take about
 decoupling capacitor at once. The replica restores it with a time constant of
 about 1 pF / (1.6 uA x 10.3 /V) = 61 ns, within the 0.5 us reset.
 
+The single gate leaked 3.4 % of IU at mos_ff and 125 C, and a chain of
+sixteen gates of 0.2/0.5 um in series replaced it (Sections 6.1 and 6.2).
+Its hand figures are given in the following table (`python3 -m
+betony.column.hand design/column.toml --corners signoff/column.limits.toml
+--corners signoff/column_crossings.toml --size 16x0.2/0.5` at 66b0870). VTH
+is that of the gate at the source end, and the charge is 16 Cgg VIN.
+
+| Corner | VGS at IU (mV) | VTH (mV) | Overdrive (mV) | gm/ID (1/V) | ID at VGS = 0 (% of IU) | Cgg (fF) | 16 Cgg VIN (fC) | Sigma (%) | Dot error (LSB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 437.6 | 264.4 | 173.2 | 10.97 | 0.0016 | 12.6 | 87.9 | 3.44 | 0.206 |
+| ss_hot | 476.4 | 267.0 | 209.4 | 8.61 | 0.0145 | 11.8 | 89.9 | 2.73 | 0.163 |
+| ff_cold | 387.4 | 231.5 | 155.9 | 12.90 | 0.0005 | 13.6 | 84.2 | 4.03 | 0.241 |
+| sf | 478.1 | 302.9 | 175.2 | 10.90 | 0.0004 | 12.4 | 95.0 | 3.42 | 0.205 |
+| fs | 398.3 | 227.0 | 171.3 | 11.05 | 0.0054 | 12.7 | 81.0 | 3.47 | 0.207 |
+
+The chain holds the overdrive at every corner (155.9 mV at ff_cold is the
+least) and draws about the single gate's charge from VIN. The sigma of the
+chain by hand takes every term of one gate down by the square root of the
+number of gates. The port bench read 3.63 % over 40 samples at tt against
+3.44 % by hand, but the same model gave 2.83 % for twenty gates of 0.5 um
+where the bench read 4.00 %, and 4.24 % for twenty gates of 0.3 um where it
+read 5.38 % (Section 6.2). For chains of short gates the model reads up to
+29 % low, beyond the scatter of a 40-sample sigma (about 11 %), so the bench
+and not the hand figure decides port_sigma for them.
+
 ### 2.1 Budget of the dot error over mismatch
 
 The locked row dot_error_mc allows 0.5 LSB of mean plus 3 sigma over 40
@@ -95,8 +122,8 @@ DDCC's nonlinearity) and for the scatter of a 40-sample estimate, which is
 about 0.02 LSB at these sigmas. Mismatch of the unit currents may therefore
 take 0.3 LSB, and by the model of Section 2 that is a sigma of 5.0 % (0.299 LSB
 over 4000 draws). The own row port_sigma holds the simulated sigma to 5 %.
-The design's 3.49 % by hand gives 0.209 LSB, a margin of 0.29 LSB to the
-limit, or 0.09 LSB after the reserve.
+The single gate's 3.49 % by hand gave 0.209 LSB, a margin of 0.29 LSB to the
+limit, or 0.09 LSB after the reserve. The chain's 3.44 % gives 0.206 LSB.
 
 The review estimated 0.42 LSB at 0.15/4 um and 0.30 LSB at 0.15/6 um, and
 this model gives 0.427 and 0.320 LSB at those sizes.
@@ -406,6 +433,122 @@ the configuration fails a row under its own name, each row that misses
 there stands in signoff/pending as column_crossings:spec:ROW with its
 figure, so that `make crossings` ends with only listed rows open.
 
+### 6.1 Off current of the read port by hand
+
+At mos_ff and 125 C a port whose input line is at 0 V holds its input device
+in weak inversion, where the drain current is
+
+    ID = I0 (W/L) exp((VGS - VT + eta VDS) / (n UT)) (1 - exp(-VDS / UT))
+
+so the port leaks Ioff = I0 (W/L) exp((eta VDS - VT) / (n UT)). The replica
+sets VIN so that the same device carries IU. If IU were in weak inversion too,
+Ioff/IU would be exp(-VIN / (n UT)) whatever the device's size, 0.57 % with
+the VIN of 252.1 mV and the n UT of 48.8 mV that a single 0.2/10 um device
+reads there. The device carries IU in moderate inversion, at a gm/ID of
+8.0 /V against the 20.5 /V of 1/(n UT), where its current falls short of the
+exponential by a factor of 6.2, and the ratio reads 3.52 %. The ratio is
+therefore better written as
+
+    Ioff / IU = I0 (W/L) exp((eta VDS - VT) / (n UT)) / IU
+
+whose terms are the levers. The figures of the device alone at mos_ff and
+125 C are given in the following table (`python3 -m betony.column.hand
+design/column.toml --corners signoff/column_crossings.toml --corner ff_hot
+--size ...` at 66b0870, one size for each --size, N series gates of W/L um).
+The charge column is what sixteen rising lines draw from VIN, 16 Cgg VIN.
+
+| Input device | VIN at IU (mV) | VTH (mV) | gm/ID (1/V) | Ioff, VDS = 0.6 V (% of IU) | Ioff, VDS = 0.05 V (% of IU) | n UT at VGS = 0 (mV) | Cgg (fF) | 16 Cgg VIN (fC) | Sigma by hand (%) |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 x 0.2/10, today's | 252.1 | 30.0 | 8.01 | 3.518 | 2.318 | 48.8 | 15.4 | 62.0 | 3.00 |
+| 1 x 0.2/20 | 345.0 | 21.7 | 6.00 | 2.045 | 1.367 | 49.9 | 33.3 | 183.5 | 2.33 |
+| 1 x 0.2/40 | 474.1 | 14.3 | 4.37 | 1.169 | 0.788 | 51.1 | 70.4 | 534.1 | 2.10 |
+| 1 x 0.15/10 | 269.7 | 6.4 | 7.13 | 3.897 | 2.616 | 51.5 | 12.1 | 52.4 | 3.53 |
+| 1 x 0.3/10 | 226.3 | 54.6 | 9.35 | 3.463 | 2.206 | 46.7 | 21.4 | 77.4 | 2.51 |
+| 2 x 0.2/5 | 262.1 | 39.9 | 8.06 | 2.760 | 1.892 | 47.2 | 17.2 | 72.3 | 2.66 |
+| 4 x 0.2/2.5 | 275.4 | 52.7 | 8.09 | 2.051 | 1.450 | 45.9 | 17.8 | 78.4 | 2.47 |
+| 10 x 0.2/1 | 303.1 | 78.8 | 8.10 | 1.137 | 0.828 | 44.3 | 17.3 | 84.1 | 2.35 |
+| 20 x 0.2/0.5 | 341.2 | 114.5 | 8.08 | 0.512 | 0.377 | 43.6 | 16.1 | 87.8 | 2.30 |
+| 16 x 0.2/0.5 | 314.5 | 114.5 | 8.81 | 0.642 | 0.471 | 43.6 | 12.3 | 62.1 | 2.79 |
+| 20 x 0.2/0.3 | 333.1 | 161.0 | 9.71 | 0.312 | 0.229 | 43.9 | 7.8 | 41.5 | 3.51 |
+
+IU. Ioff does not depend on IU, so the ratio falls as 1/IU. The 0.2/10 um
+device would reach 1 % at 352 nA, and sixteen units would then need 5.6 uA
+at X against the DDCC's range of 2 uA, and a cint 3.5 times larger (14.3 pF,
+about 9,500 um2 of MIM) to keep the unit step. IU is held at 100 nA by the
+architecture, Section 6.3, and 16 x 1.2 x IU must stay inside 2 uA at the
+bias-tolerance crossing, so this lever is out of reach in this read-out and
+no attempt draws it.
+
+Length and width. At a fixed IU the ratio falls with W/L, but the kit's
+threshold falls with the length too (30.0 mV at 10 um, 14.3 mV at 40 um), so
+doubling the length saves 42 % and not half. A 0.2/40 um device still reads
+1.17 %, with 4.6 times the gate and 8.6 times the charge on VIN. The width is
+no lever, because the narrow device's threshold is lower (3.90 % at 0.15 um,
+3.46 % at 0.3 um).
+
+Drain-induced barrier lowering. Ioff falls from 3.52 % at VDS = 0.6 V to
+2.32 % at 0.05 V. The factor 1 - exp(-VDS / UT) accounts for 1.30 of that
+ratio of 1.52, and the rest, 1.17, gives eta = n UT ln(1.17) / 0.55 V =
+14 mV/V. The column line sits at vref, and DIBL adds 17 % to the leakage of a
+10 um gate, so it is no lever either.
+
+Series gates. The kit's threshold rises as the gate shortens, from 30.0 mV
+at 10 um to 114.5 mV at 0.5 um at this condition. A chain of short gates in
+series on one input, with plain diffusion between them, carries IU as one
+gate of their whole length does in strong inversion, but leaks as the short
+gate does. At the same 10 um of gate, the ratio falls from 3.52 % for one gate
+to 0.51 % for twenty gates of 0.5 um. The chain's width term of the mismatch
+falls by the square root of the number of gates, because every gate's width
+is drawn on its own, and the threshold term stays that of the whole area.
+
+Each lever costs one of four figures, given in the following list.
+
+- Gate charge. The rising lines draw 16 Cgg VIN from VIN, and vin_error read
+  0.90 mV of its 1 mV after extraction at ss_hot (Section 8.9). A chain
+  raises VIN by its higher threshold, so twenty gates of 0.5 um draw 124 fC
+  at ss_hot against 89 fC today, and need a shorter gate for the same charge.
+- Mismatch. port_sigma holds the unit-current sigma to 5 % and dot_error_mc
+  the ramp's error to 0.5 LSB (Section 2.1). Shorter gates at a fixed number
+  raise gm/ID and the threshold term.
+- Range. 16 IU must stay inside the DDCC's 2 uA, which fixes IU.
+- Area. The chain is n L + (n - 1) 0.18 um long along the row, and the read
+  port takes two thirds of the bitcell's width (Section 7.1).
+
+### 6.2 Three attempts on the off current
+
+Each attempt changed the read port's input device in design/column.toml and
+nothing else, with its hand figure first (Section 6.1). Each was built with
+`make column` and run with `signoff run signoff/column.toml` and `signoff run
+signoff/column_crossings.toml --only spec` (the column's part of `make
+crossings`) in a worktree of its own commit. The figures are given in the
+following table. The off current is the worst of the crossing row at
+mos_ff and 125 C (1.2 V and 1.08 V), vin_error the worst of the five
+corners (ss_hot each time), and the energy that of the full-scale read at
+tt. The first row is the single gate of Section 8.9.
+
+| Attempt | Commit | Input device | Off current by hand (% of IU) | Off current, extracted (% of IU) | vin_error (mV) | port_sigma, 40 samples | dot_error_mc (LSB) | cim_column (um2) | cim_readout (um2) | Energy a read (pJ) | Sign-off |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| before | 20d4e45 | 1 x 0.2/10 | 3.52 | 3.373 | 0.902 | 0.0304 | 0.194 | 477.05 | 14,364.6 | 26.71 (schematic) | PASS |
+| 1 | 1ab90e0 | 20 x 0.2/0.5 | 0.51 | 0.507 | 1.405 | 0.0400 | 0.187 | 581.9 | 14,364.6 | 26.67 | FAIL, vin_error |
+| 2 | 85ceaf6 | 16 x 0.2/0.5 | 0.64 | 0.634 | 0.585 | 0.0363 | 0.225 | 500.5 | 14,364.6 | 26.69 | PASS |
+| 3 | d9a8c91 | 20 x 0.2/0.3 | 0.31 | 0.308 | 0.421 | 0.0538 | 0.258 | 462.3 | 14,364.6 | 26.77 | FAIL, port_sigma |
+
+The first attempt kept the gate area of the single gate. Its higher
+threshold raised VIN by 122 mV at ss_hot, and the charge drawn from VIN rose
+by 39 % by hand (124 fC against 89 fC), so that vin_error read 1.41 mV
+against 1 mV. The second kept the single gate's charge with sixteen gates,
+and vin_error fell to 0.59 mV, below the single gate's 0.90 mV, because the
+chain's higher gm/ID at ss_hot (8.6 /V against 7.8 /V) speeds the replica's
+recovery. The third halved the charge again with shorter gates, and its
+sigma of 5.38 % missed port_sigma, against 4.24 % by hand (Section 2). The
+read-out's outline is set by its capacitors and the DDCC, so it did not
+change, and the energy, almost all the DDCC's quiescent current, moved by
+less than 0.3 %.
+
+The second attempt meets every binding row and every own row of the
+sign-off, and replaced the single gate at c8c0a0c. Its off current at
+mos_ff and 125 C reads 0.634 % against 1 %, so the crossing row binds now.
+
 ## 7 Layout
 
 betony/column/layout.py draws both cells from design/column.toml with
@@ -428,7 +571,10 @@ poly pads in the gap between the PMOS strips, the right gates one pad and
 one poly space above the left ones, so that the two cross-coupling lines
 pass each other. The read port lies left of the latch on one horizontal
 strip (cl contact, input gate, shared diffusion rp, select gate, vss
-contact), with its 10 um input gate along the row. Where a strip narrows
+contact), with its input device along the row. The sixteen 0.5 um gates of
+MRI stand 0.18 um apart on the strip and join on a poly bar below it at the
+input pad's height, and the last of them lies 0.265 um from the select gate,
+so that the bar and the gates clear the select gate's pad. Where a strip narrows
 from the 0.3 um of a contact to a device of 0.15 um or 0.2 um, the step lies
 0.07 um from the gate, the poly-to-diffusion spacing, and the contact
 0.14 um from it.
@@ -444,9 +590,9 @@ from their bit arrays) for scale.
 
 | Cell | Width (um) | Height (um) | Area (um2) |
 |---|---|---|---|
-| bitcell_core, the cell stacked in the column | 15.955 | 1.55 | 24.73 |
+| bitcell_core, the cell stacked in the column | 16.74 | 1.55 | 25.95 |
 | latch part of it, from the left vss line to the word-line pin | 5.10 | 1.55 | 7.91 |
-| bitcell as signed off, with one tie row (bounding box) | 15.955 | 3.03 | 48.34 |
+| bitcell as signed off, with one tie row (bounding box) | 16.74 | 3.03 | 50.72 |
 | kit cell, single-port macro, pitch | 2.81 | 1.07 | 3.01 |
 | kit cell, dual-port macro, pitch | 4.42 | 1.23 | 5.44 |
 
@@ -454,7 +600,7 @@ The latch takes 2.6 times the kit's single-port cell. The kit's cell is drawn
 under its SRAM rules (contact enclosures relaxed inside the SRAM marker) with
 shared supply lines, while ours keeps the logic rules and two Metal2 lines
 for each supply. Two thirds of the bitcell is the read port, whose input
-device is 10 um long for the unit-current match of Section 2.
+device spans 10.7 um for the unit-current match of Section 2.
 
 ### 7.2 Column
 
@@ -464,8 +610,8 @@ so that rows 0 and 1 share their supply contacts, rows 1 and 2 their bitline
 contacts, and rows 2 and 3 their supply contacts again. A tie row holds a
 substrate tie on each side of the N-well and a well tie inside it, joined to
 the supply lines by Via1, and a Metal3 strap joins the two vss lines, which
-otherwise meet only through the substrate. The column is 15.955 um by
-29.90 um (477.05 um2), of which the five tie rows take 5.10 um of height.
+otherwise meet only through the substrate. The column is 16.74 um by
+29.90 um (500.53 um2), of which the five tie rows take 5.10 um of height.
 
 The farthest N+ diffusion from a substrate tie is the shared vss contact in
 the middle of a group, two cell heights and the tie row's clearance of
@@ -525,7 +671,7 @@ table.
 | row driver, pass | MDP0 to MDP15 | 0.3/0.13 | VIN (the iu pin) to the row's line, gate the input bit |
 | row driver, pull-down | MDG0 to MDG15 | 0.3/0.13 | line to vss, gate the inverted bit |
 | bit inverter | MBN0 to MBN15, MBP0 to MBP15 | 0.3/0.13 each | from vdd, one per row |
-| replica | MRI_R0 to MRI_R15, MRQ_R0 to MRQ_R15 | 0.2/10 and 0.2/0.13, the bitcell's read port | input device diode-connected on VIN, select gate at vdd |
+| replica | MRI_R0 to MRI_R15, MRQ_R0 to MRQ_R15 | 16 x 0.2/0.5 in series and 0.2/0.13, the bitcell's read port | input device diode-connected on VIN, select gate at vdd |
 | VIN capacitor | CVIN, one cap_cmim | 26/26 | VIN to vss, 1.02 pF at cap_typ |
 | DDCC | the ddcc cell (cells/ddcc.spice) | | y1 = y2 = y3 = vref, x on cl, z out |
 | integrator | CINT, four cap_cmim | 26/26 each | z to vss, 4.07 pF at cap_typ |
@@ -568,7 +714,13 @@ betony/column/dot.py (which fails on an LSB of zero or below), vin_error_mv
 line_error_mv (the lines against VIN at the fall of rst after all sixteen
 rose). It also prints spread_lsb, the largest spread among the samples of
 equal dot product in LSB, because the mean at each end of the line halves
-the distance of a pattern that reads apart from the others. The deck prints energy_pj, the energy drawn from vdd, from the
+the distance of a pattern that reads apart from the others. pattern_error_lsb
+is the worst distance of any pattern other than the all-ones ramp from the
+line through the ramp's own samples at d = 0 and d = 16, in the ramp's unit
+step, and each such pattern's signed distance is printed beside it (for
+example zeros_lsb, all-zero weights with every input on). charge_error_pct
+compares the full-scale read's charge with the DC column current
+(Section 8.6.1). The deck prints energy_pj, the energy drawn from vdd, from the
 replica current into iu and from the sixteen input-bit drivers over the
 reset and integration of the all-ones read at d = 16, energy_ibias_pj, that
 of the DDCC's bias current, and hold_error_pct, the current through the
@@ -672,6 +824,54 @@ kept. With trapezoidal integration at the kit's defaults the deck read
 error_lsb = 0.0436 LSB, line_error = 0.33 mV and hold_error = 8.5 % at tt,
 so the hold row does see the drift of that integration method.
 
+### 8.6.1 Charge of the full-scale read
+
+dot.charge_error_pct compares the charge of the full-scale read (the ones
+pattern with every input on, the operating point's state) on z with the DC
+column current of the same state. The transient's charge is the capacitance
+at z times the rise of z over the 1 us of integration. After the transient
+the deck sets vrst below z's start, middle and end by the switch's drop at
+the operating point and takes an operating point at each, which gives the
+column current at three levels of z. The current, linear between them, is
+integrated over the transient's own z(t). One ac analysis at 1 kHz with 1 A
+into z and rst high gives the capacitance at z as imag(1/v(z)) / (2 pi f),
+flat to 1e-7 from 100 Hz to 10 kHz, and cint with the wiring and junctions
+of the extracted netlist. The figure is the difference of the two charges
+in percent of the DC one, and the own row charge_error holds it to 1 % at
+every corner, since one part in 100 of the full-scale charge is 0.16 LSB.
+
+On the tree of cf5e254 (`signoff sim signoff/column.toml dot --corner tt`)
+the extracted read-out read 0.405 % at tt (1.59972 pC on z against
+1.60623 pC, with 4.333 pF at z), and 0.047 % on the schematic. The extracted
+figure is larger because the fall of rst couples a dip of up to 4.9 mV onto
+VIN through the wiring of iu beside the rst rail (Section 8.9), and the
+column current is lower while VIN recovers during the integration.
+vin_error samples VIN just before that edge and does not see the dip, which
+this row holds.
+
+By hand, the two end points of the operating points give an output
+resistance at z of 1.598 MOhm and a time constant of 6.93 us with 4.333 pF.
+1.723 uA times 6.93 us times (1 - exp(-1/6.93)) is 1.6044 pC against the
+script's 1.6062 pC, which takes the curvature of the middle point as well.
+
+The dot deck at tt was run again under three loose solver sets with
+betony.column.tolerance_study (sets kit, reltol2 and trap, on the tree of
+cf5e254, extracted), as given in the following table.
+
+| Set | Time points | charge_error_pct | error_lsb | hold_error_pct |
+|---|---|---|---|---|
+| deck (reltol 1e-4, abstol and chgtol of finding C2) | 16,444 | 0.405 | 0.0399 | 4.1e-5 |
+| kit's reltol, abstol and chgtol | 2,239 | 0.407 | 0.0390 | 4.1e-5 |
+| reltol 1e-2 | 1,960 | 0.407 | 0.0380 | 4.2e-5 |
+| kit's tolerances, trapezoidal integration | 2,087 | 0.392 | 0.0396 | 2.69 |
+
+None of the three sets made the transient drift. The dot error stayed
+within 0.002 LSB of the deck's, and only the hold figure moved, under
+trapezoidal integration. The deck's maximum step of 50 ns keeps even the
+loose sets accurate on this read-out. The 9.6 LSB trial of finding C2
+therefore stays unreproduced, and the charge check stands with this record
+of three runs in place of a drift it caught.
+
 ### 8.7 Crossings
 
 The crossings of architecture Section 2 were run on the read-out with its
@@ -722,20 +922,20 @@ with klayout.db, and `make column` writes build/gds/cim_readout.gds. The
 column is drawn by the same code as cim_column, and the DDCC's cell is read
 from build/gds/ddcc.gds and placed as drawn, with its guard rings. The parts
 lie as given in the following table, with x running from the row drivers
-towards the DDCC and y from the bottom edge (commit 20d4e45).
+towards the DDCC and y from the bottom edge (commit c8c0a0c).
 
 | Part | Lower left (um) | Size (um) | Drawing |
 |---|---|---|---|
 | row drivers | 0, 0 | 4.735 by 29.90 | one driver beside each row at the bitcell's pitch, tie rows beside the column's |
-| cim_column | 4.735, 0 | 15.955 by 29.90 | Section 7.2 |
-| replica | 22.69, 0 | 12.76 by 29.90 | sixteen read ports stacked as the column's rows |
-| reset switch | 39.13, 4.00 | 18.97 by 8.51 | MTN and MSN in a substrate ring, MTP and MSP in a well ring beside it |
+| cim_column | 4.735, 0 | 16.74 by 29.90 | Section 7.2 |
+| replica | 23.475, 0 | 13.545 by 29.90 | sixteen read ports stacked as the column's rows |
+| reset switch | 40.695, 4.00 | 18.97 by 8.51 | MTN and MSN in a substrate ring, MTP and MSP in a well ring beside it |
 | VIN capacitor | 0, 21.25 | 27.2 by 27.2 | one cap_cmim unit over the drivers and the column |
 | cint | 32.2, 0 | 53.8 by 53.8 | four units in two rows over the replica and the reset switch |
 | DDCC | 91.0, 2.84 | 176.0 by 43.68 | the ddcc cell |
 
 The read-out is 267.0 um by 53.8 um, 14,364.6 um2 in `signoff run
-signoff/column.toml`, against 477.05 um2 for cim_column and 7,687.7 um2 for
+signoff/column.toml`, against 500.53 um2 for cim_column and 7,687.7 um2 for
 the DDCC. The capacitors lie over the periphery, so the part of the
 outline beside the DDCC is set by the two capacitors side by side, 86.0 um
 wide with their gap.
