@@ -141,7 +141,7 @@ def case_schematics(root):
 
 # ---- ideal stand-in for the DDCC ------------------------------------------------
 
-def stand_in(isup=10e-6, error="0", rnoise=1.0, rx=1e3, alpha=1.0, ioff=0.0, rz=1e12, q=None):
+def stand_in(isup=10e-6, error="0", rnoise=1.0, rx=1e3, alpha=1.0, ioff=0.0, rz=1e12, q=None, cx=None):
     """An ideal conveyor with known figures, built from controlled sources."""
     lines = [".subckt ddcc y1 y2 y3 x z ibias vdd vss",
              f"isup vdd vss {isup}",
@@ -155,7 +155,11 @@ def stand_in(isup=10e-6, error="0", rnoise=1.0, rx=1e3, alpha=1.0, ioff=0.0, rz=
         lines += [f"rf xa xb {math.sqrt(inductance / 1e-12) / q}", f"lf xb xc {inductance}",
                   "cf xc vss 1p", "ex xi vss xc vss 1"]
     lines += [f"rn xi xn {rnoise}", "vsense xr xn 0", f"rx x xr {rx}",
-              f"fz z vss vsense {alpha}", f"ioff z vss {ioff}", f"rzz z vss {rz}", ".ends"]
+              f"fz z vss vsense {alpha}", f"ioff z vss {ioff}", f"rzz z vss {rz}"]
+    if cx is not None:
+        # a capacitance on X, whose current the X source supplies and Z copies
+        lines.append(f"cxx x vss {cx}")
+    lines.append(".ends")
     return "\n".join(lines) + "\n"
 
 

@@ -8,7 +8,7 @@ import pytest
 from betony import spice
 from conftest import stand_in
 
-BENCHES = ("op", "dc", "ac", "noise", "track", "rz", "bw_z")
+BENCHES = ("op", "dc", "ac", "noise", "track", "rz", "bw_z", "cx")
 KT4 = 4 * 1.380649e-23 * 300.15
 
 
@@ -142,3 +142,30 @@ def test_bw_z_beyond_the_sweep_gives_no_figure(root, tmp_path):
 def test_missing_cell_gives_no_figure(root, tmp_path, bench):
     code, figures, output = run_bench(root, tmp_path, bench, "* no cells\n")
     assert code != 0 or not figures
+
+
+# ---- capacitance inside X ------------------------------------------------------------
+
+@pytest.mark.parametrize("cx", [2e-12, 5e-12])
+def test_cx_reads_the_capacitance_on_x(root, tmp_path, cx):
+    code, figures, output = run_bench(root, tmp_path, "cx", stand_in(cx=cx))
+    assert code == 0, output
+    wcr = 2 * math.pi * 200e3 * 159e3 * cx
+    assert figures["cx_pf"] == [pytest.approx(cx * 1e12, rel=1e-3)]
+    assert figures["iz_ix_mag"] == [pytest.approx(math.hypot(1, wcr), rel=1e-3)]
+    assert figures["iz_ix_deg"] == [pytest.approx(math.degrees(math.atan(wcr)), rel=1e-3)]
+
+
+def test_cx_without_capacitance_reads_unity(root, tmp_path):
+    code, figures, output = run_bench(root, tmp_path, "cx", stand_in())
+    assert code == 0, output
+    assert abs(figures["cx_pf"][0]) < 1e-3
+    assert figures["iz_ix_mag"] == [pytest.approx(1.0, rel=1e-3)]
+
+
+def test_cx_of_an_inverted_z_reads_negative(root, tmp_path):
+    """Z sinking what X sources turns the ratio by 180 degrees and the capacitance's sign."""
+    code, figures, output = run_bench(root, tmp_path, "cx", stand_in(cx=2e-12, alpha=-1.0))
+    assert code == 0, output
+    assert figures["cx_pf"] == [pytest.approx(-2.0, rel=1e-3)]
+    assert abs(figures["iz_ix_deg"][0]) > 90

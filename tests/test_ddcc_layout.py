@@ -9,11 +9,14 @@ import klayout.db as kdb
 import pytest
 
 from betony import tech
-from betony.ddcc.layout import LONGEST_ROW, build, group_parts, main, parts_of
+import betony.ddcc.layout as ddcc_layout
+from betony.ddcc.layout import RATIO, ROW_LENGTHS, build, fold_rows, group_parts, main, pack_rows, parts_of
 from betony.ddcc.schematic import PORTS, read_sizing
 from betony.primitives.common import R, ParameterError, nm
 
 SIZING = "design/ddcc.toml"
+GROUPS = read_sizing(Path(__file__).resolve().parents[1] / SIZING)["group"]
+OUTPUT = (GROUPS["output"]["w"], GROUPS["output"]["l"])
 DEVICE_LINE = re.compile(r"^X\S+ .* (sg13_lv_nmos|sg13_lv_pmos) .*\bw=(\S+)u l=(\S+)u", re.M)
 
 
@@ -54,7 +57,7 @@ def test_every_device_is_drawn_with_its_fingers(root):
         for device, fingers in group["devices"].items():
             expected[device] = (group["kind"], group["w"], group["l"], fingers)
     found = {}
-    for part in parts_of(root / SIZING):
+    for part in parts_of(root / SIZING, ROW_LENGTHS[0]):
         spec = part.spec
         if spec[0] == "pair":
             _, w, l, counts = spec
@@ -65,7 +68,7 @@ def test_every_device_is_drawn_with_its_fingers(root):
             for device, fingers in devices:
                 found[device] = (part.kind, w, l, fingers)
         else:
-            _, w, l, fingers = spec
+            _, w, l, fingers = spec[:4]
             found[part.name] = (part.kind, w, l, fingers)
     assert found == expected
 
@@ -77,7 +80,10 @@ def test_drawn_gates_match_the_subcircuits(drawn):
     for part in parts:
         for _, w, l in DEVICE_LINE.findall(part.primitive.subckt):
             expected[(float(w), float(l))] += 1
-    assert sum(expected.values()) == 99
+    fingers = sum(sum(group["devices"].values()) for group in GROUPS.values() if group["kind"] != "cmim")
+    dummies = sum(2 * (part.spec[-1] if part.spec[0] == "mirror" else 1) for part in parts
+                  if part.spec[0] in ("mirror", "pair"))
+    assert sum(expected.values()) == fingers + dummies
     assert gates_by_size(layout) == expected
 
 
@@ -85,16 +91,17 @@ def test_finger_count_redraws_the_layout(root, tmp_path, edited):
     path = edited("M9 = 6, M10 = 6", "M9 = 6, M10 = 3")
     before = gates_by_size(build(root / SIZING)[0])
     after = gates_by_size(build(path)[0])
-    assert before[(4.5, 1.5)] - after[(4.5, 1.5)] == 3
+    assert before[OUTPUT] - after[OUTPUT] == 3
 
 
-def test_bias_mirror_is_folded_into_rows(drawn):
+def test_bias_mirror_is_folded_into_an_odd_number_of_rows(drawn):
     _, parts = drawn
     bias = [part for part in parts if part.name == "bias"][0]
-    assert bias.spec[-1] == 3
+    count = bias.spec[-1]
+    assert count > 1 and count % 2 == 1
     cell = bias.primitive.cell
     rows = sorted(cell.layout().cell(index).name for index in cell.each_child_cell())
-    assert rows == ["ddcc_bias_row1", "ddcc_bias_row2", "ddcc_bias_row3"]
+    assert rows == sorted(f"ddcc_bias_row{index + 1}" for index in range(count))
 
 
 def mirror_group(l, fingers):
@@ -105,21 +112,104 @@ def mirror_group(l, fingers):
     return group, nets
 
 
-@pytest.mark.parametrize("longer,rows", [(0, 1), (5, 2)])
-def test_a_mirror_longer_than_the_longest_row_is_folded(longer, rows):
-    """20 fingers exactly as long as the longest row stay in one; one grid step longer, they fold."""
-    pitch = LONGEST_ROW // 20
+@pytest.mark.parametrize("longer,rows", [(0, 1), (5, 3)])
+def test_a_mirror_longer_than_the_row_is_folded_into_three(longer, rows):
+    """18 fingers and 2 dummies exactly as long as the row stay in one; one grid step longer, they fold."""
+    longest = 100000
+    pitch = longest // 20
     l = (pitch - 2 * R["Cnt.f"] - R["Cnt.a"] + longer) / 1000
-    group, nets = mirror_group(l, 20)
-    (part,) = group_parts(group, nets)
-    assert 20 * (nm(l) + 2 * R["Cnt.f"] + R["Cnt.a"]) - LONGEST_ROW == 20 * longer
+    group, nets = mirror_group(l, 18)
+    (part,) = group_parts(group, nets, longest)
+    assert 20 * (nm(l) + 2 * R["Cnt.f"] + R["Cnt.a"]) - longest == 20 * longer
     assert part.spec[0] == "mirror" and part.spec[-1] == rows
+
+
+@pytest.mark.parametrize("fingers,rows", [(24, 7), (29, 9), (12, 3), (13, 5)])
+def test_a_fold_takes_the_fewest_odd_rows_that_fit(fingers, rows):
+    """Rows of ceil(fingers / rows) + 2 fingers at a 10 um pitch in 60 um hold at most 4 fingers."""
+    pitch = 10000
+    length = pitch - 2 * R["Cnt.f"] - R["Cnt.a"]
+    assert fold_rows(fingers, length, 60000) == rows
+
+
+def test_a_fold_leaves_two_fingers_in_a_row():
+    length = 100000 - 2 * R["Cnt.f"] - R["Cnt.a"]
+    assert fold_rows(6, length, 60000) == 3
+
+
+class Box:
+    """A part's stand-in of a given width for the row packer."""
+    def __init__(self, name, width):
+        self.name = name
+        self.primitive = type("P", (), {"cell": type("C", (), {"bbox": lambda self: kdb.Box(0, 0, width, 1)})()})()
+
+    def __repr__(self):
+        return self.name
+
+
+@pytest.mark.parametrize("widths,rows", [
+    ((30, 50, 20), [["b"], ["a", "c"]]),
+    ((50, 30, 20), [["a"], ["b", "c"]]),
+    ((40, 40, 17), [["a", "c"], ["b"]]),
+    ((40, 40, 18), [["a"], ["b"], ["c"]]),
+])
+def test_rows_take_the_longest_part_first_and_keep_the_order(widths, rows):
+    """Rows of 60 um with 2 um between parts: 40 + 2 + 17 fits, 40 + 2 + 18 does not."""
+    parts = [Box(name, width * 1000) for name, width in zip("abc", widths)]
+    packed = pack_rows(parts, 60000 - 1000)
+    assert [[part.name for part in row] for row in packed] == rows
+
+
+def fake_outlines(monkeypatch, boxes):
+    """build_at replaced by one drawing a bare outline for each row length in boxes."""
+    def drawn(_, longest):
+        if boxes[longest] is None:
+            raise ParameterError("no room")
+        layout = kdb.Layout()
+        cell = layout.create_cell("ddcc")
+        width, height = boxes[longest]
+        cell.shapes(layout.layer(1, 0)).insert(kdb.Box(0, 0, width, height))
+        return layout, [longest]
+    monkeypatch.setattr(ddcc_layout, "ROW_LENGTHS", list(boxes))
+    monkeypatch.setattr(ddcc_layout, "build_at", drawn)
+
+
+@pytest.mark.parametrize("boxes,chosen", [
+    ({1: (100, 60), 2: (90, 60), 3: (80, 80)}, 2),
+    ({1: (80, 80), 2: (90, 60), 3: (100, 60)}, 2),
+    ({1: (120, 40), 2: (100, 50), 3: (None)}, 2),
+    ({1: (100, 50), 2: (101, 40), 3: (80, 90)}, 1),
+])
+def test_the_least_outline_within_the_ratio_is_kept(root, monkeypatch, boxes, chosen):
+    """120 by 40 and 101 by 40 lie past 2:1, 100 by 50 exactly on it."""
+    fake_outlines(monkeypatch, boxes)
+    _, parts = build(root / SIZING)
+    assert parts == [chosen]
+
+
+def test_no_outline_within_the_ratio_fails(root, monkeypatch):
+    fake_outlines(monkeypatch, {1: (121, 60), 2: None})
+    with pytest.raises(ParameterError, match="within 2:1"):
+        build(root / SIZING)
+
+
+def test_a_bias_unit_longer_than_every_row_fails(edited):
+    bias = GROUPS["bias"]
+    path = edited(f"w       = {bias['w']}\nl       = {bias['l']}", f"w       = {bias['w']}\nl       = 170.0")
+    with pytest.raises(ParameterError, match="within 2:1"):
+        build(path)
+
+
+def test_every_outline_lies_within_the_ratio(drawn):
+    layout, _ = drawn
+    box = layout.top_cell().bbox()
+    assert max(box.width(), box.height()) <= RATIO * min(box.width(), box.height())
 
 
 def test_one_top_cell_with_caps_and_rings(drawn):
     layout, _ = drawn
     assert [cell.name for cell in layout.top_cells()] == ["ddcc"]
-    assert region(layout, tech.MIM).merged().count() == 3
+    assert region(layout, tech.MIM).merged().count() == sum(GROUPS["compensation"]["devices"].values())
     assert region(layout, tech.NWELL).merged().count() >= 1
 
 
@@ -160,11 +250,11 @@ def test_garbled_sizing_file_fails(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("old,new,match", [
-    ("w       = 7.5", "w       = \"wide\"", "w"),
+    (f"w       = {GROUPS['input']['w']}", "w       = \"wide\"", "w"),
     ("M1 = 4, M2 = 4,", "M1 = 4,", "without a size"),
     ("M9 = 6, M10 = 6", "M9 = 6, M10 = 0", "whole number|at least"),
-    ("kind    = \"pmos\"\nw       = 4.5", "kind    = \"pfet\"\nw       = 4.5", "unknown device type"),
-    ("w       = 7.5", "series  = 2\nw       = 7.5", "no series gates"),
+    ("[group.output]\nkind    = \"pmos\"", "[group.output]\nkind    = \"pfet\"", "unknown device type"),
+    ("[group.input]\n", "[group.input]\nseries  = 2\n", "no series gates"),
 ])
 def test_bad_sizing_fails(root, tmp_path, edited, capsys, old, new, match):
     path = edited(old, new)

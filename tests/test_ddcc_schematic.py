@@ -3,6 +3,7 @@
 # =============================================================================
 import re
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -10,6 +11,11 @@ from betony.ddcc.schematic import PORTS, main, read_sizing, render
 from betony.primitives.common import ParameterError
 
 SIZING = "design/ddcc.toml"
+GROUPS = read_sizing(Path(__file__).resolve().parents[1] / SIZING)["group"]
+INPUT_W = GROUPS["input"]["w"]
+MCR = GROUPS["replica"]["devices"]["MCR"]
+MF2 = GROUPS["filter_p"]["devices"]["MF2"]
+CC_W, CC_L = GROUPS["compensation"]["w"], GROUPS["compensation"]["l"]
 
 
 def instances(text):
@@ -77,16 +83,16 @@ def test_compensation_cap_plates(root):
 
 
 @pytest.mark.parametrize("old,new,message", [
-    ("w       = 7.5", "w       = -7.5", "positive"),
-    ("w       = 7.5", "w       = 7.503", "grid"),
+    (f"w       = {INPUT_W}", f"w       = -{INPUT_W}", "positive"),
+    (f"w       = {INPUT_W}", f"w       = {INPUT_W + 0.003:.3f}", "grid"),
     ('kind    = "pmos"', 'kind    = "bjt"', "unknown device type"),
     ('kit = "ihp-sg13g2"', 'kit = "nokit"', "unknown kit"),
     ("M1 = 4,", "M1 = 0,", "whole number"),
     ("{ MC1 = 12 }", "{ MX = 12 }", "no such device"),
-    ("{ MCR = 6 }", "{ MCR = 6, M1 = 2 }", "more than one group"),
-    ("{ MF2 = 1 }", "{ }", "devices must be"),
-    ("w       = 26.0", "w       = 1.0", "below the least"),
-    ("l       = 26.0", "l       = 250.0", "MIM.f and MIM.g"),
+    (f"{{ MCR = {MCR} }}", f"{{ MCR = {MCR}, M1 = 2 }}", "more than one group"),
+    (f"{{ MF2 = {MF2} }}", "{ }", "devices must be"),
+    (f"w       = {CC_W}\nl       = {CC_L}", f"w       = 1.0\nl       = {CC_L}", "below the least"),
+    (f"w       = {CC_W}\nl       = {CC_L}", f"w       = {CC_W}\nl       = 400.0", "MIM.f and MIM.g"),
 ])
 def test_garbled_sizing_fails(root, tmp_path, edited, old, new, message):
     with pytest.raises(ParameterError, match=message):
@@ -94,7 +100,7 @@ def test_garbled_sizing_fails(root, tmp_path, edited, old, new, message):
 
 
 def test_device_without_size_fails(root, tmp_path, edited):
-    path = edited("devices = { MF2 = 1 }", "devices = { MF2 = 1 }\n[unused]")
+    path = edited(f"devices = {{ MF2 = {MF2} }}", f"devices = {{ MF2 = {MF2} }}\n[unused]")
     with pytest.raises(ParameterError):
         render(path)
     text = (root / SIZING).read_text()

@@ -5,7 +5,7 @@ import klayout.db as kdb
 import pytest
 
 from betony import tech
-from betony.primitives import ParameterError, mos, mos_subckt, nwell_ring, pair, pair_subckt, ptap_ring
+from betony.primitives import ParameterError, mos, mos_subckt, nwell_ring, pair, pair_subckt, ptap_bar, ptap_ring
 from betony.primitives.pair import pair_order, pair_strips
 
 
@@ -140,6 +140,27 @@ def test_ring_implants(layout):
     assert region(tap.cell, tech.NWELL).is_empty()
     assert region(tie.cell, tech.PSD).is_empty()
     assert (region(tie.cell, tech.ACTIV) - region(tie.cell, tech.NWELL)).is_empty()
+
+
+def test_tie_bar_joins_its_ring(layout):
+    """A bar across the ring's inside merges with it into one Activ with two holes."""
+    inner = kdb.Box(0, 0, 5000, 6000)
+    ring = ptap_ring(layout, "t", inner, 0.5)
+    bar = ptap_bar(layout, "b", kdb.Box(0, 2500, 5000, 3000))
+    top = layout.create_cell("top")
+    for cell in (ring.cell, bar.cell):
+        top.insert(kdb.CellInstArray(cell.cell_index(), kdb.Trans()))
+    activ = list(region(top, tech.ACTIV).each())
+    assert len(activ) == 1 and activ[0].holes() == 2
+    assert not region(bar.cell, tech.CONT).is_empty()
+    assert (region(bar.cell, tech.ACTIV) - region(bar.cell, tech.PSD)).is_empty()
+
+
+def test_tie_bar_too_narrow_or_off_kit_fails(layout):
+    with pytest.raises(ParameterError, match="below the least"):
+        ptap_bar(layout, "b", kdb.Box(0, 0, 5000, 295))
+    with pytest.raises(ParameterError, match="unknown kit"):
+        ptap_bar(layout, "b", kdb.Box(0, 0, 5000, 500), kit="nokit")
 
 
 # ---- parameters at and past their limits ------------------------------------------------------

@@ -17,7 +17,7 @@ from betony.primitives.common import R, Canvas, ParameterError, grid_down, grid_
 from betony.primitives.mirror import mirror
 from betony.primitives.mos import mos
 from betony.primitives.pair import pair
-from betony.primitives.rings import nwell_ring, ptap_ring
+from betony.primitives.rings import nwell_ring, ptap_bar, ptap_ring
 from betony.primitives.route import PITCH, VIA, WIRE, Router
 
 # ---- floorplan (nm) ------------------------------------------------------------
@@ -27,7 +27,11 @@ CLEARANCE = 500             # devices to the inside of their ring
 PART_GAP = 2000             # between parts of a row
 ROW_GAP = 2000              # between the NMOS rows
 WELL_GAP = 2500             # between the two rings
-LONGEST_ROW = 140000        # a longer mirror is folded into rows
+# The floorplan packs parts into rows no longer than a row length, and folds
+# a longer mirror. build tries each row length and keeps the least outline
+# whose longer side is at most RATIO times the shorter and whose wiring fits.
+ROW_LENGTHS = range(60000, 180001, 10000)
+RATIO = 2
 DUMMIES = 1
 
 # ---- cap wiring (nm) -------------------------------------------------------------
@@ -81,7 +85,24 @@ def one_net(values, what):
     return values.pop()
 
 
-def group_parts(group, nets):
+def fold_rows(fingers, length, longest):
+    """The fewest rows, one or an odd number, whose fingers and dummies fit
+    longest; an even fold would keep devices off the mirror's axis."""
+    pitch = length + 2 * R["Cnt.f"] + R["Cnt.a"]
+    rows = 1
+    while (math.ceil(fingers / rows) + 2 * DUMMIES) * pitch > longest and 2 * (rows + 2) <= fingers:
+        rows = 3 if rows == 1 else rows + 2
+    return rows
+
+
+def cap_rows(units, w, longest):
+    """The fewest rows of MIM units, dividing their count, that fit longest."""
+    pitch = nm(w) + R["MIM.b"]
+    return next((rows for rows in range(1, units + 1)
+                 if units % rows == 0 and units // rows * pitch - R["MIM.b"] <= longest), units)
+
+
+def group_parts(group, nets, longest):
     """Parts that draw one sizing group: pairs, a mirror or single devices."""
     kind, w, l = group["kind"], group["w"], group["l"]
     devices = [(device["name"], device["fingers"]) for device in group["devices"]]
@@ -91,7 +112,8 @@ def group_parts(group, nets):
             raise ParameterError(f"group {name}: one capacitor per group")
         device, units = devices[0]
         top, bottom = nets[device]
-        return [Part(device, kind, ("cmim", w, l, units), {"t": top, "b": bottom})]
+        rows = cap_rows(units, w, longest)
+        return [Part(device, kind, ("cmim", w, l, units, rows), {"t": top, "b": bottom})]
 
     bulk = one_net((nets[device][3] for device, _ in devices), f"bulks of group {name}")
     if len(devices) == 1:
@@ -107,8 +129,7 @@ def group_parts(group, nets):
         if len(diodes) > 1:
             raise ParameterError(f"group {name}: more than one diode {diodes}")
         diode = diodes[0] if diodes else ""
-        length = sum(fingers for _, fingers in devices) * (nm(l) + 2 * R["Cnt.f"] + R["Cnt.a"])
-        rows = max(1, math.ceil(length / LONGEST_ROW))
+        rows = fold_rows(sum(fingers for _, fingers in devices), nm(l), longest)
         ports = {"g": gate, "s": source}
         ports.update({f"d{device}": nets[device][0] for device, _ in devices if device != diode})
         return [Part(name, kind, ("mirror", w, l, devices, diode, rows), ports, bulk)]
@@ -132,8 +153,8 @@ def draw_part(layout, part):
     spec = part.spec
     name = f"ddcc_{part.name}"
     if spec[0] == "cmim":
-        _, w, l, units = spec
-        return cmim_array(layout, name, w, l, 1, units)
+        _, w, l, units, rows = spec
+        return cmim_array(layout, name, w, l, rows, units // rows)
     if spec[0] == "mos":
         _, w, l, fingers = spec
         return mos(layout, name, part.kind, w, l, fingers)
@@ -148,7 +169,7 @@ def um(text):
     return float(text.rstrip("u"))
 
 
-def parts_of(sizing_path):
+def parts_of(sizing_path, longest):
     sizing = read_sizing(sizing_path)
     nets = device_nets(sizing_path)
     parts = []
@@ -156,7 +177,7 @@ def parts_of(sizing_path):
         if group["series"] != 1:
             raise ParameterError(f"group {group['name']}: the DDCC draws no series gates")
         group = dict(group, w=um(group["w"]), l=um(group["l"]))
-        parts += group_parts(group, nets)
+        parts += group_parts(group, nets, longest)
     return parts
 
 
@@ -170,6 +191,30 @@ def place_row(parts, bottom):
         box = part.primitive.cell.bbox()
         part.trans = kdb.Trans(kdb.Vector(left - box.left, bottom - box.bottom))
         left += width + PART_GAP
+
+
+def pack_rows(parts, longest):
+    """Rows of parts no longer than longest, the longest part first, each
+    part in the first row that has room for it; a row keeps the parts' order."""
+    rows = []
+    for part in sorted(parts, key=lambda part: -part.primitive.cell.bbox().width()):
+        width = part.primitive.cell.bbox().width()
+        for row in rows:
+            used = sum(other.primitive.cell.bbox().width() + PART_GAP for other in row)
+            if used + width <= longest:
+                row.append(part)
+                break
+        else:
+            rows.append([part])
+    return [sorted(row, key=parts.index) for row in rows]
+
+
+def place_rows(rows, bottom):
+    """Places rows bottom up from bottom and returns the top of the last one."""
+    for row in rows:
+        place_row(row, bottom)
+        bottom = outline(row).top + ROW_GAP
+    return bottom - ROW_GAP
 
 
 def outline(parts):
@@ -189,14 +234,42 @@ def track_order(nets):
 
 # ---- block -------------------------------------------------------------------------
 
-def build(sizing_path):
-    """Returns the layout with top cell ddcc and the list of its parts."""
+def build(sizing_path, longest=None):
+    """Returns the layout with top cell ddcc and the list of its parts.
+
+    With no row length given, each of ROW_LENGTHS is tried, and the least
+    outline within RATIO whose wiring fits is kept. The sizing file is read
+    once first, so that its errors are not taken for a row length that fails.
+    """
+    if longest is not None:
+        return build_at(sizing_path, longest)
+    parts_of(sizing_path, ROW_LENGTHS[0])
+    best, failures = None, []
+    for length in ROW_LENGTHS:
+        try:
+            layout, parts = build_at(sizing_path, length)
+        except ParameterError as error:
+            failures.append(f"{length / 1000:g} um: {error}")
+            continue
+        box = layout.top_cell().bbox()
+        if max(box.width(), box.height()) > RATIO * min(box.width(), box.height()):
+            failures.append(f"{length / 1000:g} um: outline {box.width() / 1000:g} by {box.height() / 1000:g} um")
+            continue
+        if best is None or box.area() < best[0]:
+            best = (box.area(), layout, parts)
+    if best is None:
+        raise ParameterError(f"no row length gives a wired outline within {RATIO}:1 ({'; '.join(failures)})")
+    return best[1], best[2]
+
+
+def build_at(sizing_path, longest):
+    """The block with its parts packed into rows no longer than longest (nm)."""
     layout = kdb.Layout()
     layout.dbu = tech.DBU
     top = layout.create_cell("ddcc")
     canvas = Canvas(layout, top)
 
-    parts = parts_of(sizing_path)
+    parts = parts_of(sizing_path, longest)
     for part in parts:
         part.primitive = draw_part(layout, part)
 
@@ -207,17 +280,22 @@ def build(sizing_path):
     pmos = [part for part in parts if part.kind == "pmos"]
     caps = [part for part in parts if part.kind == "cmim"]
 
-    bottom = 0
-    for part in folded:
-        place_row([part], bottom)
-        bottom = outline([part]).top + ROW_GAP
-    place_row(upper, bottom)
+    bottom = place_rows([[part] for part in folded], 0) + ROW_GAP if folded else 0
+    place_rows(pack_rows(upper, longest), bottom)
     nmos_box = outline(nmos).enlarged(CLEARANCE, CLEARANCE)
     ptap = ptap_ring(layout, "ddcc_ptap", nmos_box, RING / 1000)
     ptap_outer = nmos_box.enlarged(RING, RING)
 
+    # a tie bar across the ring between the folded mirrors and the other
+    # NMOS rows, which keeps every N+ diffusion within LU.b of a tie
+    bars = []
+    if folded and upper:
+        y = bottom - ROW_GAP + CLEARANCE
+        bar = kdb.Box(nmos_box.left, y, nmos_box.right, y + RING)
+        bars.append(ptap_bar(layout, "ddcc_ptap_bar", bar))
+
     pmos_bottom = ptap_outer.top + WELL_GAP + RING + CLEARANCE
-    place_row(pmos, pmos_bottom)
+    place_rows(pack_rows(pmos, longest), pmos_bottom)
     pmos_box = outline(pmos).enlarged(CLEARANCE, CLEARANCE)
     nwell = nwell_ring(layout, "ddcc_nwell", pmos_box, RING / 1000)
     nwell_outer = pmos_box.enlarged(RING, RING)
@@ -225,7 +303,7 @@ def build(sizing_path):
     for part in parts:
         if part.kind != "cmim":
             top.insert(kdb.CellInstArray(part.primitive.cell.cell_index(), part.trans))
-    for ring in (ptap, nwell):
+    for ring in [ptap, nwell] + bars:
         top.insert(kdb.CellInstArray(ring.cell.cell_index(), kdb.Trans()))
 
     # tracks over the gap between the rings

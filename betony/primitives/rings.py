@@ -62,3 +62,24 @@ def nwell_ring(layout, name, inner, width, kit=tech.KIT):
     well = outer.enlarged(R["NW.e"], R["NW.e"])
     canvas.box(tech.NWELL, well.left, well.bottom, well.right, well.top)
     return Primitive(cell, "", {"vdd": (tech.METAL1, sides[0])}, [])
+
+
+def ptap_bar(layout, name, box, kit=tech.KIT):
+    """Straight substrate tie over box (in nm), port vss on Metal1.
+
+    A bar that spans a P-tap ring's inside from side to side joins it on
+    Activ and Metal1, and halves the distance from the devices to a tie.
+    """
+    check_kit(kit)
+    check_length("bar height", box.height() / 1000, LEAST_WIDTH)
+    cell = layout.create_cell(name)
+    canvas = Canvas(layout, cell)
+    canvas.box(tech.ACTIV, box.left, box.bottom, box.right, box.top)
+    canvas.box(tech.METAL1, box.left, box.bottom, box.right, box.top)
+    grow = R["pSD.c1"]
+    canvas.box(tech.PSD, box.left - grow, box.bottom - grow, box.right + grow, box.top + grow)
+    cut = R["Cnt.a"]
+    y = grid_down((box.bottom + box.top) // 2)
+    for x in contact_centres(box.left, box.right, cut, R["Cnt.b"], R["Cnt.c"]):
+        canvas.square(tech.CONT, x, y, cut)
+    return Primitive(cell, "", {"vss": (tech.METAL1, box)}, [])
