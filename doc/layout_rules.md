@@ -14,10 +14,10 @@ The largest distance from any part of N+ Activ outside NWell to a substrate tie 
 |---|---|---|---|
 | bitcell | 2.060 | (0.15, 1.699) | pass |
 | cim_column | 3.460 | (0.15, 4.12) | pass |
-| cim_readout | 10.870 | (131.725, 19.73) | pass |
+| cim_readout | 11.180 | (156.61, 18.909) | pass |
 | cmim_1 | no N+ Activ outside NWell |  | pass |
 | cmim_2 | no N+ Activ outside NWell |  | pass |
-| ddcc | 10.870 | (-11.53, 29.98) | pass |
+| ddcc | 11.180 | (23.77, 28.819) | pass |
 | mirror_n1 | 1.820 | (-0.891, 1.14) | pass |
 | mirror_n2 | 2.010 | (-0.296, 0.74) | pass |
 | mirror_n3 | 2.010 | (-3.796, 1.24) | pass |
@@ -36,8 +36,8 @@ The least spacing beside a wide line over a long parallel run is given in the fo
 
 | Cell | Layer | Rule | Least spacing (um) | At (um) | Limit (um) | Result |
 |---|---|---|---|---|---|---|
-| cim_readout | Metal1 | M1.e | 0.300 | (98.13, 13.14) | 0.22 | pass |
-| ddcc | Metal1 | M1.e | 0.300 | (-45.125, 23.39) | 0.22 | pass |
+| cim_readout | Metal1 | M1.e | 0.300 | (97.985, 13.14) | 0.22 | pass |
+| ddcc | Metal1 | M1.e | 0.300 | (-34.855, 23.05) | 0.22 | pass |
 | mirror_n1 | Metal1 | M1.e | 0.300 | (-0.105, 1) | 0.22 | pass |
 | mirror_n2 | Metal1 | M1.e | 0.300 | (-0.105, 0.5) | 0.22 | pass |
 | mirror_n3 | Metal1 | M1.e | 0.300 | (-0.105, 1) | 0.22 | pass |
