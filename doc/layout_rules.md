@@ -14,10 +14,10 @@ The largest distance from any part of N+ Activ outside NWell to a substrate tie 
 |---|---|---|---|
 | bitcell | 2.060 | (0.15, 1.699) | pass |
 | cim_column | 3.460 | (0.15, 4.12) | pass |
-| cim_readout | 11.180 | (156.61, 18.909) | pass |
+| cim_readout | 8.820 | (103.699, 7.16) | pass |
 | cmim_1 | no N+ Activ outside NWell |  | pass |
 | cmim_2 | no N+ Activ outside NWell |  | pass |
-| ddcc | 11.180 | (23.77, 28.819) | pass |
+| ddcc | 8.820 | (-27.556, 8.32) | pass |
 | mirror_n1 | 1.820 | (-0.891, 1.14) | pass |
 | mirror_n2 | 2.010 | (-0.296, 0.74) | pass |
 | mirror_n3 | 2.010 | (-3.796, 1.24) | pass |
@@ -36,8 +36,8 @@ The least spacing beside a wide line over a long parallel run is given in the fo
 
 | Cell | Layer | Rule | Least spacing (um) | At (um) | Limit (um) | Result |
 |---|---|---|---|---|---|---|
-| cim_readout | Metal1 | M1.e | 0.300 | (97.985, 13.14) | 0.22 | pass |
-| ddcc | Metal1 | M1.e | 0.300 | (-34.855, 23.05) | 0.22 | pass |
+| cim_readout | Metal1 | M1.e | 0.300 | (99.57, 20.015) | 0.22 | pass |
+| ddcc | Metal1 | M1.e | 0.300 | (-31.685, 21.175) | 0.22 | pass |
 | mirror_n1 | Metal1 | M1.e | 0.300 | (-0.105, 1) | 0.22 | pass |
 | mirror_n2 | Metal1 | M1.e | 0.300 | (-0.105, 0.5) | 0.22 | pass |
 | mirror_n3 | Metal1 | M1.e | 0.300 | (-0.105, 1) | 0.22 | pass |
