@@ -120,7 +120,7 @@ check-symbol: schematics
 # schematic run's status is ignored, because the model card is fitted on the
 # extracted netlist and its rows miss on the schematic; collect fails on a
 # missing or garbled figure instead.
-SCHEMATIC_RUN  := $(SIGNOFF) sim signoff/ddcc.toml op dc ac noise track rz model --schematic --out build/signoff/ddcc_schematic
+SCHEMATIC_RUN  := $(SIGNOFF) sim signoff/ddcc.toml op dc ac noise track rz cx model --schematic --out build/signoff/ddcc_schematic
 CROSSING_RUN   := $(SIGNOFF) run signoff/ddcc_crossings.toml --only spec
 DATASHEET_OWN  := --own doc/ddcc_datasheet.md --own doc/datasheet/ --own tests/fixtures/datasheet/
 

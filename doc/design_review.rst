@@ -13,7 +13,8 @@ findings of the plan review (R1 to R9), of a second review of the plan
 review of the extracted DDCC (E1), of the column review (C1 to C3, and
 B1 to B4 from the column's own benches), of the review of the remaining steps
 at limits, errors and mode changes (L1 to L5) and of the review of the next
-release (N1 to N5). Each finding names the case that fails, its severity, the
+release (N1 to N5), with the rows that the area revision's attempts missed
+(D1 and D2). Each finding names the case that fails, its severity, the
 change made to the plan, and the run that closes it. A finding is closed when
 the run named in its row passes, and an open finding says what is missing.
 Step numbers refer to the order of work in the architecture, Section 11.
@@ -726,11 +727,14 @@ table.
        Section 11, step 10).
      - The recorded attempts of the area revision, each with its C(V) check
        and the peaking row.
-     - Open. The area revision (step 10) is not built, so no attempt has run
-       and nothing covers the finding. The extracted block that it starts
-       from measures 7,687.7 um2 with 2,028 um2 of MIM in CC and peaks by
-       0.257 dB at ff_cold in ``signoff run signoff/ddcc.toml`` at 34209e8
-       (DDCC design note, Section 10).
+     - Closed at 3d0c60b. The three attempts of the area revision kept CC in
+       MIM, so no MOS capacitor needed a C(V) check, and took CC from
+       2,028 um2 to 1,444 um2 by quartering the gates of M9 and M10, which
+       load ng. Peaking reads 0.26 dB at worst over the five corners and the
+       crossings on the extracted design, against the bound of 1 dB, in
+       ``signoff run signoff/ddcc.toml`` and ``signoff run
+       signoff/ddcc_crossings.toml --only spec`` at b93e313 (DDCC design
+       note, Sections 13.2 and 13.4).
 
 ---------------------------------------------
 7 Review of the next release
@@ -771,10 +775,13 @@ and their status are given in the following table.
        reviewed before layout. The code of equation (6) takes Cx and RZ, so
        that a miss can be explained (architecture, Section 13.1).
      - The Cx bench and the biquad's gain and Q rows.
-     - Open. The Cx bench and the biquad belong to the next release
-       (steps 11 and 11b) and are not built, so no run of the project covers
-       the finding. The IZ/IX figure was run a second time from the review's
-       deck and read the same.
+     - Open. The Cx bench is built (``benches/ddcc/cx.sp``) and held by the
+       stretch row ``cx_inside`` at 0.2 pF. On the first release's extracted
+       netlist it reads 1.361 at +31.1 degrees at tt, as the review's deck
+       did, and on the revised design 1.242 at +22.3 degrees, 2.35 pF
+       (DDCC design note, Section 13.4). The biquad and the study that
+       chooses the remedy belong to the next release (step 11b) and are not
+       built.
    * - N2 Segmenting the MOS resistor does not cut its distortion, and THD
        misses 1 % at every corner
      - high
@@ -843,3 +850,41 @@ and their status are given in the following table.
      - The biquad's ``[[fault]]`` and its start-up row.
      - Open. The biquad is not built (next release, steps 11b and 12), so
        neither the fault nor the start-up row exists.
+
+-------------------------------------------------
+8 Rows missed by the area revision's attempts
+-------------------------------------------------
+
+Each row that an attempt of the area revision missed is given in the
+following table. No binding row was missed at a corner or a crossing by any
+attempt.
+
+.. list-table:: Area revision misses
+   :header-rows: 1
+   :widths: 12 7 30 27 20 16
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Status
+   * - D1 The area stretch row is missed by every attempt
+     - low
+     - The attempts read 7,445.6, 5,469.4 and 4,361.3 um2 against 1,500 um2
+       in ``signoff run signoff/ddcc.toml`` at 2e4488a, 438b3e1 and
+       b93e313. The folded bias mirror alone is drawn on 1,266 um2 in the
+       third.
+     - None within the topology. Bias units shorter than 12 um miss the
+       tracking of the wide sweep at mos_sf and -40 C, and a CC much below
+       2 pF misses the peaking bound of 1 dB (DDCC design note,
+       Section 13.6).
+     - The stretch row ``area`` and ``miss:ddcc:area_stretch``.
+     - Open, listed with the best figure.
+   * - D2 The capacitance inside X is missed by every attempt
+     - medium
+     - The stretch row ``cx_inside`` reads 2.76, 2.76 and 2.56 pF at worst
+       (ss_hot) against 0.2 pF, because CC stays on X.
+     - The next release's study of finding N1.
+     - The stretch row ``cx_inside`` and ``miss:ddcc:cx_inside``.
+     - Open.

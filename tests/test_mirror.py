@@ -175,7 +175,7 @@ UNEVEN = pytest.mark.xfail(strict=True, reason="listed miss miss:primitives:mirr
                            "off the axis")
 
 
-@pytest.mark.parametrize("rows", [1, pytest.param(2, marks=UNEVEN), 3, pytest.param(4, marks=UNEVEN), 5])
+@pytest.mark.parametrize("rows", [1, pytest.param(2, marks=UNEVEN), 3, pytest.param(4, marks=UNEVEN), 5, 7, 9])
 def test_folded_rows_keep_every_finger_and_centroid(rows):
     result = folded_rows(BIAS, "MB", rows)
     assert len(result) == rows

@@ -3,7 +3,7 @@
      ========================================================================= -->
 # DDCC design note
 
-The DDCC realises VX = VY1 - VY2 + VY3 and IZ = IX from a 1.2 V supply and a 1 uA bias current. It keeps the topology of the reference paper (Noise Minimization in CMOS Current Mode Circuits That Employ Differential Input Stage, Section III, Fig. 2): two NMOS pairs with crossed drains, a PMOS mirror load, and matched PMOS sources for X and Z. The sizes live in `design/ddcc.toml`, and `cells/ddcc.spice` is rendered from it by `python3 -m betony.ddcc.schematic`. MC1 and MCR were widened six times, to 12 and 6 fingers, to hold the tracking error at mos_sf and -40 C (Section 11). The figures of Sections 2 to 9 were measured on the schematic of commit 34209e8, which holds that sizing, and Section 10 gives the layout and the figures after extraction at the same commit. Section 12 describes the behavioural model. The signed-off figures, with the pins, the corners and the plots, are collected in the DDCC datasheet (`doc/ddcc_datasheet.md`), which `make datasheet` writes.
+The DDCC realises VX = VY1 - VY2 + VY3 and IZ = IX from a 1.2 V supply and a 1 uA bias current. It keeps the topology of the reference paper (Noise Minimization in CMOS Current Mode Circuits That Employ Differential Input Stage, Section III, Fig. 2): two NMOS pairs with crossed drains, a PMOS mirror load, and matched PMOS sources for X and Z. The sizes live in `design/ddcc.toml`, and `cells/ddcc.spice` is rendered from it by `python3 -m betony.ddcc.schematic`. MC1 and MCR were widened six times, to 12 and 6 fingers, to hold the tracking error at mos_sf and -40 C (Section 11). The figures of Sections 2 to 9 were measured on the schematic of commit 34209e8, which holds that sizing, and Section 10 gives the layout and the figures after extraction at the same commit. Section 12 describes the behavioural model. The signed-off figures, with the pins, the corners and the plots, are collected in the DDCC datasheet (`doc/ddcc_datasheet.md`), which `make datasheet` writes. Section 13 revises the sizes and the floorplan for area, and the design is now its third attempt, 84.3 um by 51.8 um (`signoff run signoff/ddcc.toml` at b93e313). Sections 2 to 12 describe the first release at 34209e8 where they do not say otherwise, and the device table below holds the revised sizes.
 
 ## 1 Design
 
@@ -17,19 +17,19 @@ The design departs from the plan of the architecture (Section 3.1) in the ways l
 6. M9 and M10 run in weak inversion (4.5 um / 1.5 um units) so that ng sits about 0.37 V below vdd and MC1 keeps 20 mV or more of saturation margin. The input devices are 7.5 um / 4 um units, four per device, because a long channel keeps the current change that a drain difference between M1 and M2 causes small.
 7. The bias group is made of 1 um / 16 um units. The long units hold the sinks M11 and M12 within 3 % of their share although they sit at 0.6 V while MB sits at 0.41 V, which keeps the supply current at 14.5 uA with 1.2 uA of bias current, and they set rz at 1.6 MOhm or more.
 
-The devices are given in the following table. Every device is made of unit fingers of its group, and the schematic holds one instance per finger.
+The devices of the revised design are given in the following table, with the first release's sizes where they differ. Every device is made of unit fingers of its group, and the schematic holds one instance per finger.
 
-| Group | Type | Unit w / l (um) | Devices and fingers | Role |
-|---|---|---|---|---|
-| input | nmos | 7.5 / 4.0 | M1, M2, M3, M4: 4 each | the two pairs, 120 um2 of gate each |
-| cascode | nmos | 4.0 / 0.5 | MC1 12 | gain-node cascode of M1 and M4 |
-| replica | nmos | 1.75 / 0.5 | MCR 6 | cascode bias diode from vc to nd |
-| bias | nmos | 1.0 / 16.0 | MB 2, M5 5, M6 5, M11 6, M12 6 | bias diode, tails and sinks |
-| load | pmos | 1.4 / 5.0 | M7 5, MP 1, M8 6 | mirror input, cascode bias feed, mirror output |
-| output | pmos | 4.5 / 1.5 | M9, M10: 6 each | X and Z sources |
-| filter_n | nmos | 10 / 10 | MF1 2 | vc filter against s1 |
-| filter_p | pmos | 10 / 10 | MF2 1 | ibias filter |
-| compensation | cap_cmim | 26 / 26 | CC 3 | 3.05 pF from cg (top plate) to X |
+| Group | Type | Unit w / l (um) | Devices and fingers | First release | Role |
+|---|---|---|---|---|---|
+| input | nmos | 3.75 / 2.0 | M1, M2, M3, M4: 4 each | 7.5 / 4.0 | the two pairs, 30 um2 of gate each |
+| cascode | nmos | 4.0 / 0.5 | MC1 12 | | gain-node cascode of M1 and M4 |
+| replica | nmos | 1.75 / 0.5 | MCR 10 | 6 fingers | cascode bias diode from vc to nd |
+| bias | nmos | 0.75 / 12.0 | MB 2, M5 5, M6 5, M11 6, M12 6 | 1.0 / 16.0 | bias diode, tails and sinks |
+| load | pmos | 0.7 / 2.5 | M7 5, MP 1, M8 6 | 1.4 / 5.0 | mirror input, cascode bias feed, mirror output |
+| output | pmos | 2.25 / 0.75 | M9, M10: 6 each | 4.5 / 1.5 | X and Z sources |
+| filter_n | nmos | 5 / 10 | MF1 4 | 10 / 10, 2 fingers | vc filter against s1 |
+| filter_p | pmos | 5 / 10 | MF2 2 | 10 / 10, 1 finger | ibias filter |
+| compensation | cap_cmim | 19 / 19 | CC 4 | 26 / 26, 3 units | 2.17 pF from cg (top plate) to X |
 
 ## 2 Headroom and the cascode bias
 
@@ -251,6 +251,8 @@ The tracking hand figure falls 0.7 mV short of the simulation. The sigma of the 
 
 ## 10 Layout
 
+This section gives the layout of the first release at 34209e8. Section 13.1 describes the revised floorplan, and Section 13.4 its figures after extraction.
+
 `python3 -m betony.ddcc.layout design/ddcc.toml -o build/gds/ddcc.gds` (`make ddcc`) draws the DDCC with klayout.db from the sizing file and the primitives of the library, so a changed finger count redraws the schematic and the layout together. Each group of the sizing file becomes one part, and every finger is one unit-finger gate of the group's w and l.
 
 | Part | Primitive | Drawn as |
@@ -452,16 +454,130 @@ The planted fault model_alpha_high sets alpha of the tt card 20 % above its fit,
 
 The model is linear. It does not clip at the supplies, its supply current does not carry IX, and it holds no flicker noise, mismatch or temperature of its own. The crossing corners have no card.
 
-## 13 Open points
+## 13 Area revision
 
-The points below are not closed by the schematic and extracted runs.
+The specification's stretch row holds the DDCC to 1500 um2. The first release was 176.0 um by 43.7 um, 7,687.7 um2 (Section 10), long and thin, because its bias mirror of 24 units 16 um long stood in 3 rows 166.7 um wide. The revision keeps the topology and the currents and changes sizes, the compensation capacitor and the floorplan. It was made in three attempts, and the third, at 4,361.3 um2 and 84.3 um by 51.8 um, is the design.
+
+### 13.1 Floorplan
+
+`betony/ddcc/layout.py` now packs the parts of each band into rows no longer than a row length, the longest part first, and folds a mirror into the fewest rows, one or an odd number, whose fingers and end dummies fit that length. An even fold would leave devices off the mirror's axis (Primitive library note, Section 2). The generator tries row lengths from 60 um to 180 um in 10 um steps and keeps the least outline whose longer side is at most twice the shorter and whose wiring fits. CC is drawn in the fewest rows of units that fit the row length. With the NMOS band taller than before, a substrate tie bar runs across the P-tap ring between the folded mirror and the other NMOS rows, which keeps every N+ diffusion within 11.2 um of a tie against the 20 um of LU.b (`make check-layout-rules`). The first release's sizing in this floorplan draws 110.1 um by 69.9 um, 7,696.5 um2, so the floorplan alone saves nothing, and the area has to come from the sizes.
+
+### 13.2 Levers
+
+The area of the first release is given by part in the following table, from the parts' drawn outlines.
+
+| Part | Gate or MIM area (um2) | Drawn part (um2) | What holds it |
+|---|---|---|---|
+| CC, 3 units of 26 um | 2,028 | 2,187 | peaking at 1 dB, over the NMOS rows |
+| bias mirror, 24 units of 1/16 um and 6 dummies | 384 | 1,560 | tails' and sinks' output conductance |
+| input pairs, 16 fingers of 7.5/4 um | 480 | 796 | tracking and noise |
+| MF1 and MF2, 10/10 um | 300 | 343 | bias noise at 1 MHz |
+| loads, 12 fingers of 1.4/5 um | 84 | 181 | noise and tracking |
+| outputs, 12 fingers of 4.5/1.5 um | 81 | 153 | ng's load, rz |
+| MC1 and MCR | 29 | 62 | the cascode bias |
+
+Compensation. CC sets the loop's unity-gain frequency gm3/(2 pi CC), and a smaller CC raises the bandwidth, so the bound is peaking at 1 dB. The compensation stays on X, a current buffer into cg, because a grounded capacitor at ng leaves X's own pole near 40 kHz with 2 pF, and no form that keeps CC off X holds the peaking with 2 pF on X by hand. By hand the loop has two poles, gm3/CC and gm9 CC/(Cng (CC + CL)) with CL = 2 pF, which puts the second 8 times above the first in the first release (Cng = 428 fF, mostly the gates of M9 and M10, from the operating point at tt) and gives 83 degrees of phase margin. This model leaves out the feedforward of Section 7 and the pole at cg, and it does not predict the peaking that the runs read. CC was therefore set from a sweep of the ac bench on the schematic (`signoff sim signoff/ddcc.toml ac --schematic --samples 0`, and with `--corner tt --at ibias=0.8u`, on the sizing of 0eefd8d with the compensation and output groups changed as the table names). MIM gives 1.5 fF/um2 (3.05 pF for 2,028 um2 in the first release).
+
+| Output sources | CC | CC (pF) | Peaking at ff_cold (dB) | Peaking at tt, 0.8 uA (dB) | bw_x at ss_hot (MHz) |
+|---|---|---|---|---|---|
+| 4.5/1.5 um | 4 of 23 um | 3.18 | 0.102 | 0.093 | 1.73 |
+| 4.5/1.5 um | 4 of 21 um | 2.65 | 0.453 | 0.738 | 2.53 |
+| 4.5/1.5 um | 2 of 26 um | 2.03 | 2.176 | not run | 5.36 |
+| 2.25/0.75 um | 4 of 21 um | 2.65 | 0.139 | 0.099 | 1.95 |
+| 2.25/0.75 um | 4 of 19 um | 2.17 | 0.355 | 0.399 | 2.66 |
+| 2.25/0.75 um | 4 of 17.5 um | 1.84 | 0.588 | 0.923 | 3.54 |
+| 2.25/0.75 um | 4 of 16 um | 1.54 | 1.198 | 1.996 | 5.12 |
+
+The peaking does follow the load of ng. Output sources at a quarter of the gate area and the same W/L keep gm9 in weak inversion (64.6 uS against 64.3 uS) and cut Cng from 428 fF to 101 fF, and with them 2.17 pF peaks less than 2.65 pF did before. The extracted blocks peak 0.1 dB to 0.3 dB more than their schematics (Section 10), so CC is taken as four units of 19 um, 1,444 um2. The shorter output devices lower rz at ff_cold from 1.62 MOhm to 1.35 MOhm on the schematic, against the stretch bound of 1 MOhm.
+
+Bias units. The tails' and sinks' output conductance sets the tracking of the wide sweep at mos_sf and -40 C (Section 11), the stretch row closest to its bound. The track bench on the schematic (`signoff sim signoff/ddcc.toml track rz --schematic --samples 0`, on the sizing of 0eefd8d with the output sources and CC above) reads 13.59 mV there with units of 1/16 um, 14.38 mV with 0.75/12 um and 15.36 mV with 0.5/8 um, against 15 mV, and rz at ff_cold 1.35, 1.31 and 1.27 MOhm. Units of 0.75/12 um are the shortest that hold the row. In 7 rows of 4 units and 2 dummies they fold to 76.1 um by 16.6 um.
+
+Loads and input devices. The noise of Section 9 depends on the drain currents and gm/ID, which are kept, so gates of a quarter of the area at the same W/L leave it unchanged by hand and double the threshold term of the tracking sigma. Smaller loads and input devices raise the tracking of the wide sweep at mos_sf and -40 C by about 1 mV each on the schematic (15.28 mV with units of 0.75/12 um and loads of 0.7/2.5 um, 15.39 mV with input devices of 3.75/2 um as well). MCR of 10 fingers instead of 6 lowers VGS(MCR) there and gives MP more of its saturation voltage, which brings the first case to 14.22 mV; MCR of 14 fingers lowers cg further below nd and moves crossing_tracking_wide at mos_ss and -40 C to 17.8 mV. These screening runs used the same command as the bias units.
+
+Filters. MF1 and MF2 keep their gate area, drawn as narrower fingers (MF2 as two of 5/10 um, MF1 as four), which fit the rows of the packed floorplan.
+
+### 13.3 Attempts by hand
+
+Each attempt changed design/ddcc.toml, and `make` redrew its schematic and layout. The hand figures, taken before each was drawn, are given in the following table at tt. The noise is that of Section 9, which depends on the currents and gm/ID alone. The bandwidth is the unity-gain frequency gm3/(2 pi CC) and the phase margin that of the two-pole model of Section 13.2, with gm3, gm9 and Cng from the operating point of each schematic at tt. The tracking is the sigma of Section 9 with the gate areas of the attempt (mean plus 3 sigma with the systematic 0.46 mV), and Cx is CC with the gate capacitance of M3 added.
+
+| Attempt | Change | Transistor gate area (um2) | MIM (um2) | Drawn parts without CC (um2) | noise_y1 (nV/sqrt(Hz)) | gm3/(2 pi CC) (MHz) | Phase margin (degrees) | Tracking sigma, 3 sigma (mV) | Cx (pF) |
+|---|---|---|---|---|---|---|---|---|---|
+| first release | | 1,358 | 2,028 | 3,234 | 44.2 | 1.80 | 83 | 0.79, 2.8 | 3.36 |
+| 1 | output sources 2.25/0.75 um, CC of 4 units of 19 um | 1,298 | 1,444 | 3,137 | 44.2 | 2.53 | 87 | 0.79, 2.8 | 2.48 |
+| 2 | attempt 1, bias units 0.75/12 um, loads 0.7/2.5 um, MCR of 10 fingers, MF2 as 2 of 5/10 um | 1,072 | 1,444 | 2,625 | 44.2 | 2.52 | 87 | 1.00, 3.5 | 2.47 |
+| 3 | attempt 2, input devices 3.75/2 um, MF1 as 4 of 5/10 um | 712 | 1,444 | 2,094 | 44.2 | 2.48 | 87 | 1.59, 5.2 | 2.24 |
+
+The two-pole model predicts no peaking for any attempt, and the runs read up to 0.68 dB, so the peaking rests on the sweep of Section 13.2 and not on this figure.
+
+### 13.4 Runs
+
+Each attempt ran `make`, `make model-fit`, `signoff run signoff/ddcc.toml` and `signoff run signoff/ddcc_crossings.toml --only spec` (the DDCC's part of `make crossings`) in a working tree of its commit. The model cards were refitted in each tree and not committed there, and the patch of the fault model_alpha_high, which edits the tt card, was made again for each card. The capacitance inside X comes from a new bench, `benches/ddcc/cx.sp`: 159 kOhm from X to 0.6 V, Y1 driven, Y2, Y3 and Z at 0.6 V, and IZ/IX at 200 kHz. IZ/IX = 1 + j w Cx R when Z copies all that the X source supplies, so Cx is the imaginary part over w R. The own stretch row cx_inside holds it to 0.04 C of the next release's biquad, 0.2 pF with C = 5 pF (architecture, Section 13.1). On the first release's extracted netlist the bench reads 1.36 at +31.1 degrees at tt, as the review's own deck did (design review, finding N1). The figures at tt are from `signoff sim signoff/ddcc.toml noise ac cx --corner tt --samples 0` on each attempt's extracted netlist, and the first release's Cx from the same bench on the tree of 0eefd8d. The area, the outline and Cx are given in the following table.
+
+| Attempt | Commit | Area (um2) | Outline (um) | Row length (um) | Cx at tt (pF) | IZ/IX at tt | Wiring (fF) | Sign-off |
+|---|---|---|---|---|---|---|---|---|
+| first release | 34209e8 | 7,687.7 | 176.0 by 43.7 | | 3.52 | 1.361 at +31.1 degrees | | PASS |
+| 1 | 2e4488a | 7,445.6 | 110.1 by 67.7 | 100 | 2.56 | 1.257 at +24.0 degrees | 782 | FAULTS1 |
+| 2 | 438b3e1 | 5,469.4 | 88.6 by 61.7 | 80 | 2.55 | 1.258 at +23.9 degrees | 677 | FAULTS2 |
+| 3 | b93e313 | 4,361.3 | 84.3 by 51.8 | 80 | 2.35 | 1.242 at +22.3 degrees | 562 | FAULTS3 |
+
+The worst figure of every row over the five corners (sign-off run) and over the fourteen conditions of the crossing run is given in the following table, with the first release's from Section 10 and Section 11 (sign-off run and crossing run at 34209e8 and 2cb1c55). The model rows are those of each attempt's own card.
+
+| Row | Limit | First release, corners | crossings | Attempt 1, corners | crossings | Attempt 2, corners | crossings | Attempt 3, corners | crossings |
+|---|---|---|---|---|---|---|---|---|---|
+| idd (uA) | at most 15 | 12.237 | 14.52 | 12.24 | 14.52 | 12.24 | 14.52 | 12.22 | 14.49 |
+| noise_y1 (nV/sqrt(Hz)) | at most 80 | 65.56 | 67.63 | 63.19 | 65.01 | 64.17 | 67.08 | 64.60 | 65.88 |
+| noise_x (pA/sqrt(Hz)) | at most 10 | 2.456 | 2.47 | 2.495 | 2.514 | 2.495 | 2.517 | 2.459 | 2.462 |
+| alpha, lowest | 0.95 to 1.05 | 0.99989 | 0.9996 | 0.9998 | 0.9996 | 0.9998 | 0.9995 | 0.9997 | 0.9995 |
+| bw_x (MHz) | at least 1 | 2.053 | 1.968 | 2.846 | 2.750 | 2.753 | 2.753 | 2.534 | 2.510 |
+| tracking (mV), 40 samples at tt | at most 15 | 2.806 | 2.806 | 3.111 | 3.111 | 3.704 | 3.704 | 5.137 | 5.137 |
+| tracking_corners (mV) | at most 15 | 1.039 | 1.70 | 1.071 | 1.587 | 1.496 | 4.131 | 1.720 | 2.172 |
+| peaking (dB) | at most 3 | 0.257 | 0.481 | 0.437 | 0.677 | 0.287 | 0.325 | 0.262 | 0.262 |
+| model_alpha (%) | at most 10 | Section 12 | Section 12 | 0.0019 | 0.0019 | 0.0017 | 0.0017 | 0.0017 | 0.0017 |
+| model_bw (%) | at most 10 | Section 12 | Section 12 | 0.434 | 0.434 | 3.631 | 3.632 | 1.558 | 1.558 |
+| model_response (dB) | at most 1 | Section 12 | Section 12 | 0.413 | 0.413 | 0.345 | 0.345 | 0.362 | 0.362 |
+| crossing_noise_y1_ff_hot (nV/sqrt(Hz)) | at most 80 | 63.95 | 63.95 | 62.03 | 62.03 | 62.94 | 62.94 | 63.28 | 63.28 |
+| crossing_bw_x_ff_hot_low (MHz) | at least 1 | 4.056 | 4.056 | 4.178 | 4.178 | 8.770 | 8.770 | 3.819 | 3.819 |
+| crossing_noise_y1_ss_hot_low (nV/sqrt(Hz)) | at most 80 | 67.63 | 67.63 | 65.01 | 65.01 | 67.08 | 67.08 | 65.88 | 65.88 |
+| crossing_peaking_low (dB) | at most 3 | 0.022 | 0.022 | 0.230 | 0.230 | 0.113 | 0.113 | 0.104 | 0.104 |
+| rx (kOhm), stretch | at most 2 | 0.256 | 0.552 | 0.243 | 0.513 | 0.275 | 0.548 | 0.301 | 0.568 |
+| rz (MOhm), stretch, lowest | at least 1 | 1.613 | 1.613 | 1.347 | 1.347 | 1.309 | 1.309 | 1.309 | 1.309 |
+| area (um2), stretch | at most 1500 | 7,687.7 | 7,687.7 | 7,445.6 | 7,445.6 | 5,469.4 | 5,469.4 | 4,361.3 | 4,361.3 |
+| tracking_wide (mV), stretch | at most 15 | 9.08 | 10.94 | 9.436 | 11.27 | 10.13 | 12.32 | 10.30 | 12.90 |
+| iz_offset (nA), stretch | at most 20 | 0.20 | 0.20 | 0.917 | 1.347 | 0.540 | 0.730 | 0.429 | 0.611 |
+| model_alpha_corners (%), stretch | at most 10 | Section 12 | Section 12 | 0.0022 | 0.0022 | 0.0019 | 0.0019 | 0.0019 | 0.0019 |
+| model_bw_corners (%), stretch | at most 10 | Section 12 | Section 12 | 6.618 | 6.618 | 3.749 | 3.749 | 1.756 | 1.756 |
+| model_rx (%), stretch | at most 10 | Section 12 | Section 12 | 0.0028 | 0.0011 | 0.0034 | 0.0025 | 3.8e-05 | 0.0006 |
+| model_rz (%), stretch | at most 10 | Section 12 | Section 12 | 3.1e-05 | 2.1e-05 | 5.6e-05 | 5.7e-05 | 3e-05 | 3.2e-05 |
+| model_noise (%), stretch | at most 10 | Section 12 | Section 12 | 0.308 | 0.308 | 0.261 | 0.261 | 0.239 | 0.239 |
+| model_bw_load (%), stretch | at most 10 | Section 12 | Section 12 | 4.068 | 4.067 | 1.443 | 1.443 | 2.590 | 2.590 |
+| cx_inside (pF), stretch | at most 0.2 | 3.80 | 3.80 | 2.763 | 2.763 | 2.759 | 2.759 | 2.560 | 2.560 |
+| crossing_rx_hot (kOhm), stretch | at most 2 | 0.552 | 0.552 | 0.513 | 0.513 | 0.548 | 0.548 | 0.568 | 0.568 |
+| crossing_tracking_wide (mV), stretch | at most 15 | 10.94 | 10.94 | 11.27 | 11.27 | 12.32 | 12.32 | 12.90 | 12.90 |
+| crossing_tracking_wide_sf_cold (mV), stretch | at most 15 | 13.24 | 13.24 | 13.65 | 13.65 | 14.26 | 14.26 | 14.65 | 14.65 |
+
+Every attempt meets every binding row at the five corners and at every crossing, and every stretch row but area and cx_inside. The runs took 165 s to 198 s for the sign-off and 206 s to 230 s for the crossings, with three attempts sharing six cores.
+
+### 13.5 Choice
+
+Attempt 3 is the smallest, and it meets every binding row at the corners and crossings, so it replaces the design; no other attempt lies within 10 % of its area. Against the first release's worst figures over the corners and crossings, noise_y1 reads 65.88 nV/sqrt(Hz) against 67.63, idd 14.49 uA against 14.52 and bw_x 2.51 MHz against 1.97, all within 5 % or better. Peaking reads 0.26 dB at worst against the bound of 1 dB, tracking 5.14 mV against 10 mV, and the outline is 1.63 times as long as it is wide. FAULTSCHOICE The model cards were refitted by `make model-fit` and committed at 3d0c60b, and the datasheet was rebuilt by `make datasheet`.
+
+The tracking over mismatch rose from 2.81 mV to 5.14 mV, with a hand sigma of 1.59 mV against 0.79 mV. crossing_tracking_wide_sf_cold reads 14.65 mV against its stretch bound of 15 mV, the closest of any row, and cx_inside 2.15 pF to 2.56 pF against 0.2 pF.
+
+### 13.6 What sets the area
+
+Attempt 3 is 2.9 times the stretch row. Its transistor parts alone are drawn on 2,094 um2, of which the folded bias mirror takes 1,266 um2, and the rings, the gaps between parts and rows, the wiring band between the rings and the port pads take the other 2,267 um2 of the outline. CC lies over the NMOS rows. The bias units cannot be shorter than 12 um while the tracking of the wide sweep at mos_sf and -40 C holds, and 0.5/8 um units read 15.36 mV there. CC cannot fall much below 2 pF (about 1,300 um2 of MIM) while the peaking holds 1 dB at 0.8 uA of bias current, where 1.84 pF already read 0.92 dB on the schematic. A block of 1,500 um2 would need both and would still leave under 500 um2 for rings and wiring, so miss:ddcc:area_stretch stays with 4,361.3 um2. A cascode on the tails, which Section 11 names for the wide sweep, would let the bias units shrink, and it is a change of topology that this revision did not make.
+
+## 14 Open points
+
+The points below are not closed by the schematic and extracted runs. The first four were measured on the first release and have not been measured again on the revised design.
 
 - At 1.08 V and 125 C, the input devices leave saturation at tt, mos_ss and fs, by 3 mV, 21 mV and 42 mV (Section 2), although every row still holds there.
 - MP is at the edge of saturation where slow NMOS meet fast PMOS. It has 9 mV to spare at sf and is 8 mV short at mos_sf and -40 C (Sections 3 and 11), against 38 mV or more at the other conditions of Section 2.
 - MC1 or M8 leaves saturation at mos_ff and 125 C when IX reaches -2 uA or +2 uA, and rx rises to 3.58 kOhm there at IX = +2 uA (Section 2, and design review, findings V1 and V2).
 - The Z offset current reaches 94 nA over 300 mismatch samples (Section 4), against the stretch bound of 20 nA, which is judged at the corners only. The alpha spread over mismatch has doubled from the first schematic.
-- CC takes 2,028 um2 of MIM, more than the stretch area of 1,500 um2 for the whole block, which is 7,687.7 um2 as drawn (Section 10).
+- The block is 4,361.3 um2 against the stretch area of 1,500 um2 (Section 13.6). The folded bias mirror takes 1,266 um2, and CC 1,444 um2 of MIM over the NMOS rows.
+- Z copies 2.15 pF to 2.56 pF inside X over the corners, against the 0.2 pF of the stretch row cx_inside, which the next release's biquad needs (Section 13.4).
 - The bandwidth figure lies on a shelf of the response and moves by several MHz between close designs (Section 7). At tt the shelf lies just below -3 dB on the schematic (3.65 MHz) and 0.25 dB above it after extraction (7.22 MHz), as Section 10 gives.
-- The tracking error over +-100 mV at mos_sf and -40 C reads 13.2 mV after extraction, 1.8 mV inside its stretch bound (Sections 10 and 11).
+- The tracking error over +-100 mV at mos_sf and -40 C reads 14.65 mV after extraction, 0.35 mV inside its stretch bound (Sections 11 and 13.4).
 - The behavioural model holds VX/VY1 within 0.55 dB at the five corners with 2 pF on X, but not VX/VY2 and VX/VY3 (up to 9.6 dB and 7.6 dB), and it is linear (Section 12).
-- The bias mirror in 2 or 4 rows would put MB and M12 off its axis (miss:primitives:mirror_fold_even_rows); the layout uses 3 rows.
+- The bias mirror in 2 or 4 rows would put MB and M12 off its axis (miss:primitives:mirror_fold_even_rows); the generator folds it into an odd number of rows, 7 in this design.
