@@ -518,13 +518,17 @@ Each lever costs one of four figures, given in the following list.
 
 Each attempt changed the read port's input device in design/column.toml and
 nothing else, with its hand figure first (Section 6.1). Each was built with
-`make column` and run with `signoff run signoff/column.toml` and `signoff run
-signoff/column_crossings.toml --only spec` (the column's part of `make
-crossings`) in a worktree of its own commit. The figures are given in the
-following table. The off current is the worst of the crossing row at
-mos_ff and 125 C (1.2 V and 1.08 V), vin_error the worst of the five
-corners (ss_hot each time), and the energy that of the full-scale read at
-tt. The first row is the single gate of Section 8.9.
+`make column` and run with `signoff run signoff/column.toml` in a worktree of
+its own commit. The column's part of `make crossings`, `signoff run
+signoff/column_crossings.toml --only spec`, was started for attempts 1 and 3
+as well, and both runs were stopped by restarts of the machine before they
+ended. They were not run again, because each attempt had already missed a
+binding row of the sign-off. Attempt 2 became the design, and its crossings
+are those of Section 6. The figures are given in the following table. The
+off current is the worst of the crossing row at mos_ff and 125 C (1.2 V and
+1.08 V), which the sign-off configuration holds, vin_error the worst of the
+five corners (ss_hot each time), and the energy that of the full-scale read
+at tt. The first row is the single gate of Section 8.9.
 
 | Attempt | Commit | Input device | Off current by hand (% of IU) | Off current, extracted (% of IU) | vin_error (mV) | port_sigma, 40 samples | dot_error_mc (LSB) | cim_column (um2) | cim_readout (um2) | Energy a read (pJ) | Sign-off |
 |---|---|---|---|---|---|---|---|---|---|---|---|

@@ -5,7 +5,7 @@
 
 # DDCC datasheet
 
-The ddcc cell is a micropower differential difference current conveyor in IHP SG13G2. It holds VX = VY1 - VY2 + VY3 at its low-impedance terminal and copies the X current to Z (IZ = IX), from a 1.2 V supply and a bias current of 1 uA. The figures below were made at commit 21225bc by `signoff run signoff/ddcc.toml`, `signoff sim signoff/ddcc.toml op dc ac noise track rz model --schematic --out build/signoff/ddcc_schematic`, `signoff run signoff/ddcc_crossings.toml --only spec`, and collected by `make datasheet`. The sign-off run (signoff 1.6c) ended SIGNOFF PASS.
+The ddcc cell is a micropower differential difference current conveyor in IHP SG13G2. It holds VX = VY1 - VY2 + VY3 at its low-impedance terminal and copies the X current to Z (IZ = IX), from a 1.2 V supply and a bias current of 1 uA. The figures below were made at commit 3efbb93 with uncommitted changes to doc/column_design.md, doc/ddcc_design.md by `signoff run signoff/ddcc.toml`, `signoff sim signoff/ddcc.toml op dc ac noise track rz cx model --schematic --out build/signoff/ddcc_schematic`, `signoff run signoff/ddcc_crossings.toml --only spec`, and collected by `make datasheet`. The sign-off run (signoff 1.6c) ended SIGNOFF PASS.
 
 ## 1 Pins
 
@@ -49,21 +49,21 @@ The binding rows are given in the following table. Min and max are taken over ev
 
 | Row | Description | Limit | Schematic min | Schematic typ | Schematic max | Extracted min | Extracted typ | Extracted max | Judged | At | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `idd` | quiescent supply current at 1.2 V, bias current included | at most 15 uA | 12.102 | 12.147 | 12.234 | 12.103 | 12.149 | 12.237 | 12.237 | ff_cold | met |
-| `noise_y1` | input-referred voltage noise at Y1, 1 MHz | at most 80 nV/sqrt(Hz) | 35.507 | 47.146 | 65.705 | 35.552 | 47.133 | 65.563 | 65.563 | ss_hot | met |
-| `noise_x` | input-referred current noise at X, 1 MHz | at most 10 pA/sqrt(Hz) | 2.0679 | 2.2249 | 2.4097 | 2.0903 | 2.2579 | 2.4564 | 2.4564 | ss_hot | met |
-| `alpha` | current transfer IZ/IX for IX from -2 to +2 uA | 0.95 to 1.05 | 0.9999 | 0.99993 | 0.99994 | 0.99989 | 0.99992 | 0.99993 | 0.99989 | ss_hot | met |
-| `bw_x` | small-signal bandwidth of VX/VY1 with 2 pF on X | at least 1 MHz | 1.8734 | 3.6466 | 10.01 | 2.0531 | 7.223 | 9.5259 | 2.0531 | ss_hot | met |
-| `tracking` | \|VX - (VY1 - VY2 + VY3)\| over +-50 mV on each Y input, mean plus 3 sigma over 40 mismatch samples | at most 15 mV | 0.38234 | 1.2615 | 3.5898 | 0.32486 | 1.0796 | 2.9944 | 2.8064 | tt, 3sigma of 40 samples | met |
-| `tracking_corners` | tracking error over +-50 mV at every process corner, without mismatch | at most 15 mV | 0.40513 | 0.45997 | 1.0331 | 0.41222 | 0.46696 | 1.0389 | 1.0389 | ff_cold | met |
-| `peaking` | peaking of VX/VY1 with 0.5 pF and 2 pF on X | at most 3 dB | 0 | 0.013115 | 0.15974 | 0 | 0.050152 | 0.25736 | 0.25736 | ff_cold | met |
-| `model_alpha` | Verilog-A model against the transistor netlist, current transfer | at most 10 % | 0.0018714 | 0.0018714 | 0.0018714 | 0.00034414 | 0.00034414 | 0.00034414 | 0.00034414 | tt | met |
-| `model_bw` | Verilog-A model against the transistor netlist, VX/VY1 bandwidth | at most 10 % | 99.647 | 99.647 | 99.647 | 0.78911 | 0.78911 | 0.78911 | 0.78911 | tt | met |
-| `model_response` | largest magnitude difference of VX/VY1 between model and transistors, 1 kHz to 10 MHz, 2 pF on X | at most 1 dB | 0.69633 | 1.6137 | 2.1307 | 0.17994 | 0.29269 | 0.55392 | 0.55392 | ss_hot | met |
-| `crossing_noise_y1_ff_hot` | input-referred voltage noise at Y1, 1 MHz, mos_ff at 125 C, 1.2 V and 1.08 V | at most 80 nV/sqrt(Hz) | 63.038 | - | 64.015 | 63.02 | - | 63.951 | 63.951 | ff_cold temp=125 vdd=1.08 | met |
-| `crossing_bw_x_ff_hot_low` | bandwidth of VX/VY1 with 2 pF on X, mos_ff at 125 C, 1.08 V | at least 1 MHz | 3.0225 | - | 3.0225 | 4.0557 | - | 4.0557 | 4.0557 | ff_cold temp=125 vdd=1.08 | met |
-| `crossing_noise_y1_ss_hot_low` | input-referred voltage noise at Y1, 1 MHz, mos_ss at 125 C, 1.08 V | at most 80 nV/sqrt(Hz) | 67.824 | - | 67.824 | 67.634 | - | 67.634 | 67.634 | ss_hot vdd=1.08 | met |
-| `crossing_peaking_low` | peaking of VX/VY1 with 0.5 pF and 2 pF on X, at 1.08 V | at most 3 dB | 0 | - | 0.00052095 | 0 | - | 0.022303 | 0.022303 | tt vdd=1.08 | met |
+| `idd` | quiescent supply current at 1.2 V, bias current included | at most 15 uA | 12.075 | 12.125 | 12.221 | 12.077 | 12.127 | 12.224 | 12.224 | ff_cold | met |
+| `noise_y1` | input-referred voltage noise at Y1, 1 MHz | at most 80 nV/sqrt(Hz) | 36.002 | 47.217 | 64.662 | 36.032 | 47.221 | 64.604 | 64.604 | ss_hot | met |
+| `noise_x` | input-referred current noise at X, 1 MHz | at most 10 pA/sqrt(Hz) | 2.1035 | 2.249 | 2.4342 | 2.1145 | 2.2657 | 2.4593 | 2.4593 | ss_hot | met |
+| `alpha` | current transfer IZ/IX for IX from -2 to +2 uA | 0.95 to 1.05 | 0.99976 | 0.9998 | 0.99982 | 0.99972 | 0.99973 | 0.99977 | 0.99972 | ss_hot | met |
+| `bw_x` | small-signal bandwidth of VX/VY1 with 2 pF on X | at least 1 MHz | 2.4225 | 4.0722 | 22.889 | 2.5337 | 4.4979 | 21.271 | 2.5337 | ss_hot | met |
+| `tracking` | \|VX - (VY1 - VY2 + VY3)\| over +-50 mV on each Y input, mean plus 3 sigma over 40 mismatch samples | at most 15 mV | 0.64405 | 2.6392 | 7.9202 | 0.46342 | 2.1351 | 4.568 | 5.1369 | tt, 3sigma of 40 samples | met |
+| `tracking_corners` | tracking error over +-50 mV at every process corner, without mismatch | at most 15 mV | 1.2644 | 1.4096 | 1.7392 | 1.2584 | 1.398 | 1.7202 | 1.7202 | ff_cold | met |
+| `peaking` | peaking of VX/VY1 with 0.5 pF and 2 pF on X | at most 3 dB | 0 | 0.11923 | 0.23904 | 2.102e-06 | 0.13934 | 0.2617 | 0.2617 | ff_cold | met |
+| `model_alpha` | Verilog-A model against the transistor netlist, current transfer | at most 10 % | 0.0060755 | 0.0060755 | 0.0060755 | 0.0017262 | 0.0017262 | 0.0017262 | 0.0017262 | tt | met |
+| `model_bw` | Verilog-A model against the transistor netlist, VX/VY1 bandwidth | at most 10 % | 12.2 | 12.2 | 12.2 | 1.5577 | 1.5577 | 1.5577 | 1.5577 | tt | met |
+| `model_response` | largest magnitude difference of VX/VY1 between model and transistors, 1 kHz to 10 MHz, 2 pF on X | at most 1 dB | 0.33883 | 0.45069 | 0.46013 | 0.17778 | 0.28085 | 0.3625 | 0.3625 | ff_cold | met |
+| `crossing_noise_y1_ff_hot` | input-referred voltage noise at Y1, 1 MHz, mos_ff at 125 C, 1.2 V and 1.08 V | at most 80 nV/sqrt(Hz) | 62.417 | - | 63.299 | 62.419 | - | 63.285 | 63.285 | ff_cold temp=125 vdd=1.08 | met |
+| `crossing_bw_x_ff_hot_low` | bandwidth of VX/VY1 with 2 pF on X, mos_ff at 125 C, 1.08 V | at least 1 MHz | 3.4498 | - | 3.4498 | 3.8194 | - | 3.8194 | 3.8194 | ff_cold temp=125 vdd=1.08 | met |
+| `crossing_noise_y1_ss_hot_low` | input-referred voltage noise at Y1, 1 MHz, mos_ss at 125 C, 1.08 V | at most 80 nV/sqrt(Hz) | 65.956 | - | 65.956 | 65.883 | - | 65.883 | 65.883 | ss_hot vdd=1.08 | met |
+| `crossing_peaking_low` | peaking of VX/VY1 with 0.5 pF and 2 pF on X, at 1.08 V | at most 3 dB | 0 | - | 0.084837 | 0 | - | 0.10404 | 0.10404 | tt vdd=1.08 | met |
 
 The model rows compare the behavioural model with the netlist it was fitted on, the extracted one, so their schematic columns show how far the schematic lies from that fit.
 
@@ -71,43 +71,44 @@ The stretch rows are given in the following table. They are printed and gate not
 
 | Row | Description | Limit | Schematic min | Schematic typ | Schematic max | Extracted min | Extracted typ | Extracted max | Judged | At | Status |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| `rx` | small-signal resistance at X | at most 2 kOhm | 0.068062 | 0.11018 | 0.22781 | 0.095445 | 0.13776 | 0.25578 | 0.25578 | ss_hot | met (stretch) |
-| `rz` | small-signal resistance at Z | at least 1 MOhm | 1.6153 | 1.9641 | 2.4471 | 1.6127 | 1.9607 | 2.4428 | 1.6127 | ff_cold | met (stretch) |
-| `area` | block area | at most 1500 um2 | - | - | - | 7687.7 | - | 7687.7 | 7687.7 | the bounding box of ddcc | missed (stretch) |
-| `tracking_wide` | tracking error over +-100 mV on each Y input, every corner | at most 15 mV | 1.052 | 3.3628 | 9.1404 | 1.0668 | 3.3594 | 9.0761 | 9.0761 | ff_cold | met (stretch) |
-| `iz_offset` | magnitude of the Z current at IX = 0 | at most 20 nA | 0.0061349 | 0.032821 | 0.17927 | 0.0002136 | 0.0002136 | 0.20174 | 0.20174 | ss_hot | met (stretch) |
-| `model_alpha_corners` | Verilog-A model against the transistor netlist, current transfer | at most 10 % | 0.0018714 | 0.0018714 | 0.0028988 | 0.00032137 | 0.00034414 | 0.0014287 | 0.0014287 | ss_hot | met (stretch) |
-| `model_bw_corners` | Verilog-A model against the transistor netlist, VX/VY1 bandwidth with 2 pF on X | at most 10 % | 5.2408 | 99.647 | 100.2 | 0.14337 | 0.78911 | 3.6223 | 3.6223 | ss_hot | met (stretch) |
-| `model_rx` | Verilog-A model against the transistor netlist, resistance at X | at most 10 % | 12.271 | 25.032 | 40.24 | 0.00010556 | 0.00042103 | 0.00042103 | 0.00042103 | tt | met (stretch) |
-| `model_rz` | Verilog-A model against the transistor netlist, resistance at Z | at most 10 % | 0.16302 | 0.16974 | 0.17927 | 1.1079e-05 | 1.1079e-05 | 2.0571e-05 | 2.0571e-05 | sf | met (stretch) |
-| `model_noise` | Verilog-A model against the transistor netlist, noise at Y1 and at X, 1 MHz | at most 10 % | 0.46508 | 1.483 | 1.9385 | 2.0954e-06 | 0.53821 | 0.94259 | 0.94259 | ss_hot | met (stretch) |
-| `model_bw_load` | Verilog-A model against the transistor netlist, VX/VY1 bandwidth with 0.5 pF and 5 pF on X | at most 10 % | 9.0512 | - | 10.15 | 2.0833 | - | 5.1936 | 5.1936 | tt cx=5p | met (stretch) |
-| `crossing_rx_hot` | small-signal resistance at X, at 125 C, 1.2 V and 1.08 V | at most 2 kOhm | 0.22781 | - | 0.52319 | 0.25578 | - | 0.55244 | 0.55244 | ff_cold temp=125 vdd=1.08 | met (stretch) |
-| `crossing_tracking_wide` | tracking error over +-100 mV on each Y input, mos_ss and mos_ff at -40 C and 125 C, 1.2 V and 1.08 V | at most 15 mV | 1.052 | - | 10.999 | 1.0668 | - | 10.94 | 10.94 | ss_hot temp=-40 vdd=1.2 | met (stretch) |
-| `crossing_tracking_wide_sf_cold` | tracking error over +-100 mV on each Y input, mos_sf at -40 C, 1.2 V and 1.08 V | at most 15 mV | 11.881 | - | 13.32 | 11.809 | - | 13.237 | 13.237 | sf temp=-40 vdd=1.2 | met (stretch) |
+| `rx` | small-signal resistance at X | at most 2 kOhm | 0.092406 | 0.14542 | 0.28634 | 0.1063 | 0.15948 | 0.30074 | 0.30074 | ss_hot | met (stretch) |
+| `rz` | small-signal resistance at Z | at least 1 MOhm | 1.3095 | 1.6035 | 2.0183 | 1.3086 | 1.6021 | 2.0164 | 1.3086 | ff_cold | met (stretch) |
+| `area` | block area | at most 1500 um2 | - | - | - | 4361.3 | - | 4361.3 | 4361.3 | the bounding box of ddcc | missed (stretch) |
+| `tracking_wide` | tracking error over +-100 mV on each Y input, every corner | at most 15 mV | 2.4648 | 4.3504 | 10.17 | 2.485 | 4.3925 | 10.297 | 10.297 | ff_cold | met (stretch) |
+| `iz_offset` | magnitude of the Z current at IX = 0 | at most 20 nA | 0.51013 | 0.64361 | 0.71352 | 0.15363 | 0.25839 | 0.42913 | 0.42913 | ff_cold | met (stretch) |
+| `model_alpha_corners` | Verilog-A model against the transistor netlist, current transfer | at most 10 % | 0.0052624 | 0.0060755 | 0.0068979 | 0.0011901 | 0.0017262 | 0.0018793 | 0.0018793 | ff_cold | met (stretch) |
+| `model_bw_corners` | Verilog-A model against the transistor netlist, VX/VY1 bandwidth with 2 pF on X | at most 10 % | 6.3539 | 12.2 | 12.649 | 1.4524 | 1.5577 | 1.7556 | 1.7556 | ff_cold | met (stretch) |
+| `model_rx` | Verilog-A model against the transistor netlist, resistance at X | at most 10 % | 5.0296 | 9.669 | 15.033 | 2.602e-05 | 0.00028844 | 0.00028844 | 0.00028844 | tt | met (stretch) |
+| `model_rz` | Verilog-A model against the transistor netlist, resistance at Z | at most 10 % | 0.072729 | 0.082075 | 0.093838 | 2.1652e-05 | 4.1969e-05 | 4.7704e-05 | 4.7704e-05 | fs | met (stretch) |
+| `model_noise` | Verilog-A model against the transistor netlist, noise at Y1 and at X, 1 MHz | at most 10 % | 0.12029 | 0.74388 | 1.0311 | 1.8934e-06 | 0.11474 | 0.23869 | 0.23869 | ss_hot | met (stretch) |
+| `model_bw_load` | Verilog-A model against the transistor netlist, VX/VY1 bandwidth with 0.5 pF and 5 pF on X | at most 10 % | 3.9973 | - | 6.9537 | 0.20436 | - | 2.5902 | 2.5902 | tt cx=5p | met (stretch) |
+| `cx_inside` | capacitance inside X that Z copies, from IZ/IX at 200 kHz with 159 kOhm from X to 0.6 V | at most 0.2 pF | 2.0226 | 2.229 | 2.4351 | 2.1481 | 2.3543 | 2.5601 | 2.5601 | ss_hot | missed (stretch) |
+| `crossing_rx_hot` | small-signal resistance at X, at 125 C, 1.2 V and 1.08 V | at most 2 kOhm | 0.28634 | - | 0.5521 | 0.30074 | - | 0.56755 | 0.56755 | ff_cold temp=125 vdd=1.08 | met (stretch) |
+| `crossing_tracking_wide` | tracking error over +-100 mV on each Y input, mos_ss and mos_ff at -40 C and 125 C, 1.2 V and 1.08 V | at most 15 mV | 1.7153 | - | 12.752 | 1.7012 | - | 12.896 | 12.896 | ss_hot temp=-40 vdd=1.2 | met (stretch) |
+| `crossing_tracking_wide_sf_cold` | tracking error over +-100 mV on each Y input, mos_sf at -40 C, 1.2 V and 1.08 V | at most 15 mV | 13.385 | - | 14.503 | 13.523 | - | 14.646 | 14.646 | sf temp=-40 vdd=1.2 | met (stretch) |
 
-The block is 176 um by 43.68 um, 7687.7 um2, as drawn.
+The block is 84.26 um by 51.76 um, 4361.3 um2, as drawn.
 
 ## 4 Crossings
 
-The rows measured at every corner are given in the following table at each corner of the crossing run, after extraction, each cell the worst value that its bench printed there. The last line is the crossing run's status of the row over all its corners. The crossing run extracts and simulates the layout again, and at the five sign-off corners its figures differ from those of Section 3 by at most 0.00096 %, leaving out figures under 1 % of their bound.
+The rows measured at every corner are given in the following table at each corner of the crossing run, after extraction, each cell the worst value that its bench printed there. The last line is the crossing run's status of the row over all its corners. The crossing run extracts and simulates the layout again, and at the five sign-off corners its figures differ from those of Section 3 by at most 0.0029 %, leaving out figures under 1 % of their bound.
 
 | Corner | idd (uA) | noise_y1 (nV/sqrt(Hz)) | noise_x (pA/sqrt(Hz)) | alpha | bw_x (MHz) | tracking_corners (mV) | peaking (dB) | rx (kOhm) | rz (MOhm) | tracking_wide (mV) | iz_offset (nA) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 12.149 | 47.133 | 2.2579 | 0.99992 | 7.2229 | 0.46696 | 0.050152 | 0.13776 | 1.9607 | 3.3594 | 0.00021199 |
-| ss_hot | 12.103 | 65.563 | 2.4564 | 0.99989 | 2.0531 | 0.54563 | 0 | 0.25578 | 2.4428 | 1.0668 | 0.20174 |
-| ff_cold | 12.237 | 35.552 | 2.0903 | 0.99991 | 9.5259 | 1.0389 | 0.25736 | 0.095446 | 1.6127 | 9.0761 | 0.11489 |
-| sf | 12.119 | 47.419 | 2.2601 | 0.99991 | 6.9617 | 0.65204 | 0.04537 | 0.14252 | 1.9697 | 4.0071 | 0.072632 |
-| fs | 12.181 | 46.865 | 2.2564 | 0.99992 | 7.3983 | 0.41222 | 0.048137 | 0.1334 | 1.9513 | 3.2387 | 0.027133 |
-| ss_cold | 12.016 | 37.046 | 2.1114 | 0.99992 | 9.2821 | 0.8179 | 0 | 0.088902 | 1.6422 | 10.94 | 0.086371 |
-| ff_hot | 12.314 | 63.02 | 2.4647 | 0.9996 | 4.3061 | 1.4124 | 0.023995 | 0.53236 | 2.4212 | 2.7053 | 0.49932 |
-| ff_hot_low | 12.27 | 63.951 | 2.4645 | 0.9996 | 4.0557 | 1.7046 | 0 | 0.55244 | 2.2598 | 3.4418 | 0.62733 |
-| tt_low | 12.139 | 47.487 | 2.2575 | 0.99991 | 7.1039 | 0.3567 | 0.022303 | 0.1426 | 1.8132 | 3.0887 | 0.027593 |
-| ss_hot_low | 12.097 | 67.634 | 2.4723 | 0.99985 | 1.9677 | 1.049 | 0 | 0.37361 | 2.2702 | 3.36 | 0.27549 |
-| ss_hot_cap_bcs | 12.103 | 64.164 | 2.4463 | 0.99989 | 4.1655 | 0.54563 | 0.1349 | 0.25578 | 2.4428 | 1.0668 | 0.20174 |
-| ff_cold_cap_wcs | 12.237 | 36.103 | 2.1195 | 0.99991 | 9.6618 | 1.0389 | 0.0061384 | 0.095446 | 1.6127 | 9.0761 | 0.11489 |
-| tt_ibias_low | 9.7728 | 52.144 | 2.1571 | 0.99991 | 6.6449 | 0.58936 | 0.48056 | 0.15773 | 2.3429 | 3.9553 | 0.027286 |
-| tt_ibias_high | 14.52 | 43.49 | 2.3484 | 0.99992 | 7.5813 | 0.37191 | 0.024767 | 0.12452 | 1.6934 | 2.9134 | 0.033079 |
+| tt | 12.127 | 47.221 | 2.2657 | 0.99973 | 4.4979 | 1.398 | 0.13934 | 0.15948 | 1.6021 | 4.3925 | 0.25839 |
+| ss_hot | 12.077 | 64.604 | 2.4593 | 0.99972 | 2.5337 | 1.2584 | 0.025221 | 0.30074 | 2.0164 | 2.485 | 0.15363 |
+| ff_cold | 12.224 | 36.032 | 2.1145 | 0.99973 | 21.271 | 1.7202 | 0.2617 | 0.1063 | 1.3086 | 10.297 | 0.42913 |
+| sf | 12.089 | 47.447 | 2.2636 | 0.99972 | 4.4314 | 1.5311 | 0.13432 | 0.1655 | 1.6119 | 5.008 | 0.19536 |
+| fs | 12.168 | 46.97 | 2.2682 | 0.99974 | 4.5614 | 1.3639 | 0.13765 | 0.15373 | 1.5918 | 4.1502 | 0.2811 |
+| ss_cold | 11.968 | 37.394 | 2.1452 | 0.99975 | 4.609 | 1.5241 | 0.058503 | 0.095667 | 1.325 | 12.896 | 0.41138 |
+| ff_hot | 12.322 | 62.419 | 2.4438 | 0.99949 | 3.9906 | 0.34975 | 0.12387 | 0.55123 | 2.0062 | 1.7012 | 0.61114 |
+| ff_hot_low | 12.277 | 63.285 | 2.4422 | 0.99947 | 3.8194 | 0.357 | 0.063954 | 0.56755 | 1.8403 | 1.7202 | 0.61121 |
+| tt_low | 12.116 | 47.58 | 2.2654 | 0.99968 | 4.3688 | 1.4168 | 0.10404 | 0.16654 | 1.4562 | 4.4244 | 0.14958 |
+| ss_hot_low | 12.069 | 65.883 | 2.4617 | 0.99961 | 2.5102 | 2.1719 | 0.0026605 | 0.34455 | 1.8407 | 4.7016 | 0.075892 |
+| ss_hot_cap_bcs | 12.077 | 63.696 | 2.4362 | 0.99972 | 3.8632 | 1.2584 | 0.19194 | 0.30074 | 2.0164 | 2.485 | 0.15363 |
+| ff_cold_cap_wcs | 12.224 | 36.392 | 2.1408 | 0.99973 | 5.0583 | 1.7202 | 0.086741 | 0.1063 | 1.3086 | 10.297 | 0.42913 |
+| tt_ibias_low | 9.7559 | 51.811 | 2.1503 | 0.99974 | 3.6768 | 1.5175 | 0.2618 | 0.18572 | 1.9354 | 5.0322 | 0.083684 |
+| tt_ibias_high | 14.493 | 43.886 | 2.3752 | 0.99973 | 5.2838 | 1.3082 | 0.11798 | 0.14193 | 1.3718 | 3.9251 | 0.47095 |
 | status | met | met | met | met | met | met | met | met (stretch) | met (stretch) | met (stretch) | met (stretch) |
 
 ![noise_y1 and bw_x at every corner](datasheet/corners.svg)
@@ -118,8 +119,8 @@ The row `tracking` is held as mean plus 3 sigma over 40 mismatch samples at tt. 
 
 | Netlist | Samples | Least | Mean | Sigma | Mean + 3 sigma | Greatest |
 |---|---|---|---|---|---|---|
-| schematic | 40 | 0.38234 | 1.2615 | 0.74916 | 3.509 | 3.5898 |
-| extracted | 40 | 0.32486 | 1.0796 | 0.57559 | 2.8064 | 2.9944 |
+| schematic | 40 | 0.64405 | 2.6392 | 1.5132 | 7.1788 | 7.9202 |
+| extracted | 40 | 0.46342 | 2.1351 | 1.0006 | 5.1369 | 4.568 |
 
 ![tracking over the mismatch samples](datasheet/tracking.svg)
 

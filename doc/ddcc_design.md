@@ -476,7 +476,7 @@ The area of the first release is given by part in the following table, from the 
 | outputs, 12 fingers of 4.5/1.5 um | 81 | 153 | ng's load, rz |
 | MC1 and MCR | 29 | 62 | the cascode bias |
 
-Compensation. CC sets the loop's unity-gain frequency gm3/(2 pi CC), and a smaller CC raises the bandwidth, so the bound is peaking at 1 dB. The compensation stays on X, a current buffer into cg, because a grounded capacitor at ng leaves X's own pole near 40 kHz with 2 pF, and no form that keeps CC off X holds the peaking with 2 pF on X by hand. By hand the loop has two poles, gm3/CC and gm9 CC/(Cng (CC + CL)) with CL = 2 pF, which puts the second 8 times above the first in the first release (Cng = 428 fF, mostly the gates of M9 and M10, from the operating point at tt) and gives 83 degrees of phase margin. This model leaves out the feedforward of Section 7 and the pole at cg, and it does not predict the peaking that the runs read. CC was therefore set from a sweep of the ac bench on the schematic (`signoff sim signoff/ddcc.toml ac --schematic --samples 0`, and with `--corner tt --at ibias=0.8u`, on the sizing of 0eefd8d with the compensation and output groups changed as the table names). MIM gives 1.5 fF/um2 (3.05 pF for 2,028 um2 in the first release).
+Compensation. CC sets the loop's unity-gain frequency gm3/(2 pi CC), and a smaller CC raises the bandwidth, so the bound is peaking at 1 dB. The compensation stays on X, a current buffer into cg. A grounded capacitor at ng alone would leave X's own pole near 40 kHz with 2 pF on X, two integrators in the loop, and no attempt with the compensation off X was drawn. By hand the loop has two poles, gm3/CC and gm9 CC/(Cng (CC + CL)) with CL = 2 pF, which puts the second 8 times above the first in the first release (Cng = 428 fF, mostly the gates of M9 and M10, from the operating point at tt) and gives 83 degrees of phase margin. This model leaves out the feedforward of Section 7 and the pole at cg, and it does not predict the peaking that the runs read. CC was therefore set from a sweep of the ac bench on the schematic (`signoff sim signoff/ddcc.toml ac --schematic --samples 0`, and with `--corner tt --at ibias=0.8u`, on the sizing of 0eefd8d with the compensation and output groups changed as the table names). MIM gives 1.5 fF/um2 (3.05 pF for 2,028 um2 in the first release).
 
 | Output sources | CC | CC (pF) | Peaking at ff_cold (dB) | Peaking at tt, 0.8 uA (dB) | bw_x at ss_hot (MHz) |
 |---|---|---|---|---|---|
@@ -498,7 +498,7 @@ Filters. MF1 and MF2 keep their gate area, drawn as narrower fingers (MF2 as two
 
 ### 13.3 Attempts by hand
 
-Each attempt changed design/ddcc.toml, and `make` redrew its schematic and layout. The hand figures, taken before each was drawn, are given in the following table at tt. The noise is that of Section 9, which depends on the currents and gm/ID alone. The bandwidth is the unity-gain frequency gm3/(2 pi CC) and the phase margin that of the two-pole model of Section 13.2, with gm3, gm9 and Cng from the operating point of each schematic at tt. The tracking is the sigma of Section 9 with the gate areas of the attempt (mean plus 3 sigma with the systematic 0.46 mV), and Cx is CC with the gate capacitance of M3 added.
+Each attempt changed design/ddcc.toml, and `make` redrew its schematic and layout. The hand figures were worked out after the screening of Section 13.2 and before the sign-off runs, and they are given in the following table at tt. The noise is that of Section 9, which depends on the currents and gm/ID alone. The bandwidth is the unity-gain frequency gm3/(2 pi CC) and the phase margin that of the two-pole model of Section 13.2, with gm3, gm9 and Cng from the operating point of each schematic at tt. The tracking is the sigma of Section 9 with the gate areas of the attempt (mean plus 3 sigma with the systematic 0.46 mV), and Cx is CC with the gate capacitance of M3 added.
 
 | Attempt | Change | Transistor gate area (um2) | MIM (um2) | Drawn parts without CC (um2) | noise_y1 (nV/sqrt(Hz)) | gm3/(2 pi CC) (MHz) | Phase margin (degrees) | Tracking sigma, 3 sigma (mV) | Cx (pF) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -507,7 +507,7 @@ Each attempt changed design/ddcc.toml, and `make` redrew its schematic and layou
 | 2 | attempt 1, bias units 0.75/12 um, loads 0.7/2.5 um, MCR of 10 fingers, MF2 as 2 of 5/10 um | 1,072 | 1,444 | 2,625 | 44.2 | 2.52 | 87 | 1.00, 3.5 | 2.47 |
 | 3 | attempt 2, input devices 3.75/2 um, MF1 as 4 of 5/10 um | 712 | 1,444 | 2,094 | 44.2 | 2.48 | 87 | 1.59, 5.2 | 2.24 |
 
-The two-pole model predicts no peaking for any attempt, and the runs read up to 0.68 dB, so the peaking rests on the sweep of Section 13.2 and not on this figure.
+The two-pole model predicts no peaking for any attempt, and the runs read up to 0.68 dB, so the peaking rests on the sweep of Section 13.2 and not on this figure. The hand noise leaves out flicker noise, which rises as the gate area falls. The extracted attempts read 45.9, 46.6 and 47.2 nV/sqrt(Hz) at tt against 47.1 nV/sqrt(Hz) for the first release, and the hand Cx lies 3 % to 5 % below the bench's figures at tt (Section 13.4).
 
 ### 13.4 Runs
 
@@ -515,10 +515,10 @@ Each attempt ran `make`, `make model-fit`, `signoff run signoff/ddcc.toml` and `
 
 | Attempt | Commit | Area (um2) | Outline (um) | Row length (um) | Cx at tt (pF) | IZ/IX at tt | Wiring (fF) | Sign-off |
 |---|---|---|---|---|---|---|---|---|
-| first release | 34209e8 | 7,687.7 | 176.0 by 43.7 | | 3.52 | 1.361 at +31.1 degrees | | PASS |
-| 1 | 2e4488a | 7,445.6 | 110.1 by 67.7 | 100 | 2.56 | 1.257 at +24.0 degrees | 782 | FAULTS1 |
-| 2 | 438b3e1 | 5,469.4 | 88.6 by 61.7 | 80 | 2.55 | 1.258 at +23.9 degrees | 677 | FAULTS2 |
-| 3 | b93e313 | 4,361.3 | 84.3 by 51.8 | 80 | 2.35 | 1.242 at +22.3 degrees | 562 | FAULTS3 |
+| first release | 34209e8 | 7,687.7 | 176.0 by 43.7 | 140, mirrors only | 3.52 | 1.361 at +31.1 degrees | not read | PASS |
+| 1 | 2e4488a | 7,445.6 | 110.1 by 67.7 | 100 | 2.56 | 1.257 at +24.0 degrees | 782 | every check but faults, then faults 5 of 5 |
+| 2 | 438b3e1 | 5,469.4 | 88.6 by 61.7 | 80 | 2.55 | 1.258 at +23.9 degrees | 677 | every check but faults, then faults 5 of 5 |
+| 3 | b93e313 | 4,361.3 | 84.3 by 51.8 | 80 | 2.35 | 1.242 at +22.3 degrees | 562 | every check but faults, then faults 5 of 5 |
 
 The worst figure of every row over the five corners (sign-off run) and over the fourteen conditions of the crossing run is given in the following table, with the first release's from Section 10 and Section 11 (sign-off run and crossing run at 34209e8 and 2cb1c55). The model rows are those of each attempt's own card.
 
@@ -555,11 +555,11 @@ The worst figure of every row over the five corners (sign-off run) and over the 
 | crossing_tracking_wide (mV), stretch | at most 15 | 10.94 | 10.94 | 11.27 | 11.27 | 12.32 | 12.32 | 12.90 | 12.90 |
 | crossing_tracking_wide_sf_cold (mV), stretch | at most 15 | 13.24 | 13.24 | 13.65 | 13.65 | 14.26 | 14.26 | 14.65 | 14.65 |
 
-Every attempt meets every binding row at the five corners and at every crossing, and every stretch row but area and cx_inside. The runs took 165 s to 198 s for the sign-off and 206 s to 230 s for the crossings, with three attempts sharing six cores.
+The first sign-off run of each attempt failed only the fault model_alpha_high, whose patch no longer applied to the refitted tt card. With the patch made again for that card, `signoff run signoff/ddcc.toml --only faults` caught all five faults in each tree, diffusion_space_cut included, whose patch moves the parts of the first row of upper NMOS parts in the new floorplan. Every attempt meets every binding row at the five corners and at every crossing, and every stretch row but area and cx_inside. The runs took 165 s to 198 s for the sign-off and 206 s to 230 s for the crossings, with three attempts sharing six cores.
 
 ### 13.5 Choice
 
-Attempt 3 is the smallest, and it meets every binding row at the corners and crossings, so it replaces the design; no other attempt lies within 10 % of its area. Against the first release's worst figures over the corners and crossings, noise_y1 reads 65.88 nV/sqrt(Hz) against 67.63, idd 14.49 uA against 14.52 and bw_x 2.51 MHz against 1.97, all within 5 % or better. Peaking reads 0.26 dB at worst against the bound of 1 dB, tracking 5.14 mV against 10 mV, and the outline is 1.63 times as long as it is wide. FAULTSCHOICE The model cards were refitted by `make model-fit` and committed at 3d0c60b, and the datasheet was rebuilt by `make datasheet`.
+Attempt 3 is the smallest, and it meets every binding row at the corners and crossings, so it replaces the design; no other attempt lies within 10 % of its area. Against the first release's worst figures over the corners and crossings, noise_y1 reads 65.88 nV/sqrt(Hz) against 67.63, idd 14.49 uA against 14.52 and bw_x 2.51 MHz against 1.97, all within 5 % or better. Peaking reads 0.26 dB at worst against the bound of 1 dB, tracking 5.14 mV against 10 mV, and the outline is 1.63 times as long as it is wide. Every planted fault is caught, and `signoff run signoff/ddcc.toml` at 3d0c60b, with the refitted cards and the fault patch committed, reads SIGNOFF PASS. The model cards were refitted by `make model-fit` and committed at 3d0c60b, and the datasheet was rebuilt by `make datasheet`.
 
 The tracking over mismatch rose from 2.81 mV to 5.14 mV, with a hand sigma of 1.59 mV against 0.79 mV. crossing_tracking_wide_sf_cold reads 14.65 mV against its stretch bound of 15 mV, the closest of any row, and cx_inside 2.15 pF to 2.56 pF against 0.2 pF.
 
