@@ -837,7 +837,9 @@ and their status are given in the following table.
        the project covers the finding. The column figures that the model
        reproduces are ``vin_error`` of 0.661 mV on the schematic and
        0.902 mV after extraction at ss_hot, at 20d4e45 (column design note,
-       Section 8.9).
+       Section 8.9). The area revision made the DDCC 51.8 um tall and
+       84.3 um wide at 3d0c60b (DDCC design note, Section 13), so a pitch
+       set by the conveyor's height is 19 % longer than the 43.7 um above.
    * - N5 The planted biquad fault can escape
      - low
      - VY1 and VY3 enter VX with the same sign, so swapping them moves the LP

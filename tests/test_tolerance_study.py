@@ -25,6 +25,10 @@ def test_tolerances_replaced_and_other_options_kept():
     assert deck.startswith("* title\n") and deck.endswith("v1 a 0 1\n.end\n")
 
 
+def test_reltol4kit_set_keeps_the_kit_abstol_and_chgtol():
+    assert ".option reltol=1e-4 method=gear rshunt=1e15\n" in study.retolerance(DECK, study.SETS["reltol4kit"])
+
+
 def test_kit_set_drops_every_tolerance():
     assert ".option method=gear rshunt=1e15\n" in study.retolerance(DECK, study.SETS["kit"])
 
@@ -174,6 +178,6 @@ def test_unfit_donor_fails(donor, message):
 
 def test_benches_carry_the_sets_that_the_study_chose():
     from betony.column import dot_bench, patterns
-    for options, name in ((patterns.OPTIONS, "reltol4"), (dot_bench.OPTIONS, "reltol4"),
-                          (dot_bench.MC_OPTIONS, "reltol")):
+    for options, name in ((patterns.OPTIONS, "reltol4"), (patterns.RW_OPTIONS, "reltol4kit"), (dot_bench.OPTIONS, "reltol4"),
+                          (dot_bench.MC_OPTIONS, "reltol4kit")):
         assert study.retolerance(f".option {options}\n", study.SETS[name]) == f".option {options}\n"

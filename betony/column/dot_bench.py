@@ -25,9 +25,11 @@ WRITE_STEPS = 2      # a pattern is written by clearing every row, then setting 
 MAX_STEP = 50.0
 
 # solver options: the tolerances of rw.sp for dot.sp, and for dotmc.sp the
-# set "reltol" of betony.column.tolerance_study
-OPTIONS    = f"{TOLERANCES} method=gear"
-MC_OPTIONS = "reltol=1e-5 method=gear"
+# set "reltol4kit" of betony.column.tolerance_study. KLU solves the read-out's
+# matrix about a quarter faster than the default sparse solver, with the
+# figures within 1e-4 LSB (CI budget, Section 1.3).
+OPTIONS    = f"{TOLERANCES} method=gear klu"
+MC_OPTIONS = "reltol=1e-4 method=gear klu"
 
 # ---- scale -------------------------------------------------------------------------
 

@@ -39,9 +39,13 @@ WRITE_RAMP = (1300.0, 2300.0)
 BITLINE_FF = 20
 SENSE_MV = 50
 
-# solver tolerances of rw.sp, margins.sp and dot.sp (the set "reltol4" of betony.column.tolerance_study)
+# solver tolerances of margins.sp and dot.sp (the set "reltol4" of
+# betony.column.tolerance_study). rw.sp takes the set "reltol4kit", whose
+# wrong bits match the tighter sets at every corner and on the planted fault
+# while it runs three times faster (column design note, Section 5.3).
 TOLERANCES = "reltol=1e-4 abstol=1e-15 chgtol=1e-18"
 OPTIONS    = f"{TOLERANCES} method=gear rshunt=1e15"
+RW_OPTIONS = "reltol=1e-4 method=gear rshunt=1e15"
 
 
 @dataclass(frozen=True)
@@ -198,7 +202,7 @@ wrdata rw.dat v(bl) v(blb)
 
 def deck():
     word, bitline, complement, enable = waves()
-    lines = [HEAD.format(bitline=BITLINE_FF, options=OPTIONS),
+    lines = [HEAD.format(bitline=BITLINE_FF, options=RW_OPTIONS),
              pwl("vbl", "bld", bitline), pwl("vblb", "blbd", complement), pwl("ven", "en", enable),
              "", "* ---- word lines"]
     lines += [pwl(f"vwl{row}", f"wl{row}", wave) for row, wave in enumerate(word)]

@@ -32,6 +32,7 @@ SETS = {
     "abstol12": {"reltol": "1e-5", "abstol": "1e-12", "chgtol": "1e-18"},
     "reltol4":  {"reltol": "1e-4", "abstol": "1e-15", "chgtol": "1e-18"},
     "reltol":   {"reltol": "1e-5"},
+    "reltol4kit": {"reltol": "1e-4"},
     "kit":      {},
     "reltol2":  {"reltol": "1e-2"},
     "trap":     {"method": "trap"},

@@ -33,6 +33,20 @@ Step 9 adds one test file to CI, tests/test_extraction.py (44 tests), which read
 
 The run ended with exit status 0 and SIGNOFF PASS for all three configurations. It took 2.0 minutes more than the run of Section 1, with the DDCC's model bench at the five corners (added at 4e6bd52) in its spec and the column's spec and faults slower by 43 s and 38 s, which the crossing run beside it on the other cores may account for. `make crossings` on its clone exited 0 in 754 s with 4294 CPU seconds on six cores. These times are of the development machine. The slower machine on which the same CI once took 50 minutes on two cores was not available here, so no figure of it is given.
 
+### 1.2 Chain input and DDCC area revision
+
+The whole run was timed again on a fresh clone of commit 1da9d16, with the read port's input device of sixteen series gates (column design note, Section 6.2) and the DDCC of its area revision (DDCC design note, Section 13), with the locked files beside it, an empty HOME and CI=true, under `taskset -c 0,1` and `/usr/bin/time -v`, while `make crossings` and a column sign-off ran in the development tree under `taskset -c 2-7`. The figures are given in the following table.
+
+| Step | Command | Target | Measured |
+|---|---|---|---|
+| pytest | `python3 -m pytest -q tests` (989 tests, 2 expected failures) | 5 min | 40 s |
+| signoff primitives | `signoff run signoff/primitives.toml`, items as printed: drc 9 s, spec 9 s, pex 7 s, lvs 6 s, faults 6 s | 5 min | 37 s |
+| signoff ddcc | `signoff run signoff/ddcc.toml`, items as printed: spec 114 s, faults 18 s, drc 6 s, pex 4 s, lvs 0 s | 15 min | 142 s |
+| signoff column | `signoff run signoff/column.toml`, items as printed: spec 2888 s, faults 828 s, drc 342 s beside the spec, lvs and pex 6 s each | 25 min | 3728 s (62.1 min) |
+| whole `bash .ci/run` | 7157 CPU seconds (user and system) | 55 min | 3914 s (65.2 min) |
+
+The run ended with exit status 0 and SIGNOFF PASS for all three configurations, but it took 65.2 minutes against the 60-minute limit and the 55 minutes of the plan. The column's spec rose from 861 s (Section 1.1) to 2888 s and its faults from 309 s to 828 s. The chain puts sixteen devices in place of one in each of the 32 read ports of the column and the replica, and on one core a run of the rw deck at tt now takes 408 CPU seconds, the dot deck at tt 342 and a dotmc sample 70, against about 114, 63 and 15 in the tolerance study of the single gate (column design note, Section 5.1, the dot and dotmc decks there on a partly extracted read-out). KLU as the sparse solver took the dotmc sample to 61 CPU seconds with its error_lsb within 4e-5 LSB, and left the rw deck's 408 unchanged.
+
 ## 2 Column CI-budget repair
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit 1d58420 (solver tolerances from the column's tolerance study, the read-stability fault judged at fs and ff_cold, and the crossing rows listed), with the locked files beside it, an empty HOME and CI=true, under `taskset -c 0,1`. The rw, margins and dot decks now run at reltol = 1e-4 with the abstol and chgtol of finding C2, the dotmc deck at reltol = 1e-5 with the kit's abstol and chgtol (column design note, Section 5), and the copy of the planted fault runs the rw bench at two corners instead of five.

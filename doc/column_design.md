@@ -135,35 +135,42 @@ column lines joined at VIN and fed 16 IU, and three more bitcells on column
 lines at 0.6 V: one holding 1 with its input at VIN, one holding 1 with its
 input at 0 V and one holding 0 with its input at VIN. Every cell is held in
 its state by a high word line and driven bitlines, so that the operating
-point needs no initial condition. The figures on the schematic are given in
-the following table beside the hand figures of Section 2
-(`signoff run signoff/column.toml` at d2b60c7).
+point needs no initial condition. The bench prints the unit current IU, the
+applied unit current and, as the figure iu_ratio, their ratio. The figures
+of the extracted column, with the input device of sixteen series gates of
+0.2/0.5 um (Section 6.2), are given in the following table beside the hand
+figures of Section 2 for the same device (`signoff run signoff/column.toml`
+and `python3 -m betony.column.hand design/column.toml` at 1da9d16).
 
-| Corner | IU (nA) | Input at 0 V (% of IU) | Hand, ID at VGS = 0 (% of IU) | q at 0 (% of IU) | VIN (mV) | Hand, VGS at IU (mV) |
-|---|---|---|---|---|---|---|
-| tt | 103.04 | 0.026 | 0.027 | 0.0019 | 353.2 | 349.9 |
-| ss_hot | 102.24 | 0.208 | 0.213 | 0.0143 | 384.6 | 381.3 |
-| ff_cold | 104.13 | 0.0076 | 0.008 | 0.0005 | 311.5 | 308.0 |
-| sf | 102.58 | 0.0098 | 0.010 | 0.0004 | 384.7 | 381.8 |
-| fs | 103.51 | 0.070 | 0.073 | 0.0059 | 321.8 | 318.1 |
+| Corner | IU (nA) | iu_ratio | Input at 0 V (% of IU) | Hand, ID at VGS = 0 (% of IU) | q at 0 (% of IU) | VIN (mV) | Hand, VGS at IU (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 100.57 | 1.0057 | 0.0016 | 0.0016 | 0.0019 | 438.5 | 437.6 |
+| ss_hot | 100.45 | 1.0045 | 0.0143 | 0.0145 | 0.0158 | 477.4 | 476.4 |
+| ff_cold | 100.76 | 1.0076 | 0.00046 | 0.0005 | 0.00048 | 388.3 | 387.4 |
+| sf | 100.42 | 1.0042 | 0.00043 | 0.0004 | 0.00039 | 478.8 | 478.1 |
+| fs | 100.73 | 1.0073 | 0.0054 | 0.0054 | 0.0061 | 399.3 | 398.3 |
 
-VIN lies 2.9 mV to 3.7 mV above the device's VGS alone, which is the drop across
-MRQ and the replica's lower drain voltage. IU reads 2 % to 4 % above 100 nA,
-because the column's ports see 0.6 V on their drains against VIN in the
-replica, and that gain error is common to every row.
+VIN lies 0.7 mV to 1.0 mV above the chain's VGS alone, the drop across MRQ
+and the replica's lower drain voltage. IU reads 0.4 % to 0.8 % above the
+applied 100 nA, against 2 % to 4 % with the single 0.2/10 um gate
+(d2b60c7), because only the top gate of a chain sees the drain, so the
+column's ports at 0.6 V and the replica at VIN differ less in current. That
+gain error is common to every row.
 
-Over 40 mismatch samples at tt the unit current reads 97.5 nA to 109.5 nA,
-a sigma over mean of 3.27 % (row port_sigma), against 3.49 % by hand. The
+Over 40 mismatch samples at tt the unit current reads 95.3 nA to 110.0 nA,
+a sigma over mean of 3.63 % (row port_sigma), against 3.44 % by hand. The
 replica's own mismatch adds the square root of 1 + 1/16 to the bench's
 figure, and it is common to the column. The own rows are given in the
-following table.
+following table, with the worst figure of the same run.
 
-| Row | Figure | Bound | Corners | Worst on the schematic |
+| Row | Figure | Bound | Conditions | Worst after extraction |
 |---|---|---|---|---|
-| port_sigma | port.iu_na, sigma over mean of 40 samples | at most 5 % | tt | 3.27 % |
-| port_unit | port.iu_na | 90 nA to 110 nA | all five | 102.24 nA (ss_hot) to 104.13 nA (ff_cold) |
-| port_off_input | port.off_in_pct | at most 1 % | all five | 0.208 % (ss_hot) |
-| port_off_weight | port.off_q_pct | at most 1 % | all five | 0.0143 % (ss_hot) |
+| port_sigma | port.iu_na, sigma over mean of 40 samples | at most 5 % | tt | 3.63 % |
+| port_unit | port.iu_na | 90 nA to 110 nA | the five corners, and the crossings at 100 nA (port_unit_crossings) | 100.42 nA (sf) to 100.76 nA (ff_cold) |
+| port_iu_ratio | port.iu_ratio | 0.9 to 1.1 | the five corners and every crossing | 1.0042 (sf) to 1.0076 (ff_cold) |
+| port_off_input | port.off_in_pct | at most 1 % | the five corners | 0.0143 % (ss_hot) |
+| port_off_weight | port.off_q_pct | at most 1 % | the five corners | 0.0158 % (ss_hot) |
+| crossing_port_off_input_ff_hot | port.off_in_pct | at most 1 % | mos_ff at 125 C, 1.2 V and 1.08 V | 0.634 % |
 
 The unit current is held within 10 % of 100 nA, so that 16 IU stays inside
 the DDCC's 2 uA range with the integrator's LSB near its baseline.
@@ -397,41 +404,85 @@ specification (rw 569, dot 249, 40 dotmc samples at 12.0, the margin bench
 that the CI run printed. The fault's two rw runs at reltol4 take 130 s and
 133 s, against 138 s printed for the faults item with its `make column`.
 
+### 5.3 Tolerances with the chain input
+
+With sixteen series gates in each read port (Section 6.2) the decks of the
+column and the read-out run several times slower, and CI took 65.2 minutes
+on two cores at 1da9d16 (CI budget, Section 1.2). rw and dotmc were
+therefore studied again with betony.column.tolerance_study on the extracted
+netlists of `signoff run signoff/column.toml` at 1da9d16: rw at the five
+corners and on the copy of the planted fault at fs and ff_cold, and dotmc on
+its first five samples. The sets were c2, reltol4 and reltol of Section 5.1
+and a new set, reltol4kit (reltol 1e-4 with the kit's abstol and chgtol),
+run five and three at a time on the development machine. The rw figures are
+given in the following table.
+
+| Set | CPU s, design | CPU s, fault | Wrong bits, design | Wrong bits, fault (fs, ff_cold) | Largest margin change, design (mV) | Largest margin change, fault (mV) |
+|---|---|---|---|---|---|---|
+| c2 | 3468 | 1442 | 0 | 70, 70 | 0 | 0 |
+| reltol4 | 1785 | 778 | 0 | 70, 70 | 0.00 | 4.20 |
+| reltol | 855 | 390 | 0 | 70, 70 | 0.01 | 8.29 |
+| reltol4kit | 519 | 220 | 0 | 70, 70 | 0.02 | 27.74 |
+
+The dotmc figures are given in the following table, as the largest change
+from the c2 run over the five samples.
+
+| Set | CPU s, five samples | error_lsb (LSB) | lsb_mv |
+|---|---|---|---|
+| c2 | 1644 | 0 | 0 |
+| reltol | 348 | 0.00089 | 0.0025 |
+| reltol4kit | 203 | 0.00154 | 0.0044 |
+| kit | 131 | 0.00132 | 0.0064 |
+
+rw.sp takes reltol4kit. Its rows count wrong bits, which every set reads
+alike at every corner and on the fault, and the design's margins stay within
+0.02 mV of the c2 run. The fault's margin, 933 mV on the wrong side of the
+decision level, moves by 27.7 mV at ff_cold, so the 5 mV bound of Section
+5.1, a figure of the study and of no row, is given up for rw.sp to bring CI
+within its limit. margins.sp keeps reltol4, since it runs in under a
+second. dotmc.sp takes reltol4kit as well, within 0.0016 LSB of the c2 run
+against the study's 0.01 LSB at 58 % of the time of the reltol set, and the
+kit's defaults stay out for the reason of Section 5.1. dot.sp and dotmc.sp
+also take KLU as the sparse solver. On the deck of the same run, dot at tt
+took 244 CPU seconds with KLU against 342, with every figure of dot_check
+within 1e-4 LSB and 1e-3 mV, and dotmc's first sample 61 against 70, within
+4e-5 LSB. KLU left rw at 408 CPU seconds, so rw.sp does not take it.
+
 ## 6 Crossings
 
-The crossings of architecture Section 2 were run with `signoff run
-signoff/column_crossings.toml --only spec` (`make crossings` runs it), on
-the schematic at e9769f0 and on the extracted column at 4f8fe45. For the
-bias tolerance, the column's bias is the unit current, so the port bench ran
-at 80 nA and 120 nA. The worst figures are given in the following table.
+The crossings of architecture Section 2 are the eleven added conditions of
+signoff/column_crossings.toml, which `make crossings` runs with `signoff run
+signoff/column_crossings.toml --only spec` on the extracted column and
+read-out. For the bias tolerance, the column's bias is the unit current, so
+the port and dot benches run at 80 nA and 120 nA of it (tt_iu_low and
+tt_iu_high), and the DDCC's bias current at 0.8 uA and 1.2 uA. The worst
+figures over the added conditions are given in the following table, from
+`make crossings` at 1da9d16, with the chain input of Section 6.2 and the
+revised DDCC. The run read every row met and exited 0.
 
-| Row | Worst at a crossing, schematic | Worst at a crossing, extracted | Where | Bound |
-|---|---|---|---|---|
-| write_read | 0 wrong bits | 0 wrong bits | every crossing | 0 |
-| port_off_input | 3.37 % | 3.37 % | mos_ff, 125 C, 1.2 V and 1.08 V | at most 1 % |
-| port_off_weight | 0.82 % | 0.82 % | mos_ff, 125 C | at most 1 % |
-| port_unit | 82.8 nA and 123.2 nA | 82.8 nA and 123.2 nA | 80 nA and 120 nA of IU | 90 nA to 110 nA |
-| read_snm | 163.3 mV | 163.3 mV | mos_ff, 125 C, 1.08 V | at least 100 mV |
-| write_margin | 344.7 mV | 344.2 mV | mos_ss, 125 C, 1.08 V | at least 160 mV |
+| Row | Worst at a crossing | Where | Bound |
+|---|---|---|---|
+| write_read | 0 wrong bits | every crossing | 0 |
+| port_off_input | 0.634 % | mos_ff, 125 C, 1.2 V and 1.08 V | at most 1 % |
+| port_off_weight | 0.832 % | mos_ff, 125 C, 1.08 V | at most 1 % |
+| port_unit_crossings | 100.17 nA to 101.21 nA | mos_ss, -40 C, and mos_ff, 125 C | 90 nA to 110 nA |
+| port_iu_ratio | 1.0017 to 1.0121 | mos_ss, -40 C, and mos_ff, 125 C | 0.9 to 1.1 |
+| read_snm | 163.2 mV | mos_ff, 125 C, 1.08 V | at least 100 mV |
+| write_margin | 344.3 mV | mos_ss, 125 C, 1.08 V | at least 160 mV |
+| dot_error_corners, stretch | 0.1106 LSB | tt, 1.08 V | at most 0.5 LSB |
+| pattern_error_corners, stretch | 0.1145 LSB | tt, 1.08 V | at most 0.5 LSB |
+| vin_error | 0.534 mV | mos_ss, 125 C, 1.08 V | at most 1 mV |
+| line_error | 0.0070 mV | mos_ff, 125 C, 1.08 V | at most 1 mV |
+| hold_error | 4.4e-5 % | mos_ss, 125 C, 1.08 V | at most 0.3 % |
+| charge_error | 0.542 % | 80 nA of IU | at most 1 % |
 
-The table gives the worst over the added conditions, beside the sign-off
-corners of Section 7.3. Two cases miss. At mos_ff and 125 C VIN falls to 258 mV, and the input
-device's leakage at VGS = 0 rises to 3.37 % of IU. The stretch row
-crossing_port_off_input_ff_hot in signoff/column.toml holds the case, and
-signoff/pending lists it as a miss. For the all-ones pattern the leakage of
-the rows whose input is low is linear in the dot product, so the endpoint
-line removes it. Other patterns can carry up to 16 x 3.4 % = 0.54 LSB at that
-condition, outside the corners at which the dot rows are held. At 80 nA and
-120 nA of unit current the port follows the reference, as it must, and only
-the band of port_unit about the 100 nA baseline misses. That case is listed
-as a miss too.
-
-With the tolerances of Section 5, `signoff run signoff/column_crossings.toml
---only spec` on the tree of 1d58420 read the same figures for these rows
-(3.37 %, 82.8 nA and 123.2 nA) and 0 wrong bits at all 16 conditions. Since
-the configuration fails a row under its own name, each row that misses
-there stands in signoff/pending as column_crossings:spec:ROW with its
-figure, so that `make crossings` ends with only listed rows open.
+port_unit_crossings holds the band about the 100 nA baseline at the nine
+crossings that apply 100 nA, and port_iu_ratio the port's current over the
+applied one at all sixteen conditions, so the crossings at 80 nA and 120 nA
+lose no check (Section 3). The off current at mos_ff and 125 C, 3.37 % of IU
+with the single gate (4f8fe45 and 1d58420), now reads 0.634 %, and the row
+crossing_port_off_input_ff_hot of signoff/column.toml holds it. No row
+misses at a crossing, so signoff/pending holds no column_crossings row.
 
 ### 6.1 Off current of the read port by hand
 
@@ -552,6 +603,43 @@ less than 0.3 %.
 The second attempt meets every binding row and every own row of the
 sign-off, and replaced the single gate at c8c0a0c. Its off current at
 mos_ff and 125 C reads 0.634 % against 1 %, so the crossing row binds now.
+
+### 6.3 Pattern dependence
+
+The dot bench reads seven patterns beside the all-ones ramp, each against
+the line through the ramp's own samples at d = 0 and d = 16 (Section 8.2),
+and pattern_error_lsb is the worst of them. The own row pattern_error holds
+it to 0.5 LSB at tt, and the stretch row pattern_error_corners at the five
+corners and every crossing. The distances at tt, at the two crossings at
+mos_ff and 125 C, where the off current is largest, and at tt with 1.08 V,
+where the row is worst, are given in the following table in LSB, from
+`signoff run signoff/column.toml` and `make crossings` at 1da9d16.
+
+| Pattern | tt | mos_ff, 125 C | mos_ff, 125 C, 1.08 V | tt, 1.08 V |
+|---|---|---|---|---|
+| all-zero weights, every input on (zeros) | 0.0155 | 0.0368 | 0.0370 | 0.0157 |
+| checkerboard, even rows | 0.0671 | 0.0722 | 0.1084 | 0.1011 |
+| checkerboard, odd rows | 0.0803 | 0.0752 | 0.1112 | 0.1145 |
+| upper half | 0.0746 | 0.0744 | 0.1104 | 0.1087 |
+| lower half | 0.0803 | 0.0754 | 0.1115 | 0.1145 |
+| a single row | 0.0217 | 0.0429 | 0.0497 | 0.0283 |
+| random | 0.0691 | 0.0718 | 0.1089 | 0.1038 |
+| pattern_error_lsb | 0.0803 | 0.0754 | 0.1115 | 0.1145 |
+| error_lsb of the ramp | 0.0765 | 0.0663 | 0.1023 | 0.1106 |
+
+The zeros pattern and the ramp's sample at d = 0 both have no port
+conducting, but they leak through different devices. In the zeros pattern
+every port holds 0 with its input at VIN, so it leaks through the weight
+device (port_off_weight), and at d = 0 every port holds 1 with its input at
+0 V, so it leaks through the input device (port_off_input). By hand the
+zeros pattern therefore lies 16 x (0.832 % - 0.634 %) of IU, 0.032 LSB,
+above the line at mos_ff and 125 C, against 0.037 LSB read. With the
+single gate the input device leaked more, and the same sum, 16 x (0.82 % -
+3.37 %), gives -0.41 LSB against the -0.43 LSB read there. At tt the two leakages differ by
+16 x 0.0003 % of IU, and the 0.016 LSB read there has another cause, which
+was not analysed. The patterns at d = 8 read within 0.009 LSB of the ramp's
+own error at every condition, so what remains of the pattern dependence
+there is the ramp's curvature, which the endpoint line leaves at mid scale.
 
 ## 7 Layout
 
@@ -878,6 +966,9 @@ of three runs in place of a drift it caught.
 
 ### 8.7 Crossings
 
+This section records the read-out with the single input gate and the first
+release's DDCC. Section 6 gives the crossings of the design at 1da9d16.
+
 The crossings of architecture Section 2 were run on the read-out with its
 shortest bench, the dot bench, first on the schematic (`signoff sim
 signoff/column_crossings.toml dot --schematic --samples 0 --corner ...` at
@@ -926,7 +1017,8 @@ with klayout.db, and `make column` writes build/gds/cim_readout.gds. The
 column is drawn by the same code as cim_column, and the DDCC's cell is read
 from build/gds/ddcc.gds and placed as drawn, with its guard rings. The parts
 lie as given in the following table, with x running from the row drivers
-towards the DDCC and y from the bottom edge (commit c8c0a0c).
+towards the DDCC and y from the drivers' bottom edge (commit 1da9d16, with
+the DDCC of its area revision, DDCC design note, Section 13).
 
 | Part | Lower left (um) | Size (um) | Drawing |
 |---|---|---|---|
@@ -936,13 +1028,16 @@ towards the DDCC and y from the bottom edge (commit c8c0a0c).
 | reset switch | 40.695, 4.00 | 18.97 by 8.51 | MTN and MSN in a substrate ring, MTP and MSP in a well ring beside it |
 | VIN capacitor | 0, 21.25 | 27.2 by 27.2 | one cap_cmim unit over the drivers and the column |
 | cint | 32.2, 0 | 53.8 by 53.8 | four units in two rows over the replica and the reset switch |
-| DDCC | 91.0, 2.84 | 176.0 by 43.68 | the ddcc cell |
+| DDCC | 91.0, -5.31 | 84.26 by 51.76 | the ddcc cell |
 
-The read-out is 267.0 um by 53.8 um, 14,364.6 um2 in `signoff run
-signoff/column.toml`, against 500.53 um2 for cim_column and 7,687.7 um2 for
-the DDCC. The capacitors lie over the periphery, so the part of the
-outline beside the DDCC is set by the two capacitors side by side, 86.0 um
-wide with their gap.
+The read-out is 175.26 um by 59.11 um, 10,359.6 um2 in `signoff run
+signoff/column.toml` at 1da9d16, against 500.53 um2 for cim_column and
+4,361.3 um2 for the DDCC. With the first release's DDCC, 176.0 um by
+43.68 um, it was 267.0 um by 53.8 um, 14,364.6 um2 (c8c0a0c). The
+capacitors lie over the periphery, so the part of the outline beside the
+DDCC is set by the two capacitors side by side, 86.0 um wide with their
+gap, and the DDCC, now taller than the drivers' rows, reaches 5.31 um
+below them.
 
 Each row driver stands on the input pin's height in the logic style of the
 bitcell. MBP lies in a well band that runs through every row and tie row,
@@ -984,7 +1079,9 @@ DDCC without port pads each make the generator fail.
 
 ### 8.9 Figures after extraction
 
-`signoff run signoff/column.toml` at 20d4e45 reads SIGNOFF PASS. DRC of
+This section records the design with the single 0.2/10 um input gate and
+the first release's DDCC. Section 8.10 gives the figures of the design that
+followed. `signoff run signoff/column.toml` at 20d4e45 reads SIGNOFF PASS. DRC of
 cim_readout is clean in the kit's deck, LVS matches 321 devices and 42
 ports, and extraction with parasitics "c" adds 1215 fF of wiring. The rw,
 dot and dotmc benches run on the extracted netlists, and both planted faults
@@ -1042,14 +1139,86 @@ vin_error reads 0.90 mV at worst (ss_hot), dot_error_corners 0.216 LSB
 (mos_ff, 125 C, 1.08 V), line_error 0.0056 mV and hold_error 1.0e-3 %, and
 only port_off_input and port_unit miss, as before.
 
+### 8.10 Figures with the chain input and the revised DDCC
+
+`signoff run signoff/column.toml` at 1da9d16, with the read port's input
+device of sixteen series gates (Section 6.2) and the DDCC of its area
+revision (DDCC design note, Section 13), reads SIGNOFF PASS. DRC of
+cim_readout is clean in the kit's deck, LVS matches 809 devices and 42
+ports, and extraction adds 881 fF of wiring. Both planted faults are
+caught: dead_read_port reads dot.error_lsb = 1.00 LSB at tt against 0.5,
+and read_unstable 70 wrong bits at fs and ff_cold. The spec took 2,244 s and
+the faults 432 s, with six cores shared among three other runs. Every row is
+given in the following table at its worst corner after extraction, beside
+the run at 20d4e45 of Section 8.9.
+
+| Row | Limit | 20d4e45 (corner) | 1da9d16 (corner) |
+|---|---|---|---|
+| write_read (bits) | at most 0 | 0 (all) | 0 (all) |
+| read_stable (bits) | at most 0 | 0 (fs, ff_cold) | 0 (fs, ff_cold) |
+| monotone | at least 1 | 1 (tt) | 1 (tt) |
+| monotone_corners, stretch | at least 1 | 1 (all) | 1 (all) |
+| dot_error (LSB) | at most 0.5 | 0.0353 (tt) | 0.0765 (tt) |
+| dot_error_corners, stretch (LSB) | at most 0.5 | 0.0574 (ff_cold) | 0.1110 (ff_cold) |
+| dot_error_mc (LSB) | at most 0.5 | 0.1937 (tt, 40 samples) | 0.2562 (tt, 40 samples) |
+| pattern_error (LSB) | at most 0.5 | not built | 0.0803 (tt) |
+| pattern_error_corners, stretch (LSB) | at most 0.5 | not built | 0.1142 (ff_cold) |
+| vin_error (mV) | at most 1 | 0.902 (ss_hot) | 0.550 (ss_hot) |
+| line_error (mV) | at most 1 | 0.00138 (ss_hot) | 0.00153 (ss_hot) |
+| hold_error (%) | at most 0.3 | 1.0e-3 (tt) | 1.8e-5 (ff_cold) |
+| charge_error (%) | at most 1 | not built | 0.440 (ss_hot) |
+| port_unit (nA) | 90 to 110 | 104.13 (ff_cold) | 100.76 (ff_cold) |
+| port_iu_ratio | 0.9 to 1.1 | not built | 1.0076 (ff_cold) |
+| port_off_input (%) | at most 1 | 0.2082 (ss_hot) | 0.0143 (ss_hot) |
+| port_off_weight (%) | at most 1 | 0.01424 (ss_hot) | 0.0158 (ss_hot) |
+| crossing_port_off_input_ff_hot (%) | at most 1 | 3.373 (mos_ff, 125 C) | 0.634 (mos_ff, 125 C) |
+| port_sigma | at most 0.05 | 0.0304 (tt) | 0.0363 (tt) |
+| read_snm (mV) | at least 100 | 201.21 (fs) | 201.24 (fs) |
+| write_margin (mV) | at least 160 | 337.21 (sf) | 337.22 (sf) |
+
+The figures of the dot bench at the five corners are given in the following
+table from the same run. cz is the capacitance at z that the charge check
+measures.
+
+| Corner | error_lsb | pattern_error_lsb | zeros_lsb | spread_lsb | lsb_mv | vin_error_mv | charge_error_pct | cz (pF) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.0765 | 0.0803 | 0.0155 | 0.0163 | 22.42 | 0.252 | 0.366 | 4.248 |
+| ss_hot | 0.0562 | 0.0608 | 0.0187 | 0.0217 | 21.28 | 0.550 | 0.440 | 4.655 |
+| ff_cold | 0.1110 | 0.1142 | 0.0128 | 0.0129 | 23.91 | 0.161 | 0.300 | 3.841 |
+| sf | 0.0758 | 0.0796 | 0.0153 | 0.0162 | 22.45 | 0.251 | 0.364 | 4.248 |
+| fs | 0.0770 | 0.0809 | 0.0158 | 0.0160 | 22.41 | 0.253 | 0.370 | 4.248 |
+
+The off current of the ports whose input is low has fallen to 0.63 % of IU
+at its worst condition, so the patterns other than the ramp now read within
+0.004 LSB of the ramp's own error at every corner, and zeros_lsb, all-zero
+weights with every input on, reads at most 0.019 LSB. The ramp's error at
+tt has doubled against 20d4e45 (0.0765 LSB against 0.0353 LSB), at every
+corner alike. Between the two runs both the read port and the DDCC changed,
+and the DDCC's rz at tt fell from 1.96 MOhm to 1.60 MOhm (DDCC datasheet),
+so the current that z loses through the conveyor's output conductance over
+its swing grew. Which of the changes accounts for the rest was not
+analysed. cz reads 4.248 pF at tt against 4.333 pF with the first release's
+DDCC (cf5e254, Section 8.6.1). vin_error fell from 0.90 mV to 0.55 mV at
+ss_hot, because the chain draws the single gate's charge from VIN at a
+higher gm/ID (Section 6.2).
+
 ## 9 Open items
 
-The hold figure does not see the solver drift it was written for (Section
-8.6). vin_error is met with 10 % to spare after extraction (Section 8.9).
-At mos_ff and 125 C a pattern other than the all-ones ramp reads up to
-0.43 LSB from its neighbours of equal dot product (Section 8.7), which no
-row holds. The wiring capacitance of the column and the read-out reads up to
-30 % lower in klayout-pex than in the sign-off extraction (blb), and no
-port reads more than 1.3 % higher, so the settling figures above rest on
-the larger of the two (extraction
-cross-check, Section 3).
+- The hold figure and the charge check (Section 8.6.1) have not been shown
+  to catch a solver drift, because none of the three loose solver sets
+  tried made the transient drift.
+- The fall of rst couples a dip onto VIN through the wiring of iu, which
+  charge_error sees (0.44 % at ss_hot at 1da9d16) and vin_error, sampled just
+  before that edge, does not. vin_error reads 0.55 mV at ss_hot after
+  extraction, against 1 mV (Section 8.10).
+- The ramp's error doubled to 0.0765 LSB at tt between 20d4e45 and 1da9d16,
+  with the chain input and the revised DDCC, and 0.016 LSB of the zeros
+  pattern at tt has no cause named (Sections 6.3 and 8.10).
+- The hand sigma of Section 2 reads 3.44 % against 3.63 % for the chain of
+  the design, but 4.24 % against 5.38 % for the 20 x 0.2/0.3 um chain of
+  attempt 3 (Section 6.2), so it reads low for chains of shorter gates.
+- The klayout-pex cross-check (extraction cross-check, Section 3) was made
+  on the layout with the single gate and the first release's DDCC, and was
+  not run again on the layout of 1da9d16.
+- The chain makes the rw, dot and dotmc decks several times slower, and CI
+  took 65.2 minutes on two cores at 1da9d16 (CI budget, Section 1.2).
