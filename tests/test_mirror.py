@@ -8,7 +8,7 @@ import pytest
 
 from betony import tech
 from betony.primitives import ParameterError
-from betony.primitives.mirror import (fold, folded_rows, mirror, mirror_islands, mirror_order, mirror_row,
+from betony.primitives.mirror import (fold, folded_rows, mirror, mirror_islands, mirror_order, mirror_row, renamed,
                                       mirror_subckt)
 
 GROUPS = [
@@ -170,12 +170,7 @@ def test_fold_cuts_symmetrically():
     assert fold(list(range(4)), 1) == [[0, 1, 2, 3]]
 
 
-UNEVEN = pytest.mark.xfail(strict=True, reason="listed miss miss:primitives:mirror_fold_even_rows: with an even "
-                           "row count the halves of the bias order are not mirror images, and MB and M12 sit "
-                           "off the axis")
-
-
-@pytest.mark.parametrize("rows", [1, pytest.param(2, marks=UNEVEN), 3, pytest.param(4, marks=UNEVEN), 5, 7, 9])
+@pytest.mark.parametrize("rows", [1, 2, 3, 4, 5, 6, 7, 8, 9])
 def test_folded_rows_keep_every_finger_and_centroid(rows):
     result = folded_rows(BIAS, "MB", rows)
     assert len(result) == rows
@@ -191,6 +186,45 @@ def test_folded_rows_keep_every_finger_and_centroid(rows):
     for name, count in BIAS:
         if count % 2 == 0:
             assert sums[name] == pytest.approx(0), (name, rows)
+
+
+def centroid_sums(devices, diode, rows):
+    sums = {}
+    for row in folded_rows(devices, diode, rows):
+        check_islands(row)
+        names, xs = row_positions(row)
+        for name, x in zip(names, xs):
+            sums[name] = sums.get(name, 0) + x
+    return sums
+
+
+@pytest.mark.parametrize("devices", [[("A", 4), ("B", 4), ("C", 4)], [("M7", 5), ("MP", 1), ("M8", 6)],
+                                     [("A", 5), ("B", 5), ("C", 6)]])
+@pytest.mark.parametrize("rows", [2, 4, 6])
+def test_even_folds_of_an_even_total_centre_even_counts(devices, rows):
+    sums = centroid_sums(devices, devices[0][0], rows)
+    for name, count in devices:
+        if count % 2 == 0:
+            assert sums[name] == pytest.approx(0), (name, rows)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss miss:primitives:mirror_fold_even_rows: a fold into an even "
+                   "number of rows of an odd finger total has middle rows of unequal length")
+@pytest.mark.parametrize("devices", [[("A", 3), ("B", 4)], [("A", 2), ("B", 6), ("C", 5)]])
+def test_even_folds_of_an_odd_total_centre_even_counts(devices):
+    sums = centroid_sums(devices, "", 2)
+    assert all(sums[name] == pytest.approx(0) for name, count in devices if count % 2 == 0)
+
+
+def test_renamed_row_keeps_places_and_renames_drains():
+    islands = [(["A", "A"], ["s", "dA", "s"]), (["B"], ["dB", "s"])]
+    assert renamed(islands, ["C", "A", "A"]) == [(["C"], ["s", "dC"]), (["A", "A"], ["s", "dA", "s"])]
+
+
+@pytest.mark.parametrize("segment", [["B", "A", "C"], ["B", "A"], ["B", "A", "A", "A"]])
+def test_renamed_row_refuses_a_shared_drain_or_another_length(segment):
+    islands = [(["A", "A"], ["s", "dA", "s"]), (["B"], ["dB", "s"])]
+    assert renamed(islands, segment) is None
 
 
 def test_folded_mirror_draws_its_rows(layout):

@@ -162,10 +162,40 @@ def folded_rows(devices, diode="", rows=1):
     result = [None] * rows
     for index, segment in enumerate(segments):
         partner = rows - 1 - index
-        if partner < index and segments[partner] == segment[::-1]:
-            result[index] = [(gates[::-1], strips[::-1]) for gates, strips in reversed(result[partner])]
+        mirrored = renamed(result[partner], segment) if partner < index else None
+        if mirrored is not None:
+            result[index] = mirrored
         else:
             result[index] = min((joined(mirror_islands(segment, lead)) for lead in ("d", "s")), key=len)
+    return result
+
+
+def renamed(islands, segment):
+    """The islands of a row mirrored, their gates renamed to segment in order.
+
+    An even fold cuts the finger order through its middle, where the single
+    fingers of odd counts stand, so the two middle rows differ in those
+    fingers alone. Drawing one as the renamed mirror of the other keeps
+    every other finger in mirrored places. None when a renamed gate would
+    share a drain strip with another device.
+    """
+    mirrored = [(gates[::-1], strips[::-1]) for gates, strips in reversed(islands)]
+    if sum(len(gates) for gates, _ in mirrored) != len(segment):
+        return None
+    names = iter(segment)
+    result = []
+    for gates, strips in mirrored:
+        gates = [next(names) for _ in gates]
+        new_strips = []
+        for position, strip in enumerate(strips):
+            if strip == "s":
+                new_strips.append(strip)
+                continue
+            beside = {gates[index] for index in (position - 1, position) if 0 <= index < len(gates)}
+            if len(beside) != 1:
+                return None
+            new_strips.append(f"d{beside.pop()}")
+        result.append((gates, new_strips))
     return result
 
 

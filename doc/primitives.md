@@ -51,7 +51,7 @@ The mirror cases of the grid are given in the following table. The order lists t
 
 In these cases only the devices of odd finger count are off the middle. mirror_n3 is the bias group of the first DDCC sizing at its unit finger (2 um by 8 um), drawn as one row. The DDCC now builds that group from 1 um by 16 um units with the same counts (DDCC design note, Section 1), which the layout of step 4 draws.
 
-A mirror can also be folded into rows (`rows` of `mirror`). The symmetric finger order is cut into rows of nearly equal length, with the cuts placed symmetrically, and each row is split into islands as above and centred on the cell's axis, with its own dummy fingers at each end. Where the segments of row k and of row rows-1-k are mirror images, the second is drawn as the mirror of the first, and every device of even count keeps its centroid on the axis in both directions. This holds for the DDCC bias group in 1, 3, 5, 7 and 9 rows. In 2 and 4 rows the halves of its order are not mirror images, and MB lies half a finger pitch and M12 a sixth of one off the axis (`tests/test_mirror.py`, listed as miss:primitives:mirror_fold_even_rows). The DDCC layout folds a mirror into the fewest rows, one or an odd number, that fit its row length (DDCC design note, Section 13.1), which puts its bias group in 7 rows. The diode's Metal1 strap of each row reaches the diode drain strips at the ends of the row as well.
+A mirror can also be folded into rows (`rows` of `mirror`). The symmetric finger order is cut into rows of nearly equal length, with the cuts placed symmetrically, and each row is split into islands as above and centred on the cell's axis, with its own dummy fingers at each end. Where the segments of row k and of row rows-1-k are mirror images, the second is drawn as the mirror of the first, and every device of even count keeps its centroid on the axis in both directions. In an even number of rows the fold cuts the order through its middle, where the single fingers of odd counts stand, so the two middle rows differ in those fingers alone. The second is then drawn as the mirror of the first with those fingers renamed, which keeps every other finger in mirrored places. This holds for the DDCC bias group in 1 to 9 rows. When the finger total is odd, the two middle rows differ in length and cannot be mirrored, and a device of even count can lie off the axis, one finger pitch for B of A 3 and B 4 in 2 rows (`tests/test_mirror.py`, listed as miss:primitives:mirror_fold_even_rows). The DDCC layout folds a mirror into the fewest rows, one or an odd number, that fit its row length (DDCC design note, Section 13.1), which puts its bias group in 7 rows. The diode's Metal1 strap of each row reaches the diode drain strips at the ends of the row as well.
 
 ## 3 Cap array
 
