@@ -814,10 +814,13 @@ and their status are given in the following table.
        biquad's configuration is timed on two cores before it enters CI
        (architecture, Sections 13.1 and 13.2).
      - The CI budget timed on both machines for each new step.
-     - Open. Neither block is built. The last run in the CI budget took
-       22.9 minutes on two cores of the development machine at 01722d7
-       (CI budget, Section 1.1), and no run on the slower machine is
-       recorded there (finding R9).
+     - Open. Neither block is built. The read port's chain of series gates
+       took CI to 65.2 minutes on two cores of the development machine at
+       1da9d16, and looser solver sets for rw.sp and dotmc.sp brought it
+       back to 36.6 minutes at 14a7ae4 (CI budget, Sections 1.2 and 1.3),
+       against 22.9 minutes at 01722d7. No run on the slower machine is
+       recorded there (finding R9), where the present run would take about
+       87 minutes at the ratio of 50 to 21.
    * - N4 A VIN capacitor scaled by sixteen misses 1 mV at ss_hot once the
        columns spread
      - medium

@@ -47,6 +47,20 @@ The whole run was timed again on a fresh clone of commit 1da9d16, with the read 
 
 The run ended with exit status 0 and SIGNOFF PASS for all three configurations, but it took 65.2 minutes against the 60-minute limit and the 55 minutes of the plan. The column's spec rose from 861 s (Section 1.1) to 2888 s and its faults from 309 s to 828 s. The chain puts sixteen devices in place of one in each of the 32 read ports of the column and the replica, and on one core a run of the rw deck at tt now takes 408 CPU seconds, the dot deck at tt 342 and a dotmc sample 70, against about 114, 63 and 15 in the tolerance study of the single gate (column design note, Section 5.1, the dot and dotmc decks there on a partly extracted read-out). KLU as the sparse solver took the dotmc sample to 61 CPU seconds with its error_lsb within 4e-5 LSB, and left the rw deck's 408 unchanged.
 
+### 1.3 Solver sets for the chain
+
+rw.sp and dotmc.sp now take the set reltol4kit, and dot.sp and dotmc.sp KLU as the sparse solver (column design note, Section 5.3). The whole run was timed again on a fresh clone of commit 14a7ae4, in the same way as Section 1.2, while a column sign-off and `make crossings` ran in the development tree under `taskset -c 2-7`. The figures are given in the following table.
+
+| Step | Command | Target | Measured |
+|---|---|---|---|
+| pytest | `python3 -m pytest -q tests` (1007 tests, 2 expected failures) | 5 min | 48 s |
+| signoff primitives | `signoff run signoff/primitives.toml`, items as printed: spec 14 s, drc 14 s, pex 13 s, lvs 11 s, faults 10 s | 5 min | 62 s |
+| signoff ddcc | `signoff run signoff/ddcc.toml`, items as printed: spec 155 s, faults 24 s, drc 9 s, pex 4 s, lvs 1 s | 15 min | 193 s |
+| signoff column | `signoff run signoff/column.toml`, items as printed: spec 1664 s, faults 264 s, drc 10 s, lvs and pex 8 s each | 25 min | 1954 s (32.6 min) |
+| whole `bash .ci/run` | 4126 CPU seconds (user and system) | 55 min | 2194 s (36.6 min) |
+
+The run ended with exit status 0 and SIGNOFF PASS for all three configurations, in 36.6 minutes against 65.2 at 1da9d16. The column's spec fell from 2888 s to 1664 s and its faults from 828 s to 264 s, with its figures within 4e-4 LSB of the run at 1da9d16 (dot_error 0.0765 LSB and dot_error_mc 0.2559 LSB at tt in `signoff run signoff/column.toml` at 14a7ae4, against 0.0765 and 0.2562). The column's DRC took 10 s against 342 s at 1da9d16, where other runs shared the machine more heavily, so part of the difference between the two runs is the load beside them. The column still takes 32.6 minutes against its 25-minute target, and on the slower machine of finding N3 the whole run would exceed 60 minutes.
+
 ## 2 Column CI-budget repair
 
 The figures below come from one run of `bash .ci/run` on a fresh clone of commit 1d58420 (solver tolerances from the column's tolerance study, the read-stability fault judged at fs and ff_cold, and the crossing rows listed), with the locked files beside it, an empty HOME and CI=true, under `taskset -c 0,1`. The rw, margins and dot decks now run at reltol = 1e-4 with the abstol and chgtol of finding C2, the dotmc deck at reltol = 1e-5 with the kit's abstol and chgtol (column design note, Section 5), and the copy of the planted fault runs the rw bench at two corners instead of five.

@@ -483,6 +483,10 @@ lose no check (Section 3). The off current at mos_ff and 125 C, 3.37 % of IU
 with the single gate (4f8fe45 and 1d58420), now reads 0.634 %, and the row
 crossing_port_off_input_ff_hot of signoff/column.toml holds it. No row
 misses at a crossing, so signoff/pending holds no column_crossings row.
+`make crossings` at 14a7ae4, with the solver sets of Section 5.3, again
+read every row met and exited 0, with the column's part in 1949 s against
+3891 s, and dot_error_corners and pattern_error_corners within 2e-4 LSB of
+the figures above.
 
 ### 6.1 Off current of the read port by hand
 
@@ -1220,5 +1224,9 @@ higher gm/ID (Section 6.2).
 - The klayout-pex cross-check (extraction cross-check, Section 3) was made
   on the layout with the single gate and the first release's DDCC, and was
   not run again on the layout of 1da9d16.
-- The chain makes the rw, dot and dotmc decks several times slower, and CI
-  took 65.2 minutes on two cores at 1da9d16 (CI budget, Section 1.2).
+- The chain makes the rw, dot and dotmc decks several times slower. CI
+  took 65.2 minutes on two cores at 1da9d16 and, with the solver sets of
+  Section 5.3, 36.6 minutes at 14a7ae4, with the column's sign-off at 32.6
+  minutes against its 25-minute target (CI budget, Sections 1.2 and 1.3).
+- rw.sp no longer holds the fault's sense margin within 5 mV of the c2 run
+  (Section 5.3).

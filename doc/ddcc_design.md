@@ -460,7 +460,7 @@ The specification's stretch row holds the DDCC to 1500 um2. The first release wa
 
 ### 13.1 Floorplan
 
-`betony/ddcc/layout.py` now packs the parts of each band into rows no longer than a row length, the longest part first, and folds a mirror into the fewest rows, one or an odd number, whose fingers and end dummies fit that length. An even fold would leave devices off the mirror's axis (Primitive library note, Section 2). The generator tries row lengths from 60 um to 180 um in 10 um steps and keeps the least outline whose longer side is at most twice the shorter and whose wiring fits. CC is drawn in the fewest rows of units that fit the row length. With the NMOS band taller than before, a substrate tie bar runs across the P-tap ring between the folded mirror and the other NMOS rows, which keeps every N+ diffusion within 11.2 um of a tie against the 20 um of LU.b (`make check-layout-rules`). The first release's sizing in this floorplan draws 110.1 um by 69.9 um, 7,696.5 um2, so the floorplan alone saves nothing, and the area has to come from the sizes.
+`betony/ddcc/layout.py` now packs the parts of each band into rows no longer than a row length, the longest part first, and folds a mirror into the fewest rows, one or an odd number, whose fingers and end dummies fit that length. An even fold would leave devices off the mirror's axis (Primitive library note, Section 2). The generator tries row lengths from 60 um to 180 um in 10 um steps and keeps the least outline whose longer side is at most twice the shorter and whose wiring fits. CC is drawn in the fewest rows of units that fit the row length. With the NMOS band taller than before, a substrate tie bar runs across the P-tap ring between the folded mirror and the other NMOS rows, which keeps every N+ diffusion within 8.8 um of a tie in the design (10.9 um and 11.2 um in attempts 1 and 2) against the 20 um of LU.b (`make check-layout-rules`). Without the bar, attempt 1 read 20.7 um. The first release's sizing in this floorplan draws 110.1 um by 69.9 um, 7,696.5 um2, so the floorplan alone saves nothing, and the area has to come from the sizes.
 
 ### 13.2 Levers
 
@@ -569,9 +569,9 @@ Attempt 3 is 2.9 times the stretch row. Its transistor parts alone are drawn on 
 
 ## 14 Open points
 
-The points below are not closed by the schematic and extracted runs. The first four were measured on the first release and have not been measured again on the revised design.
+The points below are not closed by the schematic and extracted runs. The second to fourth were measured on the first release and have not been measured again on the revised design.
 
-- At 1.08 V and 125 C, the input devices leave saturation at tt, mos_ss and fs, by 3 mV, 21 mV and 42 mV (Section 2), although every row still holds there.
+- At 1.08 V and 125 C, the input devices of the revised design leave saturation at fs by 25 mV and keep 1 mV at mos_ss and 16 mV at tt (`python3 -m betony.ddcc.report --corner tt --corner ss_hot --corner fs --temp 125 --vdd 1.08` at 14a7ae4), against 42 mV, 21 mV and 3 mV short on the first release (Section 2). The margin grew mostly because the shorter input devices need more VGS1 (0.208 V against 0.176 V at mos_ss, 125 C and 1.08 V), which adds to VDS(M2) (Section 2). Every row still holds there.
 - MP is at the edge of saturation where slow NMOS meet fast PMOS. It has 9 mV to spare at sf and is 8 mV short at mos_sf and -40 C (Sections 3 and 11), against 38 mV or more at the other conditions of Section 2.
 - MC1 or M8 leaves saturation at mos_ff and 125 C when IX reaches -2 uA or +2 uA, and rx rises to 3.58 kOhm there at IX = +2 uA (Section 2, and design review, findings V1 and V2).
 - The Z offset current reaches 94 nA over 300 mismatch samples (Section 4), against the stretch bound of 20 nA, which is judged at the corners only. The alpha spread over mismatch has doubled from the first schematic.
