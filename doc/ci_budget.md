@@ -59,7 +59,7 @@ rw.sp and dotmc.sp now take the set reltol4kit, and dot.sp and dotmc.sp KLU as t
 | signoff column | `signoff run signoff/column.toml`, items as printed: spec 1664 s, faults 264 s, drc 10 s, lvs and pex 8 s each | 25 min | 1954 s (32.6 min) |
 | whole `bash .ci/run` | 4126 CPU seconds (user and system) | 55 min | 2194 s (36.6 min) |
 
-The run ended with exit status 0 and SIGNOFF PASS for all three configurations, in 36.6 minutes against 65.2 at 1da9d16. The column's spec fell from 2888 s to 1664 s and its faults from 828 s to 264 s, with its figures within 4e-4 LSB of the run at 1da9d16 (dot_error 0.0765 LSB and dot_error_mc 0.2559 LSB at tt in `signoff run signoff/column.toml` at 14a7ae4, against 0.0765 and 0.2562). The column's DRC took 10 s against 342 s at 1da9d16, where other runs shared the machine more heavily, so part of the difference between the two runs is the load beside them. The column still takes 32.6 minutes against its 25-minute target, and on the slower machine of finding N3 the whole run would exceed 60 minutes.
+The run ended with exit status 0 and SIGNOFF PASS for all three configurations, in 36.6 minutes against 65.2 at 1da9d16. The column's spec fell from 2888 s to 1664 s and its faults from 828 s to 264 s, with its figures within 4e-4 LSB of the run at 1da9d16 (dot_error 0.0765 LSB and dot_error_mc 0.2559 LSB at tt in `signoff run signoff/column.toml` at 14a7ae4, against 0.0765 and 0.2562). The column's DRC took 10 s against 342 s at 1da9d16, where other runs shared the machine more heavily, so part of the difference between the two runs is the load beside them. The column still takes 32.6 minutes against its 25-minute target, and on the slower machine of finding N3 the whole run would exceed 60 minutes. A second fresh clone, of 89c3765 (documents and pending rows changed since 14a7ae4), took 1948 s (32.5 minutes) with 3774 CPU seconds and nothing else running on the machine, the column's spec 1442 s, its faults 286 s and its DRC 103 s beside the spec.
 
 ## 2 Column CI-budget repair
 

@@ -565,7 +565,7 @@ The tracking over mismatch rose from 2.81 mV to 5.14 mV, with a hand sigma of 1.
 
 ### 13.6 What sets the area
 
-Attempt 3 is 2.9 times the stretch row. Its transistor parts alone are drawn on 2,094 um2, of which the folded bias mirror takes 1,266 um2, and the rings, the gaps between parts and rows, the wiring band between the rings and the port pads take the other 2,267 um2 of the outline. CC lies over the NMOS rows. The bias units cannot be shorter than 12 um while the tracking of the wide sweep at mos_sf and -40 C holds, and 0.5/8 um units read 15.36 mV there. CC cannot fall much below 2 pF (about 1,300 um2 of MIM) while the peaking holds 1 dB at 0.8 uA of bias current, where 1.84 pF already read 0.92 dB on the schematic. A block of 1,500 um2 would need both and would still leave under 500 um2 for rings and wiring, so miss:ddcc:area_stretch stays with 4,361.3 um2. A cascode on the tails, which Section 11 names for the wide sweep, would let the bias units shrink, and it is a change of topology that this revision did not make.
+Attempt 3 is 2.9 times the stretch row. Its transistor parts alone are drawn on 2,094 um2, of which the folded bias mirror takes 1,266 um2, and the rings, the gaps between parts and rows, the wiring band between the rings and the port pads take the other 2,267 um2 of the outline. CC lies over the NMOS rows. The bias units cannot be shorter than 12 um while the tracking of the wide sweep at mos_sf and -40 C holds, and 0.5/8 um units read 15.36 mV there. CC cannot fall much below 2 pF (about 1,300 um2 of MIM) while the peaking holds 1 dB at 0.8 uA of bias current, where 1.84 pF already read 0.92 dB on the schematic. Even with units of 0.5/8 um, whose 5-row fold would be drawn on 871 um2, the transistor parts alone would take about 1,700 um2, more than the 1,500 um2 of the row before any ring or wiring, so miss:ddcc:area_stretch stays with 4,361.3 um2. A cascode on the tails, which Section 11 names for the wide sweep, would let the bias units shrink, and it is a change of topology that this revision did not make.
 
 ## 14 Open points
 
