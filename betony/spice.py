@@ -139,6 +139,23 @@ def values(output):
     return found
 
 
+def logged(found, name):
+    """One figure of values(), which must be printed and finite."""
+    if name not in found:
+        raise SpiceError(f"no '{name} = number' line in the log")
+    if not math.isfinite(found[name]):
+        raise SpiceError(f"{name} is {found[name]!r}, not a finite number")
+    return found[name]
+
+
+def run_log(folder):
+    """The text of a bench run's ngspice log in folder."""
+    log = Path(folder) / "run.log"
+    if not log.is_file():
+        raise SpiceError(f"{log}: missing")
+    return log.read_text()
+
+
 def figures(output):
     """Every printed 'name = value' line, each name with its values in order."""
     found = {}

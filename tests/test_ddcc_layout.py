@@ -4,13 +4,15 @@
 import re
 from collections import Counter
 from pathlib import Path
+from types import SimpleNamespace
 
 import klayout.db as kdb
 import pytest
 
 from betony import tech
 import betony.ddcc.layout as ddcc_layout
-from betony.ddcc.layout import RATIO, ROW_LENGTHS, build, fold_rows, group_parts, main, pack_rows, parts_of
+from betony.ddcc.layout import (RATIO, ROW_LENGTHS, build, fold_rows, group_parts, main, pack_rows, parts_of,
+                                 sized_groups)
 from betony.ddcc.schematic import PORTS, read_sizing
 from betony.primitives.common import R, ParameterError, nm
 
@@ -57,7 +59,7 @@ def test_every_device_is_drawn_with_its_fingers(root):
         for device, fingers in group["devices"].items():
             expected[device] = (group["kind"], group["w"], group["l"], fingers)
     found = {}
-    for part in parts_of(root / SIZING, ROW_LENGTHS[0]):
+    for part in parts_of(sized_groups(root / SIZING), ROW_LENGTHS[0]):
         spec = part.spec
         if spec[0] == "pair":
             _, w, l, counts = spec
@@ -137,14 +139,10 @@ def test_a_fold_leaves_two_fingers_in_a_row():
     assert fold_rows(6, length, 60000) == 3
 
 
-class Box:
-    """A part's stand-in of a given width for the row packer."""
-    def __init__(self, name, width):
-        self.name = name
-        self.primitive = type("P", (), {"cell": type("C", (), {"bbox": lambda self: kdb.Box(0, 0, width, 1)})()})()
-
-    def __repr__(self):
-        return self.name
+def stand_in(name, width):
+    """A part of the given width, as far as the row packer reads one."""
+    cell = SimpleNamespace(bbox=lambda: kdb.Box(0, 0, width, 1))
+    return SimpleNamespace(name=name, primitive=SimpleNamespace(cell=cell))
 
 
 @pytest.mark.parametrize("widths,rows", [
@@ -155,7 +153,7 @@ class Box:
 ])
 def test_rows_take_the_longest_part_first_and_keep_the_order(widths, rows):
     """Rows of 60 um with 2 um between parts: 40 + 2 + 17 fits, 40 + 2 + 18 does not."""
-    parts = [Box(name, width * 1000) for name, width in zip("abc", widths)]
+    parts = [stand_in(name, width * 1000) for name, width in zip("abc", widths)]
     packed = pack_rows(parts, 60000 - 1000)
     assert [[part.name for part in row] for row in packed] == rows
 

@@ -60,3 +60,21 @@ def test_column_corners_follow_the_locked_limits(root):
     corners = spice.read_corners(root / "signoff/column.limits.toml")
     assert corners == spice.read_corners(root / "signoff/ddcc.limits.toml")
     assert corners["ss_hot"] == ("mos_ss", "cap_wcs", 125)
+
+
+# ---- figures of a run's log ------------------------------------------------------------
+
+def test_logged_figure_must_be_printed_and_finite():
+    found = spice.values("iu_na = 1.0057e+02\nvin_mv = 1e999\n")
+    assert spice.logged(found, "iu_na") == pytest.approx(100.57)
+    with pytest.raises(spice.SpiceError, match="no 'off_in_pct = number' line"):
+        spice.logged(found, "off_in_pct")
+    with pytest.raises(spice.SpiceError, match="not a finite number"):
+        spice.logged(found, "vin_mv")
+
+
+def test_run_log_is_read_and_a_missing_one_fails(tmp_path):
+    (tmp_path / "run.log").write_text("iu_na = 1\n")
+    assert spice.run_log(tmp_path) == "iu_na = 1\n"
+    with pytest.raises(spice.SpiceError, match="missing"):
+        spice.run_log(tmp_path / "none")

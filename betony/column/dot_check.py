@@ -67,20 +67,12 @@ def line_error(time, vin, lines, rising):
 
 # ---- charge of the full-scale read ---------------------------------------------------
 
-def logged(found, name):
-    if name not in found:
-        raise SpiceError(f"no '{name} = number' line in the log")
-    if not math.isfinite(found[name]):
-        raise SpiceError(f"{name} is {found[name]!r}, not a finite number")
-    return found[name]
-
-
 def operating_points(text):
     """(z, column current) at each operating point of the charge check, and the capacitance at z, from the log."""
     found = spice.values(text)
-    points = [(logged(found, f"charge_z_{point}"), logged(found, f"charge_i_{point}"))
+    points = [(spice.logged(found, f"charge_z_{point}"), spice.logged(found, f"charge_i_{point}"))
               for point in dot_bench.CHARGE_POINTS]
-    return points, logged(found, "charge_c")
+    return points, spice.logged(found, "charge_c")
 
 
 def column_current(points, z):
@@ -144,10 +136,7 @@ def figures(folder, mc=False):
         result += [(f"{name}_lsb", value) for name, value in errors.items()]
     result += [("monotone", dot.monotone(sampled)), ("lsb_mv", 1e3 * dot.lsb(sampled))]
     if not mc:
-        log = folder / "run.log"
-        if not log.is_file():
-            raise SpiceError(f"{log}: missing")
-        points, capacitance = operating_points(log.read_text())
+        points, capacitance = operating_points(spice.run_log(folder))
         transient, direct = charges(time, z, plan.full_scale(), points, capacitance)
         result += [("spread_lsb", dot.spread_lsb(sampled)),
                    ("vin_error_mv", 1e3 * vin_error(time, vin, plan.integrations)),

@@ -169,16 +169,22 @@ def um(text):
     return float(text.rstrip("u"))
 
 
-def parts_of(sizing_path, longest):
+def sized_groups(sizing_path):
+    """The sizing file's groups with w and l in um, and the nets of every device."""
     sizing = read_sizing(sizing_path)
     nets = device_nets(sizing_path)
-    parts = []
+    result = []
     for group in groups(sizing):
         if group["series"] != 1:
             raise ParameterError(f"group {group['name']}: the DDCC draws no series gates")
-        group = dict(group, w=um(group["w"]), l=um(group["l"]))
-        parts += group_parts(group, nets, longest)
-    return parts
+        result.append(dict(group, w=um(group["w"]), l=um(group["l"])))
+    return result, nets
+
+
+def parts_of(sized, longest):
+    """The parts of (groups, nets) from sized_groups, folded and arrayed for longest."""
+    sizes, nets = sized
+    return [part for group in sizes for part in group_parts(group, nets, longest)]
 
 
 # ---- placement ---------------------------------------------------------------------
@@ -239,15 +245,15 @@ def build(sizing_path, longest=None):
 
     With no row length given, each of ROW_LENGTHS is tried, and the least
     outline within RATIO whose wiring fits is kept. The sizing file is read
-    once first, so that its errors are not taken for a row length that fails.
+    once before, so that its errors are not taken for a row length that fails.
     """
+    sized = sized_groups(sizing_path)
     if longest is not None:
-        return build_at(sizing_path, longest)
-    parts_of(sizing_path, ROW_LENGTHS[0])
+        return build_at(sized, longest)
     best, failures = None, []
     for length in ROW_LENGTHS:
         try:
-            layout, parts = build_at(sizing_path, length)
+            layout, parts = build_at(sized, length)
         except ParameterError as error:
             failures.append(f"{length / 1000:g} um: {error}")
             continue
@@ -262,14 +268,14 @@ def build(sizing_path, longest=None):
     return best[1], best[2]
 
 
-def build_at(sizing_path, longest):
-    """The block with its parts packed into rows no longer than longest (nm)."""
+def build_at(sized, longest):
+    """The block of sized_groups' result with its parts packed into rows no longer than longest (nm)."""
     layout = kdb.Layout()
     layout.dbu = tech.DBU
     top = layout.create_cell("ddcc")
     canvas = Canvas(layout, top)
 
-    parts = parts_of(sizing_path, longest)
+    parts = parts_of(sized, longest)
     for part in parts:
         part.primitive = draw_part(layout, part)
 

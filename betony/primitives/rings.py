@@ -21,6 +21,21 @@ def ring_sides(inner, width):
     ]
 
 
+def tie_strip(canvas, box, along_x=True):
+    """Activ and Metal1 over box with one run of contacts along its middle."""
+    canvas.box(tech.ACTIV, box.left, box.bottom, box.right, box.top)
+    canvas.box(tech.METAL1, box.left, box.bottom, box.right, box.top)
+    cut = R["Cnt.a"]
+    if along_x:
+        y = grid_down((box.bottom + box.top) // 2)
+        for x in contact_centres(box.left, box.right, cut, R["Cnt.b"], R["Cnt.c"]):
+            canvas.square(tech.CONT, x, y, cut)
+    else:
+        x = grid_down((box.left + box.right) // 2)
+        for y in contact_centres(box.bottom, box.top, cut, R["Cnt.b"], R["Cnt.b"]):
+            canvas.square(tech.CONT, x, y, cut)
+
+
 def draw_ring(layout, name, inner, width, kit):
     check_kit(kit)
     check_length("ring width", width, LEAST_WIDTH)
@@ -30,20 +45,10 @@ def draw_ring(layout, name, inner, width, kit):
     canvas = Canvas(layout, cell)
     size = nm(width)
     outer, sides = ring_sides(inner, size)
-    for side in sides:
-        canvas.box(tech.ACTIV, side.left, side.bottom, side.right, side.top)
-        canvas.box(tech.METAL1, side.left, side.bottom, side.right, side.top)
 
     # contacts: full runs on the top and bottom sides, shorter runs between
-    cut = R["Cnt.a"]
-    for side in sides[:2]:
-        y = grid_down((side.bottom + side.top) // 2)
-        for x in contact_centres(side.left, side.right, cut, R["Cnt.b"], R["Cnt.c"]):
-            canvas.square(tech.CONT, x, y, cut)
-    for side in sides[2:]:
-        x = grid_down((side.left + side.right) // 2)
-        for y in contact_centres(side.bottom, side.top, cut, R["Cnt.b"], R["Cnt.b"]):
-            canvas.square(tech.CONT, x, y, cut)
+    for index, side in enumerate(sides):
+        tie_strip(canvas, side, along_x=index < 2)
     return cell, canvas, outer, sides
 
 
@@ -74,12 +79,7 @@ def ptap_bar(layout, name, box, kit=tech.KIT):
     check_length("bar height", box.height() / 1000, LEAST_WIDTH)
     cell = layout.create_cell(name)
     canvas = Canvas(layout, cell)
-    canvas.box(tech.ACTIV, box.left, box.bottom, box.right, box.top)
-    canvas.box(tech.METAL1, box.left, box.bottom, box.right, box.top)
+    tie_strip(canvas, box)
     grow = R["pSD.c1"]
     canvas.box(tech.PSD, box.left - grow, box.bottom - grow, box.right + grow, box.top + grow)
-    cut = R["Cnt.a"]
-    y = grid_down((box.bottom + box.top) // 2)
-    for x in contact_centres(box.left, box.right, cut, R["Cnt.b"], R["Cnt.c"]):
-        canvas.square(tech.CONT, x, y, cut)
     return Primitive(cell, "", {"vss": (tech.METAL1, box)}, [])
