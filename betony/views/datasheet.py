@@ -634,6 +634,9 @@ def render(inputs, plots, link, cell="ddcc"):
         table(["Pin", "Direction", "Use", "Nominal", "Range", "Description"],
               [[f"`{pin['name']}`", pin["direction"], pin["use"], pin["nominal"], pin["range"], pin["about"]]
                for pin in inputs.pins]),
+        "The ranges of y1, y2 and y3 hold for one input at a time with the other two at 0.6 V, which is how "
+        "the tracking rows move them. With VY1 and VY2 at opposite ends of their ranges, 100 mV apart, the "
+        "tracking fails under mismatch, and at ff_cold X can fall toward ground (DDCC design note, Section 8).",
         "## 2 Operating conditions",
         "Every row holds at the five sign-off corners, and the crossing run repeats the rows at the points "
         "between them. The corners are given in the following table. Passives are the kit's resistor and "
@@ -646,7 +649,9 @@ def render(inputs, plots, link, cell="ddcc"):
         "limit, after extraction, and At is where it was printed.",
         table(header, summary_rows(inputs, stretch=False)),
         "The model rows compare the behavioural model with the netlist it was fitted on, the extracted one, "
-        "so their schematic columns show how far the schematic lies from that fit.",
+        "so their schematic columns show how far the schematic lies from that fit. The model is fitted and held "
+        "at IX = 0, and its dynamics do not follow IX. At IX = +2 uA its VX/VY1 bandwidth misses the "
+        "transistors' by more than 10 % at every corner (DDCC design note, Section 12.5).",
         "The stretch rows are given in the following table. They are printed and gate nothing.",
         table(header, summary_rows(inputs, stretch=True)),
         f"The block is {fmt(width)} um by {fmt(height)} um, {fmt(area)} um2, as drawn.",

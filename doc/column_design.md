@@ -803,6 +803,16 @@ inputs as rst rises, holds rst for 0.5 us, integrates for 1 us and samples
 z as rst rises again, so every integration switches at the latest instant
 the timing allows. The deck ends with 4 us in the operating point's state.
 
+The first conversion must start no sooner than the DDCC's start-up time
+after the supply reaches 1.2 V, and the start-up runs of the design review
+(Section 3) settled within 10 us. A conversion started sooner after a fast
+supply ramp reads low. A one-off deck on the extracted read-out, run with
+`signoff sim` at tt, ss_hot and ff_cold at commit 5dad16a and not kept,
+ramped vdd from 0 V to 1.2 V in 10 ns with every weight and input at 1, and
+began its first 1 us integration 0.95 us after the ramp. Its first
+conversion read 26 mV, 21 mV and 41 mV below the later ones, its second
+0.1 mV to 0.5 mV below, and its third within 0.02 mV.
+
 betony/column/dot_check.py reads z, VIN and the sixteen lines and prints
 error_lsb, monotone and lsb_mv through the endpoint-line arithmetic of
 betony/column/dot.py (which fails on an LSB of zero or below), vin_error_mv

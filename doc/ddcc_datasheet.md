@@ -13,14 +13,16 @@ The pins are given in the following table, in the port order of the subcircuit. 
 
 | Pin | Direction | Use | Nominal | Range | Description |
 |---|---|---|---|---|---|
-| `y1` | input | analog | 0.6 V | 0.55 V to 0.65 V, 0.5 V to 0.7 V (stretch) | voltage input, high impedance |
-| `y2` | input | analog | 0.6 V | 0.55 V to 0.65 V, 0.5 V to 0.7 V (stretch) | voltage input, high impedance, subtracted |
-| `y3` | input | analog | 0.6 V | 0.55 V to 0.65 V, 0.5 V to 0.7 V (stretch) | voltage input, high impedance |
+| `y1` | input | analog | 0.6 V | 0.55 V to 0.65 V, one input at a time with the other two at 0.6 V; 0.5 V to 0.7 V (stretch), likewise | voltage input, high impedance |
+| `y2` | input | analog | 0.6 V | 0.55 V to 0.65 V, one input at a time with the other two at 0.6 V; 0.5 V to 0.7 V (stretch), likewise | voltage input, high impedance, subtracted |
+| `y3` | input | analog | 0.6 V | 0.55 V to 0.65 V, one input at a time with the other two at 0.6 V; 0.5 V to 0.7 V (stretch), likewise | voltage input, high impedance |
 | `x` | inout | analog | VY1 - VY2 + VY3 | IX from -2 uA to 2 uA, 0.5 pF to 2 pF load | low-impedance terminal, held at VY1 - VY2 + VY3 |
 | `z` | output | analog | 0.6 V | 0.4 V to 0.8 V, IZ = IX | high-impedance current output |
 | `ibias` | input | analog | 1 uA | 0.8 uA to 1.2 uA | bias current into the pin |
 | `vdd` | inout | power | 1.2 V | 1.08 V to 1.2 V | supply |
 | `vss` | inout | ground | 0 V | 0 V | ground, substrate |
+
+The ranges of y1, y2 and y3 hold for one input at a time with the other two at 0.6 V, which is how the tracking rows move them. With VY1 and VY2 at opposite ends of their ranges, 100 mV apart, the tracking fails under mismatch, and at ff_cold X can fall toward ground (DDCC design note, Section 8).
 
 ## 2 Operating conditions
 
@@ -65,7 +67,7 @@ The binding rows are given in the following table. Min and max are taken over ev
 | `crossing_noise_y1_ss_hot_low` | input-referred voltage noise at Y1, 1 MHz, mos_ss at 125 C, 1.08 V | at most 80 nV/sqrt(Hz) | 65.956 | - | 65.956 | 65.883 | - | 65.883 | 65.883 | ss_hot vdd=1.08 | met |
 | `crossing_peaking_low` | peaking of VX/VY1 with 0.5 pF and 2 pF on X, at 1.08 V | at most 3 dB | 0 | - | 0.084837 | 0 | - | 0.10404 | 0.10404 | tt vdd=1.08 | met |
 
-The model rows compare the behavioural model with the netlist it was fitted on, the extracted one, so their schematic columns show how far the schematic lies from that fit.
+The model rows compare the behavioural model with the netlist it was fitted on, the extracted one, so their schematic columns show how far the schematic lies from that fit. The model is fitted and held at IX = 0, and its dynamics do not follow IX. At IX = +2 uA its VX/VY1 bandwidth misses the transistors' by more than 10 % at every corner (DDCC design note, Section 12.5).
 
 The stretch rows are given in the following table. They are printed and gate nothing.
 

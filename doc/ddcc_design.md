@@ -230,6 +230,8 @@ The tracking error at the sweep points of each Y input is given in the following
 
 The offset at 0.6 V is -0.07 mV at tt and -0.27 mV at ff_cold, where cg sits 3.8 mV and 5.1 mV below nd (Section 2). The largest errors lie at the ends of the VY2 sweep, as finding R6 predicted, because only that sweep puts the two pairs at common modes 100 mV apart. There the tails see drain voltages 100 mV apart, and the weak-inversion pairs are near their limit, which magnifies any difference of the tail currents. The 16 um bias units keep that difference small, which holds the error at 9.14 mV at ff_cold.
 
+The tracking rows move one Y input at a time with the other two at 0.6 V, as the track bench does. With VY1 and VY2 at opposite ends of their ranges, 100 mV apart, the tracking fails under mismatch, and at ff_cold X can fall toward ground. A one-off deck that stepped VY1, VY2 and VY3 together over 0.55 V, 0.6 V and 0.65 V, with 2 pF on X and Z at 0.6 V, was run with `signoff sim` over 40 mismatch samples on the extracted netlist at commit 5dad16a and not kept. The mean plus 3 sigma of each sample's worst error read 16.0 mV at tt and 179 mV at ff_cold, against 15 mV, and at ff_cold, with VY1 and VY3 at 0.55 V and VY2 at 0.65 V, one sample settled X at 0.118 V instead of 0.45 V. The read-out holds all three Y inputs at vref, so it never meets this case.
+
 ## 9 Hand calculations
 
 One hand calculation for each kind of bench figure is given in the following table. The simulated values are those of the schematic run of Section 4 and the report run of Section 3, all at tt and at commit 34209e8.
@@ -452,7 +454,7 @@ A feedforward capacitor straight into X, as the finding proposed, was pushed to 
 
 The planted fault model_alpha_high sets alpha of the tt card 20 % above its fit, and the sign-off run of this section reads spec:model_alpha failed on its copy.
 
-The model is linear. It does not clip at the supplies, its supply current does not carry IX, and it holds no flicker noise, mismatch or temperature of its own. The crossing corners have no card.
+The model is linear. It is fitted and held at IX = 0, and its dynamics do not follow IX. A copy of the model bench with the DC value of ix at +2 uA, run with `signoff sim` on the extracted netlist at the five corners at commit 5dad16a and not kept, read bw_error_pct of 51.0 % at tt, 29.3 % at ss_hot, 57.6 % at ff_cold, 50.5 % at sf and 51.6 % at fs, so at IX = +2 uA the model's VX/VY1 bandwidth misses the transistors' by more than 10 % at every corner. The bw_x row and the model rows hold the bandwidth with 2 pF on X at the quiescent point, where the model matches. The model does not clip at the supplies, its supply current does not carry IX, and it holds no flicker noise, mismatch or temperature of its own. The crossing corners have no card.
 
 ## 13 Area revision
 
