@@ -634,9 +634,9 @@ def render(inputs, plots, link, cell="ddcc"):
         table(["Pin", "Direction", "Use", "Nominal", "Range", "Description"],
               [[f"`{pin['name']}`", pin["direction"], pin["use"], pin["nominal"], pin["range"], pin["about"]]
                for pin in inputs.pins]),
-        "The ranges of y1, y2 and y3 hold for one input at a time with the other two at 0.6 V, which is how "
-        "the tracking rows move them. With VY1 and VY2 at opposite ends of their ranges, 100 mV apart, the "
-        "tracking fails under mismatch, and at ff_cold X can fall toward ground (DDCC design note, Section 8).",
+        "The tracking rows move the Y inputs as their ranges give, one at a time. With VY1 and VY2 at opposite "
+        "ends of their ranges, 100 mV apart, the tracking fails under mismatch, and at ff_cold X can fall toward "
+        "ground (DDCC design note, Section 8).",
         "## 2 Operating conditions",
         "Every row holds at the five sign-off corners, and the crossing run repeats the rows at the points "
         "between them. The corners are given in the following table. Passives are the kit's resistor and "

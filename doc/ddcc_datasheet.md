@@ -22,7 +22,7 @@ The pins are given in the following table, in the port order of the subcircuit. 
 | `vdd` | inout | power | 1.2 V | 1.08 V to 1.2 V | supply |
 | `vss` | inout | ground | 0 V | 0 V | ground, substrate |
 
-The ranges of y1, y2 and y3 hold for one input at a time with the other two at 0.6 V, which is how the tracking rows move them. With VY1 and VY2 at opposite ends of their ranges, 100 mV apart, the tracking fails under mismatch, and at ff_cold X can fall toward ground (DDCC design note, Section 8).
+The tracking rows move the Y inputs as their ranges give, one at a time. With VY1 and VY2 at opposite ends of their ranges, 100 mV apart, the tracking fails under mismatch, and at ff_cold X can fall toward ground (DDCC design note, Section 8).
 
 ## 2 Operating conditions
 
